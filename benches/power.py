@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Supply power of every block bench at the corner, summed."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from qpll import ngspice, tuning  # noqa: E402
+
+BLOCK_BENCHES = ["refbuf", "pfd", "cp_prop", "cp_int", "vwin", "filter", "bias",
+                 "vcobuf", "qdiv", "qbuf", "div16", "presc"]
+
+
+def block_power_mw(name: str, folder: Path, includes: str) -> float:
+    deck = (ngspice.ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    text = "\n".join([deck[0], includes] + deck[1:]) + "\n"
+    output = ngspice.run(text, folder / name, name)
+    return ngspice.figure(output, "power_mw")
+
+
+def main() -> int:
+    folder = ngspice.work_folder()
+    includes = ngspice.signoff_includes()
+
+    # run the block benches, four at a time
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {name: pool.submit(block_power_mw, name, folder, includes) for name in BLOCK_BENCHES}
+        powers = {name: job.result() for name, job in jobs.items()}
+
+    # add the oscillator in its middle band at the lock point
+    vco = tuning.run_vco(folder / "vco", includes, band=8, vint=0.6, vfine=0.6)
+    powers["vco"] = vco["power_mw"]
+
+    for name, value in powers.items():
+        print(f"{name}_mw = {value:.4f}")
+    print(f"total_mw = {sum(powers.values()):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""Running ngspice decks from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_models() -> Path:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def write_spiceinit(folder: Path) -> None:
+    osdi = kit_models() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / name).exists():
+            raise SimulationError(f"missing kit model {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' '{kit_models() / 'models'}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def signoff_includes() -> str:
+    """The corner header and cell netlist that signoff hands a command bench."""
+    lines = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if not path or not Path(path).exists():
+            raise SimulationError(f"{variable} is not set or missing; run this bench through signoff")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def work_folder(default: str = "build/work") -> Path:
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / default))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck: str, folder: Path, name: str, timeout: float | None = None) -> str:
+    """Run one deck in batch mode and return what it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    fatal = [line for line in output.splitlines()
+             if re.search(r"\berror\b|could not find|singular matrix|timestep too small", line, re.I)
+             and "no error" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}): " + "; ".join(fatal[:3]))
+    return output
+
+
+def figures(output: str) -> dict[str, float]:
+    """Every 'name = number' line of an ngspice run."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def figure(output: str, name: str) -> float:
+    values = figures(output)
+    if name not in values:
+        raise SimulationError(f"the run printed no figure {name}")
+    return values[name]
