@@ -1,0 +1,229 @@
+qpll bias bench
+
+.param tpd=0.1u tfast=1u tstep=20u tend=60u
+
+* Load one bias cell with the consumers of its current outputs
+.subckt bias_loads vdd_vco ibias_cp ibias_cml ibias_vco
+* three pump and comparator diodes
+xcp1 ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xcp2 ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xcp3 ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+* three CML diodes
+xcml1 ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xcml2 ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xcml3 ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+* VCO tail diode at the generated size (vco_wd, vco_ld, vco_ngd)
+xvco ibias_vco ibias_vco vdd_vco vdd_vco sg13_lv_pmos w=10u l=0.5u ng=2
+.ends
+
+* Power the cell, the oscillator diode and the second copy separately
+vdd_dut vdd 0 {vdd}
+vdd_vco vdd_vco 0 {vdd}
+vdd_aux vdd_aux 0 {vdd}
+
+* Release pd at tpd and hold fast_start high for tfast after it
+vpd pd_src 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
+rpd pd_src pd 1k
+vfs fs_src 0 dc 0 pwl(0 {vdd} {tpd+tfast} {vdd} {tpd+tfast+50p} 0)
+rfs fs_src fast_start 1k
+
+* Measure the current outputs through ammeters
+xdut vdd 0 pd fast_start ibias_cp ibias_vco ibias_cml vrest vmid vvar vwin_lo vwin_hi qpll_bias
+vcp ibias_cp cp_load 0
+vcml ibias_cml cml_load 0
+vvco vco_load ibias_vco 0
+xloads vdd_vco cp_load cml_load vco_load bias_loads
+
+* Load vrest and vmid with wire capacitance and the pump's return current (dc sweep, ac injection and
+* steps of plus and minus 160 uA)
+crest vrest 0 3p
+cmid vmid 0 3p
+cvar vvar 0 1p
+itest 0 itest_out dc 0 ac 1 pwl(0 0 {tstep} 0 {tstep+1n} 160u {tstep+1u} 160u {tstep+1u+1n} -160u
++ {tstep+2u} -160u {tstep+2u+1n} 0)
+vitest itest_out vrest 0
+imid 0 vmid dc 0 ac 0 pwl(0 0 {tstep} 0 {tstep+1n} 160u {tstep+1u} 160u {tstep+1u+1n} -160u
++ {tstep+2u} -160u {tstep+2u+1n} 0)
+
+* Start a second copy without fast start
+xslow vdd_aux 0 pd 0 ibias_cp2 ibias_vco2 ibias_cml2 vrest2 vmid2 vvar2 vwin_lo2 vwin_hi2 qpll_bias
+xloads2 vdd_vco ibias_cp2 ibias_cml2 ibias_vco2 bias_loads
+crest2 vrest2 0 3p
+cmid2 vmid2 0 3p
+
+* Ramp the supply of a third copy over 20 us with pd held low
+vdd_ramp vdd_ramp 0 pwl(0 0 20u {vdd})
+xramp vdd_ramp 0 0 0 ibias_cp3 ibias_vco3 ibias_cml3 vrest3 vmid3 vvar3 vwin_lo3 vwin_hi3 qpll_bias
+vcp3 ibias_cp3 cp_load3 0
+xloads3 vdd_vco cp_load3 ibias_cml3 ibias_vco3 bias_loads
+crest3 vrest3 0 3p
+
+.csparam tpd={tpd} tfast={tfast} tstep={tstep} tend={tend}
+
+.control
+set num_threads=1
+
+* Compute every figure from vectors of a fresh plot and hold it in a variable, never in a .meas result.
+* Destroy the old plots before each analysis, so that a failed analysis or search leaves an empty figure
+* instead of a stale one.
+
+* Find the operating point with pd low
+echo "operating point"
+destroy all
+op
+let ibias_cp_v = i(vcp) * 1e6
+set ibias_cp = $&ibias_cp_v
+let ibias_cml_v = i(vcml) * 1e6
+set ibias_cml = $&ibias_cml_v
+let ibias_vco_v = i(vvco) * 1e6
+set ibias_vco = $&ibias_vco_v
+let vrest_v = v(vrest)
+set vrest = $&vrest_v
+let vmid_v = v(vmid)
+set vmid = $&vmid_v
+let vvar_v = v(vvar)
+set vvar = $&vvar_v
+let vwin_lo_v = v(vwin_lo)
+set vwin_lo = $&vwin_lo_v
+let vwin_hi_v = v(vwin_hi)
+set vwin_hi = $&vwin_hi_v
+let vrest2_v = v(vrest2)
+set vrest2 = $&vrest2_v
+let vsup_v = v(vdd)
+set vsup = $&vsup_v
+if i(vcp) < 1u
+  echo "error: the bias did not start in the operating point"
+end
+
+* Measure the output impedance of vrest at three frequencies, over the band and up to 1 GHz
+echo "output impedance"
+destroy all
+ac lin 1 10k 10k
+let zout_10k_v = abs(v(vrest))
+set zout_10k = $&zout_10k_v
+destroy all
+ac lin 1 2Meg 2Meg
+let zout_2m_v = abs(v(vrest))
+set zout_2m = $&zout_2m_v
+destroy all
+ac lin 1 20Meg 20Meg
+let zout_20m_v = abs(v(vrest))
+set zout_20m = $&zout_20m_v
+destroy all
+ac dec 20 10k 20Meg
+let zout_band_v = vecmax(abs(v(vrest)))
+set zout_band = $&zout_band_v
+destroy all
+ac dec 20 1k 1G
+let zout_peak_v = vecmax(abs(v(vrest)))
+set zout_peak = $&zout_peak_v
+
+* Repeat over the band and up to 1 GHz for vmid
+alter @itest[acmag] = 0
+alter @imid[acmag] = 1
+destroy all
+ac dec 20 10k 20Meg
+let zout_mid_band_v = vecmax(abs(v(vmid)))
+set zout_mid_band = $&zout_mid_band_v
+destroy all
+ac dec 20 1k 1G
+let zout_mid_peak_v = vecmax(abs(v(vmid)))
+set zout_mid_peak = $&zout_mid_peak_v
+alter @itest[acmag] = 1
+alter @imid[acmag] = 0
+
+* Measure the output noise density at 1 MHz. Keep the Sparse solver, because KLU breaks noise, and name an
+* input source with an ac value, because the analysis aborts otherwise.
+echo "noise"
+destroy all
+noise v(vrest) itest lin 1 1Meg 1Meg
+let noise_1m_v = onoise_spectrum * 1e9
+set noise_1m = $&noise_1m_v
+
+* Find the first load current that moves vrest by 10 mV, sinking and sourcing
+echo "load sweep"
+destroy all
+dc itest -600u 600u 2u
+let iload = i(vitest)
+let outside = abs(v(vrest) - $vrest) gt 10m
+let sinking = outside * (iload gt 0)
+let sourcing = outside * (iload lt 0)
+let isink_v = vecmin(iload * sinking + 600u * (1 - sinking)) * 1e6
+set isink = $&isink_v
+let isource_v = vecmin(-iload * sourcing + 600u * (1 - sourcing)) * 1e6
+set isource = $&isource_v
+if $isink > 599
+  echo "note: vrest stays within 10 mV up to the sweep limit when sinking"
+end
+if $isource > 599
+  echo "note: vrest stays within 10 mV up to the sweep limit when sourcing"
+end
+
+* Start from pd release, then step the load on vrest and vmid
+echo "cold start"
+destroy all
+tran 10n $&tend 0 10n
+let err = abs(v(vrest) - $vrest)
+let late = vecmax((err gt 1m) * (time lt tstep) * time)
+let settle_v = (late - tpd) * 1e6
+set settle = $&settle_v
+if late > tstep - 100n
+  echo "error: vrest did not settle before the load steps"
+end
+let late = vecmax((abs(v(vrest2) - $vrest2) gt 1m) * time)
+let settle_no_fast_v = (late - tpd) * 1e6
+set settle_no_fast = $&settle_no_fast_v
+if late > tend - 100n
+  echo "error: vrest without fast start did not settle within the run"
+end
+let ramp_cp_v = i(vcp3)[length(time) - 1] * 1e6
+set ramp_cp = $&ramp_cp_v
+let ramp_rest_v = v(vrest3)[length(time) - 1]
+set ramp_rest = $&ramp_rest_v
+let down = (time gt 10n) * (time lt tpd)
+let pd_supply_v = vecmax(abs(i(vdd_dut)) * down) * 1e6
+set pd_supply = $&pd_supply_v
+let pd_ibias_v = vecmax((abs(i(vcp)) + abs(i(vcml)) + abs(i(vvco))) * down) * 1e6
+set pd_ibias = $&pd_ibias_v
+let steps = (time gt tstep) * (time lt tstep + 3u)
+let step_rest_v = vecmax(err * steps) * 1e3
+set step_rest = $&step_rest_v
+let step_mid_v = vecmax(abs(v(vmid) - $vmid) * steps) * 1e3
+set step_mid = $&step_mid_v
+
+* Average the power over the settled interval before the load steps
+linearize
+let window = (time gt tstep - 4u) * (time lt tstep)
+let power_v = -mean(i(vdd_dut) * window) / mean(window) * $vsup * 1e3
+set power = $&power_v
+
+* Print the figures
+echo "ibias_cp_ua = $ibias_cp"
+echo "ibias_cml_ua = $ibias_cml"
+echo "ibias_vco_ua = $ibias_vco"
+echo "vrest_v = $vrest"
+echo "vmid_v = $vmid"
+echo "vvar_v = $vvar"
+echo "vwin_lo_v = $vwin_lo"
+echo "vwin_hi_v = $vwin_hi"
+echo "zout_vrest_ohm_10khz = $zout_10k"
+echo "zout_vrest_ohm_2mhz = $zout_2m"
+echo "zout_vrest_ohm_20mhz = $zout_20m"
+echo "zout_vrest_ohm_max = $zout_band"
+echo "zout_vrest_ohm_peak = $zout_peak"
+echo "zout_vmid_ohm_max = $zout_mid_band"
+echo "zout_vmid_ohm_peak = $zout_mid_peak"
+echo "noise_vrest_nv_1mhz = $noise_1m"
+echo "isource_ua = $isource"
+echo "isink_ua = $isink"
+echo "vrest_step_mv = $step_rest"
+echo "vmid_step_mv = $step_mid"
+echo "settle_vrest_us = $settle"
+echo "settle_vrest_no_fast_us = $settle_no_fast"
+echo "ramp_ibias_cp_ua = $ramp_cp"
+echo "ramp_vrest_v = $ramp_rest"
+echo "pd_supply_ua = $pd_supply"
+echo "pd_ibias_ua = $pd_ibias"
+echo "power_mw = $power"
+.endc
+.end
