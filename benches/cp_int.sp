@@ -1,0 +1,118 @@
+integral charge pump, vint held by a source
+
+* supply the pump and its bias
+vdd_dut vdd 0 {vdd}
+vdd_aux vaux 0 {vdd}
+ibias vaux ibias_cp 10u
+ibias2 vaux ibias_cp2 10u
+
+* hold vint with a source
+xpump vdd 0 up_i upb_i dn_i dnb_i en_i pre_i vmid ibias_cp vint qpll_cp_int
+vint vint 0 dc 0.6
+
+* preset a second pump against the 20 pF, with vmid as 0.6 V behind 100 ohm
+xpreset vaux 0 up_i upb_i dn_i dnb_i en_i vaux vmid ibias_cp2 vint_preset qpll_cp_int
+cint vint_preset 0 20p
+vmid vmid_s 0 dc 0.6
+rmid vmid_s vmid 100
+
+* drive the switches through 100 ohm with 40 ps edges, and pulse both for 150 ps every 6.67 ns from 2 ns
+vup up_s 0 dc 0 pulse(0 {vdd} 2n 40p 40p 110p 6.6667n)
+vupb upb_s 0 dc {vdd} pulse({vdd} 0 2n 40p 40p 110p 6.6667n)
+vdn dn_s 0 dc 0 pulse(0 {vdd} 2n 40p 40p 110p 6.6667n)
+vdnb dnb_s 0 dc {vdd} pulse({vdd} 0 2n 40p 40p 110p 6.6667n)
+rup up_s up_i 100
+rupb upb_s upb_i 100
+rdn dn_s dn_i 100
+rdnb dnb_s dnb_i 100
+cup up_i 0 10f
+cupb upb_i 0 10f
+cdn dn_i 0 10f
+cdnb dnb_i 0 10f
+
+* hold the static controls through 1 kohm
+ven en_s 0 dc {vdd}
+vpre pre_s 0 dc 0
+ren en_s en_i 1k
+rpre pre_s pre_i 1k
+
+.control
+set num_threads=1
+op
+let vsup = v(vdd)
+set vs = $&vsup
+
+* read the preset error with up held on the preset pump
+alter vup dc = $vs
+alter vupb dc = 0
+op
+let preset_error_mv = 1e3 * (v(vint_preset) - v(vmid))
+set preset_error_mv = "$&preset_error_mv"
+
+* sweep vint with up held
+dc vint 0.3 0.9 0.05
+let iup = i(vint)
+set sweep_up = $curplot
+
+* sweep vint with down held, then compare over the whole range
+alter vup dc = 0
+alter vupb dc = $vs
+alter vdn dc = $vs
+alter vdnb dc = 0
+dc vint 0.3 0.9 0.05
+let idn = -i(vint)
+let iupv = {$sweep_up}.iup
+let mismatch = 200 * abs(iupv - idn) / (iupv + idn)
+let mismatch_pct = vecmax(mismatch)
+let iup_ua = 1e6 * iupv[6]
+let idn_ua = 1e6 * idn[6]
+let up_low = vecmin(iupv)
+let dn_low = vecmin(idn)
+let lowest = (up_low + dn_low - abs(up_low - dn_low)) / 2
+let compliance_pct = 200 * lowest / (iupv[6] + idn[6])
+set iup_ua = "$&iup_ua"
+set idn_ua = "$&idn_ua"
+set mismatch_pct = "$&mismatch_pct"
+set compliance_pct = "$&compliance_pct"
+
+* check that pump_en low leaves vint alone
+alter ven dc = 0
+op
+let off_na = 1e9 * abs(i(vint))
+set off_na = "$&off_na"
+
+* integrate the third reset pulse at lock
+alter ven dc = $vs
+alter vdn dc = 0
+alter vdnb dc = $vs
+alter vint dc = 0.3
+tran 2p 22n 0 10p
+meas tran charge03 integ i(vint) from=15.1n to=21.7667n > /dev/null
+let q03 = abs(1e15 * charge03)
+set q03 = "$&q03"
+alter vint dc = 0.9
+tran 2p 22n 0 10p
+meas tran charge09 integ i(vint) from=15.1n to=21.7667n > /dev/null
+let q09 = abs(1e15 * charge09)
+set q09 = "$&q09"
+alter vint dc = 0.6
+tran 2p 22n 0 10p
+meas tran charge06 integ i(vint) from=15.1n to=21.7667n > /dev/null
+meas tran isupply avg i(vdd_dut) from=2n to=22n > /dev/null
+let net_charge_fc = 1e15 * charge06
+let power_mw = -1e3 * isupply * $vs
+let q06 = abs(net_charge_fc)
+let q_high = ($q03 + $q09 + abs($q03 - $q09)) / 2
+let net_charge_max_fc = (q06 + q_high + abs(q06 - q_high)) / 2
+
+echo "power_mw = $&power_mw"
+echo "iup_ua = $iup_ua"
+echo "idn_ua = $idn_ua"
+echo "mismatch_pct = $mismatch_pct"
+echo "compliance_pct = $compliance_pct"
+echo "off_na = $off_na"
+echo "net_charge_fc = $&net_charge_fc"
+echo "net_charge_max_fc = $&net_charge_max_fc"
+echo "preset_error_mv = $preset_error_mv"
+.endc
+.end
