@@ -30,7 +30,7 @@ def main() -> int:
         powers = {name: job.result() for name, job in jobs.items()}
 
     # add the oscillator in its middle band at the lock point
-    vco = tuning.run_vco(folder / "vco", includes, band=8, vint=0.6, vfine=0.6)
+    vco = tuning.run_vco(folder / "vco", includes, band=8, vint=0.6, vfine=0.6, use_bias_cell=True)
     powers["vco"] = vco["power_mw"]
 
     for name, value in powers.items():
