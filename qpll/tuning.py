@@ -1,0 +1,217 @@
+"""Oscillator tuning measurements."""
+
+from pathlib import Path
+
+import numpy as np
+
+from qpll import ngspice
+
+TARGET_HZ = 4.8e9
+BANDS = 16
+VINT_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
+VINT_MID = 0.6
+VFINE_REST = 0.6
+
+# vcobuf input (30 fF) plus wire (10 fF) on each tank node
+TANK_LOAD_F = 40e-15
+
+
+def has_subckt(netlist: str, name: str) -> bool:
+    return any(line.split()[:2] == [".subckt", name] for line in netlist.lower().splitlines())
+
+
+def bias_lines(use_cell: bool, vvar: float, ibias: float) -> str:
+    """The bias of the oscillator, from qpll_bias when it exists, else ideal sources."""
+    if not use_cell:
+        return (f"ibias ibias_vco 0 {ibias:g}\n"
+                f"vvar vvar 0 {vvar:g}\n")
+
+    # Load the other bias outputs with their one-diode receivers, three of each
+    lines = ["vdd_bias vddb 0 {vdd}",
+             "xbias vddb 0 pd fast_start ibias_cp ibias_vco ibias_cml vrest vmid vvar vwin_lo vwin_hi qpll_bias",
+             "vpd pd 0 0", "vfast fast_start 0 0"]
+    for index in range(3):
+        lines.append(f"xcp{index} ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1")
+        lines.append(f"xcml{index} ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1")
+    return "\n".join(lines) + "\n"
+
+
+def vco_deck(includes: str, band: int, vint: float, vfine: float, use_bias_cell: bool,
+             vvar: float = 1.0, ibias: float = 50e-6, stop: float = 12e-9, step: float = 2e-12,
+             data: str = "tank.txt") -> str:
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
+    bits = "\n".join(f"vband{bit} band{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(4))
+    return f"""* qpll_vco tuning point, band {band}, vint {vint:g} V, vfine {vfine:g} V
+{includes}
+vdd_dut vdd 0 {{vdd}}
+xvco vdd 0 vint vfine vvar band0 band1 band2 band3 ibias_vco tank_p tank_n qpll_vco
+xcoil tank_p tank_n 0 qpll_coil
+{bias_lines(use_bias_cell, vvar, ibias)}{bits}
+vint vint 0 {vint:g}
+vfine vfine 0 {vfine:g}
+cload_p tank_p 0 {TANK_LOAD_F:g}
+cload_n tank_n 0 {TANK_LOAD_F:g}
+
+* Kick the tank once so that start-up does not wait on numerical noise
+ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)
+
+.control
+save v(tank_p) v(tank_n) v(xvco.top) v(vdd) v(vvar) i(vdd_dut)
+tran {step:g} {stop:g} 0 {step:g}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(tank_p) v(tank_n) v(xvco.top) v(vdd) v(vvar) i(vdd_dut)
+.endc
+.end
+"""
+
+
+def rising_crossings(time: np.ndarray, signal: np.ndarray) -> np.ndarray:
+    """Times where signal crosses zero going up, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 3:
+        raise ValueError("time and signal must be equal arrays of three or more samples")
+    below = signal[:-1] < 0
+    above = signal[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time: np.ndarray, signal: np.ndarray, cycles: int = 8) -> float:
+    """Mean frequency over whole cycles between the first and last rising zero crossings."""
+    crossings = rising_crossings(time, signal)
+    if crossings.size < cycles + 1:
+        raise ValueError(f"only {crossings.size} rising crossings, need {cycles + 1}: no oscillation")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+# Aitken's delta-squared extrapolation, as in Press et al., Numerical Recipes, section 5.1
+def settled_frequency(first: float, second: float, third: float, largest_ratio: float = 0.8) -> float:
+    """Final value of a frequency that settles exponentially, from three equal windows."""
+    step, next_step = second - first, third - second
+    if step == 0:
+        return third
+
+    # Clamp the ratio instead of dropping the correction, so that two nearby points of a gain
+    # measurement never fall on different sides of a threshold
+    ratio = min(next_step / step, largest_ratio)
+    if ratio <= 0:
+        return third
+    return third + next_step * ratio / (1 - ratio)
+
+
+def run_vco(folder: Path, includes: str, band: int, vint: float, vfine: float = VFINE_REST,
+            use_bias_cell: bool = False, vvar: float = 1.0, ibias: float = 50e-6, stop: float = 12e-9,
+            settle: float = 4e-9, step: float = 2e-12, name: str | None = None,
+            min_swing: float = 0.05) -> dict[str, float]:
+    """Simulate one tuning point and measure it over the settled part of the run."""
+    name = name or f"vco_b{band}_i{vint:.3f}_f{vfine:.3f}".replace(".", "p")
+    data = f"{name}.txt"
+    deck = vco_deck(includes, band, vint, vfine, use_bias_cell, vvar, ibias, stop, step, data)
+    ngspice.run(deck, Path(folder), name)
+
+    table = np.loadtxt(Path(folder) / data, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 7:
+        raise ngspice.SimulationError(f"{name}: unexpected data shape {table.shape}")
+    time, tank_p, tank_n, top, supply, bias, current = table.T
+    differential = tank_p - tank_n
+
+    # Split the settled part in three windows; the varactor bias and the tail mirror
+    # settle with time constants of several nanoseconds, so extrapolate their drift
+    edges = np.linspace(settle, time[-1], 4)
+    try:
+        windows = [frequency(time[(time >= a) & (time <= b)], differential[(time >= a) & (time <= b)])
+                   for a, b in zip(edges[:-1], edges[1:])]
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{name}: {error}") from error
+    last = time >= edges[-2]
+    swing = (differential[last].max() - differential[last].min()) / 2
+    if swing < min_swing:
+        raise ngspice.SimulationError(f"{name}: no oscillation (swing {swing * 1e3:.1f} mV)")
+
+    # Average over whole cycles to keep the ripple out of power and current
+    crossings = rising_crossings(time[last], differential[last])
+    whole = (time >= crossings[0]) & (time <= crossings[-1])
+    span = crossings[-1] - crossings[0]
+
+    def mean(values):
+        return float(np.trapezoid(values[whole], time[whole]) / span)
+
+    supply_current = -mean(current)
+    vdd = mean(supply)
+    return {
+        "band": band, "vint": vint, "vfine": vfine,
+        "freq_hz": settled_frequency(*windows),
+        "freq_last_window_hz": windows[-1],
+        "swing_vpk": float(swing),
+        "tail_vds_v": vdd - mean(top),
+        "supply_ma": supply_current * 1e3,
+        "core_ma": (supply_current - ibias) * 1e3,
+        "power_mw": supply_current * vdd * 1e3,
+        "common_mode_v": mean((tank_p + tank_n) / 2),
+        "vvar_v": mean(bias),
+    }
+
+
+def lock_voltage(voltages, frequencies, target: float = TARGET_HZ) -> float:
+    """Control voltage that gives the target frequency, by linear interpolation."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.shape != frequencies.shape or voltages.size < 2:
+        raise ValueError("need two or more voltage and frequency pairs of equal length")
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequency must rise with the control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"{target:.4g} Hz lies outside {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
+    return float(np.interp(target, frequencies, voltages))
+
+
+def band_ranges(table: dict[int, dict[float, float]]) -> dict[int, tuple[float, float]]:
+    """Lowest and highest frequency of each band over its control points."""
+    return {band: (min(points.values()), max(points.values())) for band, points in table.items()}
+
+
+def least_overlap(table: dict[int, dict[float, float]]) -> float:
+    """Least overlap of adjacent bands, band b's top against band b+1's bottom."""
+    ranges = band_ranges(table)
+    bands = sorted(ranges)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise ValueError("need two or more consecutive bands")
+    return min(ranges[b][1] - ranges[b + 1][0] for b in bands[:-1])
+
+
+def band_steps(table: dict[int, dict[float, float]], vint: float = VINT_MID) -> np.ndarray:
+    """Frequency step from each band to the next at one control voltage."""
+    bands = sorted(table)
+    return np.array([table[b + 1][vint] - table[b][vint] for b in bands[:-1]])
+
+
+def reach_ratios(table: dict[int, dict[float, float]], low: float = 0.3, mid: float = VINT_MID,
+                 high: float = 0.9) -> tuple[float, float]:
+    """Least reach of each half of vint in any band, against the largest band step."""
+    largest = band_steps(table, mid).max()
+    if largest <= 0:
+        raise ValueError("bands do not rise with the band code")
+    lower = min(points[mid] - points[low] for points in table.values())
+    upper = min(points[high] - points[mid] for points in table.values())
+    return lower / largest, upper / largest
+
+
+def gain_curve(voltages, frequencies) -> tuple[np.ndarray, np.ndarray]:
+    """Gain in Hz/V between neighbouring points, at the midpoint voltages."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    return (voltages[1:] + voltages[:-1]) / 2, np.diff(frequencies) / np.diff(voltages)
+
+
+def choose_band(table: dict[int, dict[float, float]], target: float = TARGET_HZ,
+                vint: float = VINT_MID) -> int:
+    """Band whose frequency at mid-range vint is nearest the target."""
+    return min(table, key=lambda band: abs(table[band][vint] - target))
