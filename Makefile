@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test lock sweeps vco-sizes signoff clean
+.PHONY: all netlists test lock sweeps vco-sizes crossings signoff clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ sweeps:
 # GA sizing of the oscillator, written to spice/qpll_vco_sizes.spice
 vco-sizes:
 	$(PYTHON) -m qpll.vco_sizes
+
+# Block benches at the crossings of the corner ranges, written to doc/crossings.md
+crossings: netlists
+	$(PYTHON) benches/crossings.py
 
 signoff: netlists
 	signoff run signoff/qpll.toml
