@@ -1,0 +1,74 @@
+# Temperature drift after lock
+
+Calibration picks a band and leaves vint near the voltage that gives 4.8 GHz. Once the loop is locked, the band and trim codes never change, so only vint (the main varactor, 0.3 to 0.9 V) can follow the oscillator as the die warms or cools. The window comparator asserts vint_low below 0.35 V and vint_high above 0.85 V, and either one reports loss of lock. The clock must hold over the whole range of -40 to 125 °C, whichever end the part was calibrated at.
+
+## Method
+The drift bench (benches/drift.py) simulates qpll_vco with qpll_coil and its own qpll_bias at the process, supply and passives of the sign-off corner, and overrides the temperature with a `.temp` line placed after the corner header. ngspice honours the later `.temp` line, while an `.option temp` line would lose to the header. Every run log is checked for the temperature that ngspice reports ("Doing analysis at TEMP"), and the run stops with an error if it differs.
+
+For each end of the range the bench does what the calibration does:
+
+1. It finds the two bands on either side of 4.8 GHz at vint = 0.6 V and keeps the nearer one.
+2. It finds the lock vint by secant steps in vint with linear interpolation between the nearest points.
+3. It holds the band and finds the vint that gives 4.8 GHz at the other end of the range. A value outside 0.3 to 0.9 V is extrapolated from the two end points and flagged on a comment line.
+
+Three extra runs with ideal bias sources (50 µA into ibias_vco and a fixed vvar) at the cold lock point split the drift into three parts. The tank part is the drift at fixed bias. The vvar part is the measured vvar gain (a 0.1 V step at 125 °C) times the change of vvar. The tail part is the rest, which comes from the temperature coefficient of ibias_vco. A corner takes 15 or 16 oscillator runs of about 20 s each, two at a time.
+
+Run it with:
+
+```
+source .venv/bin/activate
+make build/netlists/qpll_vco.spice build/netlists/qpll_bias.spice
+signoff sim signoff/qpll.toml drift --corner tt --out build/signoff/drift_tt
+```
+
+## Figures
+
+| Figure | Meaning |
+|--------|---------|
+| vint_cold_cal_v, band_cold_cal | lock vint and band of a calibration at -40 °C |
+| vint_cold_cal_at_hot_v | vint that holds 4.8 GHz at 125 °C in that band |
+| vint_hot_cal_v, band_hot_cal | lock vint and band of a calibration at 125 °C |
+| vint_hot_cal_at_cold_v | vint that holds 4.8 GHz at -40 °C in that band |
+| drift_mhz_per_c | frequency drift per degree at the cold codes and lock vint |
+| drift_total_mhz, drift_from_tail_mhz, drift_from_tank_mhz, drift_from_vvar_mhz | drift from -40 to 125 °C and its parts |
+| vvar_cold_v, vvar_hot_v | vvar from qpll_bias at each end |
+| supply_cold_ma, supply_hot_ma | oscillator supply current with qpll_bias at each end |
+| vvar_gain_mhz_per_v | frequency change per volt of vvar at 125 °C |
+| vvar_tc_needed_mv_per_c | vvar slope that alone would cancel the drift (linear estimate) |
+| window_margin_mv | least distance of the four vint values inside 0.35 to 0.85 V, negative outside |
+
+The case holds when window_margin_mv is zero or more.
+
+## Results
+Schematic simulation (netlists built from cells/*.sch), runs in build/signoff/drift_<corner>.
+
+| Figure | tt | slow | fast |
+|--------|----|------|------|
+| band_cold_cal | 5 | 1 | 10 |
+| vint_cold_cal_v | 0.542 | 0.596 | 0.668 |
+| vint_cold_cal_at_hot_v | 2.14 | 2.26 | 2.29 |
+| band_hot_cal | 11 | 6 | 15 |
+| vint_hot_cal_v | 0.603 | 0.580 | 1.10 |
+| vint_hot_cal_at_cold_v | -0.58 | -0.27 | -0.46 |
+| drift_mhz_per_c | -1.48 | -1.28 | -1.51 |
+| drift_total_mhz | -244 | -212 | -250 |
+| drift_from_tail_mhz | -153 | -130 | -156 |
+| drift_from_tank_mhz | -81 | -84 | -71 |
+| drift_from_vvar_mhz | -10.6 | 1.8 | -23.3 |
+| vvar_cold_v, vvar_hot_v | 1.029, 1.045 | 1.007, 1.004 | 1.054, 1.088 |
+| supply_cold_ma, supply_hot_ma | 2.44, 3.81 | 1.94, 2.96 | 3.07, 4.78 |
+| vvar_gain_mhz_per_v | -676 | -615 | -694 |
+| vvar_tc_needed_mv_per_c | -2.10 | -2.11 | -1.98 |
+| window_margin_mv | -1287 | -1414 | -1438 |
+
+The case fails at every corner. The oscillator falls by 210 to 250 MHz from -40 to 125 °C, about five band steps, while vint moves the frequency by only 45 to 75 MHz from 0.6 V to either end of its range. At fast even band 15 reaches only 4.766 GHz at vint = 0.9 V and 125 °C, so a calibration at 125 °C already fails there (its lock vint of 1.10 V is extrapolated).
+
+## Cause and proposed fix
+Most of the drift comes from the tail current. The constant-gm reference in qpll_bias raises ibias_vco with temperature, so the oscillator current grows by about half from -40 to 125 °C and the larger swing lowers the frequency. The tank and varactors at a fixed bias add about -80 MHz. vvar does not follow the varactor threshold. It changes by -3 to +34 mV over the range instead of falling, because its diode runs at a current density near its zero-temperature-coefficient point and its current rises with temperature.
+
+To hold lock over the range, you need both of these changes in qpll_bias:
+
+1. A temperature-stable ibias_vco (for example a bandgap voltage over rppd) or an amplitude loop on the tail. This removes the tail part.
+2. A vvar that falls by about 0.7 mV/°C, from a diode biased in weak inversion, which cancels the tank part through the vvar gain.
+
+The residual after both changes must stay within the reach of vint from its lock point to the nearer window edge. With a main varactor gain of about 150 MHz/V, that is about 35 MHz when the lock point sits at 0.6 V and about 15 MHz when it sits half a band step away.
