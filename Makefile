@@ -24,7 +24,7 @@ test: netlists
 
 # Typical transistor lock run: prints its figures and writes doc/lock_transient.png
 lock: netlists
-	signoff sim signoff/qpll.toml loop --corner tt
+	QPLL_PLOT_TO=doc/lock_transient.png signoff sim signoff/qpll.toml loop --corner tt
 
 # Device sweeps behind the EKV and varactor fits
 sweeps:
