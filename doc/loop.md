@@ -46,17 +46,8 @@ Note that ngspice cannot preset the internal nodes of the PDK's OSDI devices, so
 
 When the environment variable `QPLL_PLOT_TO` holds a path relative to the project root, the bench also copies its figure there. `make lock` sets it to `doc/lock_transient.png`.
 
-## Lock transient figure
+## Status
 
-`doc/lock_transient.png` shows vint and vfine against time (top) and the PFD phase error of each reference cycle (bottom) from the transistor run at typical. The title names the corner and the band.
+The behavioural run locks: `ngspice -b benches/loop_behavioural.sp` printed phase_error_ps = 4.08 and initial_error_ps = 123.4 (behavioural model, 1 µs at 4 ps, about 9 s of CPU).
 
-## Results
-
-| Run | Blocks | Length | phase_error_ps | initial_error_ps | CPU |
-|---|---|---|---|---|---|
-| `benches/loop_behavioural.sp` | behavioural | 1 µs | 4.08 | 123.4 | about 9 s |
-| `loop` bench deck, scratch (tt, band 8, vint 0.7066 V) | transistors | 100 ns | 1968 (no lock) | 125.0 | 595 s wall |
-| `loop` bench deck, scratch (tt, band 13, vint 0.6435 V) | transistors | 300 ns | not extracted, pairing ambiguous at edge 29 | 125 | about 25 min wall |
-
-The transistor loop does not lock yet at typical. The first run used a lock point from the oscillator alone, which is 190 MHz off inside the IP. The second used the in-IP lock point, and its feedback edges stopped following the oscillator.
-
+The transistor run does not lock yet, so there is no `doc/lock_transient.png`. A 0.3 µs scratch run of the `loop` deck at tt (band 13, vint 0.6435 V, first PFD error 125 ps, schematic) lost lock because fb_clk ran ahead of the oscillator divided by 32 after div_rst was released. The whole IP costs about 24 ms a step (973 kit instances), so the 0.8 µs run needs about 80 minutes of CPU against the bench's 45. Both are described in the loop notes under `doc/failures/`, and the lock rows stand in `signoff/pending`.
