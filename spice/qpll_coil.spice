@@ -7,7 +7,7 @@
 .param coil_rs={2*3.14159265*4.8e9*coil_l/coil_q}
 
 * series branch, two halves around the centre tap
-l1 tank_p mid {coil_l/2}
+l1 tank_p mid_p {coil_l/2}
 r1 mid_p mid {coil_rs/2}
 l2 mid mid_n {coil_l/2}
 r2 mid_n tank_n {coil_rs/2}

@@ -1,0 +1,106 @@
+# qpll
+
+qpll is the clock IP of a four-lane serial receiver on IHP SG13G2 at 1.2 V. An integer-N charge-pump PLL
+multiplies a 150 MHz reference by 32 to 4.8 GHz in an LC oscillator, and a CML divide-by-two turns that into four
+quadrature phases at 2.4 GHz for the samplers of all four lanes. The loop has a dual path: a proportional pump into
+a resistor drives a fine varactor, and an integral pump into a large capacitor drives the main varactor. The
+oscillator and its tank are sized by a genetic algorithm over kit-legal sizes from analytical device models fitted
+to ngspice sweeps.
+
+```
+ ref_in -> refbuf -> ref_clk -----------------------------------------> qpll_ctrl (not built yet)
+                        |
+                        v
+ fb_clk ----------->  pfd --up/dn--> cp_prop --vfine--+ R 4k to vrest (buffered), Cp 3.3p
+    ^                     \--up/dn--> cp_int  --vint---+ C 20p, window comparator vwin
+    |                                                  v
+    |                         coil (double pi) == vco (4-bit bank, AC-coupled varactors, PMOS tail)
+    |                                                  |  4.8 GHz
+    |                                               vcobuf
+    |                                                  |
+    |                                            qdiv (CML /2)
+    |                                                  |  I, Q, Ib, Qb at 2.4 GHz
+    |                                               qbuf --> four lanes (ck0 ck90 ck180 ck270)
+    |                                                  |
+    +------------------------- div16 (TSPC) <---------+---> presc (7-bit ripple) --> monitor counter
+ bias: constant-gm reference, mirrors, buffered vrest and vmid, vvar, fast start
+```
+
+The design is at its first cut. Every leaf block exists in transistors with its own bench, and the loop is closed on
+behavioural blocks. The loop with every block in transistors does not lock yet (see Status), and the logic, the
+model and the drawn divider come later. `signoff/pending` lists every row that is not met yet and every
+part that is not built, each with its reason, and CI prints it.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project builds against the specification's rows
+(`signoff/qpll.toml`, which includes the locked `signoff/qpll.limits.toml`). Its last line is the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is
+the state of this first cut.
+
+## Quick start
+
+On a fresh machine with the tools and the kit under `$PDK_ROOT`, run the main job, the transistor lock run at
+typical, which prints its figures and writes `doc/lock_transient.png` once it locks (it does not yet, see Status):
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt && make lock
+
+Run the tests (this is the test command that CI calls):
+
+    make test
+
+`bash .ci/run` does what CI does: it installs the packages, builds the netlists, runs the tests, runs
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## Repository
+
+| Path | Holds |
+|---|---|
+| `cells/` | xschem leaf schematics, one block a file, with the reason for each size beside the device |
+| `spice/` | `qpll_top.spice` (the loop with coil, lane loads and estimated wire loads), the coil, the lane load and the generated oscillator sizes |
+| `benches/` | ngspice decks of every block, the command benches (`vco`, `spur`, `power`, `loop`, `drift`) and the behavioural loop |
+| `qpll/` | Python: device sweeps and fits, coil model, oscillator model, genetic algorithm and Pareto front, tuning, spur, quadrature, lock-figure and monitor measurements |
+| `tests/` | pytest, with `tests/cases/` and `tests/fixtures/` |
+| `signoff/` | the configuration, the locked limits copy and `pending` |
+| `doc/` | design review table, oscillator sizing, loop runs, drift case, crossings, design failure notes |
+
+| Make target | Does |
+|---|---|
+| `make netlists` | builds `build/netlists/CELL.spice` from each schematic |
+| `make test` | runs the tests |
+| `make lock` | the transistor lock run at typical, with `doc/lock_transient.png` |
+| `make sweeps` | the device sweeps behind the fits in `qpll/fits/` |
+| `make vco-sizes` | the GA, writing `spice/qpll_vco_sizes.spice` and `doc/vco_pareto.png` |
+| `make crossings` | every block bench at the crossings of the corner ranges, writing `doc/crossings.md` |
+| `make signoff` | `signoff run signoff/qpll.toml` |
+
+The Python packages are numpy, scipy, matplotlib and pytest, all served as named. The behavioural loop
+(`benches/loop_behavioural.sp`) runs in ngspice alone.
+
+## Blocks
+
+Every leaf is an xschem schematic in `cells/`, netlisted with the kit's xschemrc. Each has a bench in `benches/`
+that drives it through a real source impedance with real edges and loads it with its next stage.
+
+| Cell | Function | First cut |
+|---|---|---|
+| qpll_refbuf | reference buffer | two inverters, 44 ps edges at tt |
+| qpll_pfd | tri-state PFD | two dynamic reset flip-flops, NAND reset with about 175 ps of reset pulse at tt |
+| qpll_cp_prop | proportional pump | cascoded current steering, 31 binary units of 5 µA, forced up and down for calibration |
+| qpll_cp_int | integral pump | cascoded current steering, 100 µA, transmission gate to vmid while preset |
+| qpll_vwin | vint window comparator | two comparators at 0.35 and 0.85 V with about 8 mV of hysteresis |
+| qpll_filter | loop filter | 4 kΩ rppd to vrest, 3.3 pF and 20 pF MIM |
+| qpll_vco | LC oscillator without its coil | NMOS and PMOS cross pairs, PMOS tail, AC-coupled main and fine varactors, 4-bit MIM bank; sizes from the GA |
+| qpll_vcobuf | tank isolation | CML buffer |
+| qpll_qdiv | quadrature divide-by-two | two symmetric CML latches in a ring |
+| qpll_qbuf | quadrature buffers | CML-to-CMOS converters with 5 µm² input devices, inverter drivers, fb_tap and mon_tap |
+| qpll_div16 | feedback divider | four TSPC stages with reset |
+| qpll_presc | monitor prescaler | 7-bit ripple counter, enable retimed on mon_tap |
+| qpll_bias | bias | constant-gm reference, mirrors, buffered vrest and vmid, vvar, fast start |
+| qpll_coil | coil (SPICE) | double-pi model, Q from the corner's coil_q |
+| qpll_laneload | lane clock input (SPICE) | an inverter input and its local wire |
+
+qpll_qbuf has one port more than the plan's table, ibias_cml after q_n, because its converters are biased from the
+CML bias line. The oscillator sizing is described in `doc/vco_sizing.md`, the loop runs in `doc/loop.md`, the
+temperature drift case in `doc/drift.md`, the crossings in `doc/crossings.md` and the design review in
+`doc/design_review.rst`. Each design failure met so far has a short note in `doc/failures/`.
