@@ -35,7 +35,8 @@ failing case, its severity, the fix built into the design, and the test or run t
      - serious
      - Both varactors are AC-coupled through MIM and biased from vvar through rppd, vvar tracking the varactor
        threshold.
-     - The ``vco`` bench prints the control voltage of peak Kp and peak Ki at every corner.
+     - The ``vco`` bench prints the control voltage of peak Kp and peak Ki at every corner (0.57 to 0.62 V on the
+       schematic, 0.6 V intended).
    * - 4
      - At minimum length VGS,n + \|VGS,p\| exceeds 1.2 V, so the tail is in triode.
      - serious
@@ -60,7 +61,9 @@ failing case, its severity, the fix built into the design, and the test or run t
      - The transistor loop run is too long for CI at 1.5 to 2 µs a corner.
      - serious
      - One ``loop`` bench a corner, preset at the fitted lock voltage with 100 to 150 ps of error, 0.8 to 1 µs.
-     - The CPU time of the typical ``loop`` run, in the README's results table.
+     - The CPU time of the typical ``loop`` run, in the README's results table. A 100 ns scratch run at tt took
+       595 s (24 ms a step for 973 kit instances), so the 0.8 µs run needs about 80 minutes and the fix does not
+       hold yet. The lock rows stand in ``signoff/pending``.
    * - 8
      - With Kp at 0.55 of nominal k would be 36 and calibration fails, although k = 31 still meets the rows.
      - moderate
@@ -80,5 +83,7 @@ failing case, its severity, the fix built into the design, and the test or run t
      - vvar is made as vrest plus the VGS of a diode-connected NMOS, so it tracks the varactor threshold. The main
        varactor's reach must also hold the drift over -40 to 125 °C and the supply range, on top of half a band
        step.
-     - A case that calibrates at one temperature extreme and checks vint at the other with the codes held
-       (*not yet run*, listed in ``signoff/pending``).
+     - The ``drift`` bench and the project's row drift_window: it calibrates at one temperature extreme and
+       checks vint at the other with the codes held. The case holds on the schematic at every corner (the
+       oscillator falls 212 to 250 MHz from -40 to 125 °C, mostly through the bias current), so the row is
+       listed in ``signoff/pending``.
