@@ -50,4 +50,4 @@ When the environment variable `QPLL_PLOT_TO` holds a path relative to the projec
 
 The behavioural run locks: `ngspice -b benches/loop_behavioural.sp` printed phase_error_ps = 4.08 and initial_error_ps = 123.4 (behavioural model, 1 µs at 4 ps, about 9 s of CPU).
 
-The transistor run does not lock yet, so there is no `doc/lock_transient.png`. A 0.3 µs scratch run of the `loop` deck at tt (band 13, vint 0.6435 V, first PFD error 125 ps, schematic) lost lock because fb_clk ran ahead of the oscillator divided by 32 after div_rst was released. The whole IP costs about 24 ms a step (973 kit instances), so the 0.8 µs run needs about 80 minutes of CPU against the bench's 45. Both are described in the loop notes under `doc/failures/`, and the lock rows stand in `signoff/pending`.
+The transistor run does not lock yet, so there is no `doc/lock_transient.png`. A 0.3 µs scratch run of the `loop` deck at tt (band 13, vint 0.6435 V, first PFD error 125 ps, schematic) lost lock. The note on the feedback chain in `doc/failures/` traces it to the start: the `uic` start from the stored operating point leaves qpll_bias unsettled, which starves fb_tap so that div16 misses six cycles in the first period, and which makes the tuning runs inside the IP read the oscillator about 240 MHz slow, so that band 13 is chosen where band 8 is right. A `.nodeset` start removed both effects in 20 ns runs with the pumps off, and has not been run closed-loop yet. The whole IP costs about 24 ms a step (973 kit instances), so the 0.8 µs run needs about 80 minutes of CPU against the bench's 45. Both are described in the loop notes under `doc/failures/`, and the lock rows stand in `signoff/pending`.
