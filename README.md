@@ -38,6 +38,63 @@ The project needs the `signoff` command, which judges what the project builds ag
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is
 the state of this first cut.
 
+## Results
+
+Every figure here is from the schematic (no block is drawn yet) unless it says model. The row figures come from
+the CI run of `signoff run signoff/qpll.toml` on a clean clone (the run folders `build/signoff/qpll/spec/BENCH/CORNER`),
+with the corners tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V,
+-40 °C, bcs passives, coil Q 12).
+
+| Row | Limit | tt | slow | fast | Bench | Met |
+|---|---|---|---|---|---|---|
+| vco_low, lowest frequency (GHz) | at most 4.68 | 4.540 | 4.540 | 4.513 | vco | yes |
+| vco_high, highest frequency (GHz) | at least 4.92 | 5.313 | 5.426 | 5.190 | vco | yes |
+| vco_overlap, least band overlap (MHz) | at least 5 | 52.0 | 45.9 | 55.8 | vco | yes |
+| ref_spur (dBc) | at most -45 | -64.3 | -59.5 | -66.9 | spur | yes |
+| power, summed block benches (mW) | at most 36 at tt | 23.56 | | | power | yes |
+| monitor_count, count error | at most 1 | 0 | 0 | 0 | presc | yes |
+| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 7.0 | 40.9 | 6.5 | quad | no |
+| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1157 | -1017 | -1515 | drift | no |
+| lock_typical, lock_corners, lock_start | 25 ps, 100 to 1000 ps | | | | loop | no, see Status |
+| loop_pm, loop_bw, jitter, lock_time, agreement | | | | | model | not built |
+| logic_bench, logic_cases, logic_reset, logic_setup, logic_hold, logic_route | | | | | logic, flow | not built |
+
+drift_window is a row of the project's own configuration. It holds the review's case of a part calibrated at one
+temperature extreme and warmed or cooled to the other with the codes held (`doc/drift.md`).
+
+| Other figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Kp at vfine = 0.6 V (MHz/V) | 712 | 777 | 701 | vco bench, CI run |
+| Ki peak, Ki mean over vint 0.3 to 0.9 V, weakest band (MHz/V) | 272, 148 | 287, 146 | 269, 147 | vco bench, CI run |
+| Control voltage of peak Kp, of peak Ki (V) | 0.58, 0.58 | 0.57, 0.56 | 0.61, 0.62 | vco bench, CI run |
+| Each half of vint against the largest band step, lower and upper | 0.87, 0.78 | 0.82, 0.61 | 0.85, 1.09 | vco bench, CI run |
+| Tail VDS (V), core current (mA) | 0.41, 3.13 | 0.32, 2.93 | 0.51, 3.06 | vco bench, CI run |
+| vrest buffer output impedance at 2 MHz (Ω) | 8.7 | 14.6 | 6.1 | `signoff sim signoff/qpll.toml bias` |
+| vrest buffer noise at 1 MHz (nV/√Hz) | 3.5 | 4.6 | 2.9 | bias bench |
+| vrest buffer source and sink current (µA) | 600, 330 | 484, 276 | 600, 324 | bias bench (600 is the end of the sweep) |
+| vrest settling to 1 mV from pd release with fast_start (µs) | 0.54 | 0.66 | 0.45 | bias bench |
+| Behavioural loop, phase error over the last ten cycles, initial error (ps) | 4.08, 123.4 | | | model: `ngspice -b benches/loop_behavioural.sp` |
+| CPU time of the transistor loop | 595 s for 100 ns | | | scratch run of the loop deck at tt, schematic |
+
+The oscillator sizes and the model's figures beside them are in `doc/vco_sizing.md`. Every block bench's figures
+at the four crossings of the corner ranges are in `doc/crossings.md` (`make crossings`, schematic).
+
+## Status
+
+The transistor loop does not lock yet. The loop bench starts the whole IP with `uic` from an operating point that
+ngspice reaches only through its pseudo-transient fallback, and that leaves qpll_bias unsettled. The starved bias
+shrinks fb_tap's swing so that div16 misses six cycles in the first period, and makes the tuning runs inside the
+IP read the oscillator about 240 MHz slow, so the bench picks band 13 where band 8 is right. A `.nodeset` start
+removed both effects in 20 ns runs with the pumps off, but has not been run closed-loop. The whole IP also costs
+about 24 ms a step (973 kit instances), so the 0.8 µs run needs about 80 minutes of CPU against the bench's 45.
+The notes under `doc/failures/` starting with `loop-` give the details.
+
+The quadrature error misses under mismatch at every corner, and badly at slow, where the qbuf converters lose
+swing. The temperature drift case fails because the oscillator falls 120 to 270 MHz from -40 to 125 °C at held
+codes, mostly through the tank and the bias current of the constant-gm core. Both are listed in `signoff/pending`
+with the other open rows and the parts not built yet (the logic, the model, the qdiv layout, the monitor
+self-test, the datasheet and the four faults).
+
 ## Quick start
 
 On a fresh machine with the tools and the kit under `$PDK_ROOT`, run the main job, the transistor lock run at
