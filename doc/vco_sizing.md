@@ -106,7 +106,7 @@ The chosen sizes were run at tt in two ways. A transient deck of qpll_vco and qp
 | Differential swing, band 8 (V peak) | 0.66 | 0.78 |
 | Supply current (mA) | 3.04 | 3.14 |
 
-The schematic figures in this section were made before the coil model's second half of series loss was connected, so the coil's Q was about twice coil_q. After that fix the CI run of `signoff run signoff/qpll.toml` (vco bench, schematic) gave fmin 4.540, 4.540 and 4.513 GHz, fmax 5.313, 5.426 and 5.190 GHz, least overlap 52.0, 45.9 and 55.8 MHz, Kp 712, 777 and 701 MHz/V and a swing of 0.70, 0.65 and 0.68 V peak at tt, slow and fast. Against these, the model's Rp is no longer low and its Kp is close to the schematic's.
+The schematic figures in this section were made before the coil model's second half of series loss was connected, so the coil's Q was about twice coil_q. After that fix the CI run of `signoff run signoff/qpll.toml` (vco bench, schematic) gave fmin 4.540, 4.540 and 4.513 GHz, fmax 5.313, 5.426 and 5.190 GHz, least overlap 52.0, 45.9 and 55.8 MHz, Kp 712, 777 and 701 MHz/V and a swing of 0.70, 0.65 and 0.68 V peak at tt, slow and fast. Against these, the model's swing at tt (0.66 V) is about 6 % low and its Kp (728 MHz/V) about 2 % high.
 
 | Oscillator bench figure (schematic, with qpll_bias) | tt | slow | fast |
 |---|---|---|---|
