@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test lock lock-full sweeps vco-sizes crossings signoff clean
+.PHONY: all venv netlists test lock lock-full model fits logic sweeps vco-sizes crossings signoff clean
 
 all: netlists
 
@@ -44,6 +44,26 @@ lock-full: netlists venv
 	  signoff sim benches/lock-full.toml loop --corner tt
 	test -f build/lock_transient.png
 	mv build/lock_transient.png doc/lock_transient.png
+
+# The model bench at typical: block fits, noise, the controller's cold start, margin, bandwidth and jitter;
+# writes doc/phase_noise.png
+model: netlists venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH QPLL_PLOT_TO=doc/phase_noise.png signoff sim signoff/qpll.toml model --corner tt
+
+# The model's fit at each corner, kept in tests/cases/ for the logic bench, which has no corner of its own.
+# signoff sim exits 1 while a row of the model bench misses, so each corner needs only its fit file.
+fits: netlists venv
+	for corner in tt slow fast; do \
+	  rm -f build/fit_$$corner.json; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH QPLL_FIT_TO=build/fit_$$corner.json \
+	    signoff sim signoff/qpll.toml model --corner $$corner --out build/fits/$$corner; \
+	  test -f build/fit_$$corner.json || exit 1; \
+	  mv build/fit_$$corner.json tests/cases/fit_$$corner.json; \
+	done
+
+# The controller's cocotb bench around the model and its reset test in Icarus
+logic: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/logic.py
 
 # Device sweeps behind the EKV and varactor fits
 sweeps: venv

@@ -13,8 +13,8 @@ from qpll import ngspice, tuning  # noqa: E402
 
 ROOT = ngspice.ROOT
 REPORT = ROOT / "doc" / "crossings.md"
+NOTES = ROOT / "doc" / "failures"
 PROCESSES = 2
-RUN_TIMEOUT_S = 900
 
 BLOCKS = ["refbuf", "pfd", "cp_prop", "cp_int", "vwin", "filter", "bias",
           "vcobuf", "qdiv", "qbuf", "div16", "presc"]
@@ -78,9 +78,40 @@ def exactly(block, figure, value):
     return Check(block, figure, value, value, f"= {value:g}")
 
 
-# Zero and pole limits are those that still leave 60 degrees of margin (zero 40 % high, pole 25 % low)
-NOMINAL_ZERO_KHZ = 0.2e-3 / (2 * 3.14159265 * 4e3 * 20e-12)
-NOMINAL_POLE_MHZ = 1e-6 / (2 * 3.14159265 * 4e3 * 3.3e-12)
+# Loop at the nominal fc of 2.0 MHz: zero fc/5 and pole 6 fc, with the limits that still leave 60 degrees
+# of margin (zero 40 % high, pole 25 % low), and the trim's reach of 0.65 to 2 times the nominal gain
+NOMINAL_FC_MHZ = 2.0
+ZERO_LIMIT_KHZ = 1.4 * 1e3 * NOMINAL_FC_MHZ / 5
+POLE_LIMIT_MHZ = 0.75 * 6 * NOMINAL_FC_MHZ
+
+# The ibias_cml cases of the clock-path benches, by the suffix of their figures
+LINE_CASES = [("bias70", 70), ("bias150", 150)]
+QBUF_CASES = ["bias100", "bias70", "bias150"]
+POWERUP_OUTPUTS = ["vrest", "vmid", "vvar", "vco_gate", "ibias_cp"]
+
+
+def pump_checks(block, current_ua):
+    # Net charge of a 20 ps lead or lag from the real PFD: the right sign, and at least half of 20 ps of 100 uA
+    return [
+        within(block, "iup_ua", current_ua, 0.1, "uA", relative=True),
+        within(block, "idn_ua", current_ua, 0.1, "uA", relative=True),
+        at_most(block, "mismatch_pct", 5, "%"),
+        at_least(block, "compliance_pct", 90, "%"),
+        at_most(block, "off_na", 100, "nA"),
+        at_most(block, "net_charge_max_fc", 5, "fC"),
+        between(block, "pfd_charge_0_fc", -5, 5, "fC"),
+        between(block, "pfd_charge_lead_fc", 1, 10, "fC"),
+        between(block, "pfd_charge_lag_fc", -10, -1, "fC"),
+    ]
+
+
+def qbuf_checks(case):
+    phases = [between("qbuf", f"duty_{phase}_pct_{case}", 45, 55, "%") for phase in ("ck0", "ck90", "ck180", "ck270")]
+    return [at_most("qbuf", f"spacing_error_deg_{case}", 1, "deg")] + phases + [
+        at_most("qbuf", f"rise_ps_{case}", 50, "ps"),
+        exactly("qbuf", f"div16_ok_{case}", 1),
+    ]
+
 
 CHECKS = [
     between("refbuf", "duty_pct", 45, 55, "%"),
@@ -91,20 +122,12 @@ CHECKS = [
     at_most("pfd", "skew_ps", 20, "ps"),
     at_least("pfd", "net_lead_ps", 1, "ps"),
     at_most("pfd", "net_lag_ps", -1, "ps"),
-    within("cp_prop", "iup_ua", 100, 0.1, "uA", relative=True),
-    within("cp_prop", "idn_ua", 100, 0.1, "uA", relative=True),
-    at_most("cp_prop", "mismatch_pct", 5, "%"),
-    at_least("cp_prop", "compliance_pct", 90, "%"),
-    within("cp_prop", "i_lsb_ua", 5, 0.1, "uA", relative=True),
-    within("cp_prop", "i_full_ua", 155, 0.1, "uA", relative=True),
-    within("cp_prop", "cal_up_ua", 100, 0.1, "uA", relative=True),
-    within("cp_prop", "cal_dn_ua", 100, 0.1, "uA", relative=True),
-    at_most("cp_prop", "off_na", 100, "nA"),
-    within("cp_int", "iup_ua", 100, 0.1, "uA", relative=True),
-    within("cp_int", "idn_ua", 100, 0.1, "uA", relative=True),
-    at_most("cp_int", "mismatch_pct", 5, "%"),
-    at_least("cp_int", "compliance_pct", 90, "%"),
-    at_most("cp_int", "off_na", 100, "nA"),
+    *pump_checks("cp_prop", 140),
+    within("cp_prop", "i_lsb_ua", 7, 0.1, "uA", relative=True),
+    within("cp_prop", "i_full_ua", 217, 0.1, "uA", relative=True),
+    within("cp_prop", "cal_up_ua", 21, 0.1, "uA", relative=True),
+    within("cp_prop", "cal_dn_ua", 21, 0.1, "uA", relative=True),
+    *pump_checks("cp_int", 100),
     at_most("cp_int", "preset_error_mv", 10, "mV"),
     within("vwin", "vlo_trip_v", 0.35, 0.02, "V"),
     within("vwin", "vhi_trip_v", 0.85, 0.02, "V"),
@@ -112,9 +135,13 @@ CHECKS = [
     at_least("vwin", "hyst_hi_mv", 0, "mV"),
     at_most("vwin", "delay_ns", 100, "ns"),
     within("filter", "r_fine_ohm", 4000, 0.2, "ohm", relative=True),
-    at_most("filter", "zero_khz", round(1.4 * NOMINAL_ZERO_KHZ), "kHz"),
-    at_least("filter", "pole_mhz", round(0.75 * NOMINAL_POLE_MHZ, 1), "MHz"),
+    at_most("filter", "zero_khz", ZERO_LIMIT_KHZ, "kHz"),
+    at_least("filter", "pole_mhz", POLE_LIMIT_MHZ, "MHz"),
+    between("filter", "fc_mhz", 0.65 * NOMINAL_FC_MHZ, 2 * NOMINAL_FC_MHZ, "MHz"),
     within("bias", "ibias_cp_ua", 30, 0.1, "uA", relative=True),
+    # ibias_cp times an rppd of the filter resistor's size, nominally 30 uA times 4 kohm, at -40 and 125 C
+    within("bias", "ip_r_mv_cold", 120, 0.1, "mV", relative=True),
+    within("bias", "ip_r_mv_hot", 120, 0.1, "mV", relative=True),
     within("bias", "ibias_cml_ua", 150, 0.1, "uA", relative=True),
     within("bias", "ibias_vco_ua", 50, 0.1, "uA", relative=True),
     within("bias", "vrest_v", 0.6, 0.03, "V"),
@@ -125,21 +152,32 @@ CHECKS = [
     at_most("bias", "zout_vmid_ohm_max", 100, "ohm"),
     at_least("bias", "isource_ua", 160, "uA"),
     at_least("bias", "isink_ua", 160, "uA"),
+    at_most("bias", "noise_vrest_nv_1mhz", 5, "nV/√Hz"),
+    # fast_start for 1 us after pd release, then 1 us to settle
+    at_most("bias", "settle_vrest_us", 2, "us"),
+    *[at_most("bias", f"powerup_settle_{output}_us", 2, "us") for output in POWERUP_OUTPUTS],
     at_least("vcobuf", "swing_mv", 200, "mV"),
     at_least("vcobuf", "swing_low_mv", 200, "mV"),
     at_least("vcobuf", "swing_high_mv", 200, "mV"),
     between("vcobuf", "duty_pct", 45, 55, "%"),
+    between("vcobuf", "duty_low_pct", 45, 55, "%"),
+    between("vcobuf", "duty_high_pct", 45, 55, "%"),
+    *[check for case, share in LINE_CASES for check in (
+        within("vcobuf", f"line_{case}_pct", share, 5, "%"),
+        at_least("vcobuf", f"swing_{case}_mv", 200, "mV"),
+        between("vcobuf", f"duty_{case}_pct", 45, 55, "%"),
+    )],
     exactly("qdiv", "f_in_min_ok", 1),
     exactly("qdiv", "f_in_max_ok", 1),
     between("qdiv", "i_q_skew_deg", -1, 1, "deg"),
     at_least("qdiv", "swing_mv", 200, "mV"),
-    at_most("qbuf", "spacing_error_deg", 1, "deg"),
-    within("qbuf", "output_ghz", 2.4, 0.01, "GHz"),
-    between("qbuf", "duty_ck0_pct", 45, 55, "%"),
-    between("qbuf", "duty_ck90_pct", 45, 55, "%"),
-    between("qbuf", "duty_ck180_pct", 45, 55, "%"),
-    between("qbuf", "duty_ck270_pct", 45, 55, "%"),
-    at_most("qbuf", "rise_ps", 50, "ps"),
+    *[check for case, share in LINE_CASES for check in (
+        within("qdiv", f"line_{case}_pct", share, 5, "%"),
+        exactly("qdiv", f"divides_{case}_ok", 1),
+        between("qdiv", f"i_q_skew_{case}_deg", -1, 1, "deg"),
+        at_least("qdiv", f"swing_{case}_mv", 200, "mV"),
+    )],
+    *[check for case in QBUF_CASES for check in qbuf_checks(case)],
     exactly("div16", "div_ratio", 16),
     exactly("div16", "div_ratio_2g6", 16),
     exactly("div16", "fmax_ghz_ok", 1),
@@ -193,7 +231,7 @@ def run_block(block: str, crossing: Crossing, folder: Path, cells: str) -> dict[
 
     # Keep the title line first
     text = "\n".join([deck[0], header(crossing) + cells] + deck[1:]) + "\n"
-    output = ngspice.run(text, folder / crossing.name / block, block, timeout=RUN_TIMEOUT_S)
+    output = ngspice.run(text, folder / crossing.name / block, block)
     return ngspice.figures(output)
 
 
@@ -228,6 +266,11 @@ def cell_text(value, verdict) -> str:
     return text if verdict == "pass" else f"**{text} miss**"
 
 
+def failure_notes(block: str) -> list[str]:
+    notes = sorted(NOTES.glob(f"crossings-{block}.md")) + sorted(NOTES.glob(f"crossings-{block}-*.md"))
+    return [note.read_text().splitlines()[0].lstrip("# ").strip() for note in notes]
+
+
 def write_report(results: dict, errors: dict, verdicts: list, minutes: float) -> None:
     names = [crossing.name for crossing in CROSSINGS]
     lines = [
@@ -239,7 +282,11 @@ def write_report(results: dict, errors: dict, verdicts: list, minutes: float) ->
         "high supply. The specification also asks that each block's bench be run once, outside CI, at the "
         "crossings that its ranges allow. This page records that run. Every block deck is run unchanged with "
         "its own corner header, and the oscillator is run with its bias cell at bands 0 and 15 with vint at "
-        "0.3 and 0.9 V (vfine at 0.6 V).",
+        "0.3 and 0.9 V (vfine at 0.6 V). The vcobuf, qdiv and qbuf benches take their bias from qpll_bias and "
+        "their clock from the oscillator's own tank, so at each crossing their cases at 70 and 150 % are taken "
+        "from the ibias_cml line that the bias cell gives there. The pumps' benches drive ibias_cp with their "
+        "own 10 µA, so the bias cell plays no part in their figures. The noise of vrest is an estimate from "
+        "ngspice's small-signal noise analysis of the kit's device noise.",
         "",
         "| Crossing | Transistors | Supply | Temperature | Resistors and capacitors | coil_q |",
         "|---|---|---|---|---|---|",
@@ -264,14 +311,15 @@ def write_report(results: dict, errors: dict, verdicts: list, minutes: float) ->
         row = [cell_text(value, verdict) for c, _, value, verdict in verdicts if c is check]
         lines.append(f"| {check.block} | {check.figure} | {check.rule} | " + " | ".join(row) + " |")
 
-    # List the figures without a criterion
+    # List the figures without a criterion, leaving out the plain-named repeats of a nominal case
     judged = {(check.block, check.figure) for check in CHECKS}
     recorded = []
     for block in BLOCKS + ["vco"]:
         figures = []
         for crossing in CROSSINGS:
             figures += [name for name in results.get((block, crossing.name), {}) if name not in figures]
-        recorded += [(block, name) for name in figures if (block, name) not in judged]
+        repeats = {name for name in figures if f"{name}_bias100" in figures}
+        recorded += [(block, name) for name in figures if (block, name) not in judged and name not in repeats]
     lines += [
         "",
         "## Recorded figures",
@@ -290,12 +338,14 @@ def write_report(results: dict, errors: dict, verdicts: list, minutes: float) ->
             row.append(("failed" + (f" ({text})" if text else "")) if failed else text)
         lines.append(f"| {block} | {name} | " + " | ".join(row) + " |")
 
-    # List the misses, one line for each block and crossing
-    lines += ["", "## Misses", "", "Each block with a miss has a failure note of its own, named after the crossings.", ""]
+    # List the misses, one line for each block and crossing, and the block's failure notes
+    lines += ["", "## Misses", "", "The failure notes named under each block's misses give their causes.", ""]
     misses = [v for v in verdicts if v[3] != "pass"]
     if not misses:
         lines.append("Every judged figure holds at every crossing.")
     for block in BLOCKS + ["vco"]:
+        if not any(check.block == block for check, _, _, _ in misses):
+            continue
         for crossing in CROSSINGS:
             key = (block, crossing.name)
             found = [(check, value, verdict) for check, name, value, verdict in misses
@@ -310,6 +360,11 @@ def write_report(results: dict, errors: dict, verdicts: list, minutes: float) ->
             parts = [f"{check.figure} {'not printed' if value is None else f'{value:.4g}'} ({check.rule})"
                      for check, value, verdict in found]
             lines.append(f"- {block} at {crossing.name}: " + ", ".join(parts) + ".")
+        titles = failure_notes(block)
+        if titles:
+            lines.append(f"- Failure notes of {block}: " + ", ".join(f'"{title}"' for title in titles) + ".")
+        else:
+            lines.append(f"- No failure note covers {block} at the crossings yet.")
     REPORT.write_text("\n".join(lines) + "\n")
 
 

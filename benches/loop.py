@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """qpll loop at one corner"""
 
+import json
 import os
 import resource
 import shutil
@@ -15,12 +16,13 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from qpll import lockfig, ngspice, tuning  # noqa: E402
+from qpll.model import blocks, cold_start, device_noise, jitter, linear, step  # noqa: E402
+from qpll.model import fit as model_fit  # noqa: E402
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 PTRIM = 20
-BAND_STEP_HZ = 47e6
 
 # settling run
 SETTLE_LAG_S = 120e-12
@@ -39,9 +41,6 @@ FULL_LAG_S = 125e-12
 FULL_STOP_S = 0.8e-6
 MAX_STEP = "4p"
 
-# The operating point of the whole IP converges only with a 10 Gohm shunt on every node and a gmin of
-# 0.1 nS; each draws at most 0.1 nA, against the pumps' 100 uA
-CONVERGENCE = "gmin=1e-10 rshunt=1e10"
 
 TOP = ngspice.ROOT / "spice" / "qpll_top.spice"
 TOP_PORTS = ("vdd 0 ref_in band0 band1 band2 band3 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 "
@@ -52,6 +51,7 @@ SETTLE_WAVES = ["v(ref_clk)", "v(fb_clk)", "v(vint)", "v(vfine)", "v(vrest)"]
 PUMPS = {"xcpint": ("qpll_cp_int", "vint"), "xcpprop": ("qpll_cp_prop", "vfine")}
 PLOT_VARIABLE = "QPLL_PLOT_TO"
 FULL_VARIABLE = "QPLL_LOCK_FULL"
+FIT_VARIABLE = "QPLL_FIT_TO"
 
 
 def corner_vdd() -> float:
@@ -97,6 +97,7 @@ def bias_point(folder: Path, includes: str) -> dict[str, float]:
 {includes}
 vdd_top vdd 0 {{vdd}}
 {tuning.bias_lines(True, 1.0, 50e-6)}
+.options {blocks.CONVERGENCE}
 .control
 op
 echo "vrest_v = $&v(vrest)"
@@ -147,37 +148,27 @@ v{other} {other} 0 dc 0.6
     return table
 
 
-def oscillator_table(folder: Path, includes: str) -> tuple[int, dict[tuple[float, float], float]]:
-    """Lock band and its tuning points, from runs of the oscillator with qpll_bias."""
-    measured: dict[tuple[int, float, float], float] = {}
+def oscillator_table(folder: Path, includes: str) -> tuple[list[float], int, dict[tuple[float, float], float]]:
+    """Every band's centre, the band nearest the target and its tuning points, from runs of the oscillator
+    with qpll_bias."""
+    centres = blocks.band_centres(folder, includes)
+    band = int(np.argmin([abs(value - tuning.TARGET_HZ) for value in centres]))
+    table = {(tuning.VINT_MID, tuning.VFINE_REST): centres[band]}
 
-    def frequency(band: int, vint: float, vfine: float) -> float:
-        if (band, vint, vfine) not in measured:
-            name = f"vco_b{band}_i{vint:.3f}_f{vfine:.3f}".replace(".", "p")
-            point = tuning.run_vco(folder, includes, band, vint, vfine, use_bias_cell=True, name=name)
-            measured[band, vint, vfine] = point["freq_hz"]
-            print(f"vco band {band} vint {vint:.2f} V vfine {vfine:.2f} V: {point['freq_hz'] / 1e9:.4f} GHz",
-                  flush=True)
-        return measured[band, vint, vfine]
+    def frequency(vint: float, vfine: float) -> float:
+        name = f"vco_b{band}_i{vint:.3f}_f{vfine:.3f}".replace(".", "p")
+        point = tuning.run_vco(folder, includes, band, vint, vfine, use_bias_cell=True, name=name)
+        print(f"vco band {band} vint {vint:.2f} V vfine {vfine:.2f} V: {point['freq_hz'] / 1e9:.4f} GHz",
+              flush=True)
+        return point["freq_hz"]
 
-    # step from the middle band by the nominal band step, then by the measured one
-    band, step = 8, BAND_STEP_HZ
-    for _ in range(3):
-        miss = tuning.TARGET_HZ - frequency(band, tuning.VINT_MID, tuning.VFINE_REST)
-        move = max(-band, min(tuning.BANDS - 1 - band, round(miss / step)))
-        if move == 0:
-            break
-        previous = band
-        band += move
-        step = abs(frequency(band, tuning.VINT_MID, tuning.VFINE_REST)
-                   - frequency(previous, tuning.VINT_MID, tuning.VFINE_REST)) / abs(move)
-
-    # tuning points of the lock band, two at a time
-    points = [(vint, tuning.VFINE_REST) for vint in FIT_VINT] + [(tuning.VINT_MID, vf) for vf in FIT_VFINE]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {point: pool.submit(frequency, band, *point) for point in dict.fromkeys(points)}
-        table = {point: job.result() for point, job in jobs.items()}
-    return band, table
+    # tuning points of the lock band
+    points = [(v, tuning.VFINE_REST) for v in FIT_VINT] + [(tuning.VINT_MID, v) for v in FIT_VFINE]
+    points = [point for point in dict.fromkeys(points) if point not in table]
+    with ThreadPoolExecutor(max_workers=blocks.BAND_THREADS) as pool:
+        jobs = {point: pool.submit(frequency, *point) for point in points}
+        table.update({point: job.result() for point, job in jobs.items()})
+    return centres, band, table
 
 
 def polynomial_text(coefficients, variable: str) -> str:
@@ -188,13 +179,25 @@ def polynomial_text(coefficients, variable: str) -> str:
     return text
 
 
+def cubic_through_zero(offsets, changes) -> np.ndarray:
+    """Least-squares cubic with no constant term, highest power first."""
+    offsets = np.asarray(offsets, dtype=float)
+    terms = np.column_stack([offsets ** 3, offsets ** 2, offsets])
+    coefficients = np.linalg.lstsq(terms, np.asarray(changes, dtype=float), rcond=None)[0]
+    return np.append(coefficients, 0.0)
+
+
 def oscillator_fit(table: dict[tuple[float, float], float]) -> dict:
-    """f(vint, vfine) as a cubic in each control voltage about the middle point."""
+    """f(vint, vfine) as a cubic in each control voltage about the middle point.
+
+    Both cubics pass through the middle point, so the sum gives the measured frequency there and the
+    model, which adds the two changes to the band centre, runs on the same curve.
+    """
     middle = table[tuning.VINT_MID, tuning.VFINE_REST]
-    integral = np.polyfit([v - tuning.VINT_MID for v in FIT_VINT],
-                          [table[v, tuning.VFINE_REST] - middle for v in FIT_VINT], 3)
-    fine = np.polyfit([v - tuning.VFINE_REST for v in FIT_VFINE],
-                      [table[tuning.VINT_MID, v] - middle for v in FIT_VFINE], 3)
+    integral = cubic_through_zero([v - tuning.VINT_MID for v in FIT_VINT],
+                                  [table[v, tuning.VFINE_REST] - middle for v in FIT_VINT])
+    fine = cubic_through_zero([v - tuning.VFINE_REST for v in FIT_VFINE],
+                              [table[tuning.VINT_MID, v] - middle for v in FIT_VFINE])
     residual = max([abs(np.polyval(integral, v - tuning.VINT_MID) + middle - table[v, tuning.VFINE_REST])
                     for v in FIT_VINT] + [abs(np.polyval(fine, v - tuning.VFINE_REST) + middle
                                               - table[tuning.VINT_MID, v]) for v in FIT_VFINE])
@@ -247,7 +250,7 @@ xcpprop vdd 0 up upb dn dnb pump_en cal_up cal_dn ptrim0 ptrim1 ptrim2 ptrim3 pt
 xcpint vdd 0 up upb dn dnb pump_en int_preset vmid ibias_cp vint qpll_cp_int
 xfilter vdd 0 vfine vint vrest qpll_filter
 xvwin vdd 0 vint vwin_lo vwin_hi ibias_cp vint_low vint_high qpll_vwin
-{bias_receivers()}
+{blocks.bias_receivers()}
 * wire loads as in the top level
 cwref ref_clk 0 50f
 cwfb fb_clk 0 30f
@@ -297,18 +300,6 @@ set wr_vecnames
 wrdata settle.txt {" ".join(SETTLE_WAVES)}
 .endc
 .end
-"""
-
-
-def bias_receivers() -> str:
-    """The CML blocks' input diodes on ibias_cml and the wire of each bias line; the tail gate on ibias_vco
-    draws no current."""
-    return """xcml0 ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
-xcml1 ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
-xcml2 ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
-cwicml ibias_cml 0 80f
-cwivco ibias_vco 0 80f
-cwvar vvar 0 60f
 """
 
 
@@ -386,15 +377,18 @@ echo "latency_s = $&latency"
 
 def loop_deck(includes: str, band: int, vint: float, reference_delay: float, stop: float,
               state: dict[str, float] | None = None, probes: tuple[str, ...] = (),
-              pumps_on: float | None = None) -> str:
+              pumps_on: float | None = None, guess: dict[str, float] | None = None) -> str:
     """The whole IP with preset codes, the divider released at RELEASE_S.
 
-    Without state the deck stops at its operating point and prints every node. With state it starts
-    from a real operating point that ngspice solves from those voltages as nodesets.
+    Without state the deck stops at its operating point and prints every node; a guess (the
+    operating point at a nearby vint) is given to ngspice as nodesets. With state it starts from a
+    real operating point that ngspice solves from those voltages as nodesets.
     """
     if state is None:
-        analysis = f""".ic v(xtop.vint)={vint:.4f}
-.options {CONVERGENCE}
+        guesses = "".join(f".nodeset v({node})={value:.6e}\n" for node, value in (guess or {}).items()
+                          if node not in ("xtop.vint", "xtop.vfine"))
+        analysis = f"""{guesses}.ic v(xtop.vint)={vint:.4f}
+.options {blocks.CONVERGENCE}
 .control
 op
 set width=200
@@ -406,7 +400,7 @@ print all > state.txt
         saved = " ".join(WAVES + list(probes))
         analysis = f"""{nodesets}
 .ic v(xtop.vint)={vint:.5f}
-.options method=trap {CONVERGENCE}
+.options method=trap {blocks.CONVERGENCE}
 .control
 save {saved}
 tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}
@@ -443,9 +437,14 @@ ikick_div xtop.i_n xtop.i_p pulse(0 500u 2n 20p 20p 100p 1)
 """
 
 
-def operating_point(folder: Path, includes: str, band: int, vint: float) -> dict[str, float]:
-    """Every node voltage of the whole IP, the divider in reset and the reference low."""
-    ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9), folder / "op", "op")
+def operating_point(folder: Path, includes: str, band: int, vint: float,
+                    guess: dict[str, float] | None = None) -> dict[str, float]:
+    """Every node voltage of the whole IP, the divider in reset and the reference low.
+
+    A guess, the operating point at a nearby vint, starts the solution there: at tt the whole IP's
+    operating point at vint 0.578 V does not converge from ngspice's own start.
+    """
+    ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / "op", "op")
     state = {}
     for line in (folder / "op" / "state.txt").read_text().splitlines():
         words = line.split()
@@ -496,7 +495,7 @@ def in_lock_start(folder: Path, includes: str, band: int, vint: float, vdd: floa
     fitted_offset = frequency - tuning.TARGET_HZ
     if abs(fitted_offset) > LOCK_TOLERANCE_HZ:
         vint -= fitted_offset / ki
-        state = operating_point(folder, includes, band, vint)
+        state = operating_point(folder, includes, band, vint, guess=state)
         frequency, second_fb = start_run(folder, "restart", includes, band, vint, vdd, state)
     return {"state": state, "vint": vint, "second_fb": second_fb, "fitted_offset_hz": fitted_offset,
             "offset_hz": frequency - tuning.TARGET_HZ}
@@ -575,36 +574,144 @@ def lock_full(folder: Path, includes: str, vdd: float, band: int, vint: float, k
     print(f"full_cpu_s = {cpu_seconds() - before:.1f}")
 
 
-def main() -> int:
-    folder = ngspice.work_folder()
-    includes = ngspice.signoff_includes()
-    vdd = corner_vdd()
+def corner_temperature_includes(folder: Path, temp_c: float) -> str:
+    """The corner's includes with its temperature replaced."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+    lines = [line for line in header if not line.lower().startswith(".temp")]
+    if len(lines) != len(header) - 1:
+        raise ngspice.SimulationError("the corner header holds no single .temp line")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines + [f".temp {temp_c:g}"]) + "\n")
+    return f".include {path}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
 
-    # reference latency and the feedback divider's delay from its bench
-    latency = reference_latency(folder, includes)
-    div16 = bench_figures("div16", folder / "blocks", includes)
-    delays = {"reference_s": latency, "divider_s": div16["delay_ps"] * 1e-12}
-    print(f"reference latency {latency * 1e12:.1f} ps, div16 delay {div16['delay_ps']:.1f} ps", flush=True)
 
-    # lock band and tuning of the oscillator at this corner
-    band, table = oscillator_table(folder / "vco", includes)
-    fit = oscillator_fit(table)
+def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int | None = None,
+              centres: list[float] | None = None) -> dict:
+    """The loop model's fit from block runs at one corner and temperature.
+
+    Without a band the oscillator is run in every band and the band nearest the target is fitted. With a
+    band (a case whose codes are held) only that band is run, and the other bands' centres are moved by
+    its measured ratio, which the model only uses if it leaves that band.
+    """
+    held = band is not None
+    if not held:
+        centres, band, table = oscillator_table(folder / "vco", includes)
+    else:
+        table = held_band_table(folder / "vco", includes, band)
+        ratio = table[tuning.VINT_MID, tuning.VFINE_REST] / centres[band]
+        centres = [value * ratio for value in centres]
+    oscillator = oscillator_fit(table)
     bias = bias_point(folder, includes)
-    vint = fitted_lock_voltage(fit, bias["vrest_v"])
-    kp = float(np.polyval(np.polyder(fit["fine"]), bias["vrest_v"] - tuning.VFINE_REST))
-    ki = float(np.polyval(np.polyder(fit["integral"]), vint - tuning.VINT_MID))
+    try:
+        vint = fitted_lock_voltage(oscillator, bias["vrest_v"])
+    except ValueError:
+        # A held band that no longer reaches the target is fitted at the end of vint it rests on
+        if not held:
+            raise
+        reach = [fitted_frequency(oscillator, v, bias["vrest_v"]) for v in FIT_VINT]
+        vint = FIT_VINT[0] if min(reach) > tuning.TARGET_HZ else FIT_VINT[-1]
+        print(f"band {band} spans {min(reach) / 1e9:.4f} to {max(reach) / 1e9:.4f} GHz, short of the target; "
+              f"its pumps are fitted at vint {vint} V", flush=True)
     print(f"lock band {band}, vint {vint:.4f} V at vrest {bias['vrest_v']:.4f} V, fit residual "
-          f"{fit['residual_hz'] / 1e6:.2f} MHz, Kp {kp / 1e6:.0f} MHz/V, Ki {ki / 1e6:.0f} MHz/V", flush=True)
-    charge = varactor_charge(folder, includes, band, bias["vvar_v"])
+          f"{oscillator['residual_hz'] / 1e6:.2f} MHz", flush=True)
+
+    # detector, pumps, filter, bias and dividers side by side
+    with ThreadPoolExecutor(max_workers=blocks.BAND_THREADS) as pool:
+        jobs = {
+            "latency": pool.submit(reference_latency, folder, includes),
+            "div16": pool.submit(bench_figures, "div16", folder / "blocks", includes),
+            "bias": pool.submit(bench_figures, "bias", folder / "blocks", includes),
+            "filter": pool.submit(blocks.filter_fit, folder / "blocks", includes),
+            "zout": pool.submit(blocks.rest_output_ohm, folder / "blocks", includes),
+            "charge": pool.submit(varactor_charge, folder, includes, band, bias["vvar_v"]),
+            "pumps": pool.submit(blocks.pump_fit, folder / "pumps", includes, bias["vrest_v"], vint),
+        }
+        found = {name: job.result() for name, job in jobs.items()}
+    pumps, charge = found["pumps"], found["charge"]
+    print(f"reference latency {found['latency'] * 1e12:.1f} ps, div16 delay {found['div16']['delay_ps']:.1f} ps, "
+          f"vrest buffer {found['zout']:.1f} ohm at 1 MHz", flush=True)
+
+    fit = {
+        "generated_by": "benches/loop.py (make fits) from block runs of the schematic netlists",
+        "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+        "source": "schematic",
+        "temp_c": temp_c,
+        "vdd_v": vdd,
+        "reference_hz": REFERENCE_HZ,
+        "divide": DIVIDE,
+        "oscillator": {
+            "band_centre_hz": [float(value) for value in centres],
+            "fit_band": band,
+            "vint_mid_v": tuning.VINT_MID,
+            "vfine_rest_v": tuning.VFINE_REST,
+            "integral_hz": [float(value) for value in oscillator["integral"]],
+            "fine_hz": [float(value) for value in oscillator["fine"]],
+            "vint_range_v": [FIT_VINT[0], FIT_VINT[-1]],
+            "vfine_range_v": [FIT_VFINE[0], FIT_VFINE[-1]],
+        },
+        "pumps": {key: pumps[key] for key in ("prop_bit_up_a", "prop_bit_dn_a", "int_up_a", "int_dn_a",
+                                              "charge_error_s", "prop_charge_c", "int_charge_c")},
+        "pfd": {"reset_pulse_s": pumps["reset_pulse_s"]},
+        "delays": {"reference_s": found["latency"], "divider_s": found["div16"]["delay_ps"] * 1e-12},
+        "filter": {
+            "r_ohm": found["filter"]["r_ohm"],
+            "cp_f": found["filter"]["cp_f"],
+            "c_f": found["filter"]["c_f"],
+            "fine_varactor": {"volts": charge["volts"].tolist(), "farad": (charge["vfine"] * 1e-15).tolist()},
+            "int_varactor": {"volts": charge["volts"].tolist(), "farad": (charge["vint"] * 1e-15).tolist()},
+            "rest_v": bias["vrest_v"],
+            "rest_out_ohm": found["zout"],
+            "mid_v": pumps["bias"]["vmid_v"],
+            "preset_ohm": pumps["preset_ohm"],
+        },
+        "window": {"low_v": pumps["bias"]["vwin_lo_v"], "high_v": pumps["bias"]["vwin_hi_v"]},
+        "bias": {"settle_s": blocks.bias_settle_s(found["bias"])},
+        "noise": [],
+    }
+    return {"fit": fit, "table": table, "oscillator": oscillator, "vint": vint, "charge": charge,
+            "bias": bias, "latency": found["latency"]}
+
+
+def held_band_table(folder: Path, includes: str, band: int) -> dict[tuple[float, float], float]:
+    """Tuning points of one band."""
+    def frequency(vint: float, vfine: float) -> float:
+        name = f"vco_b{band}_i{vint:.3f}_f{vfine:.3f}".replace(".", "p")
+        return tuning.run_vco(folder, includes, band, vint, vfine, use_bias_cell=True, name=name)["freq_hz"]
+
+    points = list(dict.fromkeys([(v, tuning.VFINE_REST) for v in FIT_VINT] + [(tuning.VINT_MID, v) for v in FIT_VFINE]))
+    with ThreadPoolExecutor(max_workers=blocks.BAND_THREADS) as pool:
+        jobs = {point: pool.submit(frequency, *point) for point in points}
+        return {point: job.result() for point, job in jobs.items()}
+
+
+def write_fit(folder: Path, fit: dict, name: str = "fit.json") -> Path:
+    path = folder / name
+    path.write_text(json.dumps(fit, indent=1) + "\n")
+    return path
+
+
+def loop_bench(folder: Path, includes: str, vdd: float) -> int:
+    """Block fits, the settling run, the ten-cycle runs and the model on the settling run's step."""
+    corner = block_fit(folder, includes, vdd, corner_temperature())
+    fit, oscillator, vint, charge = corner["fit"], corner["oscillator"], corner["vint"], corner["charge"]
+    band = fit["oscillator"]["fit_band"]
+    bias = corner["bias"]
+    delays = fit["delays"]
+    fit_path = write_fit(folder, fit)
+    kp = float(np.polyval(np.polyder(oscillator["fine"]), bias["vrest_v"] - tuning.VFINE_REST))
+    ki = float(np.polyval(np.polyder(oscillator["integral"]), vint - tuning.VINT_MID))
+    print(f"Kp {kp / 1e6:.0f} MHz/V, Ki {ki / 1e6:.0f} MHz/V", flush=True)
 
     if os.environ.get(FULL_VARIABLE):
-        lock_full(folder, includes, vdd, band, vint, ki, latency)
+        lock_full(folder, includes, vdd, band, vint, ki, corner["latency"])
         return 0
 
     # settling run and the ten-cycle runs side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, folder, includes, vdd, band, fit, charge, vint, delays)
-        ten_job = pool.submit(ten_cycle_runs, folder, includes, vdd, band, vint, ki, latency)
+        settle_job = pool.submit(settling_run, folder, includes, vdd, band, oscillator, charge, vint,
+                                 {"reference_s": delays["reference_s"], "divider_s": delays["divider_s"]})
+        ten_job = pool.submit(ten_cycle_runs, folder, includes, vdd, band, vint, ki, corner["latency"])
         settle = settle_job.result()
         ten = ten_job.result()
 
@@ -614,9 +721,17 @@ def main() -> int:
                       f"qpll settling run, {os.environ.get('SIGNOFF_CORNER', '?')}, band {band} (schematic)")
     print("settling run errors (ps): " + np.array2string(settle["errors_ps"], precision=1), flush=True)
 
+    # model on the same step
+    model = model_fit.load(fit_path)
+    run_errors = np.asarray(settle["errors_ps"]) * 1e-12
+    model_errors = step.phase_step(model, band, PTRIM, vint, bias["vrest_v"], run_errors[0], run_errors.size)
+    print("model errors (ps): " + np.array2string(np.asarray(model_errors) * 1e12, precision=1), flush=True)
+    agreement = step.step_error_pct(model_errors, run_errors)
+
     # settling run
     print(f"phase_error_ps = {settle['phase_error_ps']:.3f}")
     print(f"initial_error_ps = {settle['initial_error_ps']:.3f}")
+    print(f"step_error_pct = {agreement:.2f}")
     print(f"kp_mhz_per_v = {kp / 1e6:.1f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.1f}")
     print(f"lock_band = {band}")
@@ -631,6 +746,100 @@ def main() -> int:
     print(f"ten_cycle_start_offset_mhz = {ten['start']['offset_hz'] / 1e6:.3f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
+
+
+def held_loop(fit, band: int, code: int) -> tuple[linear.Loop, bool]:
+    """The loop at held codes, with vint clamped to its range where the band can no longer reach the target."""
+    try:
+        return linear.loop_after_trim(fit, band, code), True
+    except model_fit.TuningError:
+        reach = [fit.frequency_hz(band, v, fit.filter.rest_v) for v in FIT_VINT]
+        vint = FIT_VINT[0] if min(reach) > fit.target_hz else FIT_VINT[-1]
+        loop = linear.loop_after_trim(fit, band, code, vint=vint)
+        return loop, False
+
+
+def model_bench(folder: Path, includes: str, vdd: float) -> int:
+    """Block fits, device noise, the controller's cold start around the model, and the loop after trim."""
+    temp = corner_temperature()
+    corner = block_fit(folder, includes, vdd, temp)
+    fit = corner["fit"]
+    band = fit["oscillator"]["fit_band"]
+    fit["noise"] = device_noise.noise_sources(folder / "noise", includes, band, corner["vint"],
+                                              corner["bias"]["vrest_v"], temp, fit["pfd"]["reset_pulse_s"], PTRIM)
+    fit_path = write_fit(folder, fit)
+    model = model_fit.load(fit_path)
+    target = os.environ.get(FIT_VARIABLE)
+    if target:
+        shutil.copyfile(fit_path, ngspice.ROOT / target)
+
+    # cold start of qpll_ctrl around the model
+    start = cold_start.run(fit_path, folder / "cold_start")
+    if start["cal_error"] or not start["locked"]:
+        raise ngspice.SimulationError(f"the cold start ended with cal_error {start['cal_error']}, locked "
+                                      f"{start['locked']}")
+    chosen, code = start["band"], start["ptrim"]
+    if chosen != band:
+        print(f"note: the controller chose band {chosen}, the fits are of band {band}; the model scales them",
+              flush=True)
+
+    # loop after trim and its noise
+    loop = linear.loop_after_trim(model, chosen, code)
+    budget = jitter.jitter(model, chosen, code)
+    plot = folder / "phase_noise.png"
+    jitter.plot_phase_noise(plot, budget, os.environ.get("SIGNOFF_CORNER", "?"))
+    target = os.environ.get(PLOT_VARIABLE)
+    if target:
+        shutil.copyfile(plot, ngspice.ROOT / target)
+    for share in budget.shares:
+        print(f"jitter from {share.name}: {share.rms_s * 1e12:.3f} ps rms ({share.variance_pct:.1f} % of the variance)",
+              flush=True)
+
+    # codes held at the other end of the temperature range
+    other = -40.0 if temp > 40 else 125.0
+    held_folder = folder / "held"
+    held_includes = corner_temperature_includes(held_folder, other)
+    held = block_fit(held_folder, held_includes, vdd, other, band=chosen,
+                     centres=fit["oscillator"]["band_centre_hz"])
+    held_model = model_fit.load(write_fit(held_folder, held["fit"]))
+    held_at, in_range = held_loop(held_model, chosen, code)
+    print(f"codes held at {other:g} C: band {chosen}, code {code}, lock vint "
+          f"{'inside' if in_range else 'outside'} its range", flush=True)
+
+    print("estimates from simulated sensitivities and device noise (model)")
+    print(f"pm_deg = {loop.phase_margin_deg():.2f}")
+    print(f"bw_mhz = {loop.unity_gain_hz() / 1e6:.4f}")
+    print(f"closed_loop_3db_mhz = {loop.closed_loop_3db_hz() / 1e6:.4f}")
+    print(f"jitter_ps = {budget.total_s * 1e12:.4f}")
+    print(f"lock_us = {start['lock_us']:.3f}")
+    print(f"cal_band = {chosen}")
+    print(f"trim_code = {code}")
+    print(f"cold_start_cpu_s = {start['cpu_s']:.1f}")
+    print(f"held_temp_c = {other:g}")
+    print(f"held_pm_deg = {held_at.phase_margin_deg():.2f}")
+    print(f"held_bw_mhz = {held_at.unity_gain_hz() / 1e6:.4f}")
+    print(f"held_vint_in_range = {int(in_range)}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+def corner_temperature() -> float:
+    value = os.environ.get("SIGNOFF_TEMP")
+    if not value:
+        raise ngspice.SimulationError("SIGNOFF_TEMP is not set; run this bench through signoff")
+    return float(value)
+
+
+def main() -> int:
+    folder = ngspice.work_folder()
+    includes = ngspice.signoff_includes()
+    vdd = corner_vdd()
+    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if mode == "loop":
+        return loop_bench(folder, includes, vdd)
+    if mode == "model":
+        return model_bench(folder, includes, vdd)
+    raise ValueError(f"unknown mode {mode}; give model or loop")
 
 
 if __name__ == "__main__":

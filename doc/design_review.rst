@@ -21,14 +21,14 @@ failing case, its severity, the fix built into the design, and the test or run t
      - The logic counts falling edges of cnt6 (the carries) and reads cnt[6:0] three reference cycles after the
        window closes.
      - ``tests/test_monitor.py`` (4095, 4096, 4097, 4160, 4164 and the rising-edge slip); the ``presc`` bench with
-       residuals above and below 64 (row monitor_count); the logic bench around the model (*not yet run*).
+       residuals above and below 64 (row monitor_count); the logic bench around the model (case monitor_decoding: eight windows with residuals above and below 64, all exact) and its planted fault ``carry_rising_edge``, which counts on rising edges and fails the bench.
    * - 2
      - An unbuffered RC at vrest carries the proportional current, giving 33° of phase margin at 20 pF and a
        calibration step 1.75 times too large.
      - serious
      - vrest and vmid come from unity-gain buffers after the RC, under 100 Ω from 10 kHz to 20 MHz, ±160 µA.
      - The ``bias`` bench (output impedance at 2 MHz, noise at 1 MHz, current range); loop_pm and loop_bw from the
-       model (*not yet run*).
+       model bench, which fits the vrest buffer's output impedance (7.9 Ω at 1 MHz at tt) into the filter network.
    * - 3
      - With the varactor gate or channel on the tank, the C-V step sits far from 0.6 V and Kp falls below 0.65 of
        nominal.
@@ -50,13 +50,13 @@ failing case, its severity, the fix built into the design, and the test or run t
      - The two bands that bracket the target are measured and the nearer is kept. Each half of vint covers 0.75 of
        the largest band step at the slow corner. A window comparator on vint joins the lock test.
      - The ``vco`` bench prints each half's reach against the largest step (row vco_overlap); the ``vwin`` bench;
-       the logic bench cases and lock_time (*not yet run*).
+       the logic bench cases band_edge_low, band_edge_high and between_bands, and lock_time from the model bench's cold start at every corner.
    * - 6
      - From a cold start vrest reaches 27% of its value after 1 µs, so the band search picks an unreachable band.
      - serious
      - fast_start shorts the filter resistors of vrest and vmid for the first microsecond, and vmid is buffered.
      - The ``bias`` bench prints vrest's settling time to 1 mV from pd release with fast_start; lock_time from the
-       model (*not yet run*).
+       model bench's cold start, which takes the bias settling from the bias bench's power-up case (22.15 µs at every corner, with the controller's bias wait lengthened to cover slow).
    * - 7
      - The transistor loop run is too long for CI at 1.5 to 2 µs a corner.
      - serious
@@ -69,7 +69,7 @@ failing case, its severity, the fix built into the design, and the test or run t
      - moderate
      - k is clamped to 1 to 31 with a flag. Calibration fails on ΔN of 0 or less (checked before the division) or
        below 62.
-     - Logic bench cases with ΔN of 75, 61, 0 and negative (*not yet run*).
+     - Logic bench cases gain_above_minimum (ΔN 51, k clamped to 31), gain_below_minimum (ΔN 42), gain_zero and gain_negative; since finding 14 the smallest ΔN is 47.
    * - 9
      - 0.7° one-sigma spacing error leaves no room for the scatter of a 20-sample estimate.
      - moderate
@@ -131,22 +131,22 @@ same way. The figures below are from the schematic, and each names its bench.
      - The Cp MIM is cut to 1.73 pF, which with the varactor makes 3.28 pF at vrest at tt (``filter`` bench). The ``filter``
        bench is loaded with qpll_vco and computes the pole, the zero and fc from the gains it measures.
      - The ``filter`` bench at every corner; the settling run, whose varactor capacitance comes from AC runs
-       of qpll_vco; loop_pm and loop_bw from the model (*not yet run*).
+       of qpll_vco; loop_pm and loop_bw from the model bench, which fits Cp, C and the varactors' capacitance at every corner, and its planted fault ``cint_unit_on_vfine``, which puts one unit of C on vfine.
    * - 14
      - With 5 µA units the trim sits near its clamp, and the constant-gm pump reference moves Ip R by 1.5 times
        over temperature.
      - serious
      - 7 µA units (k = 20 gives 140 µA), and the pump reference is the filtered supply divider forced across an
        rppd of the filter resistor's width, so ibias_cp times R moves by 1.2% from -40 to 125 °C.
-     - The ``cp_prop`` bench; the temperature sweep of the ``bias`` bench; the model case calibrated at one
-       temperature extreme and the logic bench cases around ΔN = 47 (*not yet run*).
+     - The ``cp_prop`` bench; the temperature sweep of the ``bias`` bench; the model bench's case calibrated at one
+       temperature extreme and run at the other with the codes held (its margin and bandwidth stay within the rows, but the band no longer reaches 4.8 GHz, as finding 18 says), and the logic bench cases at ΔN 51 and 42.
    * - 15
      - The tail mirror gate and vvar carry unfiltered bias noise into the oscillator.
      - serious
      - The tail's mirror diode sits in qpll_bias behind an 80 kΩ and 20 pF low-pass (about 100 kHz), and vvar
        behind 1.6 MΩ and 5 pF (about 20 kHz). fast_start shorts both resistors. At 1 MHz the noise fell from
        86.9 to 8.75 nV/√Hz on the tail gate and from 27.8 to 1.46 nV/√Hz on vvar (scratch noise runs at tt).
-     - The noise figures of the ``bias`` bench; the jitter row from the model (*not yet run*).
+     - The noise figures of the ``bias`` bench; the jitter row from the model bench, which prints each source's share. The tail gate line is still the largest source at tt, and the oscillator's free-running phase noise misses the plan (listed in ``signoff/pending``).
    * - 16
      - The buffer and quadrature benches fed ideal currents and an ideal sine, which hid the bias that broke the
        loop.
@@ -167,4 +167,4 @@ same way. The figures below are from the schematic, and each names its bench.
      - serious
      - Not fixed yet. The tail current still comes from the constant-gm core (the tail supply current moves
        from 2.38 to 3.80 mA over the range at tt), and vvar does not track the varactor's C-V centre.
-     - The ``drift`` bench and the row drift_window (margin -1350 mV at tt), listed in ``signoff/pending``.
+     - The ``drift`` bench and the row drift_window (margin -1350 mV at tt on the committed cells; a trial rework of the tail and vvar lines reached -418, -440 and -192 mV at tt, slow and fast), listed in ``signoff/pending``; the model bench's held-codes case.

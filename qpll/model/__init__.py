@@ -1,0 +1,1 @@
+"""qpll loop model: fit, plant, linear loop, jitter and phase step."""

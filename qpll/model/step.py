@@ -1,0 +1,50 @@
+"""Phase-step response of the model."""
+
+import numpy as np
+
+from qpll.model.fit import Fit
+from qpll.model.plant import CONTROLS, Plant
+
+MINIMUM_COMMON_CYCLES = 10
+SPARE_CYCLES = 10
+
+
+class StepError(ValueError):
+    pass
+
+
+def phase_step(fit: Fit, band: int, ptrim: int, vint: float, vfine: float, initial_error_s: float,
+               cycles: int) -> np.ndarray:
+    """PFD error (s, fb minus ref) of each reference cycle after a phase step from frequency lock, the pumps
+    on and the codes held."""
+    if cycles < 1:
+        raise StepError(f"cycles must be at least 1, got {cycles}")
+    plant = Plant.in_lock(fit, band, ptrim, vint, vfine, initial_error_s)
+    controls = dict.fromkeys(CONTROLS, 0)
+    controls.update(band=band, ptrim=ptrim, pump_en=1)
+    while len(plant.errors_s) < cycles:
+        if plant.cycle >= cycles + SPARE_CYCLES:
+            raise StepError(f"{len(plant.errors_s)} detector cycles in {plant.cycle} reference cycles: the loop "
+                            f"slipped")
+        plant.step(controls)
+    return np.array(plant.errors_s[:cycles])
+
+
+def step_error_pct(model_errors, run_errors) -> float:
+    """100 max |model - run| / |run[0]| over the cycles both hold."""
+    model = np.asarray(model_errors, dtype=float)
+    run = np.asarray(run_errors, dtype=float)
+    if model.ndim != 1 or run.ndim != 1:
+        raise StepError("errors must be vectors")
+    if model.size == 0 or run.size == 0:
+        raise StepError(f"an empty error list ({model.size} model, {run.size} run)")
+    common = min(model.size, run.size)
+    if common < MINIMUM_COMMON_CYCLES:
+        raise StepError(f"only {common} common cycles ({model.size} model, {run.size} run), "
+                        f"{MINIMUM_COMMON_CYCLES} needed")
+    model, run = model[:common], run[:common]
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(run))):
+        raise StepError("an error is not finite")
+    if run[0] == 0:
+        raise StepError("the run's first error is zero, so there is no step to scale by")
+    return float(100 * np.max(np.abs(model - run)) / abs(run[0]))

@@ -8,7 +8,7 @@ oscillator and its tank are sized by a genetic algorithm over kit-legal sizes fr
 to ngspice sweeps.
 
 ```
- ref_in -> refbuf -> ref_clk -----------------------------------------> qpll_ctrl (not built yet)
+ ref_in -> refbuf -> ref_clk -----------------------------------------> qpll_ctrl (SystemVerilog)
                         |
                         v
  fb_clk ----------->  pfd --up/dn--> cp_prop --vfine--+ R 4k to vrest (buffered), Cp 1.73p
@@ -29,9 +29,12 @@ to ngspice sweeps.
 
 Every leaf block exists in transistors with its own bench. The loop is judged on transistors at every corner by
 two runs of the `loop` bench: a settling run with the loop's transistor blocks around an oscillator and dividers
-fitted at that corner, and ten reference cycles of the whole IP started in lock (see `doc/loop.md`). The logic,
-the edge-by-edge model and the drawn divider are not built yet. `signoff/pending` lists every row that is not
-met yet and every part that is not built, each with its reason, and CI prints it.
+fitted at that corner, and ten reference cycles of the whole IP started in lock (see `doc/loop.md`). An
+edge-by-edge model of the loop, fitted at each corner to runs of the blocks, gives the phase margin, bandwidth,
+jitter and lock time (`doc/model.md`), and the controller `qpll_ctrl` (`rtl/`) calibrates and watches the loop
+around that model in Icarus under cocotb (`doc/qpll_ctrl.md`). The drawn divider and the logic's place-and-route
+flow are not built yet. `signoff/pending` lists every row that is not met yet and every part that is not built,
+each with its reason, and CI prints it.
 
 ## Sign-off
 
@@ -42,35 +45,51 @@ the state of this first cut.
 
 ## Results
 
-Every figure here is from the schematic (no block is drawn yet) unless it says model. The row figures come from
-the CI runs of `signoff run signoff/qpll.toml` on clean clones (run folders `build/signoff/qpll/spec/BENCH/CORNER`),
-with the corners tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V,
--40 °C, bcs passives, coil Q 12). Run A is commit 05f91be and run B is commit 1fae170. They differ in the
-time-outs, the spur bench's cell list (in run A the spur bench lacked qpll_vcobuf and failed, and the power bench
-timed out), the vco bench's point set (the same figures from the same points) and the quad bench's step (see the
-note in `benches/quad.sp`). Run B ended SIGNOFF OPEN with every miss listed in `signoff/pending`.
+Every figure here is from the schematic (no block is drawn yet) unless it says model; a model figure comes from
+the edge-by-edge model fitted to runs of the schematic netlists at that corner. The corners are tt (1.2 V,
+27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q
+12). The runs named below are:
+
+- A and B: the CI runs of `signoff run signoff/qpll.toml` on clean clones of commits 05f91be and 1fae170 (run
+  folders `build/signoff/qpll/spec/BENCH/CORNER`). They differ in the time-outs, the spur bench's cell list (in
+  run A the spur bench lacked qpll_vcobuf and failed, and the power bench timed out), the vco bench's point set
+  (the same figures from the same points) and the quad bench's step (see the note in `benches/quad.sp`).
+- M: one `signoff sim signoff/qpll.toml model --corner NAME` run at each corner on the cells as committed here.
+- L: one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner on the same cells, with the
+  bench as committed here (the tt run after the ten-cycle start's second operating point was given the first
+  one as its starting guess).
+- G: one run of `python3 benches/logic.py` (the logic bench has no corner).
 
 | Row | Limit | tt | slow | fast | Bench, run | Met |
 |---|---|---|---|---|---|---|
 | vco_low, lowest frequency (GHz) | at most 4.68 | 4.553 | 4.548 | 4.530 | vco, A | yes |
 | vco_high, highest frequency (GHz) | at least 4.92 | 5.333 | 5.445 | 5.209 | vco, A | yes |
 | vco_overlap, least band overlap (MHz) | at least 5 | 51.3 | 46.4 | 53.0 | vco, A | yes |
+| loop_pm, phase margin after trim (deg) | at least 55 | 62.78 | 63.83 | 61.43 | model, M (model) | yes |
+| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.51 | 2.37 | 2.69 | model, M (model) | yes |
+| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.624 | 0.548 | 0.667 | model, M (model) | yes |
+| jitter_stretch (ps) | at most 1.2 | 0.624 | 0.548 | 0.667 | model, M (model) | yes |
+| lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model, M (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -69.7 | -64.2 | -72.9 | spur, B | yes |
+| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 6.33 | 7.46 | 5.42 | quad, A | no |
 | power, summed block benches (mW) | at most 36 at tt | 21.83 | | | power, B | yes |
 | monitor_count, count error | at most 1 | 0 | 0 | 0 | presc, A | yes |
-| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 6.33 | 7.46 | 5.42 | quad, A | no |
-| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 2.39 | | | loop, settling run, A | yes |
-| lock_corners, the same at every corner (ps) | at most 25 | 2.39 | 6.14 | 8.24 | loop, settling run, A | yes |
-| lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 129.8 | 129.8 | 129.8 | loop, settling run, A | yes |
-| lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs, A | yes |
-| lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 1 | 0 | 0 | loop, ten-cycle runs, A | no |
-| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1350 | -982 | -1477 | drift, A | no |
-| loop_pm, loop_bw, jitter, lock_time, agreement | | | | | model | not built |
-| logic_bench, logic_cases, logic_reset, logic_setup, logic_hold, logic_route | | | | | logic, flow | not built |
+| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 2.58 | | | loop, settling run, L | yes |
+| lock_corners, the same at every corner (ps) | at most 25 | 2.58 | 4.38 | 8.61 | loop, settling run, L | yes |
+| lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 129.8 | 129.8 | 129.7 | loop, settling run, L | yes |
+| agreement, model against the settling run on the same step (%) | at most 20 | 3.03 | 1.79 | 4.96 | loop, L (model and schematic) | yes |
+| logic_bench, failures | at most 0 | 0 | | | logic, G | yes |
+| logic_cases, cases run | at least 5 | 15 | | | logic, G | yes |
+| logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic, G | yes |
+| logic_setup, logic_hold, logic_route | | | | | flow | not built |
+| lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs, L | yes |
+| lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 0 | 0 | 2 | loop, ten-cycle runs, L | no |
+| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1350 | -982 | -1477 | drift, B | no |
 
 drift_window, lock_count and lock_sign are rows of the project's own configuration. drift_window holds the
 review's case of a part calibrated at one temperature extreme and warmed or cooled to the other with the codes
-held (`doc/drift.md`). lock_count and lock_sign hold the ten-cycle runs of the whole IP (`doc/loop.md`).
+held (`doc/drift.md`; a trial rework of the tail and vvar lines, not in the committed cells, reached -418, -440
+and -192 mV). lock_count and lock_sign hold the ten-cycle runs of the whole IP (`doc/loop.md`).
 
 | Other figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -79,32 +98,45 @@ held (`doc/drift.md`). lock_count and lock_sign hold the ten-cycle runs of the w
 | Control voltage of peak Kp, of peak Ki (V) | 0.58, 0.58 | 0.57, 0.56 | 0.61, 0.62 | vco bench, A |
 | Each half of vint against the largest band step, lower and upper | 0.85, 0.77 | 0.82, 0.59 | 0.79, 1.06 | vco bench, A |
 | Tail VDS (V), core current (mA) | 0.41, 3.11 | 0.33, 2.89 | 0.51, 3.05 | vco bench, A |
-| Lock band, vint preset (V), Kp and Ki of the fit at the lock point (MHz/V) | 5, 0.596, 689, 259 | 4, 0.753, 753, 159 | 7, 0.435, 693, 151 | loop bench, A |
-| Oscillator in the whole IP against the fit at the preset (MHz) | +4.7 | +4.8 | +0.4 | loop bench, ten-cycle start run, A |
+| Lock band, vint preset (V), Kp and Ki of the fit at the lock point (MHz/V) | 5, 0.587, 688, 259 | 4, 0.734, 755, 173 | 7, 0.430, 692, 145 | loop bench, L |
+| Oscillator in the whole IP against the fit at the preset (MHz) | +2.42 | +2.35 | -0.15 | loop bench, ten-cycle start run, L |
+| Closed-loop -3 dB frequency (MHz) | 3.98 | 3.75 | 4.28 | model bench, M (model) |
+| Band and trim code chosen by the controller's cold start | 5, 21 | 5, 19 | 6, 21 | model bench, M (model with the RTL) |
+| Held codes at the other temperature extreme: °C, pm (deg), bw (MHz), band still reaches 4.8 GHz | 125, 71.9, 2.09, no | -40, 67.4, 2.77, no | 125, 60.1, 1.75, no | model bench, M (model) |
+| Largest jitter source, share of the variance | tail line 68.5 % | div16 41.8 % | tail line 81.7 % | model bench, M (model) |
+| CPU time of one 40 µs cold start of the RTL around the model (s) | 6.0 | 6.8 | 6.0 | model bench, M |
 | Filter: total C on vfine at vrest (pF), pole (MHz), zero (kHz), fc before trim (MHz) | 3.28, 12.1, 528, 1.97 | 3.37, 10.5, 409, 2.41 | 3.21, 13.8, 682, 1.71 | filter bench, `signoff sim` on the committed cells |
 | ibias_cp times 4 kΩ of rppd, spread from -40 to 125 °C (%) | 1.18 | 1.14 | 1.20 | bias bench, `signoff sim` on the committed cells |
 | vrest buffer output impedance at 2 MHz (Ω), noise at 1 MHz (nV/√Hz) | 8.7, 3.5 | 14.6, 4.7 | 6.1, 2.9 | bias bench, `signoff sim` on the committed cells |
 | Power-up settling from pd release: vrest, vvar, tail gate (µs) | 0.61, 0.81, 0.97 | 0.61, 0.96, 2.44 | 0.52, 0.68, 0.70 | bias bench, `signoff sim` on the committed cells |
 | fb_tap swing (V) and duty (%) with ibias_cml at 70, 100, 150% | rail to rail, 52 | rail to rail, 53 | rail to rail, 52 | qbuf bench, `signoff sim` on the committed cells |
-| CPU time of the loop bench at one corner (s) | 2084 | 2001 | 1989 | loop bench, A |
+| CPU time of the bench at one corner (s) | model 1826, loop 2193 | model 1770, loop 2446 | model 1787, loop 2394 | M, L |
 | Behavioural loop, phase error over the last ten cycles, initial error (ps) | 4.08, 123.4 | | | model: `ngspice -b benches/loop_behavioural.sp` |
 
 CI run A took 69 minutes on eight cores (66.5 minutes of it in `signoff run`) with the whole-deck lock of
-`make lock-full` running beside it on one core. The quad bench (60 samples of about 3.5 CPU minutes at a 1 ps
-step), the vco bench and the loop bench take most of it. Run B took 49 minutes (46.6 minutes in `signoff run`), with nothing else running; it gave the same
-figures as run A for every row that both measured, quad_error included.
+`make lock-full` running beside it on one core. Run B took 49 minutes (46.6 minutes in `signoff run`) with nothing
+else running, and gave the same figures as run A for every row that both measured, quad_error included. The CI run
+of commit dd38787, which has the benches of run B, took 42 minutes (2516 s). Since then the model bench (about 30
+CPU minutes a corner), the loop bench's block runs (about 7 more CPU minutes a corner), the logic bench and four
+planted faults (two of which run the model bench) have been added.
 
 The oscillator sizes and the model's figures beside them are in `doc/vco_sizing.md`. Every block bench's figures
-at the four crossings of the corner ranges are in `doc/crossings.md` (`make crossings`, schematic, from before the
-repairs of the pumps, filter, bias and clock path; not rerun yet).
+at the four crossings of the corner ranges are in `doc/crossings.md` (`make crossings`, schematic, rerun after the
+repairs of the pumps, filter, bias and clock path; the misses it lists are not mended yet).
 
 ## Status
 
 The loop locks on transistors at every corner by the two runs of the `loop` bench. The settling run ends within
-2.4, 6.1 and 8.2 ps at tt, slow and fast, and the ten-cycle runs of the whole IP hold exactly 32 tank cycles in
-every feedback period. In one cycle of the twenty at tt the integral pump's net charge (+0.02 fC) opposes the
-phase error (-12.7 ps), because the pumps still put about +1.2 and +1.5 fC on their nets at zero error at that
-vint, so lock_sign misses there (`doc/failures/loop-pump-charge.md`).
+2.58, 4.4 and 8.6 ps at tt, slow and fast, and the ten-cycle runs of the whole IP hold exactly 32 tank cycles in
+every feedback period. The model follows the settling run on the same phase step within 3.0, 1.8 and 5.0 % of the
+step. In the ten-cycle runs the pumps' charge opposes the phase error in no cycle at tt or slow and in two cycles of twenty at fast,
+where the integral pump puts about +1.6 fC on vint at zero error at vint 0.43 V, so the loop's balance point lies
+about -11 ps from zero (`doc/failures/loop-pump-charge.md`).
+
+The model meets its rows at every corner: 61 to 64 degrees of margin and 2.4 to 2.7 MHz of bandwidth after trim,
+0.55 to 0.67 ps of jitter (an estimate from simulated sensitivities and device noise), and a cold start of the RTL
+controller that locks 22.15 µs after reset release. A doubled integral pump, planted as a fault, moves the margin
+only to 58.8 degrees, so no row catches it; it is listed.
 
 The whole transistor deck also locks at typical. `make lock-full` started it in lock, then ran 0.8 µs from a
 first PFD error of 125.0 ps, and the largest error over the last ten cycles was 9.9 ps (schematic, 4563 s of CPU
@@ -113,11 +145,14 @@ for the 0.8 µs, on the cells of commit 5a82025, which are those of runs A and B
 
 ![Lock of the whole transistor deck at typical](doc/lock_transient.png)
 
+![Phase noise by source at tt (model, estimate)](doc/phase_noise.png)
+
 The quadrature error misses under mismatch at every corner (5.4 to 7.5 degrees against 3). The temperature drift
 case fails because the oscillator falls about 250 MHz from -40 to 125 °C at held codes, through the tail current
-of the constant-gm core and through the tank. The GA's extended front holds one design. These are listed in
-`signoff/pending` with the other open rows and the parts not built yet (the logic, the model, the qdiv layout, the
-monitor self-test, the datasheet and the four faults).
+and through the tank; the model's case with the codes held shows the same band no longer reaching 4.8 GHz. The
+oscillator's free-running phase noise misses the plan at 1 MHz through the tail gate line's noise. The GA's
+extended front holds one design. These are listed in `signoff/pending` with the other open rows and the parts
+not built yet (the logic's flow, the qdiv layout, the datasheet and the layout fault).
 
 ## Quick start
 
@@ -131,8 +166,8 @@ Run the tests (this is the test command that CI calls):
     make test
 
 Both make the venv `build/venv` from `requirements.txt` first. `make lock` ends with the exit status of
-`signoff sim`, which is 1 while a row of the loop bench is missed or has no figure (today lock_sign at tt and
-agreement, whose model is not built); the figures are printed all the same. `make lock-full` runs the whole transistor deck's
+`signoff sim`, which is 1 while a row of the loop bench is missed or has no figure (today lock_sign); the figures
+are printed all the same. `make lock-full` runs the whole transistor deck's
 lock at typical (about 90 CPU minutes) and writes `doc/lock_transient.png`. `bash .ci/run` does what CI does: it
 installs the packages, builds the netlists, runs the tests, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`.
@@ -143,9 +178,12 @@ installs the packages, builds the netlists, runs the tests, runs `signoff run` o
 |---|---|
 | `cells/` | xschem leaf schematics, one block a file, with the reason for each size beside the device |
 | `spice/` | `qpll_top.spice` (the loop with coil, lane loads and estimated wire loads), the coil, the lane load and the generated oscillator sizes |
-| `benches/` | ngspice decks of every block, the command benches (`vco`, `spur`, `power`, `loop`, `drift`), the behavioural loop and the configuration of `make lock-full` |
+| `benches/` | ngspice decks of every block, the command benches (`vco`, `spur`, `power`, `model`, `loop`, `logic`, `drift`), the behavioural loop and the configuration of `make lock-full` |
 | `qpll/` | Python: device sweeps and fits, coil model, oscillator model, genetic algorithm and Pareto front, tuning, spur, quadrature, lock-figure and monitor measurements |
-| `tests/` | pytest, with `tests/cases/` and `tests/fixtures/` |
+| `qpll/model/` | the edge-by-edge loop model: fit file, filter network, plant, linearised loop, jitter from device noise, block runs that fit it, cold start of the RTL around it |
+| `rtl/` | SystemVerilog of the controller `qpll_ctrl` (sequencer, band search, gain trim, lock detection, registers, monitor counting) |
+| `tb/` | cocotb bench of the controller around the model, its reset test and the cold start of the model bench |
+| `tests/` | pytest, with `tests/cases/` (the corner fits and the hand-written model case), `tests/fixtures/` and `tests/faults/` (planted faults) |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | design review table, oscillator sizing, loop runs, drift case, crossings, design failure notes |
 
@@ -156,12 +194,16 @@ installs the packages, builds the netlists, runs the tests, runs `signoff run` o
 | `make test` | runs the tests |
 | `make lock` | the loop bench at typical |
 | `make lock-full` | the whole transistor deck's lock at typical, with `doc/lock_transient.png` |
+| `make model` | the model bench at typical, with `doc/phase_noise.png` |
+| `make fits` | the model's fit at every corner into `tests/cases/fit_CORNER.json`, for the logic bench |
+| `make logic` | the logic bench (cocotb cases and the reset test in Icarus) |
 | `make sweeps` | the device sweeps behind the fits in `qpll/fits/` |
 | `make vco-sizes` | the GA, writing `spice/qpll_vco_sizes.spice` and `doc/vco_pareto.png` |
 | `make crossings` | every block bench at the crossings of the corner ranges, writing `doc/crossings.md` |
 | `make signoff` | `signoff run signoff/qpll.toml` |
 
-The Python packages are numpy, scipy, matplotlib and pytest, all served as named. The behavioural loop
+The Python packages are numpy, scipy, matplotlib, pillow, pytest and cocotb, all served as named. The logic
+bench needs Icarus Verilog (`iverilog`, `vvp`). The behavioural loop
 (`benches/loop_behavioural.sp`) runs in ngspice alone.
 
 ## Blocks

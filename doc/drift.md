@@ -72,3 +72,18 @@ To hold lock over the range, you need both of these changes in qpll_bias:
 2. A vvar that falls by about 0.7 mV/°C, from a diode biased in weak inversion, which cancels the tank part through the vvar gain.
 
 The residual after both changes must stay within the reach of vint from its lock point to the nearer window edge. With a main varactor gain of about 150 MHz/V, that is about 35 MHz when the lock point sits at 0.6 V and about 15 MHz when it sits half a band step away.
+
+## Attempts
+
+| Attempt | Change | window_margin_mv tt, slow, fast | Run |
+|---|---|---|---|
+| 1 | first cut: tail and vvar from the constant-gm core | -1157, -1017, -1515 | drift bench, CI (schematic) |
+| 2 | the review's repairs: pump reference over rppd, 100 kHz RC on the tail gate, large RC after the vvar diode | -1350, -982, -1477 | drift bench, CI run B (schematic) |
+| 3 | a trial rework of the tail and vvar lines in a copy of the cells (tail current from the temperature-stable pump reference, vvar tracking the varactor's C-V centre) | -418, -440, -192 | drift bench at each corner with `signoff sim` (schematic) |
+
+Attempt 3 cut the drift at held codes to 66 to 99 MHz and halved the tail gate's noise (8.75 to 4.53 nV/√Hz at
+tt), with the tail settling 1.00, 0.98 and 0.63 µs after pd release at tt, slow and fast, and the vco rows still
+met. The window margin still misses at every corner, and the change moved Kp at slow and fast (858 and 587
+MHz/V), so the loop's fits, the model's figures and the trim would all move with it. It is not in the committed
+cells; the row stays unmet with the best figure of attempt 3 (-192 mV at fast). What is left is the tank's own
+drift of about 70 to 85 MHz, which needs the vvar slope of the proposed fix to cancel it.

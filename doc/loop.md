@@ -17,8 +17,8 @@ The whole deck's lock is `make lock-full`, run at typical outside CI (see Whole-
     make lock
 
 runs the bench at typical and prints its figures (it sets up the venv from `requirements.txt` first). At another
-corner use `signoff sim signoff/qpll.toml loop --corner NAME`. A run at one corner takes about 2000 s of CPU on
-two cores, about 18 minutes when the machine is otherwise idle.
+corner use `signoff sim signoff/qpll.toml loop --corner NAME`. A run at one corner takes 2200 to 2450 s of CPU on up to four cores (the block runs four at a time, then
+the settling run beside the ten-cycle runs), 33 to 35 minutes beside six other runs on eight cores.
 
 ## Block runs and fits
 
@@ -27,12 +27,14 @@ Every figure that the behavioural parts use comes from runs that the bench makes
 1. The reference latency, from the source's 50 ps edge to ref_clk crossing vdd/2, from a short run of
    qpll_refbuf loaded by qpll_pfd and the 50 fF wire estimate.
 2. The delay of qpll_div16, as its own bench prints it (`delay_ps`).
-3. The lock band. The oscillator with its coil and qpll_bias (`qpll/tuning.py`) is run in band 8 at vint and
-   vfine of 0.6 V, and then in the band that the measured miss and band step point to, until the band nearest
-   4.8 GHz is found.
+3. The lock band. The oscillator with its coil, qpll_bias and the qpll_vcobuf load (`qpll/tuning.py`) is run in
+   every band at vint and vfine of 0.6 V (four runs side by side), and the band whose centre lies nearest
+   4.8 GHz is the lock band. The sixteen centres also go into the model's fit.
 4. The tuning of that band at vint of 0.3, 0.45, 0.6, 0.75 and 0.9 V (vfine at 0.6 V) and at vfine of 0.4, 0.5,
-   0.7 and 0.8 V (vint at 0.6 V). Each set is fitted by a cubic about 0.6 V, and f(vint, vfine) is their sum. The
-   bench prints the largest residual of the fit at the nine points.
+   0.7 and 0.8 V (vint at 0.6 V). Each set is fitted by a cubic through zero in the offset from 0.6 V, so that
+   the fit passes through the measured band centre, and f(vint, vfine) is the centre plus both cubics. The
+   settling run and the model use this same function. The bench prints the largest residual of the fit at the
+   nine points.
 5. vrest and vvar from an operating point of qpll_bias, and the lock voltage of vint at vfine = vrest on the fit.
 6. The capacitance that the varactors put on vfine and on vint from 0.3 to 0.9 V, from 1 MHz AC runs of
    qpll_vco with vvar at the bias cell's value. These are small-signal values at the tank's operating point.
@@ -79,7 +81,10 @@ div_rst is released at 20 ns.
 
 A start run with the reference held back and the pumps off measures the oscillator inside the IP from 12 to
 20 ns and finds the first two feedback edges after the release. When the oscillator is more than 1 MHz from
-4.8 GHz, vint is moved by the offset over the fitted Ki and the start is run again. The bench prints the offset of
+4.8 GHz, vint is moved by the offset over the fitted Ki and the start is run again. The operating point at the
+moved vint is solved from the first one as its starting guess: at tt the whole IP's operating point at vint
+0.578 V did not converge from ngspice's own start (the tt run of the loop bench failed there), and from the
+guess it converges in 2 s. The bench prints the offset of
 the fit (`ten_cycle_fit_offset_mhz`) and the offset left (`ten_cycle_start_offset_mhz`). The first feedback period
 after the release is about 35 ps longer than the others, because div16 starts from its reset state, so the runs
 are judged from the second feedback edge on. Two runs follow from the same start, with the reference edge at the
@@ -100,6 +105,15 @@ or gained moves it by one. A pump's net charge in a cycle is the integral of the
 transistors that end on its output net (found in the netlist), from half a period before the reference edge to
 half a period after it.
 
+## Model on the same step
+
+After both runs the bench runs the loop model (`doc/model.md`) fitted from the same block runs, from the settling
+run's start: the fit band, ptrim 20, vint at the lock voltage, vfine at vrest and the first feedback edge at the
+settling run's first error. It prints step_error_pct, the largest difference of the model's PFD errors from the
+settling run's over the run's 120 reference cycles, as a share of the first error (row agreement, at most 20 %).
+On the tt settling run of an earlier fit, the model with Kp doubled gave 59 % and with the proportional pump's
+current doubled 28 %, so either slip fails the row.
+
 ## Whole-deck lock
 
 `make lock-full` runs the same bench at typical through `benches/lock-full.toml`, which gives it the time of the
@@ -119,28 +133,28 @@ with a 100 ps reset delay. The pumps (100 µA each) drive the filter of the plan
 
 ## Results
 
-The figures below are from CI run A (commit 05f91be, a clean clone, `signoff run signoff/qpll.toml`), schematic.
+The figures below are from one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner on the
+committed cells and bench (schematic; step_error_pct compares the model with the schematic settling run).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, vint preset from the fit (V) | 5, 0.5956 | 4, 0.7526 | 7, 0.4350 |
-| largest residual of the tuning fit (MHz) | 1.46 | 1.97 | 0.69 |
-| settling run: phase_error_ps, initial_error_ps | 2.39, 129.8 | 6.14, 129.8 | 8.24, 129.8 |
-| oscillator in the whole IP against the fit at the preset (MHz) | +4.67 | +4.83 | +0.43 |
-| offset left after the start was corrected (MHz) | -0.10 | +0.51 | +0.43 (not corrected) |
-| lag run: errors from the second feedback edge on (ps) | 40.0 to 20.0 | 39.8 to 6.0 | 39.9 to 21.7 |
-| lead run: errors (ps) | -40.0 to -12.7 | -40.2 to -27.0 | -40.0 to -12.6 |
-| lock_count, lock_sign | 0, 1 | 0, 0 | 0, 0 |
-| CPU time of the bench (s) | 2084 | 2001 | 1989 |
+| lock band, vint preset from the fit (V) | 5, 0.5870 | 4, 0.7343 | 7, 0.4301 |
+| Kp at vrest, Ki at the preset (MHz/V) | 688, 259 | 755, 173 | 692, 145 |
+| settling run: phase_error_ps, initial_error_ps | 2.58, 129.8 | 4.38, 129.8 | 8.61, 129.7 |
+| step_error_pct, model against the settling run | 3.03 | 1.79 | 4.96 |
+| oscillator in the whole IP against the fit at the preset (MHz) | +2.42 | +2.35 | -0.15 |
+| offset left after the start was corrected (MHz) | -0.06 | +0.27 | -0.15 (not corrected) |
+| lag run: errors from the second feedback edge on (ps) | 40.0 to 19.5 | 39.8 to 8.4 | 40.0 to 28.0 |
+| lead run: errors (ps) | -40.0 to -13.1 | -40.2 to -24.4 | -40.0 to -6.5 |
+| lock_count, lock_sign | 0, 0 | 0, 0 | 0, 2 |
+| CPU time of the bench (s) | 2193 | 2446 | 2394 |
 
-In the settling run the error crosses zero after 20 to 27 cycles. At tt and fast it undershoots to about -16 and
--15 ps and returns slowly through the integral path (-1.8 and -7.8 ps in the last cycle of 120). At slow it
-undershoots by 3 ps and then drifts by about 0.1 ps a cycle, to +6.1 ps in the last cycle.
-In the ten-cycle runs the error falls by 2 to 3 ps a cycle, and each pump's charge follows it, except in the last
-cycle of the leading run at tt, where the integral pump puts +0.02 fC on vint at -12.7 ps. The pumps still put about
-+1.2 fC (cp_prop) and +1.5 fC (cp_int) on their nets at zero error at that corner's vint of 0.58 V, so the loop's
-balance point is about -8 to -12 ps (`doc/failures/loop-pump-charge.md`). The row lock_sign stays in
-`signoff/pending`.
+At fast the settling run crosses zero after 21 cycles, undershoots to -15.1 ps and returns slowly through the
+integral path, to -8.2 ps in the last cycle of 120; the model on the same step undershoots to -8.9 ps, and that
+difference sets its 4.96 %. In the ten-cycle runs each pump's charge follows the error, except in the last two
+cycles of the leading run at fast, where the integral pump puts +0.26 and +0.69 fC on vint at -9.3 and -6.5 ps:
+in the whole IP its charge crosses zero at about -11 ps (`doc/failures/loop-pump-charge.md`). The row lock_sign
+stays in `signoff/pending`.
 
 The whole deck's lock at typical (`make lock-full`, on the cells of commit 5a82025, schematic) started with a
 PFD error of 125.0 ps at the second feedback edge and ended with a largest error of 9.9 ps over the last ten of

@@ -25,3 +25,14 @@ of the leading run at tt (-12.7 ps) has +0.02 fC on vint, and lock_sign reads 1 
 ## Run
 
 The `loop` bench at tt and slow (schematic), before and after the pump rework.
+
+## Later runs
+
+With the lock band taken from all sixteen band centres and the tuning fit through the measured centre, the
+ten-cycle start at fast is corrected to within 0.15 MHz, so the leading run comes closer to its balance point:
+its error falls from -40.0 to -6.5 ps, and in its last two cycles (-9.3 and -6.5 ps) the integral pump puts +0.26
+and +0.69 fC on vint. Its charge crosses zero at about -11 ps, which puts about +1.7 fC on vint at zero error at
+vint 0.43 V, against +0.21 fC that the pumps' own fit run (qpll_pfd driving both pumps on the bias cell, equal
+40 fF loads on the inputs) measures at the same vint. lock_sign reads 2 at fast and 0 at slow (`loop` bench with
+`signoff sim`, schematic). Where the extra charge in the whole IP comes from is not found yet; the row stays in
+`signoff/pending`.

@@ -1,0 +1,154 @@
+# Loop model
+
+The loop model (`qpll/model/`) is an edge-by-edge time-domain model of the PLL, fitted at each corner to runs of
+the blocks' schematic netlists. It gives the specification's model rows (phase margin and bandwidth after trim,
+integrated jitter, lock time from reset), and it is compared with the transistor settling run on the same phase
+step. Every figure it prints is a model figure, and its noise figures are estimates from simulated
+sensitivities and device noise.
+
+## Equations
+
+Events are the reference edges at ref_clk, the divided oscillator edges at fb_clk and the PFD reset. Between two
+events the pump currents are constant and the filter is solved exactly.
+
+| Net | Equation between events |
+|---|---|
+| vfine | (Cp + C_fine(vfine)) dvfine/dt = I_prop - (vfine - vrest) / (R + R_out) |
+| vint | (C + C_int(vint)) dvint/dt = I_int, or (vmid - vint) / R_preset while int_preset is high |
+| phase | dθ/dt = f(band, vint, vfine), in oscillator cycles |
+
+C_fine and C_int are the varactors' capacitance on each net, taken at the value the net has when the interval
+starts. R_out is the vrest buffer's output resistance. The oscillator phase is integrated by Gauss-Legendre
+quadrature over the exact voltages, and a feedback edge comes the divider delay after θ passes the next
+multiple of 32 counted from the release of div_rst. The PFD is tri-state: the reference edge sets up, the
+feedback edge sets dn, and both clear one reset pulse after the later of the two.
+
+While a pulse is on, each pump drives its static current. At the reset the rest of its fitted charge for that
+cycle is added, so that the charge a cycle equals the table measured on the transistor pumps at the same phase
+error. The table matters because the pumps' charge is not linear in the error. At tt the proportional pump
+delivers about 167 µA of incremental current around zero error and about 143 µA (its static value) beyond
+20 ps, and both pumps put a charge of their own on the nets at zero error.
+
+The oscillator's frequency in band b is
+
+    f = f_b + [P_int(vint - 0.6) + P_fine(vfine - 0.6)] (f_b / f_fit)^3
+
+where f_b is the band's measured centre, and P_int and P_fine are cubics through zero fitted to the tuning
+points of the fit band (the band nearest 4.8 GHz). The cube scales the tuning gains to the other bands, because
+f = 1 / (2π √(LC)) makes df/dC proportional to f³ for the same varactor change.
+
+## Fit
+
+The `model` bench (`python3 benches/loop.py model`, every block as a cell) makes these runs at its corner and
+writes them to `fit.json` in its run folder.
+
+| Parameter | Run |
+|---|---|
+| band centres | qpll_vco with its coil, qpll_bias and the qpll_vcobuf load, every band at vint = vfine = 0.6 V |
+| tuning of the fit band | the same at vint 0.3 to 0.9 V and vfine 0.4 to 0.8 V |
+| varactor capacitance | 1 MHz AC runs of qpll_vco from 0.3 to 0.9 V on each control net |
+| static pump currents | operating points of qpll_cp_prop with cal_up or cal_dn and one ptrim bit set, on the bias cell |
+| charge table | qpll_pfd driving both pumps on the bias cell, 8 cycles at errors of 0, ±20, ±60 and ±150 ps |
+| reset pulse | the up pulse width at zero error in the same run |
+| preset switch | qpll_cp_int with int_preset high and vint 50 mV from vmid |
+| R, Cp, C | operating point and AC admittance of qpll_filter |
+| vrest buffer | AC output impedance of qpll_bias at 1 MHz, loaded as in the IP |
+| delays | the reference latency into qpll_pfd, and the div16 bench's delay |
+| bias settling | the latest settling figure of the bias bench's power-up case |
+| window thresholds | vwin_lo and vwin_hi from the bias cell |
+| noise sources | see Jitter |
+
+`make fits` writes the fit of every corner to `tests/cases/fit_tt.json`, `fit_slow.json` and `fit_fast.json`,
+which the logic bench uses, because that bench has no corner of its own.
+
+## Loop after trim
+
+The model bench starts the controller `qpll_ctrl` from reset in Icarus under cocotb around the model, through
+the bias start, band search and gain trim, and runs it to 40 µs (`qpll/model/cold_start.py`,
+`tb/test_cold_start.py`). It prints the time from reset release to `locked` as lock_us, and the band and code it
+chose. The linearised loop at that band and code is
+
+    G(s) = [I_p Kp Z_fine(s) + I_i Ki Z_int(s)] e^(-s T/2) / (s N)
+
+with Z_fine = 1 / (s C_fine_total + 1 / (R + R_out)), Z_int = 1 / (s C_int_total), I_p and I_i the slopes of the
+charge tables across zero error, Kp and Ki the slopes of the tuning at vrest and at the lock voltage, and half a
+reference period of delay for the detector's sampling. bw_mhz is the open-loop unity-gain frequency and pm_deg
+the phase margin there. The closed-loop -3 dB frequency is printed beside them.
+
+The bench also runs a case with the codes held: it refits the chosen band, the pumps, the filter and the bias at
+the other end of the temperature range (125 °C for tt and fast, -40 °C for slow) and prints held_pm_deg and
+held_bw_mhz at the calibrated code, and whether the band still reaches 4.8 GHz (held_vint_in_range). The codes
+are calibrated at the corner's own temperature, so for tt the case spans 27 to 125 °C.
+
+## Jitter
+
+Each source is simulated at its corner (`qpll/model/device_noise.py`, `qpll/model/isf.py`) and shaped by the
+loop to the phase at the oscillator. The integral from 10 kHz to 75 MHz gives jitter_ps, and the bench prints each
+source's share and writes `phase_noise.png`.
+
+| Source | How it is found | Shaping |
+|---|---|---|
+| oscillator devices | impulse sensitivity from 20 kicks of 10 fC in one transient, and `.noise` with the tank held at 16 points of its cycle | 1 / (1 + G) |
+| tail and vvar lines | `.noise` of qpll_bias times the oscillator's pushing, measured by moving each line | 1 / (1 + G) |
+| filter resistor, vrest buffer | `.noise` of qpll_filter and qpll_bias at vfine | Z_fine / (R + R_out) · 2π Kp / s / (1 + G) |
+| pumps | `.noise` of each pump on, off and with both switches on, averaged over the reset pulse | Z · 2π K / s / (1 + G) |
+| refbuf, PFD, div16 | `.noise` at each stage's switching point over its slew, white per edge | 2π f_vco G / (1 + G) |
+| vcobuf, qdiv, qbuf | the same, after the loop | 2π f_vco |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so these are estimates. They
+leave out correlations between sources, for example the shared bias noise of the two pumps.
+
+![Phase noise by source at tt](phase_noise.png)
+
+## Agreement with the transistors
+
+The `loop` bench runs the same block fits, then the settling run (transistor bias, PFD, pumps, filter and window
+comparator around the fitted oscillator and dividers), and runs the model from the same start: vint at its lock
+voltage, vfine at vrest and the first feedback edge at the settling run's first error. step_error_pct is the
+largest difference of the two error sequences over the run's reference cycles, as a share of the first error.
+On the tt settling run of the loop bench, doubling Kp in the model gives 59% and doubling the proportional
+pump's current gives 28%, so either slip fails the specification's 20%.
+
+## Results
+
+The figures below are from one `signoff sim signoff/qpll.toml model --corner NAME` run at each corner on the
+committed cells (model, fitted to the schematic netlists; the jitter is an estimate from simulated
+sensitivities and device noise).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| pm_deg (row loop_pm, at least 55) | 62.78 | 63.83 | 61.43 |
+| bw_mhz (row loop_bw, 1.4 to 2.8) | 2.51 | 2.37 | 2.69 |
+| closed-loop -3 dB (MHz) | 3.98 | 3.75 | 4.28 |
+| jitter_ps (row jitter, at most 1.5; stretch 1.2) | 0.624 | 0.548 | 0.667 |
+| lock_us (row lock_time, at most 40) | 22.147 | 22.147 | 22.147 |
+| band and trim code chosen by the cold start | 5, 21 | 5, 19 | 6, 21 |
+| CPU time of the 40 µs cold start (s) | 6.0 | 6.8 | 6.0 |
+| held codes: temperature (°C), pm_deg, bw_mhz | 125, 71.94, 2.09 | -40, 67.41, 2.77 | 125, 60.12, 1.75 |
+| held codes: lock vint within its range | no | no | no |
+| largest jitter sources (share of the variance) | tail line 68.5 %, div16 12.3 %, filter R 6.2 % | div16 41.8 %, filter R 15.8 %, tail line 12.6 %, proportional pump 12.3 % | tail line 81.7 %, div16 6.0 % |
+| CPU time of the bench (s) | 1826 | 1770 | 1787 |
+
+Every row of the model is met at every corner. The cold start takes the same 3323 reference cycles at each
+corner, because the controller's sequence has fixed windows and the search and gain steps end in the same
+number of windows. In the held-codes case the chosen band no longer reaches 4.8 GHz at the other temperature
+at any corner (the drift of the `drift` bench), so the margin and bandwidth printed there are those of the loop
+with vint at the end of its range; that case stands in `signoff/pending`.
+
+The tail gate line is the largest source at tt and fast. It is filtered at about 100 kHz, so its noise reaches
+the oscillator below the loop bandwidth and the loop takes most of it out, but the free-running estimate of the
+oscillator's phase noise at 1 MHz, about -97.5 dBc/Hz at tt, misses the plan's -115 dBc/Hz (listed in
+`signoff/pending`).
+
+A planted fault, one unit of C labelled vfine instead of vint (`tests/faults/cint_unit_on_vfine.patch`),
+gives pm_deg = 48.35 at tt and fails loop_pm. A second one, the integral pump's output doubled
+(`tests/faults/cp_int_double_output.patch`), gives pm_deg = 58.77 at tt, which loop_pm does not catch; it is
+listed as a miss in `signoff/pending`. Both figures are from `signoff sim` runs of the model bench at tt on a
+patched copy.
+
+## Running it
+
+    make model
+
+runs the model bench at typical and copies its phase-noise plot to `doc/phase_noise.png`. At another corner use
+`signoff sim signoff/qpll.toml model --corner NAME`. `make fits` refreshes the corner fits for the logic bench.

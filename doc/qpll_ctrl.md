@@ -1,0 +1,227 @@
+# qpll_ctrl user guide
+
+qpll_ctrl is the controller of the PLL. It runs on ref_clk (150 MHz), powers up the bias, picks the oscillator band
+and the proportional current code at start-up, releases the loop and then watches it with the frequency monitor.
+The RTL is `rtl/qpll_ctrl.sv` with its sub-modules `qpll_sync` (two-flop synchroniser), `qpll_monitor` (monitor
+window and carry counter) and `qpll_muldiv` (sequential rounded multiply-divide).
+
+## Ports
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk | in | 1 | ref_clk, 150 MHz |
+| rst_n | in | 1 | reset, active low, asserted asynchronously, released through a two-flop synchroniser |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_wr | in | 1 | write strobe, sampled on the rising edge |
+| reg_rd | in | 1 | read strobe, sampled on the rising edge |
+| reg_rdata | out | 16 | read data, valid after the edge that samples reg_rd and held until the next read |
+| band | out | 4 | oscillator band code |
+| ptrim | out | 5 | proportional pump code k |
+| pump_en | out | 1 | lets the PFD drive both pumps |
+| int_preset | out | 1 | holds vint at vmid |
+| cal_up, cal_dn | out | 1 each | force the proportional pump to source or sink continuously |
+| div_rst | out | 1 | holds the feedback divider |
+| pd | out | 1 | powers the bias down |
+| fast_start | out | 1 | fast start of the bias |
+| mon_en, mon_clr | out | 1 each | monitor gate and clear |
+| mon_cnt | in | 7 | presc count cnt[6:0] |
+| vint_low, vint_high | in | 1 each | window comparator, synchronised inside |
+| locked | out | 1 | lock status |
+| cal_error | out | 1 | the calibration failed |
+
+Every output comes straight from a flip-flop with a reset value: pd high, int_preset and div_rst high, all other
+controls low, band 8, ptrim 3, reg_rdata 0. The register block accepts accesses from the third rising edge after
+rst_n rises.
+
+## Parameters
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| BIAS_FAST_CYCLES | 150 | cycles with fast_start high (1 µs) |
+| BIAS_SETTLE_CYCLES | 300 | further bias settling (2 µs; the tail gate settles 2.44 µs after pd release at slow) |
+| SETTLE_CYCLES | 16 | settling before each window, with mon_clr high |
+| WINDOW_CYCLES | 256 | monitor window, 4096 counts at lock |
+| CAL_TRIM | 3 | ptrim during the gain measurement |
+| DELTA_MIN | 47 | smallest accepted gain count ΔN |
+| EDGE_MARGIN | 20 | counts an end band may lie from the target (half a band step) |
+| LOCK_TOLERANCE | 1 | counts from the target for a window to count towards lock |
+| LOSS_TOLERANCE | 4 | counts from the target that drop lock |
+| LOCK_WINDOWS | 2 | consecutive good windows that declare lock |
+
+## Start-up sequence
+
+The controller starts a calibration when it leaves reset with enable set (the reset value), when enable is
+written from 0 to 1, when start is written, and on a loss of lock with auto recalibration on. The cycle counts
+below are rising edges of ref_clk after rst_n rises, from an Icarus run of the RTL with a behavioural prescaler
+that puts the target between bands 4 and 5.
+
+| Step | Cycles | Ends at cycle | Outputs |
+|---|---|---|---|
+| Reset synchroniser and start | 4 | 4 | pd high until the fourth edge |
+| Fast start | 150 | 154 | pd low, fast_start high |
+| Bias settling | 300 | 454 | fast_start low |
+| Band search, 4 windows | 4 × 277 | 1562 | div_rst and int_preset high, pump_en low |
+| Gain measurement, 2 windows per band | 4 × 277 | 2670 | as above, ptrim 3, cal_up then cal_dn |
+| Check, interpolation, division, release | 99 | 2769 | |
+| Two windows in track | 2 × 277 | 3323 | int_preset and div_rst low, pump_en high, locked rises |
+
+The 3323 cycles are 22.15 µs. With the search ending on band 15 there is no neighbour, the gain measurement takes
+two windows, and the sequence is 554 cycles shorter.
+
+### Monitor window
+
+Each window takes 277 cycles: mon_clr high for 16 cycles while the band, trim or forced pump settles, mon_en high
+for 256 cycles, three cycles of flush, one to read and one to hand the count over. The carry bit mon_cnt[6]
+passes through a two-flop synchroniser and each of its falling edges adds one carry; the last carry of a window
+reaches the counter three cycles after the gate closes, which sets the flush. The count is
+128 × carries + mon_cnt[6:0], read once the window has closed and the synchroniser has flushed.
+
+### Band search
+
+The search is a successive approximation from band 8. Each step sets the trial bit, measures one window, and
+clears the bit when the count is above the count target. It ends on the search band b0, whose count is at or
+below the target; its neighbour b0 + 1, when b0 is below 15, lies above the target and brackets it. When the
+search ends on band 0, band 0 itself may still count above the target.
+
+### Gain measurement and trim
+
+In b0 and then in b0 + 1 the proportional pump is forced up (cal_up) for one window and down (cal_dn) for the
+next, at ptrim 3. ΔN = N_up − N_dn and the centre (N_up + N_dn)/2 belong to each band. The band whose centre is
+nearer the target becomes the lock band (b0 on a tie). The two bands' ΔN are interpolated linearly to the target
+between their centres (the target clamped to the span of the centres); with one band, or equal centres, b0's ΔN
+is used. The trim is k = round(GAIN_TARGET / ΔN), computed by `qpll_muldiv` in 48 cycles, and clamped to 1..31
+with the clamp flag set.
+
+The calibration fails, in this order of checks:
+
+| Cause | Code | Condition |
+|---|---|---|
+| Gain sign | 1 | ΔN of either measured band is 0 or less |
+| Band range | 3 | the search ended on band 0 with its centre more than EDGE_MARGIN above the target, or on band 15 more than EDGE_MARGIN below it |
+| Gain low | 2 | the interpolated ΔN is below DELTA_MIN, checked before the division |
+
+On a failure cal_error rises, locked stays low, pump_en, cal_up and cal_dn stay low, int_preset and div_rst stay
+high, and the controller waits for start or enable.
+
+### Lock and loss of lock
+
+At release int_preset and div_rst fall and pump_en rises on the same edge, with the lock band and k on band and
+ptrim. Windows then run back to back. A window within LOCK_TOLERANCE of the target, with vint_low and vint_high
+low at every cycle of it, is good; LOCK_WINDOWS good windows in a row raise locked. In lock, a window
+LOSS_TOLERANCE or more counts off drops locked at the end of the window, and vint leaving its window drops it three
+cycles after the comparator reports it. With auto recalibration on, a loss of lock starts a new calibration at
+once; without it the loop keeps running, windows continue, and lock can be declared again by the same rule.
+
+### Manual band and trim
+
+With manual band enabled the search is skipped and the gain is measured in the manual band alone, without the
+band range check. With manual trim enabled the computed trim and its gain checks are skipped; the search and the
+centre measurement still choose the band. With both, the loop is released right after the bias settling.
+
+## Registers
+
+All registers are 16 bits. A write of a reserved value leaves the register unchanged, writes to read-only and
+unused addresses are ignored, and unused addresses read 0.
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0x0005 | control bits below; a value with any of bits 15:6 set is reserved |
+| 1 | MANUAL_BAND | rw | 8 | band used with manual band, 0..15; larger values are reserved |
+| 2 | MANUAL_TRIM | rw | 20 | trim used with manual trim, 1..31; 0 and larger values are reserved |
+| 3 | COUNT_TARGET | rw | 4096 | window count at lock, 1..16383; 0 and larger values are reserved |
+| 4 | GAIN_TARGET | rw | 2048 | numerator of k = round(GAIN_TARGET / ΔN), 1..65535; 0 is reserved |
+| 5 | SELFTEST_WINDOW | rw | 4 | counts from the target that pass the self-test, 0..255 |
+| 6 | STATUS | ro | | status bits below |
+| 7 | BAND | ro | 8 | band on the band output: the trial band during calibration, the lock band after it |
+| 8 | TRIM | ro | 3 | code on the ptrim output |
+| 9 | COUNT | ro | 0 | count of the last finished window |
+| 10 | DELTA | ro | 0 | interpolated ΔN, two's complement; 0 until it is computed |
+| 11 | SELFTEST_COUNT | ro | 0 | count of the self-test window |
+| 12 to 15 | | | 0 | unused |
+
+| CONTROL bit | Name | Meaning |
+|---|---|---|
+| 0 | enable | 1 runs the controller; 0 powers down (pd high) and drops lock |
+| 1 | start | write 1, with enable 1 in the same write, to restart the calibration; reads 0 |
+| 2 | auto_recal | recalibrate on a loss of lock |
+| 3 | manual_band | use MANUAL_BAND instead of the search |
+| 4 | manual_trim | use MANUAL_TRIM instead of the computed trim |
+| 5 | selftest | write 1 to take the next window in lock as the self-test; reads 0 |
+
+| STATUS bits | Name | Meaning |
+|---|---|---|
+| 0 | locked | as the locked output |
+| 1 | cal_error | as the cal_error output |
+| 2 | clamped | k was clamped to 1 or 31 |
+| 3 | lost_count | lock was lost by a window count; cleared by start or enable |
+| 4 | lost_vint | lock was lost by vint leaving its window; cleared by start or enable |
+| 5 | selftest_done | the self-test has finished; cleared by a new request |
+| 6 | selftest_pass | the self-test count lay within SELFTEST_WINDOW of the target |
+| 11:8 | state | 0 idle, 1 fast start, 2 bias settling, 3 search, 4 gain, 5 check, 6 interpolate, 7 limit, 8 divide, 9 release, 10 track, 11 fail |
+| 13:12 | cause | calibration failure cause, 0 for none |
+
+## Verification
+
+`benches/logic.py` builds the RTL in Icarus 13 and runs the cocotb cases of `tb/test_qpll_ctrl.py`, which step the
+edge-by-edge model once a reference cycle from the controller's outputs and drive mon_cnt, vint_low and vint_high
+back from it. Every monitor window is compared with the model's exact count. It also runs the reset test
+`tb/qpll_ctrl_reset_tb.sv`, which asserts rst_n between clock edges in every calibration phase, in lock, after a
+failure, while disabled and at 20 random points, and counts the output bits that are ever x or z after the first
+reset.
+
+The cases take the model's parameters from the loop bench's fit files, `tests/cases/fit_tt.json`,
+`fit_slow.json` and `fit_fast.json` (schematic, one per corner; the name pattern is the constant `FIT_FILE` of
+`tb/test_qpll_ctrl.py`). lock_tt, lock_slow and lock_fast calibrate and lock on the fit of their corner; every
+other case edits the typical fit. A missing or unreadable fit file fails each case that needs it, and the bench
+always expects all fifteen cases.
+
+The results below are from one run of `benches/logic.py` on the model with the three fit files as committed
+(schematic fits written by `make fits`).
+
+| Case | Result |
+|---|---|
+| lock_tt | locked in band 5, ΔN 97, k 21, 22.15 µs after reset release |
+| lock_slow | locked in band 5, ΔN 107, k 19, 22.15 µs after reset release |
+| lock_fast | locked in band 6, ΔN 98, k 21, 22.15 µs after reset release |
+| band_edge_low, band_edge_high | locked in band 0 and in band 15 |
+| between_bands | target between bands 7 and 8, locked in band 7 |
+| gain_above_minimum | ΔN 51, k clamped to 31, locked |
+| gain_below_minimum, gain_zero, gain_negative | cal_error, causes 2, 1 and 1 |
+| out_of_range | band 0 above the target, cal_error cause 3 |
+| loss_by_count | oscillator moved by +300 MHz in lock with the comparator held inside its window: lock dropped 1.81 µs later on a count of 4221, and without auto recalibration the controller kept tracking |
+| loss_by_vint | vint set to 0.30 V in lock: lock dropped 3 cycles later, and auto recalibration locked again 22.10 µs after the restart |
+| registers | reset values, reserved values, read-only and unused addresses, manual lock, self-test |
+| monitor_decoding | 8 forced windows, residuals above and below 64, all exact |
+| Figures | failures = 0, cases = 15, reset_unknowns = 0, 24 s of wall time |
+
+With BIAS_SETTLE_CYCLES at 150 the model bench's cold start at slow never locked: the band search began while
+the tail was still settling (see the failure note on the controller's bias wait).
+
+Yosys (`read_slang rtl/*.sv; synth -top qpll_ctrl`) maps the controller to 3514 generic cells, 407 of them
+flip-flops.
+
+### Cold start around the model
+
+The model bench starts the controller cold around the model with `run(fit_path, folder, stop_us)` of
+`qpll/model/cold_start.py`. It builds the RTL in Icarus with the same helpers as the logic bench and runs the one
+case of `tb/test_cold_start.py`, which reads the fit file named by QPLL_FIT, releases reset with the register reset
+values (enable and auto recalibration on) and runs the controller around the model until stop_us (40 µs by
+default) after reset release, also after lock. The case fails when the fit file is missing or unreadable or when
+locked does not rise before the stop, and `run` raises an error when the build or the simulation fails or its
+result file is missing or garbled.
+
+| Figure | Meaning |
+|---|---|
+| lock_us | reset release to the rising edge of locked, in reference periods of the fit |
+| band, ptrim | band and k on the outputs when locked rises |
+| cal_error | cal_error was high at some cycle of the run |
+| locked | locked is high at the stop |
+| lock_losses | falling edges of locked after the first lock |
+| final_error_ps | last PFD error, feedback minus reference |
+| cpu_s | CPU time of the simulator process |
+
+In the run of `tests/test_model_cold_start.py` on the tt test case (model, hand-written figures, 40 µs) the cold
+start locked 22.147 µs after reset release in band 5 at k 21, with cal_error never high, no loss of lock and
+locked still high at the stop. The last PFD error was +3.53 ps, where the integral pump's up current cancels its
+zero-error charge each cycle (0.35 fC over 99.3 µA). The simulation took 6.2 s of CPU.
