@@ -59,6 +59,8 @@ the edge-by-edge model fitted to runs of the schematic netlists at that corner. 
   bench as committed here (the tt run after the ten-cycle start's second operating point was given the first
   one as its starting guess).
 - G: one run of `python3 benches/logic.py` (the logic bench has no corner).
+- C: the CI run of commit a9e3e32 on a clean clone, which ended SIGNOFF OPEN and gave the same figures as M, L
+  and G for every row, and the same as A and B for the rows taken from them.
 
 | Row | Limit | tt | slow | fast | Bench, run | Met |
 |---|---|---|---|---|---|---|
@@ -113,12 +115,13 @@ and -192 mV). lock_count and lock_sign hold the ten-cycle runs of the whole IP (
 | CPU time of the bench at one corner (s) | model 1826, loop 2193 | model 1770, loop 2446 | model 1787, loop 2394 | M, L |
 | Behavioural loop, phase error over the last ten cycles, initial error (ps) | 4.08, 123.4 | | | model: `ngspice -b benches/loop_behavioural.sp` |
 
-CI run A took 69 minutes on eight cores (66.5 minutes of it in `signoff run`) with the whole-deck lock of
-`make lock-full` running beside it on one core. Run B took 49 minutes (46.6 minutes in `signoff run`) with nothing
-else running, and gave the same figures as run A for every row that both measured, quad_error included. The CI run
-of commit dd38787, which has the benches of run B, took 42 minutes (2516 s). Since then the model bench (about 30
-CPU minutes a corner), the loop bench's block runs (about 7 more CPU minutes a corner), the logic bench and four
-planted faults (two of which run the model bench) have been added.
+CI run C took 94 minutes on eight cores, with two low-priority simulations beside it for most of the run: 62 minutes
+in the spec check, 30 minutes in the planted faults and the rest in installing, netlisting and the tests. That is
+far over the 30 minutes CI aims at, and inside its 120-minute limit. The quad bench's 60 mismatch samples (about 210
+CPU minutes) fill the cores ahead of the loop bench, which starts about 37 minutes in and takes about 25, and the
+two planted faults that move the model's phase margin run the model bench at every corner, about 15 minutes a
+corner. Run B took 49 minutes, before the model bench, the loop bench's block runs, the logic bench and the planted
+faults were added.
 
 The oscillator sizes and the model's figures beside them are in `doc/vco_sizing.md`. Every block bench's figures
 at the four crossings of the corner ranges are in `doc/crossings.md` (`make crossings`, schematic, rerun after the
