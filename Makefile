@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test lock lock-full model fits logic sweeps vco-sizes crossings signoff clean
+.PHONY: all venv netlists test lock lock-full model fits logic sweeps vco-sizes crossings layout layout-plot signoff clean
 
 all: netlists
 
@@ -32,13 +32,13 @@ test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
 # The loop bench at typical: the settling run and the ten-cycle transistor runs
-lock: netlists venv
+lock: netlists layout venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/qpll.toml loop --corner tt
 
 # The whole transistor deck's lock at typical, outside CI: writes doc/lock_transient.png.
 # signoff sim exits 1 here because this run prints none of the loop bench's row figures, so the target
 # succeeds when the run has written its plot, which it does only after its figures were extracted.
-lock-full: netlists venv
+lock-full: netlists layout venv
 	rm -f build/lock_transient.png
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH QPLL_LOCK_FULL=1 QPLL_PLOT_TO=build/lock_transient.png \
 	  signoff sim benches/lock-full.toml loop --corner tt
@@ -47,12 +47,12 @@ lock-full: netlists venv
 
 # The model bench at typical: block fits, noise, the controller's cold start, margin, bandwidth and jitter;
 # writes doc/phase_noise.png
-model: netlists venv
+model: netlists layout venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH QPLL_PLOT_TO=doc/phase_noise.png signoff sim signoff/qpll.toml model --corner tt
 
 # The model's fit at each corner, kept in tests/cases/ for the logic bench, which has no corner of its own.
 # signoff sim exits 1 while a row of the model bench misses, so each corner needs only its fit file.
-fits: netlists venv
+fits: netlists layout venv
 	for corner in tt slow fast; do \
 	  rm -f build/fit_$$corner.json; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH QPLL_FIT_TO=build/fit_$$corner.json \
@@ -77,8 +77,24 @@ vco-sizes: venv
 crossings: netlists venv
 	$(PYTHON) benches/crossings.py
 
-signoff: netlists
-	signoff run signoff/qpll.toml
+# The quadrature divider drawn by its Magic script
+layout: build/layout/qpll_qdiv.gds
+
+build/layout/qpll_qdiv.gds: layout/qpll_qdiv.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/qpll_qdiv.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q 'wrote build/layout/qpll_qdiv.gds' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=build/layout/qpll_qdiv.gds
+
+# Picture of the drawn divider for doc/qdiv_layout.md
+layout-plot: build/layout/qpll_qdiv.gds
+	klayout -zz -r layout/plot.py -rd gds=build/layout/qpll_qdiv.gds -rd png=doc/qdiv_layout.png
+
+signoff: netlists layout venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/qpll.toml
+	signoff run signoff/qpll_qdiv.toml
 
 clean:
 	rm -rf build

@@ -54,12 +54,7 @@ ikick_div i_n i_p pulse(0 500u 2n 20p 20p 100p 1)
 xvcobuf vdd_chain 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xqdiv vdd_chain 0 clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
 xdut vdd 0 i_p i_n q_p q_n ibias_cml ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
-cwclkp clk_p 0 10f
-cwclkn clk_n 0 10f
-cwip i_p 0 10f
-cwin i_n 0 10f
-cwqp q_p 0 10f
-cwqn q_n 0 10f
+* the extracted divider carries its own wiring on clk_p, clk_n and its outputs, in place of 10 fF estimates
 
 * 1 mm spines (200 fF estimate) and four lanes on each phase
 cspine0 ck0 0 200f

@@ -57,12 +57,7 @@ cspine180 ck180 0 280f
 cspine270 ck270 0 280f
 ctap_fb fb_tap 0 10f
 ctap_mon mon_tap 0 10f
-cwclkp clk_p 0 10f
-cwclkn clk_n 0 10f
-cwip i_p 0 10f
-cwin i_n 0 10f
-cwqp q_p 0 10f
-cwqn q_n 0 10f
+* the extracted divider carries its own wiring on clk_p, clk_n and its outputs, in place of 10 fF estimates
 
 * start the ring off its balanced state, which a noiseless simulation never leaves
 .ic v(i_p)=1.1 v(i_n)=0.8

@@ -45,12 +45,7 @@ ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)
 xbuf vdd 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xdiv vdd 0 clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
 xqbuf vdd 0 i_p i_n q_p q_n ibias_cml ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
-cwclkp clk_p 0 10f
-cwclkn clk_n 0 10f
-cwip i_p 0 10f
-cwin i_n 0 10f
-cwqp q_p 0 10f
-cwqn q_n 0 10f
+* the extracted divider carries its own wiring on clk_p, clk_n and its outputs, in place of 10 fF estimates
 
 * 1 mm spines (200 fF estimate) and four lanes on each phase
 cspine0 ck0 0 200f
@@ -94,17 +89,19 @@ cwfb fb_clk 0 30f
 .control
 set num_threads=1
 let start = 6n
-let stop = 14n
-let cycles = 16
+* The spacing has settled by 6 ns: over 30 cycles, two samples each at tt and slow gave the same error from
+* cycles 1 to 8 as from 1 to 16 within 0.011 deg, and from 17 to 30 within 0.04 deg, so eight cycles are kept
+let stop = 10.2n
+let cycles = 8
 * A 2 ps step is about 200 steps a period of the outputs. 1 ps gave the same spacing within 0.001 deg
 * and the same duty within 0.01% at tt without mismatch, at twice the cost.
-echo "quad: transient to 14 ns"
+echo "quad: transient to 10.2 ns"
 tran 2p $&stop 0 2p
 
 let threshold = v(vdd)[0] / 2
 let power = -v(vdd) * i(vdd_dut)
 
-* average the four spacings over sixteen cycles of ck0
+* average the four spacings over eight cycles of ck0
 echo "quad: phase spacing"
 let spacing = vector(4) * 0
 let period_sum = 0

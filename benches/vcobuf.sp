@@ -51,8 +51,7 @@ ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)
 xbuf vdd 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xdiv vdd_load 0 clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
 xqbuf_diode ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-cwclkp clk_p 0 10f
-cwclkn clk_n 0 10f
+* the extracted divider carries its own wiring on clk_p and clk_n, in place of 10 fF estimates
 
 * start the ring off its balanced state, which a noiseless simulation never leaves
 .ic v(i_p)=1.1 v(i_n)=0.8

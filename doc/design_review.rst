@@ -73,8 +73,10 @@ failing case, its severity, the fix built into the design, and the test or run t
    * - 9
      - 0.7° one-sigma spacing error leaves no room for the scatter of a 20-sample estimate.
      - moderate
-     - The budget is 0.55° one sigma, with converter input devices of about 5 µm².
-     - quad_error, 20 samples at each corner (the ``quad`` bench).
+     - The budget is 0.55° one sigma. qpll_vcobuf's input pair, loads and coupling capacitors were enlarged,
+       which cut its share from 1.48 to 0.49° at tt. qpll_qbuf alone still takes 6.1° mean plus three sigma
+       at tt, so the row is not met (``doc/quadrature.md``) and stands in ``signoff/pending``.
+     - quad_error, 20 samples at each corner with the divider extracted (the ``quad`` bench).
    * - 10
      - After lock no tuning range is kept for temperature drift. Calibrated cold with vint high, a warming part
        moves the VCO by about 0.7 MHz/°C if vvar does not track the varactor threshold, so vint leaves its window

@@ -76,13 +76,7 @@ cwivco ibias_vco vss 80f
 cwrest vrest vss 60f
 cwmid vmid vss 60f
 cwvar vvar vss 60f
-* buffer to divider and divider to output buffers, 50 um each
-cwclkp clk_p vss 10f
-cwclkn clk_n vss 10f
-cwip i_p vss 10f
-cwin i_n vss 10f
-cwqp q_p vss 10f
-cwqn q_n vss 10f
+* the extracted divider carries its own wiring on clk_p, clk_n and its outputs, in place of 10 fF estimates
 * taps to div16 and the prescaler, 100 um
 cwfbtap fb_tap vss 20f
 cwmontap mon_tap vss 20f

@@ -32,8 +32,9 @@ two runs of the `loop` bench: a settling run with the loop's transistor blocks a
 fitted at that corner, and ten reference cycles of the whole IP started in lock (see `doc/loop.md`). An
 edge-by-edge model of the loop, fitted at each corner to runs of the blocks, gives the phase margin, bandwidth,
 jitter and lock time (`doc/model.md`), and the controller `qpll_ctrl` (`rtl/`) calibrates and watches the loop
-around that model in Icarus under cocotb (`doc/qpll_ctrl.md`). The drawn divider and the logic's place-and-route
-flow are not built yet. `signoff/pending` lists every row that is not met yet and every part that is not built,
+around that model in Icarus under cocotb (`doc/qpll_ctrl.md`). The quadrature divider is drawn by a Magic script
+and simulated extracted in every bench that holds it (`doc/qdiv_layout.md`). The logic's place-and-route flow is
+not built yet. `signoff/pending` lists every row that is not met yet and every part that is not built,
 each with its reason, and CI prints it.
 
 ## Sign-off
@@ -45,7 +46,7 @@ the state of this first cut.
 
 ## Results
 
-Every figure here is from the schematic (no block is drawn yet) unless it says model; a model figure comes from
+Every figure here is from the schematic unless it says model or extracted; a model figure comes from
 the edge-by-edge model fitted to runs of the schematic netlists at that corner. The corners are tt (1.2 V,
 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q
 12). The runs named below are:
@@ -61,6 +62,12 @@ the edge-by-edge model fitted to runs of the schematic netlists at that corner. 
 - G: one run of `python3 benches/logic.py` (the logic bench has no corner).
 - C: the CI run of commit a9e3e32 on a clean clone, which ended SIGNOFF OPEN and gave the same figures as M, L
   and G for every row, and the same as A and B for the rows taken from them.
+- Q: one `signoff sim signoff/qpll.toml quad --corner NAME` run of 20 samples at each corner, with qpll_qdiv
+  extracted and qpll_vcobuf resized (`doc/quadrature.md`).
+
+Runs A, B, C, M, L and G were made before qpll_vcobuf was resized and before the divider was extracted; the
+resize lowers the tank by 0.7 to 1.0 %, and those figures have not been replaced by runs on the present cells
+yet, except quad_error.
 
 | Row | Limit | tt | slow | fast | Bench, run | Met |
 |---|---|---|---|---|---|---|
@@ -73,7 +80,7 @@ the edge-by-edge model fitted to runs of the schematic netlists at that corner. 
 | jitter_stretch (ps) | at most 1.2 | 0.624 | 0.548 | 0.667 | model, M (model) | yes |
 | lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model, M (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -69.7 | -64.2 | -72.9 | spur, B | yes |
-| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 6.33 | 7.46 | 5.42 | quad, A | no |
+| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 5.72 | 7.13 | 4.77 | quad, Q (extracted divider) | no |
 | power, summed block benches (mW) | at most 36 at tt | 21.83 | | | power, B | yes |
 | monitor_count, count error | at most 1 | 0 | 0 | 0 | presc, A | yes |
 | lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 2.58 | | | loop, settling run, L | yes |
@@ -150,12 +157,26 @@ for the 0.8 µs, on the cells of commit 5a82025, which are those of runs A and B
 
 ![Phase noise by source at tt (model, estimate)](doc/phase_noise.png)
 
-The quadrature error misses under mismatch at every corner (5.4 to 7.5 degrees against 3). The temperature drift
+The quadrature error misses under mismatch at every corner (4.8 to 7.1 degrees against 3, extracted divider). The temperature drift
 case fails because the oscillator falls about 250 MHz from -40 to 125 °C at held codes, through the tail current
 and through the tank; the model's case with the codes held shows the same band no longer reaching 4.8 GHz. The
 oscillator's free-running phase noise misses the plan at 1 MHz through the tail gate line's noise. The GA's
 extended front holds one design. These are listed in `signoff/pending` with the other open rows and the parts
-not built yet (the logic's flow, the qdiv layout, the datasheet and the layout fault).
+not built yet (the logic's flow and the datasheet).
+
+## Layout
+
+qpll_qdiv is the only drawn block. `layout/qpll_qdiv.tcl` places the kit's devices in Magic, latch B mirroring
+latch A, and `make layout` writes `build/layout/qpll_qdiv.gds`. The cell is 34.66 by 33.51 µm (1161.5 µm²), has no
+violation in the kit's KLayout DRC deck, matches its schematic in LVS and is extracted with capacitance
+(`signoff run signoff/qpll_qdiv.toml`, which also judges its own row qdiv_fmax: 7.5, 6.2 and 8.3 GHz at tt, slow
+and fast on the extracted divider against 5.15; extracted, one `signoff sim` run at each corner). In
+`signoff/qpll.toml` the divider has its layout key, so the quad, qdiv, qbuf, vcobuf, power, model and loop benches
+simulate the extracted divider. With it and the resized qpll_vcobuf, quad_error is 5.72, 7.13 and 4.77 degrees at
+tt, slow and fast (run Q, extracted divider), still over 3 after three recorded attempts; qpll_qbuf alone
+takes 6.1 degrees at tt (`doc/quadrature.md`).
+
+![qpll_qdiv layout](doc/qdiv_layout.png)
 
 ## Quick start
 
@@ -187,8 +208,9 @@ installs the packages, builds the netlists, runs the tests, runs `signoff run` o
 | `rtl/` | SystemVerilog of the controller `qpll_ctrl` (sequencer, band search, gain trim, lock detection, registers, monitor counting) |
 | `tb/` | cocotb bench of the controller around the model, its reset test and the cold start of the model bench |
 | `tests/` | pytest, with `tests/cases/` (the corner fits and the hand-written model case), `tests/fixtures/` and `tests/faults/` (planted faults) |
-| `signoff/` | the configuration, the locked limits copy and `pending` |
-| `doc/` | design review table, oscillator sizing, loop runs, drift case, crossings, design failure notes |
+| `layout/` | the Magic script of qpll_qdiv and its two KLayout steps (EXTBlock over the loads, the picture) |
+| `signoff/` | the configurations (`qpll.toml`, and `qpll_qdiv.toml` for the drawn divider alone), the locked limits copy and `pending` |
+| `doc/` | design review table, oscillator sizing, loop runs, model, controller, divider layout, quadrature spacing, drift case, crossings, design failure notes |
 
 | Make target | Does |
 |---|---|
@@ -203,7 +225,9 @@ installs the packages, builds the netlists, runs the tests, runs `signoff run` o
 | `make sweeps` | the device sweeps behind the fits in `qpll/fits/` |
 | `make vco-sizes` | the GA, writing `spice/qpll_vco_sizes.spice` and `doc/vco_pareto.png` |
 | `make crossings` | every block bench at the crossings of the corner ranges, writing `doc/crossings.md` |
-| `make signoff` | `signoff run signoff/qpll.toml` |
+| `make layout` | the drawn divider `build/layout/qpll_qdiv.gds` from `layout/qpll_qdiv.tcl` |
+| `make layout-plot` | `doc/qdiv_layout.png` from the GDS |
+| `make signoff` | `signoff run` on `signoff/qpll.toml` and `signoff/qpll_qdiv.toml` |
 
 The Python packages are numpy, scipy, matplotlib, pillow, pytest and cocotb, all served as named. The logic
 bench needs Icarus Verilog (`iverilog`, `vvp`). The behavioural loop
