@@ -49,13 +49,19 @@ let start = 1.5n
 let stop = 3.5n
 let f_ghz = 4.0
 let f_step = 0.1
+let f_coarse = 0.4
+let f_band_top = 5.2
 let f_last = 10.0
+let f_fail = 0
+let refining = 0
 let fmax = 0
 let swing_min = 200
 let lag_min = 80
 let lag_max = 100
 
-* step the clock up and stop at the first frequency that fails
+* Step the clock up in 100 MHz steps over the band span, then in 400 MHz steps, and after the first coarse
+* step that fails go back over that interval in 100 MHz steps. A failing window narrower than 400 MHz above
+* 5.2 GHz can go unseen, which the row above the band's top does not depend on.
 while f_ghz < f_last + f_step / 2
   let f_hz = f_ghz * 1e9
   alterparam fin=$&f_hz
@@ -129,10 +135,26 @@ while f_ghz < f_last + f_step / 2
   echo "qdiv_fmax: $&f_ghz GHz, clock $&clk_mv mV, ratio $&ratio, I to Q $&lag_deg deg, swing $&swing mV, $verdict"
 
   if passed = 0
+    if (f_ghz > f_band_top + f_step / 2) & (refining = 0)
+      let refining = 1
+      let f_fail = f_ghz
+      let f_ghz = fmax + f_step
+      if f_ghz > f_fail - f_step / 2
+        break
+      end
+      continue
+    end
     break
   end
   let fmax = f_ghz
-  let f_ghz = f_ghz + f_step
+  if (f_ghz < f_band_top - f_step / 2) | (refining = 1)
+    let f_ghz = f_ghz + f_step
+  else
+    let f_ghz = f_ghz + f_coarse
+  end
+  if (refining = 1) & (f_ghz > f_fail - f_step / 2)
+    break
+  end
 end
 
 if fmax = 0

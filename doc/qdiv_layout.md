@@ -75,7 +75,7 @@ The extracted netlist also holds six nodes that only capacitors touch, one under
 
 ## Maximum input frequency
 
-The row qdiv_fmax holds the highest input frequency at which the divider still divides by two in quadrature to at least 5.15 GHz, at every corner on the extracted netlist. Its testbench, `benches/qdiv_fmax.sp`, steps a sine clock from 4.0 GHz upwards in 100 MHz steps, to 10 GHz at most, and stops at the first step that fails. Each step is a 3.5 ns transient with a 1 ps maximum step, judged from 1.5 ns on. A step passes when I and Q each repeat every two input periods within 1 %, Q rises 80 to 100 degrees after I, and both outputs swing at least 200 mV (differential peak). The bench prints `fmax_ghz`, the last step that passed, and one progress line for every step.
+The row qdiv_fmax holds the highest input frequency at which the divider still divides by two in quadrature to at least 5.15 GHz, at every corner on the extracted netlist. Its testbench, `benches/qdiv_fmax.sp`, steps a sine clock from 4.0 GHz upwards, in 100 MHz steps to 5.2 GHz and in 400 MHz steps above, to 10 GHz at most. After the first 400 MHz step that fails it goes back over that interval in 100 MHz steps and stops at the first step that fails, so a failing window narrower than 400 MHz above the band could go unseen. Each step is a 3.5 ns transient with a 1 ps maximum step, judged from 1.5 ns on. A step passes when I and Q each repeat every two input periods within 1 %, Q rises 80 to 100 degrees after I, and both outputs swing at least 200 mV (differential peak). The bench prints `fmax_ghz`, the last step that passed, and one progress line for every step.
 
 The divider sees the following drive and load in the testbench.
 
@@ -95,7 +95,7 @@ The clock is that of tt at every corner, so the slow figure leaves out the buffe
 | slow | 6.2 | 6.8 | 6.3 GHz, swing 197 mV |
 | fast | 8.3 | 8.8 | 8.4 GHz, period 1.3 % off |
 
-These come from `signoff sim signoff/qpll_qdiv.toml qdiv_fmax --corner CORNER`, which simulates the extracted netlist because the cell has a layout, and the same with `--schematic` (signoff 1.6c). The wiring capacitance of the layout costs 0.5 to 0.7 GHz at each corner. The slow corner meets the row by about 1 GHz. An extracted run took 3 to 5.2 minutes beside one other simulation, and the bench is given 15 minutes.
+These come from `signoff sim signoff/qpll_qdiv.toml qdiv_fmax --corner CORNER`, which simulates the extracted netlist because the cell has a layout, and the same with `--schematic` (signoff 1.6c). The wiring capacitance of the layout costs 0.5 to 0.7 GHz at each corner. The slow corner meets the row by about 1 GHz. With the coarse steps above the band an extracted run takes 2.2 to 2.8 minutes on an idle machine and gives the same three figures as the sweep in 100 MHz steps throughout, which ran past its 15 minutes at tt when CI ran it beside the main configuration. The bench is given 30 minutes.
 
 ## Planted layout fault
 
@@ -105,4 +105,4 @@ These come from `signoff sim signoff/qpll_qdiv.toml qdiv_fmax --corner CORNER`, 
 
 `signoff/qpll_qdiv.toml` is of kind analog with the three corners of signoff/qpll.limits.toml, the cell qpll_qdiv with parasitics "c", the qdiv_fmax bench and row, and the planted fault.
 
-A whole `signoff run signoff/qpll_qdiv.toml -j 2` ends SIGNOFF PASS in about 8 minutes (signoff 1.6c), with lef, rebuilt and goals not applicable. Its spec check gives the extracted figures above, and signoff notes that the deck holds two kit transistors outside any layout. These are the mirror diodes of qpll_vcobuf and qpll_qbuf on the ibias_cml line.
+A whole `signoff run signoff/qpll_qdiv.toml` ends SIGNOFF PASS in about 3 minutes on an idle machine (signoff 1.6c), with lef, rebuilt and goals not applicable. Its spec check gives the extracted figures above, and signoff notes that the deck holds two kit transistors outside any layout. These are the mirror diodes of qpll_vcobuf and qpll_qbuf on the ibias_cml line.
