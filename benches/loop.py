@@ -377,12 +377,13 @@ echo "latency_s = $&latency"
 
 def loop_deck(includes: str, band: int, vint: float, reference_delay: float, stop: float,
               state: dict[str, float] | None = None, probes: tuple[str, ...] = (),
-              pumps_on: float | None = None, guess: dict[str, float] | None = None) -> str:
+              pumps_on: float | None = None, guess: dict[str, float] | None = None, held: bool = False) -> str:
     """The whole IP with preset codes, the divider released at RELEASE_S.
 
     Without state the deck stops at its operating point and prints every node; a guess (the
     operating point at a nearby vint) is given to ngspice as nodesets. With state it starts from a
-    real operating point that ngspice solves from those voltages as nodesets.
+    real operating point that ngspice solves from those voltages as nodesets, or, with held, from
+    those voltages themselves as initial conditions.
     """
     if state is None:
         guesses = "".join(f".nodeset v({node})={value:.6e}\n" for node, value in (guess or {}).items()
@@ -395,7 +396,8 @@ set width=200
 print all > state.txt
 .endc"""
     else:
-        nodesets = "\n".join(f".nodeset v({node})={value:.6e}" for node, value in state.items()
+        card = ".ic" if held else ".nodeset"
+        nodesets = "\n".join(f"{card} v({node})={value:.6e}" for node, value in state.items()
                              if node not in ("xtop.vint", "xtop.vfine"))
         saved = " ".join(WAVES + list(probes))
         analysis = f"""{nodesets}
@@ -459,7 +461,19 @@ def whole_run(folder: Path, name: str, includes: str, band: int, vint: float, re
               stop: float, state: dict[str, float], probes: tuple[str, ...] = (),
               pumps_on: float | None = None) -> dict:
     started = time.time()
-    ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on), folder / name, name)
+    try:
+        ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on),
+                    folder / name, name)
+    except ngspice.SimulationError as error:
+        # At slow the qbuf chain's inverters, all biased at their thresholds, leave Newton no way back to
+        # the operating point from nodesets alone, so the run starts from the operating point run's
+        # voltages as initial conditions
+        if "initial timepoint" not in str(error) and "operating point could not" not in str(error):
+            raise
+        print(f"{name} run: no operating point from the nodesets, starting from the operating point run's "
+              f"voltages as initial conditions", flush=True)
+        ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on, held=True),
+                    folder / name, name)
     print(f"{name} run: {stop * 1e9:.1f} ns in {time.time() - started:.0f} s", flush=True)
     return lockfig.read_wrdata(folder / name / "waves.txt", WAVES + list(probes))
 
