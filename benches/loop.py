@@ -377,13 +377,13 @@ echo "latency_s = $&latency"
 
 def loop_deck(includes: str, band: int, vint: float, reference_delay: float, stop: float,
               state: dict[str, float] | None = None, probes: tuple[str, ...] = (),
-              pumps_on: float | None = None, guess: dict[str, float] | None = None, held: bool = False) -> str:
+              pumps_on: float | None = None, guess: dict[str, float] | None = None, held: str | None = None) -> str:
     """The whole IP with preset codes, the divider released at RELEASE_S.
 
     Without state the deck stops at its operating point and prints every node; a guess (the
     operating point at a nearby vint) is given to ngspice as nodesets. With state it starts from a
-    real operating point that ngspice solves from those voltages as nodesets, or, with held, from
-    those voltages themselves as initial conditions.
+    real operating point that ngspice solves from those voltages as nodesets; the nodes under the
+    instance path held are given theirs as initial conditions instead.
     """
     if state is None:
         guesses = "".join(f".nodeset v({node})={value:.6e}\n" for node, value in (guess or {}).items()
@@ -396,9 +396,8 @@ set width=200
 print all > state.txt
 .endc"""
     else:
-        card = ".ic" if held else ".nodeset"
-        nodesets = "\n".join(f"{card} v({node})={value:.6e}" for node, value in state.items()
-                             if node not in ("xtop.vint", "xtop.vfine"))
+        nodesets = "\n".join(f"{'.ic' if held and node.startswith(held) else '.nodeset'} v({node})={value:.6e}"
+                             for node, value in state.items() if node not in ("xtop.vint", "xtop.vfine"))
         saved = " ".join(WAVES + list(probes))
         analysis = f"""{nodesets}
 .ic v(xtop.vint)={vint:.5f}
@@ -466,14 +465,15 @@ def whole_run(folder: Path, name: str, includes: str, band: int, vint: float, re
                     folder / name, name)
     except ngspice.SimulationError as error:
         # At slow the qbuf chain's inverters, all biased at their thresholds, leave Newton no way back to
-        # the operating point from nodesets alone, so the run starts from the operating point run's
-        # voltages as initial conditions
+        # the operating point from nodesets alone, so that chain is held at the operating point run's
+        # voltages while the rest is solved. Holding every node instead starts the oscillator from the
+        # operating point run's unsettled bias lines (vvar 0.83 V against 1.02 V at slow).
         if "initial timepoint" not in str(error) and "operating point could not" not in str(error):
             raise
-        print(f"{name} run: no operating point from the nodesets, starting from the operating point run's "
-              f"voltages as initial conditions", flush=True)
-        ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on, held=True),
-                    folder / name, name)
+        print(f"{name} run: no operating point from the nodesets, holding xtop.xqbuf at the operating point "
+              f"run's voltages", flush=True)
+        ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on,
+                              held="xtop.xqbuf."), folder / name, name)
     print(f"{name} run: {stop * 1e9:.1f} ns in {time.time() - started:.0f} s", flush=True)
     return lockfig.read_wrdata(folder / name / "waves.txt", WAVES + list(probes))
 

@@ -51,49 +51,40 @@ the edge-by-edge model fitted to runs of the schematic netlists at that corner. 
 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q
 12). The runs named below are:
 
-- A and B: the CI runs of `signoff run signoff/qpll.toml` on clean clones of commits 05f91be and 1fae170 (run
-  folders `build/signoff/qpll/spec/BENCH/CORNER`). They differ in the time-outs, the spur bench's cell list (in
-  run A the spur bench lacked qpll_vcobuf and failed, and the power bench timed out), the vco bench's point set
-  (the same figures from the same points) and the quad bench's step (see the note in `benches/quad.sp`).
-- M: one `signoff sim signoff/qpll.toml model --corner NAME` run at each corner on the cells as committed here.
-- L: one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner on the same cells, with the
-  bench as committed here (the tt run after the ten-cycle start's second operating point was given the first
-  one as its starting guess).
-- G: one run of `python3 benches/logic.py` (the logic bench has no corner).
-- C: the CI run of commit a9e3e32 on a clean clone, which ended SIGNOFF OPEN and gave the same figures as M, L
-  and G for every row, and the same as A and B for the rows taken from them.
-- Q: one `signoff sim signoff/qpll.toml quad --corner NAME` run of 20 samples at each corner, with qpll_qdiv
-  extracted and qpll_vcobuf resized (`doc/quadrature.md`).
-
-Runs A, B, C, M, L and G were made before qpll_vcobuf was resized and before the divider was extracted; the
-resize lowers the tank by 0.7 to 1.0 %, and those figures have not been replaced by runs on the present cells
-yet, except quad_error.
+- D: the CI run of `signoff run signoff/qpll.toml` on a clean clone of commit 7e3a7fc, with qpll_vcobuf resized
+  and the divider extracted (run folders `build/signoff/qpll/spec/BENCH/CORNER`). It ended SIGNOFF OPEN, and signoff/qpll_qdiv.toml SIGNOFF PASS. In
+  it the loop bench's ten-cycle runs at slow started from a first fallback that held every node at the
+  operating point run's voltages, which started the oscillator 62 MHz above its fit
+  (`doc/failures/loop-start-operating-point-slow.md`); the bench as committed now holds only qpll_qbuf's nodes.
+- L2: one `signoff sim signoff/qpll.toml loop --corner slow` run of the bench as committed, on the same cells.
+- C: the CI run of commit a9e3e32, before the resize and the extraction; `doc/quadrature.md` gives its
+  quad_error beside D's.
 
 | Row | Limit | tt | slow | fast | Bench, run | Met |
 |---|---|---|---|---|---|---|
-| vco_low, lowest frequency (GHz) | at most 4.68 | 4.553 | 4.548 | 4.530 | vco, A | yes |
-| vco_high, highest frequency (GHz) | at least 4.92 | 5.333 | 5.445 | 5.209 | vco, A | yes |
-| vco_overlap, least band overlap (MHz) | at least 5 | 51.3 | 46.4 | 53.0 | vco, A | yes |
-| loop_pm, phase margin after trim (deg) | at least 55 | 62.78 | 63.83 | 61.43 | model, M (model) | yes |
-| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.51 | 2.37 | 2.69 | model, M (model) | yes |
-| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.624 | 0.548 | 0.667 | model, M (model) | yes |
-| jitter_stretch (ps) | at most 1.2 | 0.624 | 0.548 | 0.667 | model, M (model) | yes |
-| lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model, M (model with the RTL) | yes |
-| ref_spur (dBc) | at most -45 | -69.7 | -64.2 | -72.9 | spur, B | yes |
-| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 5.72 | 7.13 | 4.77 | quad, Q (extracted divider) | no |
-| power, summed block benches (mW) | at most 36 at tt | 21.83 | | | power, B | yes |
-| monitor_count, count error | at most 1 | 0 | 0 | 0 | presc, A | yes |
-| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 2.58 | | | loop, settling run, L | yes |
-| lock_corners, the same at every corner (ps) | at most 25 | 2.58 | 4.38 | 8.61 | loop, settling run, L | yes |
-| lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 129.8 | 129.8 | 129.7 | loop, settling run, L | yes |
-| agreement, model against the settling run on the same step (%) | at most 20 | 3.03 | 1.79 | 4.96 | loop, L (model and schematic) | yes |
-| logic_bench, failures | at most 0 | 0 | | | logic, G | yes |
-| logic_cases, cases run | at least 5 | 15 | | | logic, G | yes |
-| logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic, G | yes |
+| vco_low, lowest frequency (GHz) | at most 4.68 | 4.521 | 4.511 | 4.501 | vco, D | yes |
+| vco_high, highest frequency (GHz) | at least 4.92 | 5.287 | 5.390 | 5.169 | vco, D | yes |
+| vco_overlap, least band overlap (MHz) | at least 5 | 50.1 | 45.3 | 52.0 | vco, D | yes |
+| loop_pm, phase margin after trim (deg) | at least 55 | 62.80 | 63.94 | 61.62 | model, D (model) | yes |
+| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.53 | 2.39 | 2.69 | model, D (model) | yes |
+| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.606 | 0.545 | 0.663 | model, D (model) | yes |
+| jitter_stretch (ps) | at most 1.2 | 0.606 | 0.545 | 0.663 | model, D (model) | yes |
+| lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model, D (model with the RTL) | yes |
+| ref_spur (dBc) | at most -45 | -69.8 | -64.2 | -73.0 | spur, D | yes |
+| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 5.72 | 7.13 | 4.77 | quad, D (extracted divider) | no |
+| power, summed block benches (mW) | at most 36 at tt | 21.83 | | | power, D | yes |
+| monitor_count, count error | at most 1 | 0 | 0 | 0 | presc, D | yes |
+| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 2.87 | | | loop, settling run, D | yes |
+| lock_corners, the same at every corner (ps) | at most 25 | 2.87 | 2.44 | 8.67 | loop, settling run, D | yes |
+| lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 129.8 | 129.8 | 129.7 | loop, settling run, D | yes |
+| agreement, model against the settling run on the same step (%) | at most 20 | 3.02 | 1.87 | 4.96 | loop, D (model and schematic) | yes |
+| logic_bench, failures | at most 0 | 0 | | | logic, D | yes |
+| logic_cases, cases run | at least 5 | 15 | | | logic, D | yes |
+| logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic, D | yes |
 | logic_setup, logic_hold, logic_route | | | | | flow | not built |
-| lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs, L | yes |
-| lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 0 | 0 | 2 | loop, ten-cycle runs, L | no |
-| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1350 | -982 | -1477 | drift, B | no |
+| lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs, D (tt, fast) and L2 (slow) | yes |
+| lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 1 | 0 | 2 | loop, ten-cycle runs, D (tt, fast) and L2 (slow) | no |
+| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1339 | -934 | -1513 | drift, D | no |
 
 drift_window, lock_count and lock_sign are rows of the project's own configuration. drift_window holds the
 review's case of a part calibrated at one temperature extreme and warmed or cooled to the other with the codes
@@ -102,33 +93,33 @@ and -192 mV). lock_count and lock_sign hold the ten-cycle runs of the whole IP (
 
 | Other figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Kp at vfine = 0.6 V in band 8 (MHz/V) | 713 | 776 | 692 | vco bench, A |
-| Ki peak in band 8, Ki mean over vint 0.3 to 0.9 V in the weakest band (MHz/V) | 274, 147 | 290, 148 | 266, 143 | vco bench, A |
-| Control voltage of peak Kp, of peak Ki (V) | 0.58, 0.58 | 0.57, 0.56 | 0.61, 0.62 | vco bench, A |
-| Each half of vint against the largest band step, lower and upper | 0.85, 0.77 | 0.82, 0.59 | 0.79, 1.06 | vco bench, A |
-| Tail VDS (V), core current (mA) | 0.41, 3.11 | 0.33, 2.89 | 0.51, 3.05 | vco bench, A |
-| Lock band, vint preset (V), Kp and Ki of the fit at the lock point (MHz/V) | 5, 0.587, 688, 259 | 4, 0.734, 755, 173 | 7, 0.430, 692, 145 | loop bench, L |
-| Oscillator in the whole IP against the fit at the preset (MHz) | +2.42 | +2.35 | -0.15 | loop bench, ten-cycle start run, L |
-| Closed-loop -3 dB frequency (MHz) | 3.98 | 3.75 | 4.28 | model bench, M (model) |
-| Band and trim code chosen by the controller's cold start | 5, 21 | 5, 19 | 6, 21 | model bench, M (model with the RTL) |
-| Held codes at the other temperature extreme: °C, pm (deg), bw (MHz), band still reaches 4.8 GHz | 125, 71.9, 2.09, no | -40, 67.4, 2.77, no | 125, 60.1, 1.75, no | model bench, M (model) |
-| Largest jitter source, share of the variance | tail line 68.5 % | div16 41.8 % | tail line 81.7 % | model bench, M (model) |
-| CPU time of one 40 µs cold start of the RTL around the model (s) | 6.0 | 6.8 | 6.0 | model bench, M |
+| Kp at vfine = 0.6 V in band 8 (MHz/V) | 708 | 772 | 687 | vco bench, D |
+| Ki peak in band 8, Ki mean over vint 0.3 to 0.9 V in the weakest band (MHz/V) | 270, 144 | 285, 145 | 262, 141 | vco bench, D |
+| Control voltage of peak Kp, of peak Ki (V) | 0.58, 0.58 | 0.57, 0.56 | 0.61, 0.62 | vco bench, D |
+| Each half of vint against the largest band step, lower and upper | 0.85, 0.77 | 0.82, 0.59 | 0.79, 1.06 | vco bench, D |
+| Tail VDS (V), core current (mA) | 0.41, 3.11 | 0.32, 2.89 | 0.51, 3.05 | vco bench, D |
+| Lock band, vint preset (V), Kp and Ki of the fit at the lock point (MHz/V) | 6, 0.567, 694, 259 | 5, 0.707, 761, 204 | 8, 0.429, 692, 144 | loop bench, D (tt, fast) and L2 (slow) |
+| Oscillator in the whole IP against the fit at the preset (MHz) | +1.90 | +3.75 | -1.11 | loop bench, ten-cycle start run, D (tt, fast) and L2 (slow) |
+| Closed-loop -3 dB frequency (MHz) | 4.01 | 3.78 | 4.28 | model bench, D (model) |
+| Band and trim code chosen by the controller's cold start | 6, 21 | 6, 19 | 7, 21 | model bench, D (model with the RTL) |
+| Held codes at the other temperature extreme: °C, pm (deg), bw (MHz), band still reaches 4.8 GHz | 125, 72.0, 2.10, no | -40, 67.3, 2.82, no | 125, 60.0, 1.76, no | model bench, D (model) |
+| Largest jitter source, share of the variance | tail line 66.8 % | div16 42.3 % | tail line 81.7 % | model bench, D (model) |
+| CPU time of one 40 µs cold start of the RTL around the model (s) | 4.1 | 4.0 | 4.2 | model bench, D |
 | Filter: total C on vfine at vrest (pF), pole (MHz), zero (kHz), fc before trim (MHz) | 3.28, 12.1, 528, 1.97 | 3.37, 10.5, 409, 2.41 | 3.21, 13.8, 682, 1.71 | filter bench, `signoff sim` on the committed cells |
 | ibias_cp times 4 kΩ of rppd, spread from -40 to 125 °C (%) | 1.18 | 1.14 | 1.20 | bias bench, `signoff sim` on the committed cells |
 | vrest buffer output impedance at 2 MHz (Ω), noise at 1 MHz (nV/√Hz) | 8.7, 3.5 | 14.6, 4.7 | 6.1, 2.9 | bias bench, `signoff sim` on the committed cells |
 | Power-up settling from pd release: vrest, vvar, tail gate (µs) | 0.61, 0.81, 0.97 | 0.61, 0.96, 2.44 | 0.52, 0.68, 0.70 | bias bench, `signoff sim` on the committed cells |
-| fb_tap swing (V) and duty (%) with ibias_cml at 70, 100, 150% | rail to rail, 52 | rail to rail, 53 | rail to rail, 52 | qbuf bench, `signoff sim` on the committed cells |
-| CPU time of the bench at one corner (s) | model 1826, loop 2193 | model 1770, loop 2446 | model 1787, loop 2394 | M, L |
+| fb_tap swing (V) and duty (%) with ibias_cml at 70, 100, 150% | rail to rail, 52 | rail to rail, 53 | rail to rail, 52 | qbuf bench, `signoff sim` on the cells before the qpll_vcobuf resize |
+| CPU time of the bench at one corner (s) | model 1935, loop 2861 | model 1923, loop 2803 | model 1969, loop 2956 | D (loop at slow: L2) |
 | Behavioural loop, phase error over the last ten cycles, initial error (ps) | 4.08, 123.4 | | | model: `ngspice -b benches/loop_behavioural.sp` |
 
-CI run C took 94 minutes on eight cores, with two low-priority simulations beside it for most of the run: 62 minutes
-in the spec check, 30 minutes in the planted faults and the rest in installing, netlisting and the tests. That is
-far over the 30 minutes CI aims at, and inside its 120-minute limit. The quad bench's 60 mismatch samples (about 210
-CPU minutes) fill the cores ahead of the loop bench, which starts about 37 minutes in and takes about 25, and the
-two planted faults that move the model's phase margin run the model bench at every corner, about 15 minutes a
-corner. Run B took 49 minutes, before the model bench, the loop bench's block runs, the logic bench and the planted
-faults were added.
+CI run D took about 93 minutes on eight cores: 92 minutes in `signoff run`, of which 61 in the spec check and 31
+in the planted faults, with qpll_qdiv.toml's whole run (about 11 minutes) beside it, and the rest in installing,
+netlisting, drawing the divider and the tests. For its last 30 minutes one `signoff sim` loop run at slow ran
+beside it. That is far over the 30 minutes CI aims at, and inside its 120-minute limit. The quad bench's 60
+mismatch samples fill the cores ahead of the loop bench, which starts about 36 minutes in and takes about 25, and
+the two planted faults that move the model's phase margin run the model bench at every corner. Cutting the quad
+bench to eight settled cycles did not shorten the run as a whole.
 
 The oscillator sizes and the model's figures beside them are in `doc/vco_sizing.md`. Every block bench's figures
 at the four crossings of the corner ranges are in `doc/crossings.md` (`make crossings`, schematic, rerun after the
@@ -137,20 +128,21 @@ repairs of the pumps, filter, bias and clock path; the misses it lists are not m
 ## Status
 
 The loop locks on transistors at every corner by the two runs of the `loop` bench. The settling run ends within
-2.58, 4.4 and 8.6 ps at tt, slow and fast, and the ten-cycle runs of the whole IP hold exactly 32 tank cycles in
-every feedback period. The model follows the settling run on the same phase step within 3.0, 1.8 and 5.0 % of the
-step. In the ten-cycle runs the pumps' charge opposes the phase error in no cycle at tt or slow and in two cycles of twenty at fast,
-where the integral pump puts about +1.6 fC on vint at zero error at vint 0.43 V, so the loop's balance point lies
-about -11 ps from zero (`doc/failures/loop-pump-charge.md`).
+2.87, 2.44 and 8.67 ps at tt, slow and fast, and the ten-cycle runs of the whole IP hold exactly 32 tank cycles in
+every feedback period. The model follows the settling run on the same phase step within 3.0, 1.9 and 5.0 % of the
+step. In the ten-cycle runs the pumps' charge opposes the phase error in no cycle at slow, in one cycle of twenty at
+tt and in two at fast, in the last cycles of the leading run, where the integral pump's charge crosses zero at
+about -11 to -13 ps of error instead of at zero (`doc/failures/loop-pump-charge.md`; runs D and L2).
 
 The model meets its rows at every corner: 61 to 64 degrees of margin and 2.4 to 2.7 MHz of bandwidth after trim,
 0.55 to 0.67 ps of jitter (an estimate from simulated sensitivities and device noise), and a cold start of the RTL
 controller that locks 22.15 µs after reset release. A doubled integral pump, planted as a fault, moves the margin
-only to 58.8 degrees, so no row catches it; it is listed.
+only to 58.8 degrees (model bench on the patched copy before the qpll_vcobuf resize), so no row catches it; it
+is listed.
 
 The whole transistor deck also locks at typical. `make lock-full` started it in lock, then ran 0.8 µs from a
 first PFD error of 125.0 ps, and the largest error over the last ten cycles was 9.9 ps (schematic, 4563 s of CPU
-for the 0.8 µs, on the cells of commit 5a82025, which are those of runs A and B). The error undershoots to about
+for the 0.8 µs, on the cells of commit 5a82025, before the repairs of the pumps, bias and clock path). The error undershoots to about
 -23 ps and returns slowly through the integral path.
 
 ![Lock of the whole transistor deck at typical](doc/lock_transient.png)
@@ -170,10 +162,10 @@ qpll_qdiv is the only drawn block. `layout/qpll_qdiv.tcl` places the kit's devic
 latch A, and `make layout` writes `build/layout/qpll_qdiv.gds`. The cell is 34.66 by 33.51 µm (1161.5 µm²), has no
 violation in the kit's KLayout DRC deck, matches its schematic in LVS and is extracted with capacitance
 (`signoff run signoff/qpll_qdiv.toml`, which also judges its own row qdiv_fmax: 7.5, 6.2 and 8.3 GHz at tt, slow
-and fast on the extracted divider against 5.15; extracted, one `signoff sim` run at each corner). In
+and fast on the extracted divider against 5.15; extracted, in CI run D). In
 `signoff/qpll.toml` the divider has its layout key, so the quad, qdiv, qbuf, vcobuf, power, model and loop benches
 simulate the extracted divider. With it and the resized qpll_vcobuf, quad_error is 5.72, 7.13 and 4.77 degrees at
-tt, slow and fast (run Q, extracted divider), still over 3 after three recorded attempts; qpll_qbuf alone
+tt, slow and fast (run D, extracted divider), still over 3 after three recorded attempts; qpll_qbuf alone
 takes 6.1 degrees at tt (`doc/quadrature.md`).
 
 ![qpll_qdiv layout](doc/qdiv_layout.png)

@@ -18,7 +18,7 @@ them) or from a CI run, as named (the CI runs are those of the README's results)
 | 1 | first cut, schematic | 7.0 | 41 | 6.5 | | `signoff sim` on the first cut, before CI run A |
 | 2 | qbuf restored at the slow corner, taps taken from the lane spines, schematic divider | 6.33 | 7.46 | 5.42 | | CI run C |
 | 2, divider extracted | the same cells, qpll_qdiv extracted | 7.27 | 7.82 | 6.06 | 1.45, 1.43, 1.21 | `signoff sim`, 20 samples |
-| 3 | qpll_vcobuf resized (see below), divider extracted | 5.72 | 7.13 | 4.77 | 1.04, 1.22, 0.91 | `signoff sim`, 20 samples |
+| 3 | qpll_vcobuf resized (see below), divider extracted | 5.72 | 7.13 | 4.77 | 1.04, 1.22, 0.91 | `signoff sim`, 20 samples, and CI run D (the same figures) |
 
 In attempt 3 the mean of the largest spacing error is 2.60, 3.48 and 2.03° at tt, slow and fast, against
 2.93, 3.53 and 2.42° in attempt 2 with the divider extracted. The quad bench now averages the spacing over
