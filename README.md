@@ -135,7 +135,7 @@ tt and in two at fast, in the last cycles of the leading run, where the integral
 about -11 to -13 ps of error instead of at zero (`doc/failures/loop-pump-charge.md`; runs D and L2).
 
 The model meets its rows at every corner: 61 to 64 degrees of margin and 2.4 to 2.7 MHz of bandwidth after trim,
-0.55 to 0.67 ps of jitter (an estimate from simulated sensitivities and device noise), and a cold start of the RTL
+0.55 to 0.66 ps of jitter (an estimate from simulated sensitivities and device noise), and a cold start of the RTL
 controller that locks 22.15 µs after reset release. A doubled integral pump, planted as a fault, moves the margin
 only to 58.8 degrees (model bench on the patched copy before the qpll_vcobuf resize), so no row catches it; it
 is listed.
