@@ -8,7 +8,11 @@ from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 from qpll import drift, ngspice, tuning  # noqa: E402
+from qpll.model import cold_start  # noqa: E402
+from qpll.model import fit as model_fit  # noqa: E402
 
 COLD = -40.0
 HOT = 125.0
@@ -91,6 +95,33 @@ def calibrate(oscillator: Oscillator, at: float, check: float) -> dict:
             "held": held, "inside": inside, "held_points": held_points}
 
 
+def held_codes(folder: Path, includes: str) -> dict[str, float]:
+    """The loop model calibrated by qpll_ctrl at the corner's temperature, then fitted at the other end of
+    the range with the band and trim code held."""
+    vdd, temperature = loop.corner_vdd(), loop.corner_temperature()
+    calibrated = loop.block_fit(folder / "calibrated", includes, vdd, temperature)
+    fit_path = loop.write_fit(folder / "calibrated", calibrated["fit"])
+    start = cold_start.run(fit_path, folder / "cold_start")
+    if start["cal_error"] or not start["locked"]:
+        raise ngspice.SimulationError(f"the cold start ended with cal_error {start['cal_error']}, locked "
+                                      f"{start['locked']}")
+    band, code = start["band"], start["ptrim"]
+
+    # Fit the calibrated band alone at the other extreme
+    other = COLD if temperature > 40 else HOT
+    held_folder = folder / "held"
+    held_includes = loop.corner_temperature_includes(held_folder, other)
+    held = loop.block_fit(held_folder, held_includes, vdd, other, band=band,
+                          centres=calibrated["fit"]["oscillator"]["band_centre_hz"])
+    held_model = model_fit.load(loop.write_fit(held_folder, held["fit"]))
+    held_loop, inside = loop.held_loop(held_model, band, code)
+    print(f"codes held at {other:g} C after calibration at {temperature:g} C: band {band}, code {code}, lock vint "
+          f"{'inside' if inside else 'outside'} its range", flush=True)
+    return {"held_temp_c": other, "held_band": band, "held_code": code,
+            "held_pm_deg": held_loop.phase_margin_deg(), "held_bw_mhz": held_loop.unity_gain_hz() / 1e6,
+            "held_vint_in_range": int(inside)}
+
+
 def main() -> int:
     includes = ngspice.signoff_includes()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -99,13 +130,15 @@ def main() -> int:
         return 1
     oscillator = Oscillator(ngspice.work_folder(), includes)
 
-    # Calibrate cold and hot side by side, one simulation each
+    # Calibrate cold and hot side by side, one simulation each, beside the loop model's held-codes case
     try:
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(3) as pool:
+            held_job = pool.submit(held_codes, ngspice.work_folder() / "model", includes)
             cold_job = pool.submit(calibrate, oscillator, COLD, HOT)
             hot_job = pool.submit(calibrate, oscillator, HOT, COLD)
             cold, hot = cold_job.result(), hot_job.result()
-    except (ngspice.SimulationError, OSError) as error:
+            held = held_job.result()
+    except (ngspice.SimulationError, OSError, ValueError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
 
@@ -181,6 +214,7 @@ def main() -> int:
         "vvar_gain_mhz_per_v": vvar_gain / 1e6,
         "vvar_tc_needed_mv_per_c": vvar_tc_needed * 1e3,
         "window_margin_mv": margin,
+        **held,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -774,7 +774,10 @@ def held_loop(fit, band: int, code: int) -> tuple[linear.Loop, bool]:
 
 
 def model_bench(folder: Path, includes: str, vdd: float) -> int:
-    """Block fits, device noise, the controller's cold start around the model, and the loop after trim."""
+    """Block fits, device noise, the controller's cold start around the model, and the loop after trim.
+
+    The case with the codes held at the other end of the temperature range is the drift bench's.
+    """
     temp = corner_temperature()
     corner = block_fit(folder, includes, vdd, temp)
     fit = corner["fit"]
@@ -809,30 +812,25 @@ def model_bench(folder: Path, includes: str, vdd: float) -> int:
         print(f"jitter from {share.name}: {share.rms_s * 1e12:.3f} ps rms ({share.variance_pct:.1f} % of the variance)",
               flush=True)
 
-    # codes held at the other end of the temperature range
-    other = -40.0 if temp > 40 else 125.0
-    held_folder = folder / "held"
-    held_includes = corner_temperature_includes(held_folder, other)
-    held = block_fit(held_folder, held_includes, vdd, other, band=chosen,
-                     centres=fit["oscillator"]["band_centre_hz"])
-    held_model = model_fit.load(write_fit(held_folder, held["fit"]))
-    held_at, in_range = held_loop(held_model, chosen, code)
-    print(f"codes held at {other:g} C: band {chosen}, code {code}, lock vint "
-          f"{'inside' if in_range else 'outside'} its range", flush=True)
+    # bandwidth of the trim codes either side, and of the pumps' static currents at the chosen code
+    neighbours = {name: linear.loop_after_trim(model, chosen, other).unity_gain_hz()
+                  for name, other in (("below", code - 1), ("above", code + 1)) if 1 <= other <= 31}
+    static = linear.loop_after_trim(model, chosen, code, static=True)
+    gain_ratio = model.pump_gain_a("prop", code) / static.prop_current_a
 
     print("estimates from simulated sensitivities and device noise (model)")
     print(f"pm_deg = {loop.phase_margin_deg():.2f}")
     print(f"bw_mhz = {loop.unity_gain_hz() / 1e6:.4f}")
+    for name, value in neighbours.items():
+        print(f"bw_code_{name}_mhz = {value / 1e6:.4f}")
+    print(f"bw_static_mhz = {static.unity_gain_hz() / 1e6:.4f}")
+    print(f"prop_gain_ratio = {gain_ratio:.4f}")
     print(f"closed_loop_3db_mhz = {loop.closed_loop_3db_hz() / 1e6:.4f}")
     print(f"jitter_ps = {budget.total_s * 1e12:.4f}")
     print(f"lock_us = {start['lock_us']:.3f}")
     print(f"cal_band = {chosen}")
     print(f"trim_code = {code}")
     print(f"cold_start_cpu_s = {start['cpu_s']:.1f}")
-    print(f"held_temp_c = {other:g}")
-    print(f"held_pm_deg = {held_at.phase_margin_deg():.2f}")
-    print(f"held_bw_mhz = {held_at.unity_gain_hz() / 1e6:.4f}")
-    print(f"held_vint_in_range = {int(in_range)}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -57,16 +57,27 @@ def work_folder(default: str = "build/work") -> Path:
     return folder
 
 
-def run(deck: str, folder: Path, name: str, timeout: float | None = None) -> str:
+def run(deck: str, folder: Path, name: str) -> str:
     """Run one deck in batch mode and return what it printed."""
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
+    # Reap the run with wait4, whose resource usage is this run's alone, for the benches' CPU tables
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    with open(log, "a") as stream:
+        stream.write(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.2f} s\n")
+    result = process
     # A singular matrix met while gmin stepping searches an operating point is only a warning; the
     # analysis that fails after it prints an error of its own
     fatal = [line for line in output.splitlines()

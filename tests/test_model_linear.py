@@ -130,3 +130,22 @@ def test_loop_without_gain_has_no_crossover():
     print("loop without pump current")
     with pytest.raises(linear.LoopError, match="does not pass through 1"):
         loop.unity_gain_hz()
+
+
+def test_static_loop_takes_the_mean_pump_currents():
+    fit = fitting.load(CASE)
+    small = linear.loop_after_trim(fit, 5, 20)
+    static = linear.loop_after_trim(fit, 5, 20, static=True)
+    prop = (fit.prop_current_a(20, "up") + fit.prop_current_a(20, "dn")) / 2
+    integral = (fit.pumps.int_up_a + fit.pumps.int_dn_a) / 2
+    print(f"proportional {static.prop_current_a * 1e6:.2f} uA static against {small.prop_current_a * 1e6:.2f} uA "
+          f"small-signal; fc {static.unity_gain_hz() / 1e6:.3f} against {small.unity_gain_hz() / 1e6:.3f} MHz")
+    assert static.prop_current_a == pytest.approx(prop, rel=1e-12)
+    assert static.int_current_a == pytest.approx(integral, rel=1e-12)
+    assert static.kp_hz_per_v == small.kp_hz_per_v and static.ki_hz_per_v == small.ki_hz_per_v
+
+    # Double the static proportional current and the crossover moves by about as much
+    doubled = dataclasses.replace(fit, pumps=dataclasses.replace(
+        fit.pumps, prop_bit_up_a=2 * fit.pumps.prop_bit_up_a, prop_bit_dn_a=2 * fit.pumps.prop_bit_dn_a))
+    faster = linear.loop_after_trim(doubled, 5, 20, static=True)
+    assert faster.unity_gain_hz() / static.unity_gain_hz() == pytest.approx(2, rel=0.25)

@@ -93,7 +93,19 @@ def test_bad_error_lists_fail(model, run, message):
         step.step_error_pct(model, run)
 
 
-def test_step_beyond_the_divider_delay_fails(fit):
-    print("a 1 ns step cannot start in lock")
-    with pytest.raises(ValueError, match="divider"):
-        step.phase_step(fit, 5, 20, 0.6, fit.filter.rest_v, 1e-9, 10)
+@pytest.mark.parametrize("error", [100e-12, -100e-12, 1000e-12, -1000e-12])
+def test_step_from_either_end_of_the_start_range(fit, error):
+    rest = fit.filter.rest_v
+    errors = step.phase_step(fit, 5, 20, fit.lock_vint(5, rest), rest, error, CYCLES)
+    late = np.max(np.abs(errors[-20:]))
+    print(f"{error * 1e12:+.0f} ps step (div16 delay {fit.delays.divider_s * 1e12:.0f} ps): first "
+          f"{errors[0] * 1e12:+.3f} ps, second {errors[1] * 1e12:+.1f} ps, largest of the last 20 {late * 1e12:.2f} ps")
+    assert errors[0] == pytest.approx(error, abs=0.01e-12)
+    assert abs(errors[1]) < abs(error) and np.sign(errors[1]) == np.sign(error)
+    assert late < 0.1 * abs(error)
+
+
+def test_step_beyond_half_a_period_fails(fit):
+    print("a 3.5 ns step is more than half a reference period")
+    with pytest.raises(ValueError, match="half a reference period"):
+        step.phase_step(fit, 5, 20, 0.6, fit.filter.rest_v, 3.5e-9, 10)

@@ -92,18 +92,23 @@ class Loop:
                             grid[index], grid[index + 1], rtol=1e-12))
 
 
-def loop_after_trim(fit: Fit, band: int, ptrim: int, vint: float | None = None) -> Loop:
+def loop_after_trim(fit: Fit, band: int, ptrim: int, vint: float | None = None, static: bool = False) -> Loop:
     """The loop at lock: vfine at vrest, vint where the band meets the target (or as given), the PFD's
     sampling as half a reference period of delay, and each pump's current the slope of its charge
-    across zero error."""
+    across zero error (static: the mean of its up and down currents, which the trim measures)."""
     vfine = fit.filter.rest_v
     if vint is None:
         vint = fit.lock_vint(band, vfine)
+    if static:
+        prop = (fit.prop_current_a(ptrim, "up") + fit.prop_current_a(ptrim, "dn")) / 2
+        integral = (fit.pumps.int_up_a + fit.pumps.int_dn_a) / 2
+    else:
+        prop, integral = fit.pump_gain_a("prop", ptrim), fit.pump_gain_a("int", ptrim)
     return Loop(
         divide=fit.divide,
         reference_hz=fit.reference_hz,
-        prop_current_a=fit.pump_gain_a("prop", ptrim),
-        int_current_a=fit.pump_gain_a("int", ptrim),
+        prop_current_a=prop,
+        int_current_a=integral,
         kp_hz_per_v=fit.kp_hz_per_v(band, vfine),
         ki_hz_per_v=fit.ki_hz_per_v(band, vint),
         fine_capacitance_f=fit.filter.cp_f + float(fit.fine_capacitance_f(vfine)),

@@ -98,13 +98,13 @@ class Plant:
         plant.vint = float(vint)
         plant.vfine = float(vfine)
 
-        # The divider's crossing must come before the reference edge, because the pumps would move the
-        # voltages between the two
+        # An error beyond the divider's delay puts its crossing after the reference edge, where the up
+        # pump already moves the voltages, so that first error comes out a little short of the one asked
         reference = fit.delays.reference_s
         crossing = reference + initial_error_s - fit.delays.divider_s
-        if crossing >= reference or abs(initial_error_s) >= fit.period_s / 2:
-            raise PlantError(f"an initial error of {initial_error_s * 1e12:.1f} ps needs the divider to cross "
-                             f"after the first reference edge")
+        if abs(initial_error_s) >= fit.period_s / 2:
+            raise PlantError(f"an initial error of {initial_error_s * 1e12:.1f} ps is not inside half a "
+                             f"reference period")
         segment = Segment(fit, vint, vfine)
         if crossing > 0:
             plant.divider = fit.divide - plant._phase(segment, 0.0, crossing)

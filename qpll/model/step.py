@@ -7,6 +7,8 @@ from qpll.model.plant import CONTROLS, Plant
 
 MINIMUM_COMMON_CYCLES = 10
 SPARE_CYCLES = 10
+START_ITERATIONS = 8
+START_TOLERANCE_S = 1e-15
 
 
 class StepError(ValueError):
@@ -19,9 +21,22 @@ def phase_step(fit: Fit, band: int, ptrim: int, vint: float, vfine: float, initi
     on and the codes held."""
     if cycles < 1:
         raise StepError(f"cycles must be at least 1, got {cycles}")
-    plant = Plant.in_lock(fit, band, ptrim, vint, vfine, initial_error_s)
     controls = dict.fromkeys(CONTROLS, 0)
     controls.update(band=band, ptrim=ptrim, pump_en=1)
+
+    # move the start until the first recorded error is the one asked for
+    start = initial_error_s
+    for _ in range(START_ITERATIONS):
+        plant = Plant.in_lock(fit, band, ptrim, vint, vfine, start)
+        plant.step(controls)
+        if not plant.errors_s:
+            raise StepError(f"no detector cycle in the first period from {start * 1e12:.1f} ps")
+        miss = plant.errors_s[0] - initial_error_s
+        if abs(miss) <= START_TOLERANCE_S:
+            break
+        start -= miss
+    else:
+        raise StepError(f"the first error stays {miss * 1e12:.3f} ps from {initial_error_s * 1e12:.1f} ps")
     while len(plant.errors_s) < cycles:
         if plant.cycle >= cycles + SPARE_CYCLES:
             raise StepError(f"{len(plant.errors_s)} detector cycles in {plant.cycle} reference cycles: the loop "
