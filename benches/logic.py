@@ -16,11 +16,17 @@ from qpll.model.cold_start import TB, SimulationError, built_runner, simulate, s
 
 TEST_MODULE = "test_qpll_ctrl"
 RESET_TOP = "qpll_ctrl_reset_tb"
-RESET_STATES = 12
+RESET_STATES = 18
 CORNERS = ("tt", "slow", "fast")
 CASES = ("band_edge_low", "band_edge_high", "between_bands", "gain_above_minimum", "gain_below_minimum",
          "gain_zero", "gain_negative", "out_of_range", "loss_by_count", "loss_by_vint", "registers",
-         "monitor_decoding")
+         "monitor_decoding", "garbled_search_start", "garbled_search_step", "garbled_gain_search_band",
+         "garbled_gain_neighbour", "garbled_track", "lock_timeout", "timeout_retry_locks",
+         "search_repeats_exhausted")
+
+
+class ResetTestFailure(SimulationError):
+    pass
 
 
 def work_folder() -> Path:
@@ -65,13 +71,14 @@ def run_reset_test(folder: Path) -> int:
     run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "ERROR" in run.stdout:
-        raise SimulationError(f"reset test failed (exit {run.returncode}), see {folder / 'reset.log'}")
+        errors = [line for line in run.stdout.splitlines() if line.startswith("ERROR")]
+        raise ResetTestFailure(f"{errors[0] if errors else f'exit {run.returncode}'}, see {folder / 'reset.log'}")
 
     found = dict(re.findall(r"^(reset_\w+) = (\d+)$", run.stdout, re.MULTILINE))
     if "reset_unknowns" not in found or "reset_states" not in found:
         raise SimulationError(f"reset test printed no result, see {folder / 'reset.log'}")
     if int(found["reset_states"]) != RESET_STATES:
-        raise SimulationError(f"reset test reached {found['reset_states']} of {RESET_STATES} states")
+        raise ResetTestFailure(f"reset test reached {found['reset_states']} of {RESET_STATES} states")
     resets = run.stdout.count("reset during ")
     print(f"reset test: {resets} resets, {RESET_STATES} of them in chosen states, "
           f"{found['reset_unknowns']} output bits unknown", flush=True)
@@ -82,7 +89,12 @@ def main() -> int:
     started = time.time()
     folder = work_folder()
     try:
-        unknowns = run_reset_test(folder)
+        # Run the cases after a reset test that failed, and count that test as one failure
+        try:
+            unknowns = run_reset_test(folder)
+        except ResetTestFailure as error:
+            unknowns = None
+            print(f"reset test failed: {error}", flush=True)
         verdicts, figures = run_cases(folder)
     except SimulationError as error:
         print(f"logic bench error: {error}", file=sys.stderr)
@@ -96,9 +108,12 @@ def main() -> int:
     for corner in CORNERS:
         if f"lock_{corner}" in lock_times:
             print(f"lock_time_{corner}_us = {lock_times[f'lock_{corner}']:.3f}")
-    failures = sum(verdict != "pass" for verdict in verdicts.values())
+    failures = sum(verdict != "pass" for verdict in verdicts.values()) + (unknowns is None)
     print(f"failures = {failures}")
     print(f"cases = {len(verdicts)}")
+    if unknowns is None:
+        print("logic bench error: the reset test did not finish, so reset_unknowns has no figure", file=sys.stderr)
+        return 1
     print(f"reset_unknowns = {unknowns}")
     print(f"logic bench took {time.time() - started:.0f} s", flush=True)
     return 0

@@ -10,7 +10,10 @@ module qpll_ctrl #(
   parameter int EDGE_MARGIN        = 20,
   parameter int LOCK_TOLERANCE     = 1,
   parameter int LOSS_TOLERANCE     = 4,
-  parameter int LOCK_WINDOWS       = 2
+  parameter int LOCK_WINDOWS       = 2,
+  parameter int TIMEOUT_WINDOWS    = 8,
+  parameter int RETRY_LIMIT        = 3,
+  parameter int SEARCH_REPEATS     = 3
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -50,6 +53,7 @@ module qpll_ctrl #(
   localparam logic [3:0] ADDR_COUNT           = 4'd9;
   localparam logic [3:0] ADDR_DELTA           = 4'd10;
   localparam logic [3:0] ADDR_SELFTEST_COUNT  = 4'd11;
+  localparam logic [3:0] ADDR_RETRIES         = 4'd12;
 
   localparam int CONTROL_ENABLE      = 0;
   localparam int CONTROL_START       = 1;
@@ -59,13 +63,18 @@ module qpll_ctrl #(
   localparam int CONTROL_SELFTEST    = 5;
 
   // Calibration failure causes
-  localparam logic [1:0] CAUSE_NONE         = 2'd0;
-  localparam logic [1:0] CAUSE_GAIN_SIGN    = 2'd1;
-  localparam logic [1:0] CAUSE_GAIN_LOW     = 2'd2;
-  localparam logic [1:0] CAUSE_BAND_RANGE   = 2'd3;
+  localparam logic [2:0] CAUSE_NONE         = 3'd0;
+  localparam logic [2:0] CAUSE_GAIN_SIGN    = 3'd1;
+  localparam logic [2:0] CAUSE_GAIN_LOW     = 3'd2;
+  localparam logic [2:0] CAUSE_BAND_RANGE   = 3'd3;
+  localparam logic [2:0] CAUSE_LOCK_TIMEOUT = 3'd4;
+  localparam logic [2:0] CAUSE_SEARCH       = 3'd5;
 
-  localparam int TIMER_WIDTH = $clog2((BIAS_FAST_CYCLES > BIAS_SETTLE_CYCLES ?
-                                       BIAS_FAST_CYCLES : BIAS_SETTLE_CYCLES) + 1);
+  localparam int TIMER_WIDTH   = $clog2((BIAS_FAST_CYCLES > BIAS_SETTLE_CYCLES ?
+                                         BIAS_FAST_CYCLES : BIAS_SETTLE_CYCLES) + 1);
+  localparam int TIMEOUT_WIDTH = $clog2(TIMEOUT_WINDOWS + 1);
+  localparam int RETRY_WIDTH   = $clog2(RETRY_LIMIT + 1);
+  localparam int REPEAT_WIDTH  = $clog2(SEARCH_REPEATS + 1);
 
   typedef enum logic [3:0] {
     IDLE        = 4'd0,
@@ -179,11 +188,21 @@ module qpll_ctrl #(
   logic [15:0]            delta_final_q, delta_final_d;
   logic [3:0]             lock_band_q, lock_band_d;
   logic [4:0]             trim_choice_q, trim_choice_d;
+  logic [13:0]            below_count_q, below_count_d;
+  logic [13:0]            above_count_q, above_count_d;
+  logic                   below_seen_q, below_seen_d;
+  logic                   above_seen_q, above_seen_d;
+
+  // Retries
+  logic [TIMEOUT_WIDTH-1:0] release_windows_q, release_windows_d;
+  logic                     acquired_q, acquired_d;
+  logic [RETRY_WIDTH-1:0]   retries_q, retries_d;
+  logic [REPEAT_WIDTH-1:0]  repeats_q, repeats_d;
 
   // Status
   logic        locked_q, locked_d;
   logic        cal_error_q, cal_error_d;
-  logic [1:0]  cause_q, cause_d;
+  logic [2:0]  cause_q, cause_d;
   logic        clamped_q, clamped_d;
   logic        lost_count_q, lost_count_d;
   logic        lost_vint_q, lost_vint_d;
@@ -289,11 +308,34 @@ module qpll_ctrl #(
                            target_twice > sum_high ? sum_high : target_twice;
 
   // Clear the trial bit when the count is above the target
+  logic       search_above;
   logic [3:0] search_kept;
 
-  assign search_kept = count_error > 0 ? band_q & ~step_q : band_q;
+  assign search_above = count_error > 0;
+  assign search_kept  = search_above ? band_q & ~step_q : band_q;
 
-  logic recalibrate, begin_calibration;
+  // A kept band lies above every band kept before it and a cleared band below every band cleared before it,
+  // so each count needs comparing with the last kept and the last cleared count only
+  logic search_falls;
+
+  assign search_falls = search_above ? above_seen_q && window_count >= above_count_q
+                                     : below_seen_q && window_count <= below_count_q;
+
+  // The centre of each measured band must match the count the search took in that band
+  logic [14:0] pair_sum, pair_twice;
+  logic [15:0] pair_distance;
+  logic        pair_seen, pair_misread;
+
+  assign pair_sum      = 15'(up_count_q) + 15'(window_count);
+  assign pair_twice    = on_neighbour_q ? {above_count_q, 1'b0} : {below_count_q, 1'b0};
+  assign pair_seen     = on_neighbour_q ? above_seen_q : below_seen_q;
+  assign pair_distance = pair_sum > pair_twice ? 16'(pair_sum - pair_twice) : 16'(pair_twice - pair_sum);
+  assign pair_misread  = (pair_seen && pair_distance > 16'(2 * EDGE_MARGIN)) ||
+                         (on_neighbour_q && pair_sum <= sum_q[0]);
+
+  logic       recalibrate, begin_calibration;
+  logic       enter_search, search_rejected, retry;
+  logic [2:0] retry_cause;
 
   always_comb begin
     state_d            = state_q;
@@ -311,6 +353,14 @@ module qpll_ctrl #(
     delta_final_d      = delta_final_q;
     lock_band_d        = lock_band_q;
     trim_choice_d      = trim_choice_q;
+    below_count_d      = below_count_q;
+    above_count_d      = above_count_q;
+    below_seen_d       = below_seen_q;
+    above_seen_d       = above_seen_q;
+    release_windows_d  = release_windows_q;
+    acquired_d         = acquired_q;
+    retries_d          = retries_q;
+    repeats_d          = repeats_q;
     locked_d           = locked_q;
     cal_error_d        = cal_error_q;
     cause_d            = cause_q;
@@ -330,6 +380,10 @@ module qpll_ctrl #(
     divide_a           = 16'(unsigned'(delta_span < 0 ? -delta_span : delta_span));
     divide_b           = 15'(target_clamped - sum_low);
     divide_c           = sum_high - sum_low;
+    enter_search       = 1'b0;
+    search_rejected    = 1'b0;
+    retry              = 1'b0;
+    retry_cause        = CAUSE_NONE;
 
     unique case (state_q)
       IDLE: ;
@@ -342,35 +396,23 @@ module qpll_ctrl #(
       end
 
       BIAS_SETTLE: begin
-        if (timer_q == TIMER_WIDTH'(BIAS_SETTLE_CYCLES - 1)) begin
-          timer_d = '0;
-          if (manual_band_en_q) begin
-            band_d          = manual_band_q;
-            search_band_d   = manual_band_q;
-            lock_band_d     = manual_band_q;
-            has_neighbour_d = 1'b0;
-            if (manual_trim_en_q) begin
-              trim_choice_d = manual_trim_q;
-              state_d       = RELEASE;
-            end else begin
-              on_neighbour_d = 1'b0;
-              pumping_down_d = 1'b0;
-              window_start   = 1'b1;
-              state_d        = GAIN;
-            end
-          end else begin
-            band_d       = 4'b1000;
-            step_d       = 4'b1000;
-            window_start = 1'b1;
-            state_d      = SEARCH;
-          end
-        end
+        if (timer_q == TIMER_WIDTH'(BIAS_SETTLE_CYCLES - 1)) enter_search = 1'b1;
       end
 
       SEARCH: begin
         if (window_done) begin
           window_start = 1'b1;
-          if (step_q[0]) begin
+          if (search_above) begin
+            above_count_d = window_count;
+            above_seen_d  = 1'b1;
+          end else begin
+            below_count_d = window_count;
+            below_seen_d  = 1'b1;
+          end
+
+          if (search_falls) begin
+            search_rejected = 1'b1;
+          end else if (step_q[0]) begin
             band_d          = search_kept;
             search_band_d   = search_kept;
             has_neighbour_d = search_kept != 4'd15;
@@ -392,9 +434,11 @@ module qpll_ctrl #(
             pumping_down_d = 1'b1;
             window_start   = 1'b1;
           end else begin
-            sum_d[on_neighbour_q]   = 15'(up_count_q) + 15'(window_count);
+            sum_d[on_neighbour_q]   = pair_sum;
             delta_d[on_neighbour_q] = 15'($signed({1'b0, up_count_q}) - $signed({1'b0, window_count}));
-            if (!on_neighbour_q && has_neighbour_q) begin
+            if (pair_misread) begin
+              search_rejected = 1'b1;
+            end else if (!on_neighbour_q && has_neighbour_q) begin
               band_d         = search_band_q + 4'd1;
               on_neighbour_d = 1'b1;
               pumping_down_d = 1'b0;
@@ -409,9 +453,8 @@ module qpll_ctrl #(
       CHECK: begin
         lock_band_d = neighbour_nearer ? search_band_q + 4'd1 : search_band_q;
         if (!manual_trim_en_q && gain_not_positive) begin
-          cause_d     = CAUSE_GAIN_SIGN;
-          cal_error_d = 1'b1;
-          state_d     = FAIL;
+          retry       = 1'b1;
+          retry_cause = CAUSE_GAIN_SIGN;
         end else if (!manual_band_en_q && out_of_range) begin
           cause_d     = CAUSE_BAND_RANGE;
           cal_error_d = 1'b1;
@@ -439,9 +482,8 @@ module qpll_ctrl #(
       // Reject a small gain before dividing by it
       LIMIT: begin
         if ($signed(delta_final_q) < DELTA_MIN) begin
-          cause_d     = CAUSE_GAIN_LOW;
-          cal_error_d = 1'b1;
-          state_d     = FAIL;
+          retry       = 1'b1;
+          retry_cause = CAUSE_GAIN_LOW;
         end else begin
           divide_a     = gain_target_q;
           divide_b     = 15'd1;
@@ -468,11 +510,13 @@ module qpll_ctrl #(
       end
 
       RELEASE: begin
-        band_d       = lock_band_q;
-        trim_d       = trim_choice_q;
-        good_d       = '0;
-        window_start = 1'b1;
-        state_d      = TRACK;
+        band_d            = lock_band_q;
+        trim_d            = trim_choice_q;
+        good_d            = '0;
+        release_windows_d = '0;
+        acquired_d        = 1'b0;
+        window_start      = 1'b1;
+        state_d           = TRACK;
       end
 
       TRACK: begin
@@ -500,6 +544,18 @@ module qpll_ctrl #(
           end else begin
             good_d = '0;
           end
+
+          // Recalibrate when no lock follows the release within the timeout
+          if (!acquired_q) begin
+            if (locked_d) begin
+              acquired_d = 1'b1;
+            end else if (release_windows_q == TIMEOUT_WIDTH'(TIMEOUT_WINDOWS - 1)) begin
+              retry       = 1'b1;
+              retry_cause = CAUSE_LOCK_TIMEOUT;
+            end else begin
+              release_windows_d = release_windows_q + 1'b1;
+            end
+          end
         end
 
         // Drop lock as soon as vint leaves its window
@@ -514,6 +570,68 @@ module qpll_ctrl #(
 
       default: state_d = IDLE;
     endcase
+
+    // Repeat a search whose counts disagree, a bounded number of times
+    if (search_rejected) begin
+      if (repeats_q == REPEAT_WIDTH'(SEARCH_REPEATS)) begin
+        cause_d     = CAUSE_SEARCH;
+        cal_error_d = 1'b1;
+        state_d     = FAIL;
+      end else begin
+        repeats_d    = repeats_q + 1'b1;
+        enter_search = 1'b1;
+      end
+    end
+
+    // Recalibrate after a lock timeout or a failed gain check, a bounded number of times
+    if (retry) begin
+      if (retries_q == RETRY_WIDTH'(RETRY_LIMIT)) begin
+        cause_d     = retry_cause;
+        cal_error_d = 1'b1;
+        state_d     = FAIL;
+      end else begin
+        retries_d    = retries_q + 1'b1;
+        enter_search = 1'b1;
+      end
+    end
+
+    // Begin the measurement with the search, or with the manual band's gain or release
+    if (enter_search) begin
+      timer_d       = '0;
+      trim_d        = 5'(CAL_TRIM);
+      good_d        = '0;
+      clamped_d     = 1'b0;
+      delta_final_d = '0;
+      below_seen_d  = 1'b0;
+      above_seen_d  = 1'b0;
+      window_start  = 1'b0;
+      if (manual_band_en_q) begin
+        band_d          = manual_band_q;
+        search_band_d   = manual_band_q;
+        lock_band_d     = manual_band_q;
+        has_neighbour_d = 1'b0;
+        if (manual_trim_en_q) begin
+          trim_choice_d = manual_trim_q;
+          state_d       = RELEASE;
+        end else begin
+          on_neighbour_d = 1'b0;
+          pumping_down_d = 1'b0;
+          window_start   = 1'b1;
+          state_d        = GAIN;
+        end
+      end else begin
+        band_d       = 4'b1000;
+        step_d       = 4'b1000;
+        window_start = 1'b1;
+        state_d      = SEARCH;
+      end
+    end
+
+    // Stop the monitor on a failure
+    if (state_d == FAIL) begin
+      window_start = 1'b0;
+      window_abort = 1'b1;
+    end
 
     if (selftest_request) begin
       selftest_pending_d = 1'b1;
@@ -534,6 +652,8 @@ module qpll_ctrl #(
       clamped_d     = 1'b0;
       delta_final_d = '0;
       good_d        = '0;
+      retries_d     = '0;
+      repeats_d     = '0;
       window_start  = 1'b0;
       window_abort  = 1'b1;
       divide_start  = 1'b0;
@@ -571,13 +691,14 @@ module qpll_ctrl #(
         ADDR_COUNT_TARGET:    reg_rdata_d = 16'(count_target_q);
         ADDR_GAIN_TARGET:     reg_rdata_d = gain_target_q;
         ADDR_SELFTEST_WINDOW: reg_rdata_d = 16'(selftest_window_q);
-        ADDR_STATUS:          reg_rdata_d = {2'b00, cause_q, 4'(state_q), 1'b0, selftest_pass_q, selftest_done_q,
+        ADDR_STATUS:          reg_rdata_d = {1'b0, cause_q, 4'(state_q), 1'b0, selftest_pass_q, selftest_done_q,
                                              lost_vint_q, lost_count_q, clamped_q, cal_error_q, locked_q};
         ADDR_BAND:            reg_rdata_d = 16'(band_q);
         ADDR_TRIM:            reg_rdata_d = 16'(trim_q);
         ADDR_COUNT:           reg_rdata_d = 16'(last_count_q);
         ADDR_DELTA:           reg_rdata_d = delta_final_q;
         ADDR_SELFTEST_COUNT:  reg_rdata_d = 16'(selftest_count_q);
+        ADDR_RETRIES:         reg_rdata_d = {8'h00, 4'(repeats_q), 4'(retries_q)};
         default:              reg_rdata_d = '0;
       endcase
     end
@@ -609,6 +730,14 @@ module qpll_ctrl #(
       delta_final_q      <= '0;
       lock_band_q        <= 4'd8;
       trim_choice_q      <= 5'(CAL_TRIM);
+      below_count_q      <= '0;
+      above_count_q      <= '0;
+      below_seen_q       <= 1'b0;
+      above_seen_q       <= 1'b0;
+      release_windows_q  <= '0;
+      acquired_q         <= 1'b0;
+      retries_q          <= '0;
+      repeats_q          <= '0;
       locked_q           <= 1'b0;
       cal_error_q        <= 1'b0;
       cause_q            <= CAUSE_NONE;
@@ -655,6 +784,14 @@ module qpll_ctrl #(
       delta_final_q      <= delta_final_d;
       lock_band_q        <= lock_band_d;
       trim_choice_q      <= trim_choice_d;
+      below_count_q      <= below_count_d;
+      above_count_q      <= above_count_d;
+      below_seen_q       <= below_seen_d;
+      above_seen_q       <= above_seen_d;
+      release_windows_q  <= release_windows_d;
+      acquired_q         <= acquired_d;
+      retries_q          <= retries_d;
+      repeats_q          <= repeats_d;
       locked_q           <= locked_d;
       cal_error_q        <= cal_error_d;
       cause_q            <= cause_d;

@@ -6,7 +6,7 @@ module qpll_ctrl_reset_tb;
 
   localparam real HALF_PERIOD_NS = 3.333;
   localparam int  SEED           = 20261;
-  localparam int  WAIT_LIMIT     = 20000;
+  localparam int  WAIT_LIMIT     = 40000;
   localparam int  OUTPUT_BITS    = 36;
 
   // Controller states, as coded in qpll_ctrl
@@ -19,6 +19,14 @@ module qpll_ctrl_reset_tb;
   localparam logic [3:0] DIVIDE      = 4'd8;
   localparam logic [3:0] TRACK       = 4'd10;
   localparam logic [3:0] FAIL        = 4'd11;
+
+  // Failure causes and counters, as coded in qpll_ctrl
+  localparam logic [2:0] CAUSE_GAIN_SIGN    = 3'd1;
+  localparam logic [2:0] CAUSE_LOCK_TIMEOUT = 3'd4;
+  localparam logic [2:0] CAUSE_SEARCH       = 3'd5;
+  localparam int         RETRIES            = 0;
+  localparam int         REPEATS            = 1;
+  localparam int         RELEASE_WINDOWS    = 2;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -44,6 +52,8 @@ module qpll_ctrl_reset_tb;
   logic   quiet_bus = 1'b0;
   int     gain_per_window = 50;
   int     band_offset = -15;
+  int     band_slope = 40;
+  int     track_offset = 0;
   int     reached = 0;
   longint fine_count = 0;
 
@@ -67,14 +77,14 @@ module qpll_ctrl_reset_tb;
 
   always @(negedge clk) sample_outputs();
 
-  // Model the prescaler: 4096 counts a window in lock, 40 a band, the gain when forced up or down
+  // Model the prescaler: 4096 counts a window in lock, band_slope a band, the gain when forced up or down
   always @(posedge clk) begin
     int rate;
     #1;
-    rate = 4096 + 40 * (int'(band) - 8) + band_offset;
+    rate = 4096 + band_slope * (int'(band) - 8) + band_offset;
     if (cal_up) rate += gain_per_window;
     if (cal_dn) rate -= gain_per_window;
-    if (pump_en) rate = 4096 + $unsigned($random(seed)) % 2;
+    if (pump_en) rate = 4096 + track_offset + $unsigned($random(seed)) % 2;
     if (mon_clr) fine_count = 0;
     else if (mon_en) fine_count += rate;
     mon_cnt   = 7'((fine_count >> 8) & 127);
@@ -106,6 +116,44 @@ module qpll_ctrl_reset_tb;
     repeat ($unsigned($random(seed)) % 5 + 1) @(posedge clk);
     #(($unsigned($random(seed)) % 6000 + 300) / 1000.0);
     rst_n = 1'b1;
+  endtask
+
+  // Wait until a retry counter reaches a value
+  task automatic await_counter(input int counter, input int value, input string where);
+    int cycles, reading;
+    cycles = 0;
+    forever begin
+      case (counter)
+        RETRIES: reading = int'(dut.retries_q);
+        REPEATS: reading = int'(dut.repeats_q);
+        default: reading = int'(dut.release_windows_q);
+      endcase
+      if (reading >= value) break;
+      @(posedge clk);
+      cycles++;
+      if (cycles > WAIT_LIMIT) begin
+        $display("ERROR: counter %0d did not reach %0d for the reset during %s", counter, value, where);
+        $fatal(1);
+      end
+    end
+  endtask
+
+  // Wait for a failure and check its cause
+  task automatic await_failure(input logic [2:0] cause, input string where);
+    int cycles;
+    cycles = 0;
+    while (dut.state_q != FAIL) begin
+      @(posedge clk);
+      cycles++;
+      if (cycles > WAIT_LIMIT) begin
+        $display("ERROR: no failure for the reset during %s", where);
+        $fatal(1);
+      end
+    end
+    if (dut.cause_q !== cause) begin
+      $display("ERROR: cause %0d, not %0d, for the reset during %s", dut.cause_q, cause, where);
+      $fatal(1);
+    end
   endtask
 
   // Wait for a controller state and, if given, a monitor state, then a random number of cycles
@@ -156,10 +204,31 @@ module qpll_ctrl_reset_tb;
     pulse_reset("lock");
     reached++;
 
-    // Reset after a failed calibration
+    // Reset after a failed calibration, and in a recalibration after a failed gain check
     gain_per_window = 0;
+    await_counter(RETRIES, 1, "a recalibration after a failed gain check");
+    reset_in(GAIN, 2, 200, "a recalibration after a failed gain check");
+    await_failure(CAUSE_GAIN_SIGN, "a failed calibration");
     reset_in(FAIL, -1, 50, "a failed calibration");
     gain_per_window = 50;
+
+    // Reset while acquisition counts towards the lock timeout, in a recalibration after it and after the last
+    track_offset = 10;
+    await_counter(RELEASE_WINDOWS, 3, "acquisition towards the lock timeout");
+    reset_in(TRACK, 2, 200, "acquisition towards the lock timeout");
+    await_counter(RETRIES, 2, "a search after a lock timeout");
+    reset_in(SEARCH, 2, 200, "a search after a lock timeout");
+    await_failure(CAUSE_LOCK_TIMEOUT, "a failure by the lock timeout");
+    reset_in(FAIL, -1, 50, "a failure by the lock timeout");
+    track_offset = 0;
+
+    // Reset in a repeated search and after the last repeat
+    band_slope = -40;
+    await_counter(REPEATS, 2, "a repeated search");
+    reset_in(SEARCH, 2, 200, "a repeated search");
+    await_failure(CAUSE_SEARCH, "a failure by the search repeats");
+    reset_in(FAIL, -1, 50, "a failure by the search repeats");
+    band_slope = 40;
 
     // Reset while disabled
     quiet_bus = 1'b1;

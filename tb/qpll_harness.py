@@ -13,14 +13,25 @@ RESET_CYCLES = 4
 
 # Register map
 CONTROL, MANUAL_BAND, MANUAL_TRIM, COUNT_TARGET_ADDR, GAIN_TARGET_ADDR, SELFTEST_WINDOW = range(6)
-STATUS, BAND, TRIM, COUNT, DELTA, SELFTEST_COUNT = range(6, 12)
+STATUS, BAND, TRIM, COUNT, DELTA, SELFTEST_COUNT, RETRIES = range(6, 13)
 ENABLE, START, AUTO_RECAL, MANUAL_BAND_EN, MANUAL_TRIM_EN, SELFTEST = (1 << bit for bit in range(6))
 LOCKED, CAL_ERROR, CLAMPED, LOST_COUNT, LOST_VINT, SELFTEST_DONE, SELFTEST_PASS = (1 << bit for bit in range(7))
 
 # Controller states and failure causes
 IDLE, BIAS_FAST, BIAS_SETTLE, SEARCH, GAIN, CHECK = range(6)
 TRACK, FAIL = 10, 11
-CAUSE_GAIN_SIGN, CAUSE_GAIN_LOW, CAUSE_BAND_RANGE = 1, 2, 3
+CAUSE_GAIN_SIGN, CAUSE_GAIN_LOW, CAUSE_BAND_RANGE, CAUSE_LOCK_TIMEOUT, CAUSE_SEARCH = range(1, 6)
+CARRY_BIT = 64
+CARRY_WEIGHT = 128
+
+
+def cause_of(status: int) -> int:
+    return status >> 12 & 7
+
+
+def retries_of(value: int) -> tuple[int, int]:
+    """Recalibrations and search repeats from the RETRIES register."""
+    return value & 15, value >> 4 & 15
 
 
 def progress(case: str, text: str) -> None:
@@ -37,12 +48,20 @@ class Harness:
         self.cycle = 0
         self.release_cycle = None
         self.lock_cycle = None
+        self.error_cycle = None
         self.was_locked = 0
         self.lock_losses = 0
         self.cal_error_seen = False
         self.hold_window = False
+        self.stuck_high = False
         self.vint_reports = 0
         self.windows: list[tuple[int, int]] = []
+        self.garbles: list[list] = []
+        self.garbled: list[int] = []
+        self.garble_armed = False
+        self.garble_holding = False
+        self.gate_was_open = False
+        self.carry_driven = 0
 
     async def start(self):
         dut = self.dut
@@ -76,6 +95,12 @@ class Harness:
             if int(done.value):
                 self.windows.append((self.plant.count, int(read.value)))
 
+            # Pick the windows to garble as their gate opens
+            gate_open = int(dut.mon_en.value)
+            if gate_open and not self.gate_was_open:
+                self.garble_armed = self.take_garble()
+            self.gate_was_open = gate_open
+
             # Follow lock and calibration failures
             locked = int(dut.locked.value)
             if self.lock_cycle is None and locked:
@@ -85,6 +110,8 @@ class Harness:
             self.was_locked = locked
             if int(dut.cal_error.value):
                 self.cal_error_seen = True
+                if self.error_cycle is None:
+                    self.error_cycle = self.cycle
 
             # Step the plant and drive what it returns
             out = self.plant.step({name: int(handle.value) for name, handle in self.controls})
@@ -92,9 +119,39 @@ class Harness:
                 self.vint_reports += 1
             if self.hold_window:
                 out["vint_low"] = out["vint_high"] = 0
+            if self.stuck_high:
+                out["vint_high"] = 1
+            out["mon_cnt"] = self.garbled_count(out["mon_cnt"])
             dut.mon_cnt.value = out["mon_cnt"]
             dut.vint_low.value = out["vint_low"]
             dut.vint_high.value = out["vint_high"]
+
+    def garble(self, predicate, times: int = 1):
+        """Lose one carry in the next windows whose gate opens while predicate() holds."""
+        self.garbles.append([predicate, times])
+
+    def take_garble(self) -> bool:
+        for entry in self.garbles:
+            predicate, times = entry
+            if times and predicate():
+                entry[1] -= 1
+                return True
+        return False
+
+    def garbled_count(self, count: int) -> int:
+        """Hold cnt6 high across one of its falling edges, so that the window reads one carry low."""
+        carry = count & CARRY_BIT
+        if self.garble_armed and self.carry_driven and not carry:
+            self.garble_armed = False
+            self.garble_holding = True
+            self.garbled.append(len(self.windows))
+        if self.garble_holding:
+            if carry:
+                self.garble_holding = False
+            else:
+                count |= CARRY_BIT
+        self.carry_driven = count & CARRY_BIT
+        return count
 
     async def cycles(self, count: int):
         for _ in range(count):
@@ -140,10 +197,16 @@ class Harness:
         """Reset release to the rising edge of locked, on the plant's reference period."""
         return (self.lock_cycle - self.release_cycle) * self.plant.period_s * 1e6
 
-    def check_windows(self, case: str):
-        """Every window's decoded count must equal the plant's exact count."""
-        wrong = [(exact, read) for exact, read in self.windows if exact != read]
+    def error_time_us(self) -> float:
+        """Reset release to the rising edge of cal_error."""
+        return (self.error_cycle - self.release_cycle) * self.plant.period_s * 1e6
+
+    def check_windows(self, case: str, garbles: int = 0):
+        """Every window's decoded count must equal the plant's exact count, one carry less where garbled."""
         assert self.windows, f"{case}: no monitor window finished"
+        assert len(self.garbled) == garbles, f"{case}: {len(self.garbled)} windows garbled, not {garbles}"
+        wanted = [exact - CARRY_WEIGHT * (index in self.garbled) for index, (exact, _) in enumerate(self.windows)]
+        wrong = [(exact, read) for (exact, read), want in zip(self.windows, wanted) if read != want]
         assert not wrong, (f"{case}: {len(wrong)} of {len(self.windows)} windows misread, "
                            f"first exact {wrong[0][0]} read {wrong[0][1]}")
 

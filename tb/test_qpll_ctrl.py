@@ -11,11 +11,12 @@ import numpy as np
 from scipy.optimize import brentq
 
 from qpll.model import fit as fitfile
-from qpll_harness import (AUTO_RECAL, BAND, CAL_ERROR, CAUSE_BAND_RANGE, CAUSE_GAIN_LOW, CAUSE_GAIN_SIGN,
-                          CLAMPED, CONTROL, COUNT, COUNT_TARGET_ADDR, CYCLE_US, DELTA, ENABLE, GAIN_TARGET_ADDR,
-                          IDLE, LOST_COUNT, LOST_VINT, MANUAL_BAND, MANUAL_BAND_EN, MANUAL_TRIM, MANUAL_TRIM_EN,
+from qpll_harness import (AUTO_RECAL, BAND, CAL_ERROR, CARRY_WEIGHT, CAUSE_BAND_RANGE, CAUSE_GAIN_LOW,
+                          CAUSE_GAIN_SIGN, CAUSE_LOCK_TIMEOUT, CAUSE_SEARCH, CLAMPED, CONTROL, COUNT,
+                          COUNT_TARGET_ADDR, CYCLE_US, DELTA, ENABLE, GAIN, GAIN_TARGET_ADDR, IDLE, LOST_COUNT,
+                          LOST_VINT, MANUAL_BAND, MANUAL_BAND_EN, MANUAL_TRIM, MANUAL_TRIM_EN, RETRIES, SEARCH,
                           SELFTEST, SELFTEST_COUNT, SELFTEST_PASS, SELFTEST_WINDOW, START, STATUS, TRACK, TRIM,
-                          Harness, progress, started)
+                          Harness, cause_of, progress, retries_of, started)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -30,12 +31,21 @@ WINDOW_CYCLES = 256
 CAL_TRIM = 3
 DELTA_MIN = 47
 EDGE_MARGIN = 20
-CARRY_WEIGHT = 128
+TIMEOUT_WINDOWS = 8
+RETRY_LIMIT = 3
+SEARCH_REPEATS = 3
 
 # The specification's lock time limit from reset
 LOCK_LIMIT_US = 40.0
 LOCK_LIMIT_CYCLES = math.ceil(LOCK_LIMIT_US / CYCLE_US)
 WINDOW_PERIOD_CYCLES = 280
+
+# Longest run to a verdict: every attempt measures in eight windows and then waits out the timeout
+ATTEMPTS = 1 + RETRY_LIMIT + SEARCH_REPEATS
+VERDICT_LIMIT_CYCLES = 1000 + ATTEMPTS * (8 + TIMEOUT_WINDOWS) * WINDOW_PERIOD_CYCLES
+
+# A shift of the oscillator, after release, that vint cannot follow
+RELEASE_SHIFT_HZ = -150e6
 
 
 def fit_path(corner: str) -> Path:
@@ -147,7 +157,7 @@ async def locked_as_expected(harness: Harness, expected: Expected, case: str) ->
     await harness.until(lambda: harness.signal("locked") or harness.signal("cal_error"),
                         LOCK_LIMIT_CYCLES - (harness.cycle - harness.release_cycle), f"{case}: lock")
     status = await harness.read(STATUS)
-    assert not status & CAL_ERROR, f"{case}: calibration failed, cause {status >> 12 & 3}"
+    assert not status & CAL_ERROR, f"{case}: calibration failed, cause {cause_of(status)}"
     band = harness.signal("band")
     trim = harness.signal("ptrim")
     delta = signed16(await harness.read(DELTA))
@@ -164,16 +174,22 @@ async def locked_as_expected(harness: Harness, expected: Expected, case: str) ->
     return figures
 
 
-async def failed_as_expected(harness: Harness, causes: tuple[int, ...], case: str) -> int:
-    """Wait for cal_error, then hold a while with the pumps off and no lock."""
-    await harness.until(lambda: harness.signal("cal_error") or harness.signal("locked"), LOCK_LIMIT_CYCLES,
+async def failed_as_expected(harness: Harness, causes: tuple[int, ...], case: str,
+                             retries: tuple[int, int] = (RETRY_LIMIT, 0)) -> int:
+    """Wait for cal_error after the given recalibrations and search repeats, then hold a while with the pumps
+    off and no lock."""
+    await harness.until(lambda: harness.signal("cal_error") or harness.signal("locked"), VERDICT_LIMIT_CYCLES,
                         f"{case}: calibration result")
     assert not harness.signal("locked"), f"{case}: locked although the calibration cannot succeed"
+    failed_us = harness.error_time_us()
     status = await harness.read(STATUS)
-    cause = status >> 12 & 3
+    cause = cause_of(status)
     delta = signed16(await harness.read(DELTA))
-    progress(case, f"cal_error with cause {cause}, delta N register {delta}")
+    counted = retries_of(await harness.read(RETRIES))
+    progress(case, f"cal_error with cause {cause} {failed_us:.2f} us after reset release, delta N register "
+                   f"{delta}, {counted[0]} recalibrations and {counted[1]} search repeats")
     assert cause in causes, f"{case}: cause {cause}, expected one of {causes}"
+    assert counted == retries, f"{case}: recalibrations and search repeats {counted}, expected {retries}"
     for _ in range(2 * WINDOW_PERIOD_CYCLES):
         await harness.cycles(1)
         held = {name: harness.signal(name) for name in ("locked", "cal_error", "pump_en", "cal_up", "cal_dn",
@@ -269,7 +285,7 @@ async def gain_above_minimum(dut):
 
 @cocotb.test()
 async def gain_below_minimum(dut):
-    """A fine gain that gives delta N 42 fails the calibration before the division."""
+    """A fine gain that gives delta N 42 fails before the division, and again at each recalibration."""
     case = "gain_below_minimum"
     scale = scale_for_gain("tt", DELTA_MIN - 5)
     fit = edited_fit("tt", fine_scale=scale)
@@ -282,7 +298,7 @@ async def gain_below_minimum(dut):
 
 @cocotb.test()
 async def gain_zero(dut):
-    """No fine gain: delta N reads 0 or one count off it, and the calibration fails."""
+    """No fine gain: delta N reads 0 or one count off it, and every recalibration fails."""
     case = "gain_zero"
     progress(case, "fine polynomial x 0")
     harness = await started(dut, edited_fit("tt", fine_scale=0.0))
@@ -293,7 +309,7 @@ async def gain_zero(dut):
 
 @cocotb.test()
 async def gain_negative(dut):
-    """A fine gain of the wrong sign fails the calibration on the sign check."""
+    """A fine gain of the wrong sign fails on the sign check, and again at each recalibration."""
     case = "gain_negative"
     progress(case, "fine polynomial x -1")
     harness = await started(dut, edited_fit("tt", fine_scale=-1.0))
@@ -311,7 +327,7 @@ async def out_of_range(dut):
     fit = edited_fit("tt", shift)
     assert expected_calibration(fit).out_of_range
     harness = await started(dut, fit)
-    await failed_as_expected(harness, (CAUSE_BAND_RANGE,), case)
+    await failed_as_expected(harness, (CAUSE_BAND_RANGE,), case, retries=(0, 0))
     harness.check_windows(case)
     record(case, shift_mhz=round(shift / 1e6, 3))
 
@@ -338,8 +354,8 @@ async def loss_by_count(dut):
     assert status & LOST_COUNT and not status & LOST_VINT, f"{case}: status {status:#06x}"
     assert abs(count - COUNT_TARGET) >= 4
 
-    # Stay in track without a recalibration
-    for _ in range(2 * WINDOW_PERIOD_CYCLES):
+    # Stay in track past the lock timeout without a recalibration
+    for _ in range((TIMEOUT_WINDOWS + 1) * WINDOW_PERIOD_CYCLES):
         await harness.cycles(1)
         assert harness.state() == TRACK and harness.signal("pump_en") and not harness.signal("locked")
     harness.check_windows(case)
@@ -389,7 +405,7 @@ async def registers(dut):
                 SELFTEST_WINDOW: 4}
     for address, value in defaults.items():
         assert values[address] == value, f"{case}: address {address} reads {values[address]:#x}, not {value:#x}"
-    assert values[12:] == [0, 0, 0, 0], f"{case}: unused addresses read {values[12:]}"
+    assert values[RETRIES:] == [0, 0, 0, 0], f"{case}: retries and unused addresses read {values[RETRIES:]}"
 
     # Write each register, then try reserved values
     writes = [(MANUAL_BAND, 11, [16, 0x8003]), (MANUAL_TRIM, 7, [0, 32, 0x100]),
@@ -406,11 +422,11 @@ async def registers(dut):
 
     # Read-only and unused addresses ignore writes
     before = [await harness.read(address) for address in range(16)]
-    for address in range(6, 16):
+    for address in range(STATUS, 16):
         await harness.write(address, 0xFFFF)
     after = [await harness.read(address) for address in range(16)]
     assert after == before, f"{case}: writes to read-only or unused addresses changed {before} to {after}"
-    assert after[12:] == [0, 0, 0, 0]
+    assert after[RETRIES:] == [0, 0, 0, 0]
     progress(case, "reset values, writes, reserved values and read-only addresses as expected")
 
     # Lock on manual band and trim
@@ -458,3 +474,146 @@ async def monitor_decoding(dut):
                    f"counts {', '.join(str(read) for _, read in harness.windows)}")
     assert high >= 2 and low >= 2, f"{case}: residuals {residuals} do not cover both sides of 64"
     record(case, windows=len(residuals), residuals_high=high, residuals_low=low)
+
+
+def search_step(harness: Harness, trial_bit: int):
+    return lambda: harness.state() == SEARCH and int(harness.dut.step_q.value) == trial_bit
+
+
+def gain_window(harness: Harness, neighbour: int, direction: str):
+    return lambda: (harness.state() == GAIN and int(harness.dut.on_neighbour_q.value) == neighbour
+                    and harness.signal(f"cal_{direction}"))
+
+
+def first_track_window(harness: Harness):
+    return lambda: harness.state() == TRACK and int(harness.dut.release_windows_q.value) == 0
+
+
+async def garbled_lock(dut, case: str, where: str, chooser, repeats: int):
+    """Lose one carry in the chosen window at tt; the controller must still lock as the fit gives, within the
+    lock time limit, after the given number of search repeats."""
+    fit = edited_fit("tt")
+    harness = await started(dut, fit)
+    harness.garble(chooser(harness))
+    progress(case, f"one carry lost in {where}")
+    figures = await locked_as_expected(harness, expected_calibration(fit), case)
+    recalibrations, searches = retries_of(await harness.read(RETRIES))
+    progress(case, f"{searches} search repeats and {recalibrations} recalibrations before the lock")
+    assert (recalibrations, searches) == (0, repeats), f"{case}: {recalibrations} recalibrations, {searches} repeats"
+    harness.check_windows(case, garbles=1)
+    record(case, search_repeats=searches, recalibrations=recalibrations, **figures)
+
+
+@cocotb.test()
+async def garbled_search_start(dut):
+    """The first search window, band 8, reads one carry low, so the search ends on band 8: the centre measured in
+    band 8 disagrees with its search count and the search is repeated."""
+    await garbled_lock(dut, "garbled_search_start", "the first search window", lambda h: search_step(h, 8), 1)
+
+
+@cocotb.test()
+async def garbled_search_step(dut):
+    """The third search window reads one carry low, below the band kept before it: the search is repeated at once."""
+    await garbled_lock(dut, "garbled_search_step", "the third search window", lambda h: search_step(h, 2), 1)
+
+
+@cocotb.test()
+async def garbled_gain_search_band(dut):
+    """The forced-up window in the search band reads one carry low: its centre disagrees with the search."""
+    await garbled_lock(dut, "garbled_gain_search_band", "the search band's forced-up window",
+                       lambda h: gain_window(h, 0, "up"), 1)
+
+
+@cocotb.test()
+async def garbled_gain_neighbour(dut):
+    """The forced-down window in the neighbour band reads one carry low: its centre disagrees with the search."""
+    await garbled_lock(dut, "garbled_gain_neighbour", "the neighbour band's forced-down window",
+                       lambda h: gain_window(h, 1, "dn"), 1)
+
+
+@cocotb.test()
+async def garbled_track(dut):
+    """The first window after release reads one carry low and lock follows a window later; a window read one carry
+    low in lock drops lock by its count, and auto recalibration locks again."""
+    case = "garbled_track"
+    fit = edited_fit("tt")
+    expected = expected_calibration(fit)
+    harness = await started(dut, fit)
+    harness.garble(first_track_window(harness))
+    progress(case, "one carry lost in the first window after release")
+    figures = await locked_as_expected(harness, expected, case)
+    assert (await harness.read(RETRIES)) == 0, f"{case}: a retry before the lock"
+
+    # Garble a window in lock
+    harness.garble(lambda: harness.state() == TRACK and harness.signal("locked"))
+    progress(case, "one carry lost in a window in lock")
+    waited = await harness.until(lambda: not harness.signal("locked"), 2 * WINDOW_PERIOD_CYCLES,
+                                 f"{case}: loss of lock")
+    assert (await harness.read(STATUS)) & LOST_COUNT, f"{case}: lock dropped, but not by the count"
+    again = harness.cycle
+    await harness.until(lambda: harness.signal("locked"), LOCK_LIMIT_CYCLES, f"{case}: lock after recalibration")
+    relock = (harness.cycle - again) * CYCLE_US
+    band, trim = harness.signal("band"), harness.signal("ptrim")
+    progress(case, f"lock dropped {waited * CYCLE_US:.2f} us after the garble, locked again {relock:.2f} us later "
+                   f"in band {band} at trim {trim}")
+    assert band == expected.lock_band and abs(trim - expected.trim) <= 1
+    harness.check_windows(case, garbles=2)
+    record(case, relock_us=round(relock, 3), **figures)
+
+
+@cocotb.test()
+async def lock_timeout(dut):
+    """The comparator reports vint high through every window, so no window is good: each release times out after
+    eight windows, and the third recalibration ends in cal_error with the timeout cause."""
+    case = "lock_timeout"
+    harness = await started(dut, edited_fit("tt"))
+    harness.stuck_high = True
+    progress(case, "vint_high held at 1")
+    await failed_as_expected(harness, (CAUSE_LOCK_TIMEOUT,), case)
+    harness.check_windows(case)
+    record(case, failed_us=round(harness.error_time_us(), 3))
+
+
+@cocotb.test()
+async def timeout_retry_locks(dut):
+    """The oscillator moves 150 MHz down at the first release, beyond vint's reach: the release times out, and
+    the recalibration finds the new band and locks."""
+    case = "timeout_retry_locks"
+    fit = edited_fit("tt")
+    moved = shifted(fit, RELEASE_SHIFT_HZ)
+    expected = expected_calibration(moved)
+    harness = await started(dut, fit)
+    await harness.until(lambda: harness.signal("pump_en"), LOCK_LIMIT_CYCLES, f"{case}: release")
+    released = harness.cycle
+    harness.plant.fit = moved
+    progress(case, f"released in band {harness.signal('band')}, oscillator moved by {RELEASE_SHIFT_HZ / 1e6:+.0f} MHz")
+    await harness.until(lambda: harness.signal("locked") or harness.signal("cal_error"), VERDICT_LIMIT_CYCLES,
+                        f"{case}: lock after the timeout")
+    status = await harness.read(STATUS)
+    assert not status & CAL_ERROR, f"{case}: calibration failed, cause {cause_of(status)}"
+    recalibrations, searches = retries_of(await harness.read(RETRIES))
+    band, trim = harness.signal("band"), harness.signal("ptrim")
+    delta = signed16(await harness.read(DELTA))
+    relock = (harness.lock_cycle - released) * CYCLE_US
+    progress(case, f"locked {relock:.2f} us after the first release, {harness.lock_time_us():.2f} us after reset "
+                   f"release, in band {band} (fit {expected.lock_band}), trim {trim} (fit {expected.trim}), delta N "
+                   f"{delta} (fit {expected.delta:.1f}), {recalibrations} recalibrations")
+    assert (recalibrations, searches) == (1, 0), f"{case}: {recalibrations} recalibrations, {searches} repeats"
+    assert band == expected.lock_band or expected.close, f"{case}: band {band}, fit gives {expected.lock_band}"
+    assert abs(delta - expected.delta) <= 3 and abs(trim - expected.trim) <= 1
+    harness.check_windows(case)
+    record(case, band=band, trim=trim, delta_n=delta, lock_us=round(harness.lock_time_us(), 3),
+           relock_us=round(relock, 3), recalibrations=recalibrations)
+
+
+@cocotb.test()
+async def search_repeats_exhausted(dut):
+    """The third window of every search reads one carry low: the fourth rejected search ends in cal_error with
+    the search cause."""
+    case = "search_repeats_exhausted"
+    harness = await started(dut, edited_fit("tt"))
+    harness.garble(search_step(harness, 2), times=SEARCH_REPEATS + 1)
+    progress(case, "one carry lost in the third window of every search")
+    await failed_as_expected(harness, (CAUSE_SEARCH,), case, retries=(0, SEARCH_REPEATS))
+    harness.check_windows(case, garbles=SEARCH_REPEATS + 1)
+    record(case, failed_us=round(harness.error_time_us(), 3))

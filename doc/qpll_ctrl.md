@@ -48,6 +48,9 @@ rst_n rises.
 | LOCK_TOLERANCE | 1 | counts from the target for a window to count towards lock |
 | LOSS_TOLERANCE | 4 | counts from the target that drop lock |
 | LOCK_WINDOWS | 2 | consecutive good windows that declare lock |
+| TIMEOUT_WINDOWS | 8 | windows after release within which lock must be declared |
+| RETRY_LIMIT | 3 | recalibrations after a lock timeout or a failed gain check, 1 to 15 |
+| SEARCH_REPEATS | 3 | repeats of a rejected search, 1 to 15 |
 
 ## Start-up sequence
 
@@ -67,7 +70,8 @@ that puts the target between bands 4 and 5.
 | Two windows in track | 2 × 277 | 3323 | int_preset and div_rst low, pump_en high, locked rises |
 
 The 3323 cycles are 22.15 µs. With the search ending on band 15 there is no neighbour, the gain measurement takes
-two windows, and the sequence is 554 cycles shorter.
+two windows, and the sequence is 554 cycles shorter. A rejected search or a recalibration adds the windows it
+repeats (see Retries below).
 
 ### Monitor window
 
@@ -84,25 +88,36 @@ clears the bit when the count is above the count target. It ends on the search b
 below the target; its neighbour b0 + 1, when b0 is below 15, lies above the target and brackets it. When the
 search ends on band 0, band 0 itself may still count above the target.
 
+The counts must rise with the band code. Each band kept in the search lies above the bands kept before it, and
+each band cleared lies below the bands cleared before it, so a kept count at or below the last kept count, or a
+cleared count at or above the last cleared count, rejects the search at once. The last kept count is b0's and
+the last cleared count is b0 + 1's, and the gain measurement checks its centres against them.
+
 ### Gain measurement and trim
 
-In b0 and then in b0 + 1 the proportional pump is forced up (cal_up) for one window and down (cal_dn) for the
-next, at ptrim 3. ΔN = N_up − N_dn and the centre (N_up + N_dn)/2 belong to each band. The band whose centre is
-nearer the target becomes the lock band (b0 on a tie). The two bands' ΔN are interpolated linearly to the target
-between their centres (the target clamped to the span of the centres); with one band, or equal centres, b0's ΔN
-is used. The trim is k = round(GAIN_TARGET / ΔN), computed by `qpll_muldiv` in 48 cycles, and clamped to 1..31
-with the clamp flag set.
+In b0 and then in b0 + 1 the proportional pump is forced up (cal_up) for one window and down (cal_dn) for the next,
+at ptrim 3. ΔN = N_up − N_dn and the centre (N_up + N_dn)/2 belong to each band. The band whose centre is nearer the
+target becomes the lock band (b0 on a tie). The two bands' ΔN are interpolated linearly to the target between their
+centres (the target clamped to the span of the centres); with one band, or equal centres, b0's ΔN is used. The trim
+is k = round(GAIN_TARGET / ΔN), computed by `qpll_muldiv` in 48 cycles, and clamped to 1..31 with the clamp flag
+set.
 
-The calibration fails, in this order of checks:
+A band's centre more than EDGE_MARGIN from the count that the search took in the same band, or a centre of b0 + 1 at
+or below b0's, rejects the search as soon as that band's two windows are in. A window that lost or gained a carry
+moves its band's centre by 64 counts and is caught this way. In every band of the committed fits at tt, slow and
+fast the centre lies 0.3 to 1.6 counts below the search count (calculated from the fits' tuning curves). Band 0 has
+no search count when the search ends on it, so only its neighbour is compared.
 
-| Cause | Code | Condition |
+The checks after the measurement run in this order:
+
+| Check | Condition | Action |
 |---|---|---|
-| Gain sign | 1 | ΔN of either measured band is 0 or less |
-| Band range | 3 | the search ended on band 0 with its centre more than EDGE_MARGIN above the target, or on band 15 more than EDGE_MARGIN below it |
-| Gain low | 2 | the interpolated ΔN is below DELTA_MIN, checked before the division |
+| Gain sign | ΔN of either measured band is 0 or less | recalibrate, cause 1 after the last |
+| Band range | the search ended on band 0 with its centre more than EDGE_MARGIN above the target, or on band 15 more than EDGE_MARGIN below it | fail at once, cause 3 |
+| Gain low | the interpolated ΔN is below DELTA_MIN, checked before the division | recalibrate, cause 2 after the last |
 
 On a failure cal_error rises, locked stays low, pump_en, cal_up and cal_dn stay low, int_preset and div_rst stay
-high, and the controller waits for start or enable.
+high, the monitor stops, and the controller waits for start or enable.
 
 ### Lock and loss of lock
 
@@ -113,11 +128,30 @@ LOSS_TOLERANCE or more counts off drops locked at the end of the window, and vin
 cycles after the comparator reports it. With auto recalibration on, a loss of lock starts a new calibration at
 once; without it the loop keeps running, windows continue, and lock can be declared again by the same rule.
 
+If lock is not declared by the end of the TIMEOUT_WINDOWS-th window after release, the controller recalibrates.
+The timeout runs only until the first lock after a release, so a loop that has locked and then lost lock without
+auto recalibration keeps tracking. The timeout does not depend on auto recalibration.
+
+### Retries
+
+A recalibration starts again from the band search (with manual band, from the gain measurement in that band), with
+the bias left on, the loop held at vmid and ptrim back at 3. It follows a lock timeout or a failed gain check, at
+most RETRY_LIMIT times, and the next one of either raises cal_error with the cause of the check that failed (4 for
+the timeout). A rejected search starts again from band 8, at most SEARCH_REPEATS times, and the next rejection
+raises cal_error with cause 5. Both counts are cleared when a calibration starts by enable, start or a loss of lock,
+and they read in RETRIES.
+
+The controller therefore ends every calibration in lock or in cal_error. From reset it gives up after at most
+RETRY_LIMIT + 1 releases and RETRY_LIMIT + SEARCH_REPEATS + 1 measurements, 88 windows or about 170 µs with the
+default parameters. A search repeat costs the windows measured so far, 2 to 8 windows of 1.85 µs. A recalibration
+after a timeout costs the eight tracking windows and the measurement again, about 30 µs.
+
 ### Manual band and trim
 
-With manual band enabled the search is skipped and the gain is measured in the manual band alone, without the
-band range check. With manual trim enabled the computed trim and its gain checks are skipped; the search and the
-centre measurement still choose the band. With both, the loop is released right after the bias settling.
+With manual band enabled the search is skipped and the gain is measured in the manual band alone, without the band
+range check and without comparing centres with search counts. With manual trim enabled the computed trim and its
+gain checks are skipped; the search and the centre measurement still choose the band. With both, the loop is
+released right after the bias settling.
 
 ## Registers
 
@@ -138,7 +172,8 @@ unused addresses are ignored, and unused addresses read 0.
 | 9 | COUNT | ro | 0 | count of the last finished window |
 | 10 | DELTA | ro | 0 | interpolated ΔN, two's complement; 0 until it is computed |
 | 11 | SELFTEST_COUNT | ro | 0 | count of the self-test window |
-| 12 to 15 | | | 0 | unused |
+| 12 | RETRIES | ro | 0 | bits 3:0 recalibrations and bits 7:4 search repeats since the calibration started |
+| 13 to 15 | | | 0 | unused |
 
 | CONTROL bit | Name | Meaning |
 |---|---|---|
@@ -159,7 +194,16 @@ unused addresses are ignored, and unused addresses read 0.
 | 5 | selftest_done | the self-test has finished; cleared by a new request |
 | 6 | selftest_pass | the self-test count lay within SELFTEST_WINDOW of the target |
 | 11:8 | state | 0 idle, 1 fast start, 2 bias settling, 3 search, 4 gain, 5 check, 6 interpolate, 7 limit, 8 divide, 9 release, 10 track, 11 fail |
-| 13:12 | cause | calibration failure cause, 0 for none |
+| 14:12 | cause | calibration failure cause, below |
+
+| Cause | Code | Raised when |
+|---|---|---|
+| none | 0 | no failure |
+| gain sign | 1 | ΔN of a measured band was 0 or less at the last allowed recalibration |
+| gain low | 2 | the interpolated ΔN was below DELTA_MIN at the last allowed recalibration |
+| band range | 3 | the search ended on band 0 or 15 more than EDGE_MARGIN from the target |
+| lock timeout | 4 | no lock within TIMEOUT_WINDOWS (8) windows of the release after RETRY_LIMIT (3) recalibrations |
+| search | 5 | the counts of the search and the gain measurement disagreed after SEARCH_REPEATS (3) repeats |
 
 ## Verification
 
