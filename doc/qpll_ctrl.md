@@ -172,7 +172,7 @@ unused addresses are ignored, and unused addresses read 0.
 | 9 | COUNT | ro | 0 | count of the last finished window |
 | 10 | DELTA | ro | 0 | interpolated ΔN, two's complement; 0 until it is computed |
 | 11 | SELFTEST_COUNT | ro | 0 | count of the self-test window |
-| 12 | RETRIES | ro | 0 | bits 3:0 recalibrations and bits 7:4 search repeats since the calibration started |
+| 12 | RETRIES | ro | 0 | since the calibration started: bits 3:0 recalibrations after a lock timeout of 8 windows or a failed gain check, at most 3; bits 7:4 repeats of a rejected search, at most 3 |
 | 13 to 15 | | | 0 | unused |
 
 | CONTROL bit | Name | Meaning |
@@ -199,51 +199,77 @@ unused addresses are ignored, and unused addresses read 0.
 | Cause | Code | Raised when |
 |---|---|---|
 | none | 0 | no failure |
-| gain sign | 1 | ΔN of a measured band was 0 or less at the last allowed recalibration |
-| gain low | 2 | the interpolated ΔN was below DELTA_MIN at the last allowed recalibration |
+| gain sign | 1 | ΔN of a measured band was 0 or less, again after RETRY_LIMIT (3) recalibrations |
+| gain low | 2 | the interpolated ΔN was below DELTA_MIN, again after RETRY_LIMIT (3) recalibrations |
 | band range | 3 | the search ended on band 0 or 15 more than EDGE_MARGIN from the target |
-| lock timeout | 4 | no lock within TIMEOUT_WINDOWS (8) windows of the release after RETRY_LIMIT (3) recalibrations |
-| search | 5 | the counts of the search and the gain measurement disagreed after SEARCH_REPEATS (3) repeats |
+| lock timeout | 4 | no lock within TIMEOUT_WINDOWS (8) windows of the release, again after RETRY_LIMIT (3) recalibrations |
+| search | 5 | the search was rejected again after SEARCH_REPEATS (3) repeats: its counts did not rise with the band code, or a band's centre lay more than EDGE_MARGIN from its search count |
 
 ## Verification
 
 `benches/logic.py` builds the RTL in Icarus 13 and runs the cocotb cases of `tb/test_qpll_ctrl.py`, which step the
 edge-by-edge model once a reference cycle from the controller's outputs and drive mon_cnt, vint_low and vint_high
-back from it. Every monitor window is compared with the model's exact count. It also runs the reset test
-`tb/qpll_ctrl_reset_tb.sv`, which asserts rst_n between clock edges in every calibration phase, in lock, after a
-failure, while disabled and at 20 random points, and counts the output bits that are ever x or z after the first
-reset.
+back from it. Every monitor window is compared with the model's exact count. A case can garble a chosen window by
+holding cnt6 high across one of its falling edges, so that the window reads one carry (128 counts) low, and that
+window is then compared with the exact count less 128.
+
+It also runs the reset test `tb/qpll_ctrl_reset_tb.sv`, which asserts rst_n between clock edges in every
+calibration phase, in lock, in a recalibration after a failed gain check, in acquisition with the timeout count
+running, in a search after a lock timeout, in a repeated search, after each kind of failure (gain, lock timeout and
+search repeats, each cause checked), while disabled and at 20 random points, and counts the output bits that are
+ever x or z after the first reset. A reset test that stops before its end counts as one failure, the cases still
+run, and reset_unknowns is not printed.
 
 The cases take the model's parameters from the loop bench's fit files, `tests/cases/fit_tt.json`,
 `fit_slow.json` and `fit_fast.json` (schematic, one per corner; the name pattern is the constant `FIT_FILE` of
 `tb/test_qpll_ctrl.py`). lock_tt, lock_slow and lock_fast calibrate and lock on the fit of their corner; every
 other case edits the typical fit. A missing or unreadable fit file fails each case that needs it, and the bench
-always expects all fifteen cases.
+always expects all twenty-three cases.
 
-The results below are from one run of `benches/logic.py` on the model with the three fit files as committed
-(schematic fits written by `make fits`).
+The results below are from `signoff sim signoff/qpll.toml logic` on commit 85e66f3 (model, the three fit files as
+committed, schematic fits written by `make fits`). Lock times are from reset release.
 
 | Case | Result |
 |---|---|
-| lock_tt | locked in band 5, ΔN 97, k 21, 22.15 µs after reset release |
-| lock_slow | locked in band 5, ΔN 107, k 19, 22.15 µs after reset release |
-| lock_fast | locked in band 6, ΔN 98, k 21, 22.15 µs after reset release |
-| band_edge_low, band_edge_high | locked in band 0 and in band 15 |
+| lock_tt | locked in band 6, ΔN 98, k 21, 22.15 µs |
+| lock_slow | locked in band 6, ΔN 107, k 19, 22.15 µs |
+| lock_fast | locked in band 7, ΔN 97, k 21, 22.15 µs |
+| band_edge_low, band_edge_high | locked in band 0 (22.15 µs) and in band 15 (18.13 µs) |
 | between_bands | target between bands 7 and 8, locked in band 7 |
-| gain_above_minimum | ΔN 51, k clamped to 31, locked |
-| gain_below_minimum, gain_zero, gain_negative | cal_error, causes 2, 1 and 1 |
-| out_of_range | band 0 above the target, cal_error cause 3 |
-| loss_by_count | oscillator moved by +300 MHz in lock with the comparator held inside its window: lock dropped 1.81 µs later on a count of 4221, and without auto recalibration the controller kept tracking |
+| gain_above_minimum | ΔN 52, k clamped to 31, locked |
+| gain_below_minimum | ΔN 42 at each of four measurements, cal_error cause 2 after 3 recalibrations, 63.45 µs |
+| gain_zero, gain_negative | cal_error cause 1 after 3 recalibrations, 62.14 µs |
+| out_of_range | band 0 above the target, cal_error cause 3 at once, 17.80 µs |
+| loss_by_count | oscillator moved by +300 MHz in lock with the comparator held inside its window: lock dropped 1.81 µs later on a count of 4223, and without auto recalibration the controller kept tracking for nine windows, past the timeout |
 | loss_by_vint | vint set to 0.30 V in lock: lock dropped 3 cycles later, and auto recalibration locked again 22.10 µs after the restart |
 | registers | reset values, reserved values, read-only and unused addresses, manual lock, self-test |
 | monitor_decoding | 8 forced windows, residuals above and below 64, all exact |
-| Figures | failures = 0, cases = 15, reset_unknowns = 0, 24 s of wall time |
+| garbled_search_start | first search window (band 8) one carry low: the search ended on band 8, whose centre disagreed with its search count, and the repeated search locked in band 6 at k 21, 33.23 µs |
+| garbled_search_step | third search window one carry low, below the band kept before it: rejected at once, locked in band 6 at k 21, 27.69 µs |
+| garbled_gain_search_band | forced-up window of the search band one carry low: rejected after that band's windows, locked in band 6 at k 21, 33.23 µs |
+| garbled_gain_neighbour | forced-down window of the neighbour band one carry low: rejected after that band's windows, locked in band 6 at k 21, 36.92 µs |
+| garbled_track | first window after release one carry low: locked one window later, 23.99 µs; a window in lock one carry low dropped lock by its count, and auto recalibration locked again in band 6 at k 21 22.11 µs later |
+| lock_timeout | vint_high held at 1: four releases timed out, cal_error cause 4 after 3 recalibrations, 123.85 µs |
+| timeout_retry_locks | oscillator moved by −150 MHz at the first release: the release timed out and one recalibration locked in band 9 at k 19 (the moved fit's choice), 33.90 µs after the first release and 52.35 µs after reset release |
+| search_repeats_exhausted | third window of every search one carry low: cal_error cause 5 after 3 search repeats, 25.18 µs |
+| Figures | failures = 0, cases = 23, reset_unknowns = 0 (39 resets, 18 in chosen states), 67 s of wall time and 67 s of CPU |
+
+The same run before the lock timeout was added (commit fec504e) gave failures = 0, cases = 15 and
+reset_unknowns = 0 in 33 s of wall time and 33 s of CPU. On that RTL the new cases show the failures they cover:
+garbled_search_start released in a band that cannot reach the target and raised neither locked nor cal_error
+within 40 µs, lock_timeout and timeout_retry_locks reached no verdict within 215.7 µs, garbled_gain_search_band
+stopped with cause 1, and garbled_gain_neighbour locked in band 5 where the fit gives band 6 (`benches/logic.py`
+with the new cases on the earlier RTL; see the failure note on the calibration that never ended).
+
+With the planted carry fault (the monitor counting rising edges of cnt6) every case fails and so does the reset
+test, failures = 24. The search's order check rejects every search, since windows whose residual is 64 or more read
+128 counts high, and the cases that lock end in cal_error with cause 5.
 
 With BIAS_SETTLE_CYCLES at 150 the model bench's cold start at slow never locked: the band search began while
 the tail was still settling (see the failure note on the controller's bias wait).
 
-Yosys (`read_slang rtl/*.sv; synth -top qpll_ctrl`) maps the controller to 3514 generic cells, 407 of them
-flip-flops.
+Yosys 0.69 (`read_slang rtl/*.sv; synth -top qpll_ctrl`) maps the controller to 4091 generic cells, 448 of them
+flip-flops (3516 and 408 before the lock timeout was added).
 
 ### Cold start around the model
 
@@ -269,3 +295,13 @@ In the run of `tests/test_model_cold_start.py` on the tt test case (model, hand-
 start locked 22.147 µs after reset release in band 5 at k 21, with cal_error never high, no loss of lock and
 locked still high at the stop. The last PFD error was +3.53 ps, where the integral pump's up current cancels its
 zero-error charge each cycle (0.35 fC over 99.3 µA). The simulation took 6.2 s of CPU.
+
+Called with each committed corner fit and the default 40 µs on commit 85e66f3 (model, schematic fits), the cold
+start gives the figures below, with cal_error never high, no loss of lock and locked high at the stop. Commit
+fec504e, before the lock timeout, gives the same lock time, band, k and PFD error.
+
+| Fit | lock_us | band | ptrim | final_error_ps | cpu_s |
+|---|---|---|---|---|---|
+| fit_tt.json | 22.147 | 6 | 21 | +2.03 | 7.2 |
+| fit_slow.json | 22.147 | 6 | 19 | +4.68 | 7.0 |
+| fit_fast.json | 22.147 | 7 | 21 | −1.47 | 6.9 |
