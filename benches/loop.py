@@ -31,9 +31,11 @@ SETTLE_STEP = "10p"
 FIT_VINT = (0.3, 0.45, 0.6, 0.75, 0.9)
 FIT_VFINE = (0.4, 0.5, 0.6, 0.7, 0.8)
 
-# ten-cycle runs of the whole transistor deck
-RELEASE_S = 20e-9
-TUNE_FROM_S = 12e-9
+# ten-cycle runs of the whole transistor deck. In the whole IP the tank reaches its full swing by 4 ns after
+# its kick and its frequency settles within 0.05 MHz by 5 ns at tt and slow, so it is measured from 5 ns and
+# the divider is released at 10 ns
+RELEASE_S = 10e-9
+TUNE_FROM_S = 5e-9
 LOCK_TOLERANCE_HZ = 1e6
 TEN_CYCLE_OFFSET_S = 40e-12
 TEN_CYCLE_EDGES = 11
@@ -600,9 +602,8 @@ def corner_temperature_includes(folder: Path, temp_c: float) -> str:
     return f".include {path}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
 
 
-def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int | None = None,
-              centres: list[float] | None = None) -> dict:
-    """The loop model's fit from block runs at one corner and temperature.
+def lock_point(folder: Path, includes: str, band: int | None = None, centres: list[float] | None = None) -> dict:
+    """The lock band's tuning fit, the bias point and the lock vint at one corner and temperature.
 
     Without a band the oscillator is run in every band and the band nearest the target is fitted. With a
     band (a case whose codes are held) only that band is run, and the other bands' centres are moved by
@@ -629,11 +630,21 @@ def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int 
               f"its pumps are fitted at vint {vint} V", flush=True)
     print(f"lock band {band}, vint {vint:.4f} V at vrest {bias['vrest_v']:.4f} V, fit residual "
           f"{oscillator['residual_hz'] / 1e6:.2f} MHz", flush=True)
+    return {"centres": centres, "band": band, "table": table, "oscillator": oscillator, "bias": bias, "vint": vint}
+
+
+def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int | None = None,
+              centres: list[float] | None = None, point: dict | None = None) -> dict:
+    """The loop model's fit from block runs at one corner and temperature, from its lock point (run here
+    unless given)."""
+    point = point or lock_point(folder, includes, band, centres)
+    centres, band, table = point["centres"], point["band"], point["table"]
+    oscillator, bias, vint = point["oscillator"], point["bias"], point["vint"]
 
     # detector, pumps, filter, bias and dividers side by side
     with ThreadPoolExecutor(max_workers=blocks.BAND_THREADS) as pool:
         jobs = {
-            "latency": pool.submit(reference_latency, folder, includes),
+            "latency": pool.submit(lambda: point.get("latency") or reference_latency(folder, includes)),
             "div16": pool.submit(bench_figures, "div16", folder / "blocks", includes),
             "bias": pool.submit(bench_figures, "bias", folder / "blocks", includes),
             "filter": pool.submit(blocks.filter_fit, folder / "blocks", includes),
@@ -707,26 +718,27 @@ def write_fit(folder: Path, fit: dict, name: str = "fit.json") -> Path:
 
 def loop_bench(folder: Path, includes: str, vdd: float) -> int:
     """Block fits, the settling run, the ten-cycle runs and the model on the settling run's step."""
-    corner = block_fit(folder, includes, vdd, corner_temperature())
-    fit, oscillator, vint, charge = corner["fit"], corner["oscillator"], corner["vint"], corner["charge"]
-    band = fit["oscillator"]["fit_band"]
-    bias = corner["bias"]
-    delays = fit["delays"]
-    fit_path = write_fit(folder, fit)
+    point = lock_point(folder, includes)
+    oscillator, vint, bias, band = point["oscillator"], point["vint"], point["bias"], point["band"]
     kp = float(np.polyval(np.polyder(oscillator["fine"]), bias["vrest_v"] - tuning.VFINE_REST))
     ki = float(np.polyval(np.polyder(oscillator["integral"]), vint - tuning.VINT_MID))
     print(f"Kp {kp / 1e6:.0f} MHz/V, Ki {ki / 1e6:.0f} MHz/V", flush=True)
+    latency = point["latency"] = reference_latency(folder, includes)
 
     if os.environ.get(FULL_VARIABLE):
-        lock_full(folder, includes, vdd, band, vint, ki, corner["latency"])
+        lock_full(folder, includes, vdd, band, vint, ki, latency)
         return 0
 
-    # settling run and the ten-cycle runs side by side
+    # Start the ten-cycle runs, the bench's longest path, from the lock point, while the other blocks are
+    # fitted and the settling run follows
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, folder, includes, vdd, band, oscillator, charge, vint,
-                                 {"reference_s": delays["reference_s"], "divider_s": delays["divider_s"]})
-        ten_job = pool.submit(ten_cycle_runs, folder, includes, vdd, band, vint, ki, corner["latency"])
-        settle = settle_job.result()
+        ten_job = pool.submit(ten_cycle_runs, folder, includes, vdd, band, vint, ki, latency)
+        corner = block_fit(folder, includes, vdd, corner_temperature(), point=point)
+        fit, charge = corner["fit"], corner["charge"]
+        delays = fit["delays"]
+        fit_path = write_fit(folder, fit)
+        settle = settling_run(folder, includes, vdd, band, oscillator, charge, vint,
+                              {"reference_s": delays["reference_s"], "divider_s": delays["divider_s"]})
         ten = ten_job.result()
 
     waves = settle["waves"]

@@ -75,10 +75,13 @@ charge tables across zero error, Kp and Ki the slopes of the tuning at vrest and
 reference period of delay for the detector's sampling. bw_mhz is the open-loop unity-gain frequency and pm_deg
 the phase margin there. The closed-loop -3 dB frequency is printed beside them.
 
-The bench also runs a case with the codes held: it refits the chosen band, the pumps, the filter and the bias at
-the other end of the temperature range (125 °C for tt and fast, -40 °C for slow) and prints held_pm_deg and
-held_bw_mhz at the calibrated code, and whether the band still reaches 4.8 GHz (held_vint_in_range). The codes
-are calibrated at the corner's own temperature, so for tt the case spans 27 to 125 °C.
+The bench also prints the bandwidth one trim code below and above the chosen one (bw_code_below_mhz,
+bw_code_above_mhz), the bandwidth with the pumps' static currents in place of their small-signal slopes
+(bw_static_mhz), and the ratio of the two proportional currents (prop_gain_ratio). The trim measures the static
+currents, so that ratio sets where the bandwidth lands after trim.
+
+The case with the codes held at the other end of the temperature range is a figure of the `drift` bench
+(`doc/drift.md`), which judges temperature at held codes.
 
 ## Jitter
 
@@ -124,16 +127,12 @@ sensitivities and device noise).
 | lock_us (row lock_time, at most 40) | 22.147 | 22.147 | 22.147 |
 | band and trim code chosen by the cold start | 5, 21 | 5, 19 | 6, 21 |
 | CPU time of the 40 µs cold start (s) | 6.0 | 6.8 | 6.0 |
-| held codes: temperature (°C), pm_deg, bw_mhz | 125, 71.94, 2.09 | -40, 67.41, 2.77 | 125, 60.12, 1.75 |
-| held codes: lock vint within its range | no | no | no |
 | largest jitter sources (share of the variance) | tail line 68.5 %, div16 12.3 %, filter R 6.2 % | div16 41.8 %, filter R 15.8 %, tail line 12.6 %, proportional pump 12.3 % | tail line 81.7 %, div16 6.0 % |
 | CPU time of the bench (s) | 1826 | 1770 | 1787 |
 
 Every row of the model is met at every corner. The cold start takes the same 3323 reference cycles at each
 corner, because the controller's sequence has fixed windows and the search and gain steps end in the same
-number of windows. In the held-codes case the chosen band no longer reaches 4.8 GHz at the other temperature
-at any corner (the drift of the `drift` bench), so the margin and bandwidth printed there are those of the loop
-with vint at the end of its range; that case stands in `signoff/pending`.
+number of windows.
 
 The tail gate line is the largest source at tt and fast. It is filtered at about 100 kHz, so its noise reaches
 the oscillator below the loop bandwidth and the loop takes most of it out, but the free-running estimate of the
