@@ -38,8 +38,12 @@ cfine vfine 0 3.3p
 xvco vdd_osc 0 vint vfine vvar band0 band1 band2 band3 ibias_vco tank_p tank_n qpll_vco
 xcoil tank_p tank_n 0 qpll_coil
 
-* kick the tank once so that start-up does not wait on numerical noise
-ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)
+* start in steady oscillation from the corner's preset state. Every net of the clock path is held at its value
+* at a peak of the coil current in a nominal long start, and two currents that end after 1 ps carry that peak
+* through the coil at the operating point, while the bias lines, the tank and the sample's own mismatch come
+* from the operating point. The state is a generated include because a run is one mismatch sample and cannot
+* make the nominal state itself. An unknown supply or coil Q stops the run at the include's last block.
+.include spice/quad_preset.spice
 
 * clock path
 xbuf vdd 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
@@ -69,13 +73,13 @@ xlane270b vdd_lane 0 ck270 qpll_laneload
 xlane270c vdd_lane 0 ck270 qpll_laneload
 xlane270d vdd_lane 0 ck270 qpll_laneload
 
-* taps into div16 and the prescaler (idle, as in lock), 100 um of wire each. Hold div16 in reset for 3 ns and
-* the prescaler cleared for 2 ns, because their dynamic nodes leave the operating point without a solution
-vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+* taps into div16 and the prescaler (idle, as in lock), 100 um of wire each. Hold div16 in reset and the
+* prescaler cleared at the operating point, because their dynamic nodes leave it without a solution
+vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rrst rst_src div_rst 1k
 ven en_src 0 0
 ren en_src mon_en 1k
-vclr clr_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vclr clr_src 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)
 rclr clr_src mon_clr 1k
 xdiv16 vdd_lane 0 fb_tap div_rst fb_clk qpll_div16
 xpresc vdd_lane 0 mon_tap mon_en mon_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 qpll_presc
@@ -83,19 +87,16 @@ cwfbtap fb_tap 0 20f
 cwmontap mon_tap 0 20f
 cwfb fb_clk 0 30f
 
-* start the ring off its balanced state, which a noiseless simulation never leaves
-.ic v(i_p)=1.1 v(i_n)=0.8
-
 .control
 set num_threads=1
-let start = 6n
-* The spacing has settled by 6 ns: over 30 cycles, two samples each at tt and slow gave the same error from
-* cycles 1 to 8 as from 1 to 16 within 0.011 deg, and from 17 to 30 within 0.04 deg, so eight cycles are kept
-let stop = 10.2n
+let start = 3n
+* From the preset the spacing has settled by 3 ns: on one mismatch sample each at tt and slow, eight cycles
+* from 3 ns gave the error of eight cycles from 6 ns and from 13.5 ns within 0.007 deg
+let stop = 7.2n
 let cycles = 8
 * A 2 ps step is about 200 steps a period of the outputs. 1 ps gave the same spacing within 0.001 deg
 * and the same duty within 0.01% at tt without mismatch, at twice the cost.
-echo "quad: transient to 10.2 ns"
+echo "quad: transient to 7.2 ns"
 tran 2p $&stop 0 2p
 
 let threshold = v(vdd)[0] / 2

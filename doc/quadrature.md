@@ -65,6 +65,55 @@ from the divider's own configuration (see "qpll_qdiv layout").
 The layout adds a systematic I/Q skew of about 0.17° at nominal bias. It comes from the n outputs carrying about
 1.4 fF more than the p outputs, where the lower gate bar of each hold pair runs beside the clk_p bar.
 
+## Start of the bench
+
+Each sample of the quad bench starts in steady oscillation and measures its eight cycles from 3 to 7.2 ns. The
+preset state is the corner's block in `spice/quad_preset.spice`, which `python3 benches/quad_preset.py` writes
+from nominal runs of the bench's earlier start (a 200 µA kick into the tank and the divider held unbalanced, run
+to 12 ns). At the last peak of the coil current before 12 ns the coil holds only its resistive drop, so the
+operating point can carry that current. Every net of the VCO, its buffer, the divider, the quadrature buffers and
+the lane loads is held there by `.ic`, one release current on each tank node puts the tank on its recorded
+voltages, and differential offsets on the buffer's input and the varactor gates stand in for the inner nodes of
+the kit's devices that `.ic` cannot set (see the note "quad preset start leaves a slow duty error"). The bias
+lines, the tank and the sample's own mismatch come from the operating point, which nodesets from the nominal one
+let Newton find without gmin stepping. The preset is the same for every sample. When a cell changes, you rerun
+`signoff sim signoff/qpll.toml quad --corner tt,slow,fast --samples 0 --out DIR` and then the generator on DIR.
+
+The table compares the largest spacing error (°) of the same three seeds at tt and slow from each start. The runs
+are `signoff sim signoff/qpll.toml quad --corner CORNER --samples 3` on commit fec504e (earlier start) and on the
+preset deck that replaced it, both with the extracted divider. The columns at 13.5 ns come from 18 ns scratch runs
+of the earlier deck's sample folders, and those at 6 ns for the preset from the same preset before its nodesets
+were added, with the window moved to 6 ns.
+
+| Sample | Earlier start, from 6 ns | Earlier start, from 13.5 ns | Preset, from 3 ns | Preset, from 6 ns | Preset from 3 ns less earlier from 6 ns |
+|---|---|---|---|---|---|
+| tt, seed 1 | 2.685 | 2.699 | 2.722 | 2.715 | +0.037 |
+| tt, seed 2 | 0.679 | 0.646 | 0.635 | 0.641 | -0.043 |
+| tt, seed 3 | 3.760 | 3.742 | 3.725 | 3.728 | -0.034 |
+| slow, seed 1 | 4.736 | 4.781 | 4.800 | 4.800 | +0.064 |
+| slow, seed 2 | 2.171 | 2.172 | 2.136 | 2.153 | -0.035 |
+| slow, seed 3 | 3.861 | 3.846 | 3.818 | 3.828 | -0.042 |
+
+Five of the six samples agree with the earlier start within 0.05°, and slow seed 1 differs by 0.064°. The earlier
+start had not settled at 6 ns: from 6 to 13.5 ns it moves by up to 0.044°, in five samples towards the preset's
+figure, while the preset's figure from 3 ns is within 0.017° of its own from 6 ns. The growing oscillation leaves
+differential charge on the slow coupling nodes (the buffer's input, the bank whose switch band 8 leaves off),
+which decays over tens of nanoseconds. Against the earlier start from 13.5 ns the preset differs by 0.011 to
+0.036°.
+
+One sample at tt (seed 1) costs 66.5 s of CPU and 67.1 s of wall time from the preset, against 96.8 s and 97.7 s
+from the earlier start, measured side by side by `/usr/bin/time` on the two run folders' decks at a load of 14 to
+19 on eight cores. The preset's operating point takes about 1 s (15.5 s without the nodesets) against 6.6 s, and
+the transient is 7.2 ns against 10.2 ns. The output frequency of the three samples is about 0.2% lower from the
+preset, because the earlier start's growth pulls vvar about 20 mV down through the varactor bias resistors and the
+preset leaves it at its operating point. Their duty cycles, ibias_cml line and power stay within 0.2%.
+
+Over the row's 20 samples at tt (`signoff sim signoff/qpll.toml quad --corner tt` on the preset deck) the row
+reads 5.72° (mean 2.59°, sigma 1.04°), as in attempt 3 and CI run D. The 20 samples at slow and fast were not run
+from the preset.
+
+
+
 ## Status
 
 quad_error is not met at any corner after three recorded attempts and stays in `signoff/pending` with these
