@@ -140,8 +140,8 @@ same way. The figures below are from the schematic, and each names its bench.
      - serious
      - 7 µA units (k = 20 gives 140 µA), and the pump reference is the filtered supply divider forced across an
        rppd of the filter resistor's width, so ibias_cp times R moves by 1.2% from -40 to 125 °C.
-     - The ``cp_prop`` bench; the temperature sweep of the ``bias`` bench; the model bench's case calibrated at one
-       temperature extreme and run at the other with the codes held (its margin and bandwidth stay within the rows, but the band no longer reaches 4.8 GHz, as finding 18 says), and the logic bench cases at ΔN 51 and 42.
+     - The ``cp_prop`` bench; the temperature sweep of the ``bias`` bench; the drift bench's case calibrated at one
+       temperature and fitted at the other extreme with the codes held (its margin and bandwidth stay within the rows, but the band no longer reaches 4.8 GHz, as finding 18 says), and the logic bench cases at ΔN 51 and 42.
    * - 15
      - The tail mirror gate and vvar carry unfiltered bias noise into the oscillator.
      - serious
@@ -169,4 +169,4 @@ same way. The figures below are from the schematic, and each names its bench.
      - serious
      - Not fixed yet. The tail current still comes from the constant-gm core (the tail supply current moves
        from 2.38 to 3.80 mA over the range at tt), and vvar does not track the varactor's C-V centre.
-     - The ``drift`` bench and the row drift_window (margin -1350 mV at tt on the committed cells; a trial rework of the tail and vvar lines reached -418, -440 and -192 mV at tt, slow and fast), listed in ``signoff/pending``; the model bench's held-codes case.
+     - The ``drift`` bench and the row drift_window (margin -1350 mV at tt on the committed cells; a trial rework of the tail and vvar lines reached -418, -440 and -192 mV at tt, slow and fast), listed in ``signoff/pending``; the drift bench's held-codes case.

@@ -22,7 +22,7 @@ them) or from a CI run, as named (the CI runs are those of the README's results)
 
 In attempt 3 the mean of the largest spacing error is 2.60, 3.48 and 2.03° at tt, slow and fast, against
 2.93, 3.53 and 2.42° in attempt 2 with the divider extracted. The quad bench now averages the spacing over
-eight output cycles from 6 ns instead of sixteen; on two samples at tt and two at slow the two windows gave the
+eight output cycles, from 6 ns in attempt 3 and from 3 ns since the preset start (below), instead of sixteen; on two samples at tt and two at slow the two windows gave the
 same error within 0.011°. The samples of attempts 2 and 3 are not the same draws, because the resized buffer
 has more instances and every later instance draws other values for the same seed.
 
