@@ -547,6 +547,19 @@ def ten_cycle_figures(waves: dict, vdd: float, probes: dict[str, list[tuple[str,
     return {"errors_ps": errors, "counts": counts, "wrong": sorted(wrong), "charges": charges}
 
 
+def ten_cycle_zero_charge(ten: dict, instance: str) -> float:
+    """A pump's net charge at zero error, interpolated between the cycles of both runs nearest zero on
+    either side."""
+    errors = np.concatenate([ten[name]["errors_ps"] for name in ("lag", "lead")])
+    charges = np.concatenate([ten[name]["charges"][instance] for name in ("lag", "lead")])
+    below, above = errors < 0, errors > 0
+    if not below.any() or not above.any():
+        raise lockfig.LockFigureError(f"no ten-cycle error on both sides of zero for {instance}")
+    low = np.flatnonzero(below)[np.argmax(errors[below])]
+    high = np.flatnonzero(above)[np.argmin(errors[above])]
+    return float(np.interp(0.0, [errors[low], errors[high]], [charges[low], charges[high]]))
+
+
 def ten_cycle_runs(folder: Path, includes: str, vdd: float, band: int, vint: float, ki: float,
                    latency: float) -> dict:
     start = in_lock_start(folder, includes, band, vint, vdd, ki)
@@ -758,6 +771,26 @@ def loop_bench(folder: Path, includes: str, vdd: float) -> int:
     print(f"ten_cycle_lead_first_ps = {ten['lead']['errors_ps'][0]:.3f}")
     print(f"ten_cycle_fit_offset_mhz = {ten['start']['fitted_offset_hz'] / 1e6:.3f}")
     print(f"ten_cycle_start_offset_mhz = {ten['start']['offset_hz'] / 1e6:.3f}")
+
+    # charge at zero error, pump fit against the ten-cycle runs
+    zero = fit["pumps"]["charge_error_s"].index(0.0)
+    print(f"pump_fit_prop_zero_fc = {fit['pumps']['prop_charge_c'][zero] * 1e15:.3f}")
+    print(f"pump_fit_int_zero_fc = {fit['pumps']['int_charge_c'][zero] * 1e15:.3f}")
+    print(f"ten_cycle_prop_zero_fc = {ten_cycle_zero_charge(ten, 'xcpprop') * 1e15:.3f}")
+    print(f"ten_cycle_int_zero_fc = {ten_cycle_zero_charge(ten, 'xcpint') * 1e15:.3f}")
+
+    # The model against the whole transistor deck, from each ten-cycle run's first error. The runs start with
+    # the IP's oscillator corrected to the target, so the model starts at its own lock voltage.
+    ten_model_pct = {}
+    for name in ("lag", "lead"):
+        ten_errors = np.asarray(ten[name]["errors_ps"]) * 1e-12
+        ten_model = step.phase_step(model, band, PTRIM, vint, bias["vrest_v"], ten_errors[0], ten_errors.size)
+        print(f"model errors from the {name} run's first error (ps): "
+              + np.array2string(np.asarray(ten_model) * 1e12, precision=1), flush=True)
+        ten_model_pct[name] = step.step_error_pct(ten_model, ten_errors)
+    print(f"ten_cycle_model_lag_pct = {ten_model_pct['lag']:.2f}")
+    print(f"ten_cycle_model_lead_pct = {ten_model_pct['lead']:.2f}")
+    print(f"ten_cycle_model_error_pct = {max(ten_model_pct.values()):.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -775,8 +775,8 @@ T {isolates the dynamic node} 440 1645 0 0 0.2 0.2 {}
 T {Output buffer, low during reset} 0 1730 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1800 0 0 {name=MPO1
 l=0.13u
-w=1u
-ng=1
+w=5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -785,11 +785,11 @@ C {devices/lab_pin.sym} 120 1770 0 1 {name=l233 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 1800 0 0 {name=l234 sig_type=std_logic lab=fb_n1}
 C {devices/lab_pin.sym} 120 1830 0 1 {name=l235 sig_type=std_logic lab=fb_n2}
 C {devices/lab_pin.sym} 120 1800 0 1 {name=l236 sig_type=std_logic lab=vdd}
-T {taper} 80 1845 0 0 0.2 0.2 {}
+T {qpll_refbuf's input inverter, so both PFD inputs have one driver} 80 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 1800 0 0 {name=MNO1
 l=0.13u
-w=0.5u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -798,11 +798,11 @@ C {devices/lab_pin.sym} 480 1770 0 1 {name=l237 sig_type=std_logic lab=fb_n2}
 C {devices/lab_pin.sym} 440 1800 0 0 {name=l238 sig_type=std_logic lab=fb_n1}
 C {devices/lab_pin.sym} 480 1830 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 1800 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {taper} 440 1845 0 0 0.2 0.2 {}
+T {qpll_refbuf's input inverter, so both PFD inputs have one driver} 440 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 1800 0 0 {name=MPO2
 l=0.13u
-w=3u
-ng=2
+w=17.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -811,11 +811,11 @@ C {devices/lab_pin.sym} 840 1770 0 1 {name=l241 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 1800 0 0 {name=l242 sig_type=std_logic lab=fb_n2}
 C {devices/lab_pin.sym} 840 1830 0 1 {name=l243 sig_type=std_logic lab=fb_clk}
 C {devices/lab_pin.sym} 840 1800 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {drives the PFD input and wire} 800 1845 0 0 0.2 0.2 {}
+T {qpll_refbuf's driver: the PFD's dynamic flops time by edge rate, so fb_clk gets ref_clk's edge} 800 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1800 0 0 {name=MNO2
 l=0.13u
-w=1.5u
-ng=2
+w=7u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -824,4 +824,4 @@ C {devices/lab_pin.sym} 1200 1770 0 1 {name=l245 sig_type=std_logic lab=fb_clk}
 C {devices/lab_pin.sym} 1160 1800 0 0 {name=l246 sig_type=std_logic lab=fb_n2}
 C {devices/lab_pin.sym} 1200 1830 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1200 1800 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {drives the PFD input and wire} 1160 1845 0 0 0.2 0.2 {}
+T {qpll_refbuf's driver: the PFD's dynamic flops time by edge rate, so fb_clk gets ref_clk's edge} 1160 1845 0 0 0.2 0.2 {}

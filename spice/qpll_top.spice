@@ -59,8 +59,9 @@ xlane270d vdd vss ck270 qpll_laneload
 * estimated wire loads at 0.2 fF/um
 * reference to the PFD and the logic, 250 um
 cwref ref_clk vss 50f
-* feedback from div16 to the PFD, 150 um
-cwfb fb_clk vss 30f
+* Route the feedback from div16 to the PFD as long as the reference, 250 um, because the PFD's flops time
+* by edge rate and div16 drives fb_clk with the reference buffer's driver
+cwfb fb_clk vss 50f
 * PFD outputs to both pumps, 100 um each
 cwup up vss 20f
 cwupb upb vss 20f

@@ -57,30 +57,45 @@ def band_centres(folder: Path, includes: str) -> list[float]:
 
 # Pumps, detector and preset switch
 
+TOP = ngspice.ROOT / "spice" / "qpll_top.spice"
+DETECTOR_WIRES = ("ref_clk", "fb_clk", "fb_tap", "up", "upb", "dn", "dnb", "vint_low", "vint_high")
+TAP_PERIOD = PERIOD / 16
+TAP_START_S = 0.2e-9
+DIVIDER_RELEASE_S = TAP_START_S + 2.5 * TAP_PERIOD + 20e-12
+TIMING_CYCLES = 4
+PIN_ERROR_TOLERANCE_S = 0.5e-12
+
+
+def top_wire_loads(nets) -> str:
+    """The top level's estimated wire capacitors on the given nets."""
+    loads = {}
+    for line in TOP.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw") and words[2] == "vss":
+            loads[words[1]] = f"{words[0]} {words[1]} 0 {words[3]}"
+    missing = [net for net in nets if net not in loads]
+    if missing:
+        raise ngspice.SimulationError(f"{TOP.name} gives no wire load on " + ", ".join(missing))
+    return "\n".join(loads[net] for net in nets)
+
+
 def pump_deck(includes: str, vfine: float, vint: float, controls: dict[str, int], clocks: str,
               analysis: str) -> str:
-    """Transistor bias, detector, both pumps and the window comparator, vfine and vint held by sources."""
+    """Transistor bias, detector with its drivers, both pumps and the window comparator, vfine and vint held
+    by sources."""
     return f"""* qpll pumps with their bias and detector
 {includes}
 vdd_top vdd 0 {{vdd}}
 xbias vdd 0 pd fast_start ibias_cp ibias_vco ibias_cml vrest vmid vvar vwin_lo vwin_hi qpll_bias
+xrefbuf vdd 0 ref_in ref_clk qpll_refbuf
+xdiv16 vdd 0 fb_tap div_rst fb_clk qpll_div16
 xpfd vdd 0 ref_clk fb_clk up upb dn dnb qpll_pfd
 xcpprop vdd 0 up upb dn dnb pump_en cal_up cal_dn ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ibias_cp vfine qpll_cp_prop
 xcpint vdd 0 up upb dn dnb pump_en int_preset vmid ibias_cp vint qpll_cp_int
 xvwin vdd 0 vint vwin_lo vwin_hi ibias_cp vint_low vint_high qpll_vwin
 {bias_receivers()}
-* Load both detector inputs alike, so that equal source edges cross mid-supply together and zero error
-* is zero at the detector's pins
-cwref ref_clk 0 40f
-cwfb fb_clk 0 40f
-
 * wire loads as in the top level
-cwup up 0 20f
-cwupb upb 0 20f
-cwdn dn 0 20f
-cwdnb dnb 0 20f
-cwlow vint_low 0 40f
-cwhigh vint_high 0 40f
+{top_wire_loads(DETECTOR_WIRES)}
 
 * control nets held by sources, each current read through a zero-volt source
 vprobe_fine vfine fine_hold 0
@@ -91,18 +106,35 @@ vhold_int int_hold 0 {vint:.5f}
 * codes and controls
 {static_controls(controls)}
 
-* detector inputs through 300 ohm with 40 ps edges
+* reference into qpll_refbuf, and div16 clocked from the tap
 {clocks}
 {analysis}
 .end
 """
 
 
-def clock_source(name: str, first: float | None) -> str:
-    if first is None:
-        return f"v{name} {name}_src 0 0\nr{name} {name}_src {name} 300"
-    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {first:.6e} 40p 40p {PERIOD / 2 - 40e-12:.6e} {PERIOD:.9e})\n"
-            f"r{name} {name}_src {name} 300")
+def clock_source(reference_first: float | None, divider_running: bool) -> str:
+    """The reference through 50 ohm with 50 ps edges, first rising at reference_first (held low when None),
+    and the 2.4 GHz tap through 100 ohm with 30 ps edges into div16, released from reset after two tap
+    cycles (held in reset, fb_clk low, when not running), as the whole IP's decks drive them."""
+    if reference_first is None:
+        reference = "vref ref_src 0 0"
+    else:
+        reference = (f"vref ref_src 0 pulse(0 {{vdd}} {reference_first:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} "
+                     f"{PERIOD:.9e})")
+    if divider_running:
+        tap = (f"vtap tap_src 0 pulse(0 {{vdd}} {TAP_START_S:.3e} 30p 30p {TAP_PERIOD / 2 - 30e-12:.6e} "
+               f"{TAP_PERIOD:.6e})")
+        reset = (f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {DIVIDER_RELEASE_S:.6e} {{vdd}} "
+                 f"{DIVIDER_RELEASE_S + 50e-12:.6e} 0)")
+    else:
+        tap, reset = "vtap tap_src 0 0", "vdiv_rst div_rst_src 0 {vdd}"
+    return f"""{reference}
+rref ref_src ref_in 50
+{tap}
+rtap tap_src fb_tap 100
+{reset}
+rdiv_rst div_rst_src div_rst 1k"""
 
 
 def pump_controls(code: int, **levels: int) -> dict[str, int]:
@@ -126,8 +158,8 @@ echo "vvar_v = $&v(vvar)"
 echo "vwin_lo_v = $&v(vwin_lo)"
 echo "vwin_hi_v = $&v(vwin_hi)"
 .endc"""
-    clocks = clock_source("ref_clk", None) + "\n" + clock_source("fb_clk", None)
-    found = ngspice.figures(ngspice.run(pump_deck(includes, vfine, vint, controls, clocks, analysis),
+    found = ngspice.figures(ngspice.run(pump_deck(includes, vfine, vint, controls, clock_source(None, False),
+                                                  analysis),
                                         folder / name, name))
     for key in ("prop_a", "int_a", "vrest_v", "vmid_v"):
         if key not in found:
@@ -135,17 +167,36 @@ echo "vwin_hi_v = $&v(vwin_hi)"
     return found
 
 
-def switching_currents(folder: Path, name: str, includes: str, vfine: float, vint: float, ref_first,
-                       fb_first) -> dict[str, float]:
-    """Mean pump currents over the last cycles, and the width of the detector's up pulse."""
-    stop = PERIOD * SWITCHING_CYCLES
+def detector_edges(folder: Path, includes: str, vfine: float, vint: float) -> dict[str, float]:
+    """Last rising crossings of vdd/2 on ref_clk and fb_clk, with the reference source's first edge at zero."""
+    stop = PERIOD * TIMING_CYCLES
+    analysis = f""".options method=trap {CONVERGENCE}
+.control
+tran 5p {stop:.6e} 0 5p
+meas tran ref_edge when v(ref_clk)={{vdd/2}} rise=last
+meas tran fb_edge when v(fb_clk)={{vdd/2}} rise=last
+meas tran fb_before when v(fb_clk)={{vdd/2}} rise={TIMING_CYCLES - 1}
+let fb_period = fb_edge - fb_before
+echo "ref_edge_s = $&ref_edge"
+echo "fb_edge_s = $&fb_edge"
+echo "fb_period_s = $&fb_period"
+.endc"""
+    controls = pump_controls(NOMINAL_CODE, pump_en=1)
+    found = ngspice.figures(ngspice.run(pump_deck(includes, vfine, vint, controls, clock_source(0.0, True),
+                                                  analysis), folder / "edges", "edges"))
+    for key in ("ref_edge_s", "fb_edge_s", "fb_period_s"):
+        if key not in found:
+            raise ngspice.SimulationError(f"edges run: printed no {key}")
+    if abs(found["fb_period_s"] - PERIOD) > 1e-12:
+        raise ngspice.SimulationError(f"edges run: div16 gives a period of {found['fb_period_s'] * 1e9:.4f} ns")
+    return found
+
+
+def switching_currents(folder: Path, name: str, includes: str, vfine: float, vint: float,
+                       reference_first: float, stop: float) -> dict[str, float]:
+    """Mean pump currents over the last cycles before stop, the width of the detector's last up pulse and
+    the phase error at the detector's pins."""
     start = stop - AVERAGED_CYCLES * PERIOD
-    # the up pulse's width only where both edges come
-    width = """meas tran up_rise when v(up)={vdd/2} rise=last
-meas tran up_fall when v(up)={vdd/2} fall=last
-let width = up_fall - up_rise
-echo "up_width_s = $&width"
-""" if ref_first is not None and fb_first is not None else ""
     analysis = f""".options method=trap {CONVERGENCE}
 .control
 tran 5p {stop:.6e} 0 5p
@@ -159,12 +210,20 @@ echo "prop_charge_c = $&prop_q"
 echo "int_charge_c = $&int_q"
 echo "prop_a = $&prop_i"
 echo "int_a = $&int_i"
-{width}.endc"""
-    clocks = clock_source("ref_clk", ref_first) + "\n" + clock_source("fb_clk", fb_first)
+meas tran up_rise when v(up)={{vdd/2}} rise=last
+meas tran up_fall when v(up)={{vdd/2}} fall=last
+let width = up_fall - up_rise
+echo "up_width_s = $&width"
+meas tran ref_edge when v(ref_clk)={{vdd/2}} rise=last
+meas tran fb_edge when v(fb_clk)={{vdd/2}} rise=last
+let pin_error = fb_edge - ref_edge
+echo "pin_error_s = $&pin_error"
+.endc"""
     controls = pump_controls(NOMINAL_CODE, pump_en=1)
-    output = ngspice.run(pump_deck(includes, vfine, vint, controls, clocks, analysis), folder / name, name)
+    output = ngspice.run(pump_deck(includes, vfine, vint, controls, clock_source(reference_first, True), analysis),
+                         folder / name, name)
     found = ngspice.figures(output)
-    for key in ("prop_charge_c", "int_charge_c", "prop_a", "int_a"):
+    for key in ("prop_charge_c", "int_charge_c", "prop_a", "int_a", "pin_error_s"):
         if key not in found:
             raise ngspice.SimulationError(f"{name}: the run printed no {key}")
     return found
@@ -175,6 +234,7 @@ def pump_fit(folder: Path, includes: str, vfine: float, vint: float) -> dict:
     the reset pulse and the preset switch, at the lock point's control voltages."""
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
+        edges_job = pool.submit(detector_edges, folder, includes, vfine, vint)
         for bit in range(5):
             for direction in ("up", "dn"):
                 controls = pump_controls(1 << bit, **{f"cal_{direction}": 1})
@@ -183,11 +243,16 @@ def pump_fit(folder: Path, includes: str, vfine: float, vint: float) -> dict:
         jobs["preset"] = pool.submit(operating_currents, folder, "preset", includes, vfine, vint + 0.05,
                                      pump_controls(NOMINAL_CODE, int_preset=1))
 
-        # charge a cycle against the phase error, the feedback edge after the reference one positive
-        first = 2e-9
+        edges = edges_job.result()
+
+        # Place the reference by the error wanted at the pins, the feedback edge after the reference one
+        # positive. div16 runs alike in every run, so only the reference moves, and each run stops half a
+        # period after a feedback edge so that its last edges pair.
+        stop = edges["fb_edge_s"] % PERIOD + (SWITCHING_CYCLES - 0.5) * PERIOD
         for index, error in enumerate(CHARGE_ERRORS_S):
+            first = (edges["fb_edge_s"] - error - edges["ref_edge_s"]) % PERIOD
             jobs[f"error{index}"] = pool.submit(switching_currents, folder, f"error{index}", includes, vfine, vint,
-                                                first - error, first)
+                                                first, stop)
         found = {name: job.result() for name, job in jobs.items()}
 
     bits_up = [found[f"bit{bit}_up"]["prop_a"] for bit in range(5)]
@@ -196,6 +261,10 @@ def pump_fit(folder: Path, includes: str, vfine: float, vint: float) -> dict:
     prop = [run["prop_charge_c"] for run in runs]
     integral = [run["int_charge_c"] for run in runs]
     zero = runs[CHARGE_ERRORS_S.index(0.0)]
+    for error, run in zip(CHARGE_ERRORS_S, runs):
+        if abs(run["pin_error_s"] - error) > PIN_ERROR_TOLERANCE_S:
+            raise ngspice.SimulationError(f"the run for {error * 1e12:.0f} ps of error gave "
+                                          f"{run['pin_error_s'] * 1e12:.2f} ps at the detector's pins")
 
     # Static integral currents from the table's ends, for the model to spread the charge over each pulse
     int_up = (integral[-1] - zero["int_charge_c"]) / CHARGE_ERRORS_S[-1]
@@ -229,6 +298,9 @@ def pump_fit(folder: Path, includes: str, vfine: float, vint: float) -> dict:
           + " ps: proportional " + ", ".join(f"{charge * 1e15:.2f}" for charge in prop)
           + "; integral " + ", ".join(f"{charge * 1e15:.2f}" for charge in integral), flush=True)
     print(f"reset pulse {fit['reset_pulse_s'] * 1e12:.1f} ps; preset switch {preset_ohm:.0f} ohm", flush=True)
+    aim = max(abs(run["pin_error_s"] - error) for error, run in zip(CHARGE_ERRORS_S, runs))
+    print(f"detector driven by qpll_refbuf and qpll_div16 on the top level's wire loads, errors at the pins "
+          f"within {aim * 1e12:.2f} ps of their aim", flush=True)
     for name, table in (("proportional", prop), ("integral", integral)):
         if np.any(np.diff(table) <= 0):
             raise ngspice.SimulationError(f"the {name} pump's charge does not rise with the error")
