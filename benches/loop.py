@@ -40,6 +40,7 @@ TEN_CYCLE_EDGES = 11
 FULL_LAG_S = 125e-12
 FULL_STOP_S = 0.8e-6
 MAX_STEP = "4p"
+OP_FALLBACK = "gmin=1e-10 rshunt=1e9"
 
 
 TOP = ngspice.ROOT / "spice" / "qpll_top.spice"
@@ -377,7 +378,8 @@ echo "latency_s = $&latency"
 
 def loop_deck(includes: str, band: int, vint: float, reference_delay: float, stop: float,
               state: dict[str, float] | None = None, probes: tuple[str, ...] = (),
-              pumps_on: float | None = None, guess: dict[str, float] | None = None, held: str | None = None) -> str:
+              pumps_on: float | None = None, guess: dict[str, float] | None = None, held: str | None = None,
+              convergence: str = blocks.CONVERGENCE) -> str:
     """The whole IP with preset codes, the divider released at RELEASE_S.
 
     Without state the deck stops at its operating point and prints every node; a guess (the
@@ -389,7 +391,7 @@ def loop_deck(includes: str, band: int, vint: float, reference_delay: float, sto
         guesses = "".join(f".nodeset v({node})={value:.6e}\n" for node, value in (guess or {}).items()
                           if node not in ("xtop.vint", "xtop.vfine"))
         analysis = f"""{guesses}.ic v(xtop.vint)={vint:.4f}
-.options {blocks.CONVERGENCE}
+.options {convergence}
 .control
 op
 set width=200
@@ -445,7 +447,17 @@ def operating_point(folder: Path, includes: str, band: int, vint: float,
     A guess, the operating point at a nearby vint, starts the solution there: at tt the whole IP's
     operating point at vint 0.578 V does not converge from ngspice's own start.
     """
-    ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / "op", "op")
+    try:
+        ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / "op", "op")
+    except ngspice.SimulationError as error:
+        # At slow, with div16's output stage at the reference buffer's size, Newton diverges from ngspice's own
+        # start (the qbuf chain's nodes go to NaN) and every stepping fails, while a 1 Gohm shunt converges. Each
+        # shunt still draws at most 1.2 nA, and the transients solve again from these voltages with 10 Gohm.
+        if "operating point could not" not in str(error):
+            raise
+        print("operating point run: no operating point with 10 Gohm shunts, solving it with 1 Gohm", flush=True)
+        ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess, convergence=OP_FALLBACK),
+                    folder / "op", "op")
     state = {}
     for line in (folder / "op" / "state.txt").read_text().splitlines():
         words = line.split()
