@@ -42,6 +42,7 @@ TEN_CYCLE_EDGES = 11
 FULL_LAG_S = 125e-12
 FULL_STOP_S = 0.8e-6
 MAX_STEP = "4p"
+OP_FALLBACK = "gmin=1e-10 rshunt=1e9"
 
 
 TOP = ngspice.ROOT / "spice" / "qpll_top.spice"
@@ -379,7 +380,8 @@ echo "latency_s = $&latency"
 
 def loop_deck(includes: str, band: int, vint: float, reference_delay: float, stop: float,
               state: dict[str, float] | None = None, probes: tuple[str, ...] = (),
-              pumps_on: float | None = None, guess: dict[str, float] | None = None, held: str | None = None) -> str:
+              pumps_on: float | None = None, guess: dict[str, float] | None = None, held: str | None = None,
+              convergence: str = blocks.CONVERGENCE) -> str:
     """The whole IP with preset codes, the divider released at RELEASE_S.
 
     Without state the deck stops at its operating point and prints every node; a guess (the
@@ -391,7 +393,7 @@ def loop_deck(includes: str, band: int, vint: float, reference_delay: float, sto
         guesses = "".join(f".nodeset v({node})={value:.6e}\n" for node, value in (guess or {}).items()
                           if node not in ("xtop.vint", "xtop.vfine"))
         analysis = f"""{guesses}.ic v(xtop.vint)={vint:.4f}
-.options {blocks.CONVERGENCE}
+.options {convergence}
 .control
 op
 set width=200
@@ -447,7 +449,17 @@ def operating_point(folder: Path, includes: str, band: int, vint: float,
     A guess, the operating point at a nearby vint, starts the solution there: at tt the whole IP's
     operating point at vint 0.578 V does not converge from ngspice's own start.
     """
-    ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / "op", "op")
+    try:
+        ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / "op", "op")
+    except ngspice.SimulationError as error:
+        # At slow, with div16's output stage at the reference buffer's size, Newton diverges from ngspice's own
+        # start (the qbuf chain's nodes go to NaN) and every stepping fails, while a 1 Gohm shunt converges. Each
+        # shunt still draws at most 1.2 nA, and the transients solve again from these voltages with 10 Gohm.
+        if "operating point could not" not in str(error):
+            raise
+        print("operating point run: no operating point with 10 Gohm shunts, solving it with 1 Gohm", flush=True)
+        ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess, convergence=OP_FALLBACK),
+                    folder / "op", "op")
     state = {}
     for line in (folder / "op" / "state.txt").read_text().splitlines():
         words = line.split()
@@ -547,6 +559,19 @@ def ten_cycle_figures(waves: dict, vdd: float, probes: dict[str, list[tuple[str,
         charges[instance] = lockfig.pump_charges(ref_edges, times, current)
         wrong.update(int(k) for k in lockfig.wrong_sign_cycles(errors, charges[instance]))
     return {"errors_ps": errors, "counts": counts, "wrong": sorted(wrong), "charges": charges}
+
+
+def ten_cycle_zero_charge(ten: dict, instance: str) -> float:
+    """A pump's net charge at zero error, interpolated between the cycles of both runs nearest zero on
+    either side."""
+    errors = np.concatenate([ten[name]["errors_ps"] for name in ("lag", "lead")])
+    charges = np.concatenate([ten[name]["charges"][instance] for name in ("lag", "lead")])
+    below, above = errors < 0, errors > 0
+    if not below.any() or not above.any():
+        raise lockfig.LockFigureError(f"no ten-cycle error on both sides of zero for {instance}")
+    low = np.flatnonzero(below)[np.argmax(errors[below])]
+    high = np.flatnonzero(above)[np.argmin(errors[above])]
+    return float(np.interp(0.0, [errors[low], errors[high]], [charges[low], charges[high]]))
 
 
 def ten_cycle_runs(folder: Path, includes: str, vdd: float, band: int, vint: float, ki: float,
@@ -770,6 +795,26 @@ def loop_bench(folder: Path, includes: str, vdd: float) -> int:
     print(f"ten_cycle_lead_first_ps = {ten['lead']['errors_ps'][0]:.3f}")
     print(f"ten_cycle_fit_offset_mhz = {ten['start']['fitted_offset_hz'] / 1e6:.3f}")
     print(f"ten_cycle_start_offset_mhz = {ten['start']['offset_hz'] / 1e6:.3f}")
+
+    # charge at zero error, pump fit against the ten-cycle runs
+    zero = fit["pumps"]["charge_error_s"].index(0.0)
+    print(f"pump_fit_prop_zero_fc = {fit['pumps']['prop_charge_c'][zero] * 1e15:.3f}")
+    print(f"pump_fit_int_zero_fc = {fit['pumps']['int_charge_c'][zero] * 1e15:.3f}")
+    print(f"ten_cycle_prop_zero_fc = {ten_cycle_zero_charge(ten, 'xcpprop') * 1e15:.3f}")
+    print(f"ten_cycle_int_zero_fc = {ten_cycle_zero_charge(ten, 'xcpint') * 1e15:.3f}")
+
+    # The model against the whole transistor deck, from each ten-cycle run's first error. The runs start with
+    # the IP's oscillator corrected to the target, so the model starts at its own lock voltage.
+    ten_model_pct = {}
+    for name in ("lag", "lead"):
+        ten_errors = np.asarray(ten[name]["errors_ps"]) * 1e-12
+        ten_model = step.phase_step(model, band, PTRIM, vint, bias["vrest_v"], ten_errors[0], ten_errors.size)
+        print(f"model errors from the {name} run's first error (ps): "
+              + np.array2string(np.asarray(ten_model) * 1e12, precision=1), flush=True)
+        ten_model_pct[name] = step.step_error_pct(ten_model, ten_errors)
+    print(f"ten_cycle_model_lag_pct = {ten_model_pct['lag']:.2f}")
+    print(f"ten_cycle_model_lead_pct = {ten_model_pct['lead']:.2f}")
+    print(f"ten_cycle_model_error_pct = {max(ten_model_pct.values()):.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
