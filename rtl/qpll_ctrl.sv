@@ -713,7 +713,9 @@ module qpll_ctrl #(
       manual_band_q      <= 4'd8;
       manual_trim_q      <= 5'd20;
       count_target_q     <= 14'd4096;
-      gain_target_q      <= 16'd2048;
+      // Near zero error the detector and pumps give 13 to 20% more than the static current that the gain
+      // step measures, so the target is 2048 scaled down to centre the trimmed bandwidth near 2.2 MHz
+      gain_target_q      <= 16'd1780;
       selftest_window_q  <= 8'd4;
       state_q            <= IDLE;
       timer_q            <= '0;

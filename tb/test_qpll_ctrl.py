@@ -26,7 +26,7 @@ FIT_FILE = "fit_{corner}.json"
 
 # Controller settings, as in qpll_ctrl
 COUNT_TARGET = 4096
-GAIN_TARGET = 2048
+GAIN_TARGET = 1780
 WINDOW_CYCLES = 256
 CAL_TRIM = 3
 DELTA_MIN = 47
@@ -401,7 +401,7 @@ async def registers(dut):
 
     # Check the reset values
     values = [await harness.read(address) for address in range(16)]
-    defaults = {CONTROL: 0, MANUAL_BAND: 8, MANUAL_TRIM: 20, COUNT_TARGET_ADDR: 4096, GAIN_TARGET_ADDR: 2048,
+    defaults = {CONTROL: 0, MANUAL_BAND: 8, MANUAL_TRIM: 20, COUNT_TARGET_ADDR: 4096, GAIN_TARGET_ADDR: GAIN_TARGET,
                 SELFTEST_WINDOW: 4}
     for address, value in defaults.items():
         assert values[address] == value, f"{case}: address {address} reads {values[address]:#x}, not {value:#x}"
@@ -432,7 +432,7 @@ async def registers(dut):
     # Lock on manual band and trim
     expected = expected_calibration(fit)
     for address, value in ((MANUAL_BAND, expected.lock_band), (MANUAL_TRIM, 20), (COUNT_TARGET_ADDR, 4096),
-                           (GAIN_TARGET_ADDR, 2048), (SELFTEST_WINDOW, 4)):
+                           (GAIN_TARGET_ADDR, GAIN_TARGET), (SELFTEST_WINDOW, 4)):
         await harness.write(address, value)
     manual = ENABLE | MANUAL_BAND_EN | MANUAL_TRIM_EN
     await harness.write(CONTROL, manual | START)

@@ -23,11 +23,12 @@ def started(tmp_path_factory):
     return cold_start.run(CASE, folder)
 
 
-def test_case_locks_in_band_5_at_k_21(started):
+# The case's delta N of about 96 gives k = round(1780 / 96) = 19 with the reset gain target
+def test_case_locks_in_band_5_at_k_19(started):
     print(f"lock {started['lock_us']:.3f} us, band {started['band']}, k {started['ptrim']}, "
           f"{started['cpu_s']:.1f} s CPU", flush=True)
     assert started["band"] == 5
-    assert started["ptrim"] == 21
+    assert started["ptrim"] == 19
     assert abs(started["lock_us"] - LOCK_US) < LOCK_TOLERANCE_US
 
 

@@ -100,7 +100,11 @@ at ptrim 3. ΔN = N_up − N_dn and the centre (N_up + N_dn)/2 belong to each ba
 target becomes the lock band (b0 on a tie). The two bands' ΔN are interpolated linearly to the target between their
 centres (the target clamped to the span of the centres); with one band, or equal centres, b0's ΔN is used. The trim
 is k = round(GAIN_TARGET / ΔN), computed by `qpll_muldiv` in 48 cycles, and clamped to 1..31 with the clamp flag
-set.
+set. GAIN_TARGET resets to 1780. ΔN measures the proportional pump's static current, while near zero error the
+detector and pumps deliver 13 to 20% more charge (the model bench's prop_gain_ratio, 1.13, 1.17 and 1.20 at slow,
+tt and fast), so 2048 would leave the bandwidth at 2.39 to 2.70 MHz. The reset value is 2048 times 2.2 MHz over
+the model's bandwidth at each corner with 2048, averaged over the three corners (1884, 1779 and 1669), which
+centres the bandwidth near 2.2 MHz.
 
 A band's centre more than EDGE_MARGIN from the count that the search took in the same band, or a centre of b0 + 1 at
 or below b0's, rejects the search as soon as that band's two windows are in. A window that lost or gained a carry
@@ -164,7 +168,7 @@ unused addresses are ignored, and unused addresses read 0.
 | 1 | MANUAL_BAND | rw | 8 | band used with manual band, 0..15; larger values are reserved |
 | 2 | MANUAL_TRIM | rw | 20 | trim used with manual trim, 1..31; 0 and larger values are reserved |
 | 3 | COUNT_TARGET | rw | 4096 | window count at lock, 1..16383; 0 and larger values are reserved |
-| 4 | GAIN_TARGET | rw | 2048 | numerator of k = round(GAIN_TARGET / ΔN), 1..65535; 0 is reserved |
+| 4 | GAIN_TARGET | rw | 1780 | numerator of k = round(GAIN_TARGET / ΔN), 1..65535; 0 is reserved |
 | 5 | SELFTEST_WINDOW | rw | 4 | counts from the target that pass the self-test, 0..255 |
 | 6 | STATUS | ro | | status bits below |
 | 7 | BAND | ro | 8 | band on the band output: the trial band during calibration, the lock band after it |
