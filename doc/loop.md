@@ -17,8 +17,9 @@ The whole deck's lock is `make lock-full`, run at typical outside CI (see Whole-
     make lock
 
 runs the bench at typical and prints its figures (it sets up the venv from `requirements.txt` first). At another
-corner use `signoff sim signoff/qpll.toml loop --corner NAME`. A run at one corner takes 2200 to 2450 s of CPU on up to four cores (the block runs four at a time, then
-the settling run beside the ten-cycle runs), 33 to 35 minutes beside six other runs on eight cores.
+corner use `signoff sim signoff/qpll.toml loop --corner NAME`. A run at one corner takes 3300 to 3500 s of CPU
+on up to four cores (the block runs four at a time, then the settling run beside the ten-cycle runs), 33 to 39
+minutes beside other runs on eight cores.
 
 ## Block runs and fits
 
@@ -97,6 +98,8 @@ eleven reference edges (ten cycles).
 | lock_count | feedback periods of both runs that did not hold exactly 32 tank cycles | lock_count, at most 0 |
 | lock_sign | reference cycles of both runs in which either pump's net charge opposed the phase error | lock_sign, at most 0 |
 | ten_cycle_lag_first_ps, ten_cycle_lead_first_ps | the PFD error at the first reference edge of each run | |
+| ten_cycle_prop_zero_fc, ten_cycle_int_zero_fc | each pump's net charge at zero error, interpolated between the cycles of both runs nearest zero on either side | |
+| pump_fit_prop_zero_fc, pump_fit_int_zero_fc | the same from the model's pump fit | |
 
 The tank cycles of a feedback period are the advance of the tank's phase between two fb_clk edges, rounded to
 whole cycles. The phase counts the rising zero crossings of the differential tank voltage and is interpolated
@@ -113,6 +116,19 @@ settling run's first error. It prints step_error_pct, the largest difference of 
 settling run's over the run's 120 reference cycles, as a share of the first error (row agreement, at most 20 %).
 On the tt settling run of an earlier fit, the model with Kp doubled gave 59 % and with the proportional pump's
 current doubled 28 %, so either slip fails the row.
+
+The settling run's oscillator and dividers are the model's own fits, so only the pumps and the filter can make
+the model disagree with it. The bench therefore also runs the model from the first error of each ten-cycle run of
+the whole IP, for its eleven edges, from the model's own lock voltage (the runs start with the IP's oscillator
+corrected to the target). It prints ten_cycle_model_lag_pct and ten_cycle_model_lead_pct, the largest difference
+from each run as a share of its first error, and the larger of the two as ten_cycle_model_error_pct. No row
+judges them yet.
+
+The model's pump fit drives the detector as the IP does: qpll_refbuf on ref_clk from the same 50 Ω source,
+qpll_div16 clocked from a 2.4 GHz tap on fb_clk, and the top level's wire loads on every net. A first run sets
+where div16's edges fall, each run moves only the reference, and the fit fails when an error at the pins is more
+than 0.5 ps from its aim. The bench prints each pump's charge at zero error from the fit beside the ten-cycle runs' (failure note
+"PFD: static phase offset from unequal input drivers").
 
 ## Whole-deck lock
 
@@ -133,28 +149,36 @@ with a 100 ps reset delay. The pumps (100 µA each) drive the filter of the plan
 
 ## Results
 
-The figures below are from one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner on the
-committed cells and bench (schematic; step_error_pct compares the model with the schematic settling run).
+The figures below are from one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner with div16
+driving fb_clk through qpll_refbuf's driver on 50 fF (schematic; tt on commit 6672a41, run folder
+`/work/runs/pfd_loop_tt`; slow and fast on commit 1966991, `/work/runs/pfd_loop_slow2` and
+`/work/runs/pfd_loop_fast`). step_error_pct compares the model with the schematic settling run and
+ten_cycle_model_error_pct with the whole transistor deck.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, vint preset from the fit (V) | 5, 0.5870 | 4, 0.7343 | 7, 0.4301 |
-| Kp at vrest, Ki at the preset (MHz/V) | 688, 259 | 755, 173 | 692, 145 |
-| settling run: phase_error_ps, initial_error_ps | 2.58, 129.8 | 4.38, 129.8 | 8.61, 129.7 |
-| step_error_pct, model against the settling run | 3.03 | 1.79 | 4.96 |
-| oscillator in the whole IP against the fit at the preset (MHz) | +2.42 | +2.35 | -0.15 |
-| offset left after the start was corrected (MHz) | -0.06 | +0.27 | -0.15 (not corrected) |
-| lag run: errors from the second feedback edge on (ps) | 40.0 to 19.5 | 39.8 to 8.4 | 40.0 to 28.0 |
-| lead run: errors (ps) | -40.0 to -13.1 | -40.2 to -24.4 | -40.0 to -6.5 |
-| lock_count, lock_sign | 0, 0 | 0, 0 | 0, 2 |
-| CPU time of the bench (s) | 2193 | 2446 | 2394 |
+| lock band, vint preset from the fit (V) | 6, 0.5671 | 5, 0.7065 | 8, 0.4291 |
+| Kp at vrest, Ki at the preset (MHz/V) | 694, 259 | 761, 204 | 692, 144 |
+| settling run: phase_error_ps, initial_error_ps | 2.86, 129.8 | 2.43, 129.8 | 8.67, 129.7 |
+| step_error_pct, model against the settling run | 1.53 | 3.68 | 3.96 |
+| oscillator in the whole IP against the fit at the preset (MHz) | +1.90 | +3.75 | -1.12 |
+| offset left after the start was corrected (MHz) | -0.06 | +0.29 | -0.18 |
+| lag run: errors from the second feedback edge on (ps) | 40.0 to 27.0 | 39.9 to 19.2 | 40.0 to 32.4 |
+| lead run: errors (ps) | -40.0 to -4.3 | -40.1 to -12.6 | -40.0 to -1.6 |
+| lock_count, lock_sign | 0, 0 | 0, 0 | 0, 1 |
+| charge at zero error, proportional and integral, pump fit (fC) | -1.07, -0.06 | -0.02, -0.25 | -1.32, +0.37 |
+| the same, ten-cycle runs (fC) | -0.83, -0.02 | +0.14, -0.04 | -0.90, +0.28 |
+| model against the lag and lead runs (%) | 27.1, 12.8 | 14.1, 3.3 | 41.2, 18.0 |
+| CPU time of the bench (s) | 3422 | 3505 | 3313 |
 
-At fast the settling run crosses zero after 21 cycles, undershoots to -15.1 ps and returns slowly through the
-integral path, to -8.2 ps in the last cycle of 120; the model on the same step undershoots to -8.9 ps, and that
-difference sets its 4.96 %. In the ten-cycle runs each pump's charge follows the error, except in the last two
-cycles of the leading run at fast, where the integral pump puts +0.26 and +0.69 fC on vint at -9.3 and -6.5 ps:
-in the whole IP its charge crosses zero at about -11 ps (`doc/failures/loop-pump-charge.md`). The row lock_sign
-stays in `signoff/pending`.
+The pump fit and the ten-cycle runs now agree on the charge at zero error within 0.45 fC at every corner, where
+the fit with identical sources on the detector's inputs missed by 1.5 to 2.6 fC. At fast the integral pump still
+crosses zero at about -2 ps in the whole IP (+0.37 fC at zero error in the fit), and in the last cycle of the
+leading run, at -1.6 ps, it puts +0.04 fC on vint, so lock_sign reads 1 there and the row stays in
+`signoff/pending`. In every run of the whole IP the error ends higher than the model's from the same first
+error, by 1 to 17 ps after ten cycles, so the lag runs close slowly and the lead runs quickly; this is what
+brings the leading run at fast near zero. Its cause is not investigated. At slow the whole IP's operating point
+converged only with 1 GΩ shunts.
 
 The whole deck's lock at typical (`make lock-full`, on the cells of commit 5a82025, schematic) started with a
 PFD error of 125.0 ps at the second feedback edge and ended with a largest error of 9.9 ps over the last ten of

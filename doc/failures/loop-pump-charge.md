@@ -36,3 +36,12 @@ vint 0.43 V, against +0.21 fC that the pumps' own fit run (qpll_pfd driving both
 40 fF loads on the inputs) measures at the same vint. lock_sign reads 2 at fast and 0 at slow (`loop` bench with
 `signoff sim`, schematic). Where the extra charge in the whole IP comes from is not found yet; the row stays in
 `signoff/pending`.
+
+The extra charge came from the detector's drivers. In the IP ref_clk had qpll_refbuf's driver on 50 fF and
+fb_clk div16's much smaller stage on 30 fF, and the PFD's dynamic flops time by edge rate. A pump fit driven that
+way reproduced the whole IP: +1.24 and +1.66 fC at zero error at tt (failure note "PFD: static phase offset from
+unequal input drivers"). With div16's output stage made qpll_refbuf's and fb_clk routed on the same 50 fF, the
+pump fit with the IP's drivers gives -1.07 and -0.06 fC at zero error at tt and the ten-cycle runs -0.83 and
+-0.02 fC, and lock_sign reads 0 at tt (`loop` bench with `signoff sim` on commit 6672a41, schematic). It reads 0
+at slow and 1 at fast (commit 1966991), where the integral pump's own +0.37 fC at zero error still puts +0.04 fC
+on vint at -1.6 ps in the last cycle of the leading run, so the row stays in `signoff/pending`.
