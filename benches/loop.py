@@ -256,7 +256,7 @@ xvwin vdd 0 vint vwin_lo vwin_hi ibias_cp vint_low vint_high qpll_vwin
 {blocks.bias_receivers()}
 * wire loads as in the top level
 cwref ref_clk 0 50f
-cwfb fb_clk 0 30f
+cwfb fb_clk 0 50f
 cwup up 0 20f
 cwupb upb 0 20f
 cwdn dn 0 20f

@@ -170,3 +170,94 @@ same way. The figures below are from the schematic, and each names its bench.
      - Not fixed yet. The tail current still comes from the constant-gm core (the tail supply current moves
        from 2.38 to 3.80 mA over the range at tt), and vvar does not track the varactor's C-V centre.
      - The ``drift`` bench and the row drift_window (margin -1350 mV at tt on the committed cells; a trial rework of the tail and vvar lines reached -418, -440 and -192 mV at tt, slow and fast), listed in ``signoff/pending``; the drift bench's held-codes case.
+
+Review of the landed loop
+-------------------------
+
+The loop as it first locked at every corner was reviewed in the same way. Findings 19, 21, 25 and 26 change the
+clock path, the oscillator and the bias, and their fixes are later work that has not been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Each phase has its own single-ended chain after half of a CML converter, so every threshold that a slow
+       edge crosses turns its offset into a duty error and a spacing error (qpll_qbuf alone 6.1° mean plus
+       three sigma at tt).
+     - serious
+     - Later work: convert once, differentially, with steep edges after the converter and true and
+       complement tied by cross-coupled inverters, and continuous duty and quadrature loops where the share is
+       still too large.
+     - quad_error at every corner and the qbuf bench (*not yet run* on a new qpll_qbuf); the row stands in
+       ``signoff/pending``.
+   * - 20
+     - ref_clk came from qpll_refbuf's large driver on 50 fF and fb_clk from div16's small stage on 30 fF, so
+       the detector's dynamic flops fired dn later than up and the pumps' charge crossed zero at about -11 ps in
+       the whole IP, while the pump fit drove both inputs alike and saw +2 ps.
+     - serious
+     - div16's output stage is qpll_refbuf's two stages and fb_clk is routed as long as ref_clk (50 fF), so both
+       detector inputs have the same driver and load; the pump fit drives the detector through qpll_refbuf and
+       div16 with the top level's loads (``doc/failures/pfd-input-drivers.md``). A reset pulse of about 150 ps
+       at slow made the pumps' charge near zero rise up to 2.6 times faster than their static current, so the
+       pulse is unchanged (``doc/failures/pfd-reset-pulse-pumps.md``).
+     - lock_sign at every corner (attempt 3, ``signoff/pending`` while it misses); the ``loop`` bench prints
+       the pump fit's charge at zero error beside the ten-cycle runs' (pump_fit_int_zero_fc,
+       ten_cycle_int_zero_fc).
+   * - 21
+     - At held codes the oscillator falls 100 to 250 MHz from -40 to 125 °C against 40 to 60 MHz of main
+       varactor reach, and its free-running noise is about -98 dBc/Hz at 1 MHz through the tail gate line.
+     - serious
+     - Later work: a slow tracking path that holds vint at vmid after lock, with its varactor in the GA's tank,
+       and the tail gate filter moved near 10 kHz.
+     - drift_window and the drift bench's held-codes case (*not yet run* with a tracking path); the model bench's
+       oscillator noise; both stand in ``signoff/pending``.
+   * - 22
+     - The trim set the static product Kp Ip R, while near zero error the detector and pumps deliver 13 to 20%
+       more, so the bandwidth after trim sat at 2.39 to 2.70 MHz and one code from the limit at fast. The
+       agreement row only compared the model with the settling run, whose oscillator is the model's own fit.
+     - serious
+     - GAIN_TARGET resets to 1780, 2048 scaled to centre the bandwidth near 2.2 MHz (``doc/qpll_ctrl.md``). The
+       model bench prints the bandwidth at the codes on either side and the small-signal to static ratio; the
+       ``loop`` bench runs the model from each ten-cycle run's first error and prints the difference
+       (ten_cycle_model_error_pct).
+     - loop_bw and loop_pm at every corner; bw_code_below_mhz, bw_code_above_mhz and prop_gain_ratio of the
+       model bench; ten_cycle_model_error_pct of the ``loop`` bench, a printed figure that no row holds.
+   * - 23
+     - CI took about 93 of its 120 minutes: the 60 quad samples, the loop bench starting 36 minutes in, and two
+       planted faults each rerunning the whole model bench, held-codes case included, at every corner.
+     - serious
+     - The held-codes case moved to the ``drift`` bench, the quad samples start from a generated preset
+       oscillating state, the loop bench's ten-cycle runs start from the lock point beside the other block fits
+       and release the divider at 10 ns instead of 20, and every ngspice run logs its own CPU time.
+     - CI's wall time and each bench's CPU time in the README, from a clean-clone run (``benches/run_times.py``).
+   * - 24
+     - One garbled monitor window in the band search sent the controller to a band that cannot reach 4.8 GHz,
+       where it waited for lock for ever with locked and cal_error both low.
+     - serious
+     - A lock timeout of eight windows after release recalibrates up to three times and then raises cal_error
+       with cause 4; a search whose counts do not rise with the band code, or disagree with the gain
+       measurement, is repeated up to three times (cause 5); a failed gain check is retried
+       (``doc/qpll_ctrl.md``).
+     - The logic bench cases garbled_search_start, garbled_search_step, garbled_gain_search_band,
+       garbled_gain_neighbour, garbled_track, lock_timeout, timeout_retry_locks and search_repeats_exhausted, and
+       the reset test in the new states.
+   * - 25
+     - The ibias_cml line spans 2.2 times across the crossings, so at slow, 1.14 V and -40 °C the divider stops
+       dividing and qbuf finds no operating point, and at fast, 1.14 V and 125 °C div16 stops counting.
+     - serious
+     - Later work: the CML currents set by a stable voltage across an rppd matched to their loads, and the tail
+       current held over temperature.
+     - ``make crossings`` on the clock path (*not yet run* on a new bias); ``signoff/pending`` lists the misses.
+   * - 26
+     - At ss, 1.14 V and -40 °C the varactors' steep part moves to about 0.51 V, the cubic tuning fit turns over
+       in the flat part and the loop and model benches stop.
+     - serious
+     - Later work: vvar that keeps the steep part at the middle of the control range, a lock band chosen by the
+       reach left towards the target, and a monotone tuning fit.
+     - The loop and model benches at the slow-cold and fast-hot-low crossings (*not yet run*).

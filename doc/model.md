@@ -48,7 +48,7 @@ writes them to `fit.json` in its run folder.
 | tuning of the fit band | the same at vint 0.3 to 0.9 V and vfine 0.4 to 0.8 V |
 | varactor capacitance | 1 MHz AC runs of qpll_vco from 0.3 to 0.9 V on each control net |
 | static pump currents | operating points of qpll_cp_prop with cal_up or cal_dn and one ptrim bit set, on the bias cell |
-| charge table | qpll_pfd driving both pumps on the bias cell, 8 cycles at errors of 0, ±20, ±60 and ±150 ps |
+| charge table | qpll_pfd driving both pumps on the bias cell, its inputs driven as in the IP (qpll_refbuf on ref_clk, qpll_div16 clocked from a 2.4 GHz tap on fb_clk, 50 fF of wire on each), 8 cycles at errors of 0, ±20, ±60 and ±150 ps |
 | reset pulse | the up pulse width at zero error in the same run |
 | preset switch | qpll_cp_int with int_preset high and vint 50 mV from vmid |
 | R, Cp, C | operating point and AC admittance of qpll_filter |

@@ -1,0 +1,155 @@
+# Results and status
+
+This page holds the figures behind the README's results table that no row judges, the state of each open part,
+the layout summary, the repository and make targets, and the blocks' first cut. Each figure names its run and
+whether it comes from the model, the schematic or the extracted divider.
+
+## Other figures
+
+| Other figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Kp at vfine = 0.6 V in band 8 (MHz/V) | 708 | 772 | 687 | vco bench, D |
+| Ki peak in band 8, Ki mean over vint 0.3 to 0.9 V in the weakest band (MHz/V) | 270, 144 | 285, 145 | 262, 141 | vco bench, D |
+| Control voltage of peak Kp, of peak Ki (V) | 0.58, 0.58 | 0.57, 0.56 | 0.61, 0.62 | vco bench, D |
+| Each half of vint against the largest band step, lower and upper | 0.85, 0.77 | 0.82, 0.59 | 0.79, 1.06 | vco bench, D |
+| Tail VDS (V), core current (mA) | 0.41, 3.11 | 0.32, 2.89 | 0.51, 3.05 | vco bench, D |
+| Lock band, vint preset (V), Kp and Ki of the fit at the lock point (MHz/V) | 6, 0.567, 694, 259 | 5, 0.707, 761, 204 | 8, 0.429, 692, 144 | loop bench, D (tt, fast) and L2 (slow) |
+| Oscillator in the whole IP against the fit at the preset (MHz) | +1.90 | +3.75 | -1.11 | loop bench, ten-cycle start run, D (tt, fast) and L2 (slow) |
+| Closed-loop -3 dB frequency (MHz) | 4.01 | 3.78 | 4.28 | model bench, D (model) |
+| Band and trim code chosen by the controller's cold start | 6, 21 | 6, 19 | 7, 21 | model bench, D (model with the RTL) |
+| Held codes at the other temperature extreme: °C, pm (deg), bw (MHz), band still reaches 4.8 GHz | 125, 72.0, 2.10, no | -40, 67.3, 2.82, no | 125, 60.0, 1.76, no | model bench, D (model) |
+| Largest jitter source, share of the variance | tail line 66.8 % | div16 42.3 % | tail line 81.7 % | model bench, D (model) |
+| CPU time of one 40 µs cold start of the RTL around the model (s) | 4.1 | 4.0 | 4.2 | model bench, D |
+| Filter: total C on vfine at vrest (pF), pole (MHz), zero (kHz), fc before trim (MHz) | 3.28, 12.1, 528, 1.97 | 3.37, 10.5, 409, 2.41 | 3.21, 13.8, 682, 1.71 | filter bench, `signoff sim` on the committed cells |
+| ibias_cp times 4 kΩ of rppd, spread from -40 to 125 °C (%) | 1.18 | 1.14 | 1.20 | bias bench, `signoff sim` on the committed cells |
+| vrest buffer output impedance at 2 MHz (Ω), noise at 1 MHz (nV/√Hz) | 8.7, 3.5 | 14.6, 4.7 | 6.1, 2.9 | bias bench, `signoff sim` on the committed cells |
+| Power-up settling from pd release: vrest, vvar, tail gate (µs) | 0.61, 0.81, 0.97 | 0.61, 0.96, 2.44 | 0.52, 0.68, 0.70 | bias bench, `signoff sim` on the committed cells |
+| fb_tap swing (V) and duty (%) with ibias_cml at 70, 100, 150% | rail to rail, 52 | rail to rail, 53 | rail to rail, 52 | qbuf bench, `signoff sim` on the cells before the qpll_vcobuf resize |
+| CPU time of the bench at one corner (s) | model 1935, loop 2861 | model 1923, loop 2803 | model 1969, loop 2956 | D (loop at slow: L2) |
+| Behavioural loop, phase error over the last ten cycles, initial error (ps) | 4.08, 123.4 | | | model: `ngspice -b benches/loop_behavioural.sp` |
+
+
+The oscillator sizes and the model's figures beside them are in `doc/vco_sizing.md`. Every block bench's figures
+at the four crossings of the corner ranges are in `doc/crossings.md` (`make crossings`, schematic, rerun after the
+repairs of the pumps, filter, bias and clock path; the misses it lists are not mended yet).
+
+## CI run D
+
+CI run D took about 93 minutes on eight cores: 92 minutes in `signoff run`, of which 61 in the spec check and 31
+in the planted faults, with qpll_qdiv.toml's whole run (about 11 minutes) beside it, and the rest in installing,
+netlisting, drawing the divider and the tests. For its last 30 minutes one `signoff sim` loop run at slow ran
+beside it. That is far over the 30 minutes CI aims at, and inside its 120-minute limit. The quad bench's 60
+mismatch samples fill the cores ahead of the loop bench, which starts about 36 minutes in and takes about 25, and
+the two planted faults that move the model's phase margin run the model bench at every corner. Cutting the quad
+bench to eight settled cycles did not shorten the run as a whole.
+
+
+## Status
+
+The loop locks on transistors at every corner by the two runs of the `loop` bench. The settling run ends within
+2.87, 2.44 and 8.67 ps at tt, slow and fast, and the ten-cycle runs of the whole IP hold exactly 32 tank cycles in
+every feedback period. The model follows the settling run on the same phase step within 3.0, 1.9 and 5.0 % of the
+step. In the ten-cycle runs the pumps' charge opposes the phase error in no cycle at slow, in one cycle of twenty at
+tt and in two at fast, in the last cycles of the leading run, where the integral pump's charge crosses zero at
+about -11 to -13 ps of error instead of at zero (`doc/failures/loop-pump-charge.md`; runs D and L2).
+
+The model meets its rows at every corner: 61 to 64 degrees of margin and 2.4 to 2.7 MHz of bandwidth after trim,
+0.55 to 0.66 ps of jitter (an estimate from simulated sensitivities and device noise), and a cold start of the RTL
+controller that locks 22.15 µs after reset release. A doubled integral pump, planted as a fault, moves the margin
+only to 58.8 degrees (model bench on the patched copy before the qpll_vcobuf resize), so no row catches it; it
+is listed.
+
+The whole transistor deck also locks at typical. `make lock-full` started it in lock, then ran 0.8 µs from a
+first PFD error of 125.0 ps, and the largest error over the last ten cycles was 9.9 ps (schematic, 4563 s of CPU
+for the 0.8 µs, on the cells of commit 5a82025, before the repairs of the pumps, bias and clock path). The error undershoots to about
+-23 ps and returns slowly through the integral path.
+
+![Lock of the whole transistor deck at typical](doc/lock_transient.png)
+
+![Phase noise by source at tt (model, estimate)](doc/phase_noise.png)
+
+The quadrature error misses under mismatch at every corner (4.8 to 7.1 degrees against 3, extracted divider). The temperature drift
+case fails because the oscillator falls about 250 MHz from -40 to 125 °C at held codes, through the tail current
+and through the tank; the model's case with the codes held shows the same band no longer reaching 4.8 GHz. The
+oscillator's free-running phase noise misses the plan at 1 MHz through the tail gate line's noise. The GA's
+extended front holds one design. These are listed in `signoff/pending` with the other open rows and the parts
+not built yet (the logic's flow and the datasheet).
+
+## Layout
+
+qpll_qdiv is the only drawn block. `layout/qpll_qdiv.tcl` places the kit's devices in Magic, latch B mirroring
+latch A, and `make layout` writes `build/layout/qpll_qdiv.gds`. The cell is 34.66 by 33.51 µm (1161.5 µm²), has no
+violation in the kit's KLayout DRC deck, matches its schematic in LVS and is extracted with capacitance
+(`signoff run signoff/qpll_qdiv.toml`, which also judges its own row qdiv_fmax: 7.5, 6.2 and 8.3 GHz at tt, slow
+and fast on the extracted divider against 5.15; extracted, in CI run D). In
+`signoff/qpll.toml` the divider has its layout key, so the quad, qdiv, qbuf, vcobuf, power, model and loop benches
+simulate the extracted divider. With it and the resized qpll_vcobuf, quad_error is 5.72, 7.13 and 4.77 degrees at
+tt, slow and fast (run D, extracted divider), still over 3 after three recorded attempts; qpll_qbuf alone
+takes 6.1 degrees at tt (`doc/quadrature.md`).
+
+![qpll_qdiv layout](doc/qdiv_layout.png)
+
+## Repository
+
+| Path | Holds |
+|---|---|
+| `cells/` | xschem leaf schematics, one block a file, with the reason for each size beside the device |
+| `spice/` | `qpll_top.spice` (the loop with coil, lane loads and estimated wire loads), the coil, the lane load and the generated oscillator sizes |
+| `benches/` | ngspice decks of every block, the command benches (`vco`, `spur`, `power`, `model`, `loop`, `logic`, `drift`), the behavioural loop and the configuration of `make lock-full` |
+| `qpll/` | Python: device sweeps and fits, coil model, oscillator model, genetic algorithm and Pareto front, tuning, spur, quadrature, lock-figure and monitor measurements |
+| `qpll/model/` | the edge-by-edge loop model: fit file, filter network, plant, linearised loop, jitter from device noise, block runs that fit it, cold start of the RTL around it |
+| `rtl/` | SystemVerilog of the controller `qpll_ctrl` (sequencer, band search, gain trim, lock detection, registers, monitor counting) |
+| `tb/` | cocotb bench of the controller around the model, its reset test and the cold start of the model bench |
+| `tests/` | pytest, with `tests/cases/` (the corner fits and the hand-written model case), `tests/fixtures/` and `tests/faults/` (planted faults) |
+| `layout/` | the Magic script of qpll_qdiv and its two KLayout steps (EXTBlock over the loads, the picture) |
+| `signoff/` | the configurations (`qpll.toml`, and `qpll_qdiv.toml` for the drawn divider alone), the locked limits copy and `pending` |
+| `doc/` | design review table, oscillator sizing, loop runs, model, controller, divider layout, quadrature spacing, drift case, crossings, design failure notes |
+
+| Make target | Does |
+|---|---|
+| `make netlists` | builds `build/netlists/CELL.spice` from each schematic |
+| `make venv` | the venv `build/venv` from `requirements.txt` |
+| `make test` | runs the tests |
+| `make lock` | the loop bench at typical |
+| `make lock-full` | the whole transistor deck's lock at typical, with `doc/lock_transient.png` |
+| `make model` | the model bench at typical, with `doc/phase_noise.png` |
+| `make fits` | the model's fit at every corner into `tests/cases/fit_CORNER.json`, for the logic bench |
+| `make logic` | the logic bench (cocotb cases and the reset test in Icarus) |
+| `make sweeps` | the device sweeps behind the fits in `qpll/fits/` |
+| `make vco-sizes` | the GA, writing `spice/qpll_vco_sizes.spice` and `doc/vco_pareto.png` |
+| `make crossings` | every block bench at the crossings of the corner ranges, writing `doc/crossings.md` |
+| `make layout` | the drawn divider `build/layout/qpll_qdiv.gds` from `layout/qpll_qdiv.tcl` |
+| `make layout-plot` | `doc/qdiv_layout.png` from the GDS |
+| `make signoff` | `signoff run` on `signoff/qpll.toml` and `signoff/qpll_qdiv.toml` |
+
+The Python packages are numpy, scipy, matplotlib, pillow, pytest and cocotb, all served as named. The logic
+bench needs Icarus Verilog (`iverilog`, `vvp`). The behavioural loop
+(`benches/loop_behavioural.sp`) runs in ngspice alone.
+
+## Blocks
+
+Every leaf is an xschem schematic in `cells/`, netlisted with the kit's xschemrc. Each has a bench in `benches/`
+that drives it through a real source impedance with real edges and loads it with its next stage.
+
+| Cell | Function | First cut |
+|---|---|---|
+| qpll_refbuf | reference buffer | two inverters, 44 ps edges at tt |
+| qpll_pfd | tri-state PFD | two dynamic reset flip-flops, NAND reset with about 205 ps of reset pulse at tt, outputs sized for both pumps |
+| qpll_cp_prop | proportional pump | cascoded current steering, 31 binary units of 7 µA, forced up and down for calibration |
+| qpll_cp_int | integral pump | cascoded current steering, 100 µA, transmission gate to vmid while preset |
+| qpll_vwin | vint window comparator | two comparators at 0.35 and 0.85 V with about 8 mV of hysteresis |
+| qpll_filter | loop filter | 4 kΩ rppd to vrest, 1.73 pF MIM (3.29 pF with the fine varactor at tt) and 20 pF MIM |
+| qpll_vco | LC oscillator without its coil | NMOS and PMOS cross pairs, PMOS tail (its mirror diode is in qpll_bias), AC-coupled main and fine varactors, 4-bit MIM bank; sizes from the GA |
+| qpll_vcobuf | tank isolation | CML buffer |
+| qpll_qdiv | quadrature divide-by-two | two symmetric CML latches in a ring |
+| qpll_qbuf | quadrature buffers | CML-to-CMOS converters AC-coupled into self-biased inverter chains of one threshold, inverter drivers, fb_tap and mon_tap from the lane spines |
+| qpll_div16 | feedback divider | four TSPC stages with reset |
+| qpll_presc | monitor prescaler | 7-bit ripple counter, enable retimed on mon_tap |
+| qpll_bias | bias | constant-gm core, pump reference as vrest's divider over a matched rppd, buffered vrest and vmid, the tail's mirror diode behind a 100 kHz RC, vvar behind a 20 kHz RC, fast start |
+| qpll_coil | coil (SPICE) | double-pi model, Q from the corner's coil_q |
+| qpll_laneload | lane clock input (SPICE) | an inverter input and its local wire |
+
+qpll_qbuf has one port more than the plan's table, ibias_cml after q_n, because its converters are biased from the
+CML bias line. The oscillator sizing is described in `doc/vco_sizing.md`, the loop runs in `doc/loop.md`, the
+temperature drift case in `doc/drift.md`, the crossings in `doc/crossings.md` and the design review in
+`doc/design_review.rst`. Each design failure met so far has a short note in `doc/failures/`.
