@@ -17,11 +17,11 @@ rrst rst_src div_rst 1k
 
 xdut vdd 0 fb_tap div_rst fb_clk qpll_div16
 
-* next stage: the PFD's feedback input and 20 fF of wire
+* next stage: the PFD's feedback input and 50 fF of wire, routed as long as ref_clk
 vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 3.283n 6.6667n)
 rref ref_src ref_clk 100
 xpfd vddl 0 ref_clk fb_clk up upb dn dnb qpll_pfd
-cwire fb_clk 0 20f
+cwire fb_clk 0 50f
 cup up 0 30f
 cupb upb 0 30f
 cdn dn 0 30f

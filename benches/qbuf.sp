@@ -83,7 +83,7 @@ vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 rrst rst_src div_rst 1k
 xdiv16 vdd_load 0 fb_tap div_rst fb_clk qpll_div16
 cwfbtap fb_tap 0 20f
-cwfb fb_clk 0 30f
+cwfb fb_clk 0 50f
 
 * monitor prescaler on mon_tap, cleared for the first 2 ns and then counting
 ven en_src 0 {vdd}

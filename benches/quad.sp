@@ -85,7 +85,7 @@ xdiv16 vdd_lane 0 fb_tap div_rst fb_clk qpll_div16
 xpresc vdd_lane 0 mon_tap mon_en mon_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 qpll_presc
 cwfbtap fb_tap 0 20f
 cwmontap mon_tap 0 20f
-cwfb fb_clk 0 30f
+cwfb fb_clk 0 50f
 
 .control
 set num_threads=1
