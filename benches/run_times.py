@@ -37,13 +37,12 @@ def run_times(run: Path) -> dict:
 
 
 def bench_runs(check: Path) -> dict[str, dict[str, list[dict]]]:
-    """{bench: {corner: [runs]}} under a spec folder, whose runs are BENCH/CORNER or BENCH/CORNER/SAMPLE."""
+    """{bench: {corner: [runs]}} under a spec folder, whose runs are BENCH/CORNER or BENCH/CORNER_sample_N."""
     table: dict[str, dict[str, list[dict]]] = {}
     for bench in sorted(path for path in check.iterdir() if path.is_dir()):
-        for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
-            samples = [path for path in corner.iterdir() if path.is_dir() and re.fullmatch(r"\d+", path.name)]
-            runs = samples or [corner]
-            table.setdefault(bench.name, {})[corner.name] = [run_times(run) for run in sorted(runs)]
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            corner = re.sub(r"_sample_\d+$", "", run.name)
+            table.setdefault(bench.name, {}).setdefault(corner, []).append(run_times(run))
     if not table:
         raise RunTimeError(f"no bench runs under {check}")
     return table
