@@ -31,11 +31,11 @@ SETTLE_STEP = "10p"
 FIT_VINT = (0.3, 0.45, 0.6, 0.75, 0.9)
 FIT_VFINE = (0.4, 0.5, 0.6, 0.7, 0.8)
 
-# ten-cycle runs of the whole transistor deck. In the whole IP the tank reaches its full swing by 4 ns after
-# its kick and its frequency settles within 0.05 MHz by 5 ns at tt and slow, so it is measured from 5 ns and
-# the divider is released at 10 ns
-RELEASE_S = 10e-9
-TUNE_FROM_S = 5e-9
+# ten-cycle runs of the whole transistor deck. The tank swings fully within 4 ns of its kick, but vvar and the
+# tail gate keep pulling its frequency down for tens of nanoseconds, so it is measured late, just before the
+# divider's release, to match the runs that follow
+RELEASE_S = 20e-9
+TUNE_FROM_S = 12e-9
 LOCK_TOLERANCE_HZ = 1e6
 TEN_CYCLE_OFFSET_S = 40e-12
 TEN_CYCLE_EDGES = 11
