@@ -140,10 +140,12 @@ oscillator's phase noise at 1 MHz, about -97.5 dBc/Hz at tt, misses the plan's -
 `signoff/pending`).
 
 A planted fault, one unit of C labelled vfine instead of vint (`tests/faults/cint_unit_on_vfine.patch`),
-gives pm_deg = 48.35 at tt and fails loop_pm. A second one, the integral pump's output doubled
-(`tests/faults/cp_int_double_output.patch`), gives pm_deg = 58.77 at tt, which loop_pm does not catch; it is
-listed as a miss in `signoff/pending`. Both figures are from `signoff sim` runs of the model bench at tt on a
-patched copy.
+gives pm_deg = 48.35 at tt and fails loop_pm (`signoff sim` run of the model bench at tt on a patched copy). A
+second one, the integral pump's output doubled (`tests/faults/cp_int_double_output.patch`), gave 58.77 at tt with
+the gain target at 2048, which loop_pm did not catch. With the gain target at 1780 the trim lands one to three
+codes lower and the margin has less to spare, so the same fault gives 56.82 at tt and 54.82 at fast, and loop_pm
+catches it at fast by 0.18° (`signoff sim` runs of the model bench at tt and fast on a patched copy, model fitted
+to the schematic). The catch is narrow: the fault moves the margin by about 5° at every corner.
 
 ## Running it
 
