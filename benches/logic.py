@@ -111,9 +111,11 @@ def main() -> int:
     failures = sum(verdict != "pass" for verdict in verdicts.values()) + (unknowns is None)
     print(f"failures = {failures}")
     print(f"cases = {len(verdicts)}")
+    # A reset test that fails on the design is one of the failures above, not a broken run, so the bench exits
+    # 0 with no reset_unknowns figure, and the row that needs it has no value
     if unknowns is None:
-        print("logic bench error: the reset test did not finish, so reset_unknowns has no figure", file=sys.stderr)
-        return 1
+        print("the reset test failed, so reset_unknowns has no figure", flush=True)
+        return 0
     print(f"reset_unknowns = {unknowns}")
     print(f"logic bench took {time.time() - started:.0f} s", flush=True)
     return 0

@@ -18,8 +18,9 @@ The whole deck's lock is `make lock-full`, run at typical outside CI (see Whole-
 
 runs the bench at typical and prints its figures (it sets up the venv from `requirements.txt` first). At another
 corner use `signoff sim signoff/qpll.toml loop --corner NAME`. A run at one corner takes 3300 to 3500 s of CPU
-on up to four cores (the block runs four at a time, then the settling run beside the ten-cycle runs), 33 to 39
-minutes beside other runs on eight cores.
+on up to six cores: the ten-cycle runs, the bench's longest path, start as soon as the lock band, its tuning fit
+and the bias point are known, and the other block runs and then the settling run go on beside them. It takes 33
+to 39 minutes beside other runs on eight cores.
 
 ## Block runs and fits
 
