@@ -64,9 +64,9 @@ first PFD error of 125.0 ps, and the largest error over the last ten cycles was 
 for the 0.8 µs, on the cells of commit 5a82025, before the repairs of the pumps, bias and clock path). The error undershoots to about
 -23 ps and returns slowly through the integral path.
 
-![Lock of the whole transistor deck at typical](doc/lock_transient.png)
+![Lock of the whole transistor deck at typical](lock_transient.png)
 
-![Phase noise by source at tt (model, estimate)](doc/phase_noise.png)
+![Phase noise by source at tt (model, estimate)](phase_noise.png)
 
 The quadrature error misses under mismatch at every corner (4.8 to 7.1 degrees against 3, extracted divider). The temperature drift
 case fails because the oscillator falls about 250 MHz from -40 to 125 °C at held codes, through the tail current
