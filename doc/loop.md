@@ -151,9 +151,7 @@ with a 100 ps reset delay. The pumps (100 µA each) drive the filter of the plan
 ## Results
 
 The figures below are from one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner with div16
-driving fb_clk through qpll_refbuf's driver on 50 fF (schematic; tt on commit 6672a41, run folder
-`/work/runs/pfd_loop_tt`; slow and fast on commit 1966991, `/work/runs/pfd_loop_slow2` and
-`/work/runs/pfd_loop_fast`). step_error_pct compares the model with the schematic settling run and
+driving fb_clk through qpll_refbuf's driver on 50 fF (schematic; tt on commit 6672a41, slow and fast on commit 1966991). step_error_pct compares the model with the schematic settling run and
 ten_cycle_model_error_pct with the whole transistor deck.
 
 | Figure | tt | slow | fast |
@@ -177,7 +175,7 @@ the fit with identical sources on the detector's inputs missed by 1.5 to 2.6 fC.
 crosses zero at about -2 ps in the whole IP (+0.37 fC at zero error in the fit), and in the last cycle of the
 leading run, at -1.6 ps, it puts +0.04 fC on vint, so lock_sign reads 1 there and the row stays in
 `signoff/pending`. In every run of the whole IP the error ends higher than the model's from the same first
-error, by 1 to 17 ps after ten cycles, so the lag runs close slowly and the lead runs quickly; this is what
+error, by 1 to 17 ps after ten cycles, so the lagging runs close slowly and the leading runs quickly; this is what
 brings the leading run at fast near zero. Its cause is not investigated. At slow the whole IP's operating point
 converged only with 1 GΩ shunts.
 

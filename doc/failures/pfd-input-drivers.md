@@ -43,5 +43,5 @@ placed, or given a driver of their own.
 ## Run
 
 The loop model's pump fit (`qpll/model/blocks.py`) at tt (vint 0.567 V, vfine 0.608 V) on the tt corner's header,
-outside `signoff`: on the cells of commit fec504e (run folder `/work/runs/pfd_confirm_tt`), for each trial at zero
-error only, and on the committed cells of commit 6672a41 (`/work/runs/pfd_fitafter_tt`). Schematic throughout.
+outside `signoff`: on the cells of commit fec504e, for each trial at zero
+error only, and on the committed cells of commit 6672a41. Schematic throughout.

@@ -36,5 +36,4 @@ of its inputs.
 benches/pfd.sp at tt, slow and fast with each trial netlist and internal crossings probed, and the loop model's
 pump fit (`qpll/model/blocks.py`, driven by qpll_refbuf and div16 with qpll_refbuf's driver, both inputs on
 50 fF) at tt for the trials with charges, outside `signoff` on the corners' headers (schematic). The committed
-cell's figures are `signoff sim signoff/qpll.toml pfd` at each corner on commit 6672a41 and its pump fit
-(`/work/runs/pfd_fitafter_tt`).
+cell's figures are `signoff sim signoff/qpll.toml pfd` at each corner on commit 6672a41 and its pump fit on the same cells.
