@@ -8,6 +8,7 @@ from pathlib import Path
 
 CPU_FIGURE = re.compile(r"^cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 NGSPICE_CPU = re.compile(r"^ngspice cpu time ([0-9.]+) s$", re.M)
+NGSPICE_REUSED = re.compile(r"^ngspice cpu time 0\.00 s \(reused run [0-9a-f]+\)$", re.M)
 
 
 class RunTimeError(ValueError):
@@ -18,7 +19,8 @@ def run_times(run: Path) -> dict:
     """Wall time of one run folder from its oldest to its newest file, and its CPU time where known.
 
     A command bench prints its ngspice children's CPU as cpu_s; a deck run by signoff is one
-    single-threaded ngspice, so its CPU is taken as its wall time and marked so.
+    single-threaded ngspice, so its CPU is taken as its wall time and marked so. A command bench's
+    ngspice runs are counted, with those whose deck had been run before and were copied.
     """
     stamps = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
     if len(stamps) < 2:
@@ -26,14 +28,15 @@ def run_times(run: Path) -> dict:
     wall = max(stamps) - min(stamps)
     command = run / "command.log"
     if command.exists():
+        texts = [log.read_text(errors="replace") for log in run.rglob("*.log") if log != command]
+        logs = [float(value) for text in texts for value in NGSPICE_CPU.findall(text)]
+        counts = {"ran": len(logs), "reused": sum(len(NGSPICE_REUSED.findall(text)) for text in texts)}
         found = CPU_FIGURE.findall(command.read_text(errors="replace"))
         if not found:
             # a bench that failed before its last line gives the sum of its own ngspice runs
-            logs = [float(value) for log in run.rglob("*.log")
-                    for value in NGSPICE_CPU.findall(log.read_text(errors="replace"))]
-            return {"wall_s": wall, "cpu_s": sum(logs), "cpu_from": "ngspice logs"}
-        return {"wall_s": wall, "cpu_s": float(found[-1]), "cpu_from": "cpu_s"}
-    return {"wall_s": wall, "cpu_s": wall, "cpu_from": "wall"}
+            return {"wall_s": wall, "cpu_s": sum(logs), "cpu_from": "ngspice logs", **counts}
+        return {"wall_s": wall, "cpu_s": float(found[-1]), "cpu_from": "cpu_s", **counts}
+    return {"wall_s": wall, "cpu_s": wall, "cpu_from": "wall", "ran": 1, "reused": 0}
 
 
 def bench_runs(check: Path) -> dict[str, dict[str, list[dict]]]:
@@ -49,7 +52,8 @@ def bench_runs(check: Path) -> dict[str, dict[str, list[dict]]]:
 
 
 def markdown(table: dict[str, dict[str, list[dict]]], title: str) -> str:
-    lines = [f"| {title} | corner | runs | wall each (min) | CPU (min) | CPU from |", "|---|---|---|---|---|---|"]
+    lines = [f"| {title} | corner | runs | wall each (min) | CPU (min) | CPU from | ngspice runs | reused |",
+             "|---|---|---|---|---|---|---|---|"]
     total = 0.0
     for bench, corners in table.items():
         for corner, runs in corners.items():
@@ -58,8 +62,9 @@ def markdown(table: dict[str, dict[str, list[dict]]], title: str) -> str:
             total += cpu
             each = f"{walls[0]:.1f}" if len(walls) == 1 else f"{min(walls):.1f} to {max(walls):.1f} (median {statistics.median(walls):.1f})"
             sources = ", ".join(sorted({run["cpu_from"] for run in runs}))
-            lines.append(f"| {bench} | {corner} | {len(runs)} | {each} | {cpu:.1f} | {sources} |")
-    lines.append(f"| all | | | | {total:.1f} | |")
+            ran, reused = sum(run["ran"] for run in runs), sum(run["reused"] for run in runs)
+            lines.append(f"| {bench} | {corner} | {len(runs)} | {each} | {cpu:.1f} | {sources} | {ran} | {reused} |")
+    lines.append(f"| all | | | | {total:.1f} | | | |")
     return "\n".join(lines)
 
 

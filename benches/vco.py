@@ -44,7 +44,8 @@ def main() -> int:
 
     def measure(point):
         band, vint, vfine = point
-        name = f"b{band}_i{vint:.2f}_f{vfine:.2f}".replace(".", "p")
+        # name each run as the loop benches name theirs, so that equal decks are run once
+        name = f"vco_b{band}_i{vint:.3f}_f{vfine:.3f}".replace(".", "p")
         try:
             result = tuning.run_vco(folder / name, includes, band, vint, vfine, use_bias_cell=use_bias_cell,
                                     name=name)
