@@ -129,8 +129,14 @@ def run_vco(folder: Path, includes: str, band: int, vint: float, vfine: float = 
     data = f"{name}.txt"
     deck = vco_deck(includes, band, vint, vfine, use_bias_cell, vvar, ibias, stop, step, data)
     ngspice.run(deck, Path(folder), name)
+    return measure_vco(Path(folder) / data, band, vint, vfine, use_bias_cell, ibias, settle, min_swing)
 
-    table = np.loadtxt(Path(folder) / data, skiprows=1)
+
+def measure_vco(data: Path, band: int, vint: float, vfine: float = VFINE_REST, use_bias_cell: bool = False,
+                ibias: float = 50e-6, settle: float = 4e-9, min_swing: float = 0.05) -> dict[str, float]:
+    """Frequency, swing and supply figures of one tuning point from the data file of its run."""
+    name = Path(data).stem
+    table = np.loadtxt(data, skiprows=1)
     if table.ndim != 2 or table.shape[1] != 7:
         raise ngspice.SimulationError(f"{name}: unexpected data shape {table.shape}")
     time, tank_p, tank_n, top, supply, bias, current = table.T

@@ -130,3 +130,32 @@ def test_gain_curve_in_both_orders():
 def test_deck_rejects_a_band_out_of_range():
     with pytest.raises(ValueError):
         tuning.vco_deck("", 16, 0.6, 0.6, use_bias_cell=False)
+
+
+def write_point(path, frequency, columns=7, amplitude=0.4):
+    time = np.arange(0, 12e-9, 2e-12)
+    half = amplitude / 2 * np.sin(2 * np.pi * frequency * time)
+    table = np.column_stack([time, 0.6 + half, 0.6 - half, np.full_like(time, 0.8), np.full_like(time, 1.2),
+                             np.full_like(time, 1.05), np.full_like(time, -3e-3)])[:, :columns]
+    np.savetxt(path, table, header="time tank_p tank_n top vdd vvar i", comments="")
+
+
+def test_measure_vco_reads_a_known_point(tmp_path):
+    print("measuring a 4.8 GHz tuning point from its data file")
+    write_point(tmp_path / "b8.txt", 4.8e9)
+    result = tuning.measure_vco(tmp_path / "b8.txt", 8, 0.6, use_bias_cell=True)
+    assert result["freq_hz"] == pytest.approx(4.8e9, rel=1e-4)
+    assert result["swing_vpk"] == pytest.approx(0.4, rel=1e-3)
+    assert result["tail_vds_v"] == pytest.approx(0.4, rel=2e-3)
+    assert result["supply_ma"] == pytest.approx(3.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["six columns", "no oscillation"])
+def test_measure_vco_garbled_point_raises(tmp_path, case):
+    print(f"{case}: expect an error")
+    if case == "six columns":
+        write_point(tmp_path / "point.txt", 4.8e9, columns=6)
+    else:
+        write_point(tmp_path / "point.txt", 4.8e9, amplitude=0.01)
+    with pytest.raises(tuning.ngspice.SimulationError):
+        tuning.measure_vco(tmp_path / "point.txt", 8, 0.6)
