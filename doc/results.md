@@ -87,7 +87,7 @@ simulate the extracted divider. With it and the resized qpll_vcobuf, quad_error 
 tt, slow and fast (run D, extracted divider), still over 3 after three recorded attempts; qpll_qbuf alone
 takes 6.1 degrees at tt (`doc/quadrature.md`).
 
-![qpll_qdiv layout](doc/qdiv_layout.png)
+![qpll_qdiv layout](qdiv_layout.png)
 
 ## Repository
 
