@@ -16,13 +16,14 @@ from qpll.model.cold_start import TB, SimulationError, built_runner, simulate, s
 
 TEST_MODULE = "test_qpll_ctrl"
 RESET_TOP = "qpll_ctrl_reset_tb"
-RESET_STATES = 18
+RESET_STATES = 22
 CORNERS = ("tt", "slow", "fast")
 CASES = ("band_edge_low", "band_edge_high", "between_bands", "gain_above_minimum", "gain_below_minimum",
          "gain_zero", "gain_negative", "out_of_range", "loss_by_count", "loss_by_vint", "registers",
          "monitor_decoding", "garbled_search_start", "garbled_search_step", "garbled_gain_search_band",
          "garbled_gain_neighbour", "garbled_track", "lock_timeout", "timeout_retry_locks",
-         "search_repeats_exhausted")
+         "search_repeats_exhausted", "selftest_rerun", "selftest_window_outside", "selftest_band_off",
+         "selftest_off_target")
 
 
 class ResetTestFailure(SimulationError):
@@ -105,9 +106,12 @@ def main() -> int:
     for name, verdict in verdicts.items():
         extra = f", lock {lock_times[name]:.2f} us" if name in lock_times else ""
         print(f"case {name}: {verdict}{extra}", flush=True)
+    selftests = {entry["case"]: entry for entry in figures if "selftest_count" in entry}
     for corner in CORNERS:
         if f"lock_{corner}" in lock_times:
             print(f"lock_time_{corner}_us = {lock_times[f'lock_{corner}']:.3f}")
+        if f"lock_{corner}" in selftests:
+            print(f"selftest_count_{corner} = {selftests[f'lock_{corner}']['selftest_count']}")
     failures = sum(verdict != "pass" for verdict in verdicts.values()) + (unknowns is None)
     print(f"failures = {failures}")
     print(f"cases = {len(verdicts)}")

@@ -46,7 +46,7 @@ module qpll_ctrl #(
   localparam logic [3:0] ADDR_MANUAL_TRIM     = 4'd2;
   localparam logic [3:0] ADDR_COUNT_TARGET    = 4'd3;
   localparam logic [3:0] ADDR_GAIN_TARGET     = 4'd4;
-  localparam logic [3:0] ADDR_SELFTEST_WINDOW = 4'd5;
+  localparam logic [3:0] ADDR_SELFTEST_LOW    = 4'd5;
   localparam logic [3:0] ADDR_STATUS          = 4'd6;
   localparam logic [3:0] ADDR_BAND            = 4'd7;
   localparam logic [3:0] ADDR_TRIM            = 4'd8;
@@ -54,6 +54,7 @@ module qpll_ctrl #(
   localparam logic [3:0] ADDR_DELTA           = 4'd10;
   localparam logic [3:0] ADDR_SELFTEST_COUNT  = 4'd11;
   localparam logic [3:0] ADDR_RETRIES         = 4'd12;
+  localparam logic [3:0] ADDR_SELFTEST_HIGH   = 4'd13;
 
   localparam int CONTROL_ENABLE      = 0;
   localparam int CONTROL_START       = 1;
@@ -169,7 +170,8 @@ module qpll_ctrl #(
   logic [4:0]  manual_trim_q, manual_trim_d;
   logic [13:0] count_target_q, count_target_d;
   logic [15:0] gain_target_q, gain_target_d;
-  logic [7:0]  selftest_window_q, selftest_window_d;
+  logic [13:0] selftest_low_q, selftest_low_d;
+  logic [13:0] selftest_high_q, selftest_high_d;
   logic        start_request, selftest_request;
 
   // Sequencer state
@@ -210,6 +212,7 @@ module qpll_ctrl #(
   logic        vint_seen_q, vint_seen_d;
   logic [13:0] last_count_q, last_count_d;
   logic        selftest_pending_q, selftest_pending_d;
+  logic        selftest_active_q, selftest_active_d;
   logic        selftest_done_q, selftest_done_d;
   logic        selftest_pass_q, selftest_pass_d;
   logic [13:0] selftest_count_q, selftest_count_d;
@@ -228,7 +231,8 @@ module qpll_ctrl #(
     manual_trim_d     = manual_trim_q;
     count_target_d    = count_target_q;
     gain_target_d     = gain_target_q;
-    selftest_window_d = selftest_window_q;
+    selftest_low_d    = selftest_low_q;
+    selftest_high_d   = selftest_high_q;
     start_request     = 1'b0;
     selftest_request  = 1'b0;
 
@@ -256,8 +260,11 @@ module qpll_ctrl #(
         ADDR_GAIN_TARGET: begin
           if (reg_wdata != '0) gain_target_d = reg_wdata;
         end
-        ADDR_SELFTEST_WINDOW: begin
-          if (reg_wdata[15:8] == '0) selftest_window_d = reg_wdata[7:0];
+        ADDR_SELFTEST_LOW: begin
+          if (reg_wdata[15:14] == '0) selftest_low_d = reg_wdata[13:0];
+        end
+        ADDR_SELFTEST_HIGH: begin
+          if (reg_wdata[15:14] == '0) selftest_high_d = reg_wdata[13:0];
         end
         default: ;
       endcase
@@ -370,6 +377,7 @@ module qpll_ctrl #(
     good_d             = good_q;
     last_count_d       = window_done ? window_count : last_count_q;
     selftest_pending_d = selftest_pending_q;
+    selftest_active_d  = selftest_active_q;
     selftest_done_d    = selftest_done_q;
     selftest_pass_d    = selftest_pass_q;
     selftest_count_d   = selftest_count_q;
@@ -523,12 +531,12 @@ module qpll_ctrl #(
         if (window_done) begin
           window_start = 1'b1;
 
-          // Take the self-test from a window that ran in lock
-          if (selftest_pending_q && locked_q) begin
-            selftest_pending_d = 1'b0;
-            selftest_done_d    = 1'b1;
-            selftest_count_d   = window_count;
-            selftest_pass_d    = count_distance <= 14'(selftest_window_q);
+          // Report the self-test window
+          if (selftest_active_q) begin
+            selftest_active_d = 1'b0;
+            selftest_done_d   = 1'b1;
+            selftest_count_d  = window_count;
+            selftest_pass_d   = window_count >= selftest_low_q && window_count <= selftest_high_q;
           end
 
           // Declare lock after enough good windows in a row
@@ -543,6 +551,14 @@ module qpll_ctrl #(
             else good_d = good_q + 1'b1;
           end else begin
             good_d = '0;
+          end
+
+          // Take the window after a lock declaration or a request as the self-test
+          if (selftest_pending_q || (locked_d && !locked_q)) begin
+            selftest_pending_d = 1'b0;
+            selftest_active_d  = 1'b1;
+            selftest_done_d    = 1'b0;
+            selftest_pass_d    = 1'b0;
           end
 
           // Recalibrate when no lock follows the release within the timeout
@@ -633,46 +649,60 @@ module qpll_ctrl #(
       window_abort = 1'b1;
     end
 
+    // Restart the self-test on request; outside track the self-test after the next lock answers it
     if (selftest_request) begin
-      selftest_pending_d = 1'b1;
+      selftest_pending_d = state_q == TRACK;
+      selftest_active_d  = 1'b0;
       selftest_done_d    = 1'b0;
       selftest_pass_d    = 1'b0;
+    end
+
+    // Drop a self-test whose window will not run
+    if (enter_search || state_d == FAIL) begin
+      selftest_pending_d = 1'b0;
+      selftest_active_d  = 1'b0;
     end
 
     // Start over on request, on enable or after a loss of lock with auto recalibration
     recalibrate       = state_q == TRACK && locked_q && !locked_d && auto_recal_q;
     begin_calibration = (state_q == IDLE && enable_d) || start_request || recalibrate;
     if (begin_calibration) begin
-      state_d       = BIAS_FAST;
-      timer_d       = '0;
-      trim_d        = 5'(CAL_TRIM);
-      locked_d      = 1'b0;
-      cal_error_d   = 1'b0;
-      cause_d       = CAUSE_NONE;
-      clamped_d     = 1'b0;
-      delta_final_d = '0;
-      good_d        = '0;
-      retries_d     = '0;
-      repeats_d     = '0;
-      window_start  = 1'b0;
-      window_abort  = 1'b1;
-      divide_start  = 1'b0;
-      divide_abort  = 1'b1;
+      state_d            = BIAS_FAST;
+      timer_d            = '0;
+      trim_d             = 5'(CAL_TRIM);
+      locked_d           = 1'b0;
+      cal_error_d        = 1'b0;
+      cause_d            = CAUSE_NONE;
+      clamped_d          = 1'b0;
+      delta_final_d      = '0;
+      good_d             = '0;
+      retries_d          = '0;
+      repeats_d          = '0;
+      window_start       = 1'b0;
+      window_abort       = 1'b1;
+      divide_start       = 1'b0;
+      divide_abort       = 1'b1;
+      selftest_pending_d = 1'b0;
+      selftest_active_d  = 1'b0;
       if (!recalibrate) begin
-        lost_count_d = 1'b0;
-        lost_vint_d  = 1'b0;
+        lost_count_d    = 1'b0;
+        lost_vint_d     = 1'b0;
+        selftest_done_d = 1'b0;
+        selftest_pass_d = 1'b0;
       end
     end
 
     // Power down when disabled
     if (!enable_d) begin
-      state_d      = IDLE;
-      timer_d      = '0;
-      locked_d     = 1'b0;
-      window_start = 1'b0;
-      window_abort = 1'b1;
-      divide_start = 1'b0;
-      divide_abort = 1'b1;
+      state_d            = IDLE;
+      timer_d            = '0;
+      locked_d           = 1'b0;
+      window_start       = 1'b0;
+      window_abort       = 1'b1;
+      divide_start       = 1'b0;
+      divide_abort       = 1'b1;
+      selftest_pending_d = 1'b0;
+      selftest_active_d  = 1'b0;
     end
 
     // Track the comparator over each window
@@ -690,7 +720,7 @@ module qpll_ctrl #(
         ADDR_MANUAL_TRIM:     reg_rdata_d = 16'(manual_trim_q);
         ADDR_COUNT_TARGET:    reg_rdata_d = 16'(count_target_q);
         ADDR_GAIN_TARGET:     reg_rdata_d = gain_target_q;
-        ADDR_SELFTEST_WINDOW: reg_rdata_d = 16'(selftest_window_q);
+        ADDR_SELFTEST_LOW:    reg_rdata_d = 16'(selftest_low_q);
         ADDR_STATUS:          reg_rdata_d = {1'b0, cause_q, 4'(state_q), 1'b0, selftest_pass_q, selftest_done_q,
                                              lost_vint_q, lost_count_q, clamped_q, cal_error_q, locked_q};
         ADDR_BAND:            reg_rdata_d = 16'(band_q);
@@ -699,6 +729,7 @@ module qpll_ctrl #(
         ADDR_DELTA:           reg_rdata_d = delta_final_q;
         ADDR_SELFTEST_COUNT:  reg_rdata_d = 16'(selftest_count_q);
         ADDR_RETRIES:         reg_rdata_d = {8'h00, 4'(repeats_q), 4'(retries_q)};
+        ADDR_SELFTEST_HIGH:   reg_rdata_d = 16'(selftest_high_q);
         default:              reg_rdata_d = '0;
       endcase
     end
@@ -716,7 +747,10 @@ module qpll_ctrl #(
       // Near zero error the detector and pumps give 13 to 20% more than the static current that the gain
       // step measures, so the target is 2048 scaled down to centre the trimmed bandwidth near 2.2 MHz
       gain_target_q      <= 16'd1780;
-      selftest_window_q  <= 8'd4;
+      // The pass window is 4096 within the lock criterion's one count and one more count of the monitor's
+      // resolution, still inside the four counts that drop lock
+      selftest_low_q     <= 14'd4094;
+      selftest_high_q    <= 14'd4098;
       state_q            <= IDLE;
       timer_q            <= '0;
       band_q             <= 4'd8;
@@ -750,6 +784,7 @@ module qpll_ctrl #(
       vint_seen_q        <= 1'b0;
       last_count_q       <= '0;
       selftest_pending_q <= 1'b0;
+      selftest_active_q  <= 1'b0;
       selftest_done_q    <= 1'b0;
       selftest_pass_q    <= 1'b0;
       selftest_count_q   <= '0;
@@ -770,7 +805,8 @@ module qpll_ctrl #(
       manual_trim_q      <= manual_trim_d;
       count_target_q     <= count_target_d;
       gain_target_q      <= gain_target_d;
-      selftest_window_q  <= selftest_window_d;
+      selftest_low_q     <= selftest_low_d;
+      selftest_high_q    <= selftest_high_d;
       state_q            <= state_d;
       timer_q            <= timer_d;
       band_q             <= band_d;
@@ -804,6 +840,7 @@ module qpll_ctrl #(
       vint_seen_q        <= vint_seen_d;
       last_count_q       <= last_count_d;
       selftest_pending_q <= selftest_pending_d;
+      selftest_active_q  <= selftest_active_d;
       selftest_done_q    <= selftest_done_d;
       selftest_pass_q    <= selftest_pass_d;
       selftest_count_q   <= selftest_count_d;

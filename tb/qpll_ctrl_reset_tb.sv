@@ -28,6 +28,11 @@ module qpll_ctrl_reset_tb;
   localparam int         REPEATS            = 1;
   localparam int         RELEASE_WINDOWS    = 2;
 
+  // Self-test flags, as in qpll_ctrl
+  localparam int SELFTEST_PENDING = 0;
+  localparam int SELFTEST_ACTIVE  = 1;
+  localparam int SELFTEST_DONE    = 2;
+
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic [3:0]  reg_addr = '0;
@@ -50,6 +55,7 @@ module qpll_ctrl_reset_tb;
   integer seed = SEED;
   logic   reset_seen = 1'b0;
   logic   quiet_bus = 1'b0;
+  logic   quiet_vint = 1'b0;
   int     gain_per_window = 50;
   int     band_offset = -15;
   int     band_slope = 40;
@@ -88,8 +94,8 @@ module qpll_ctrl_reset_tb;
     if (mon_clr) fine_count = 0;
     else if (mon_en) fine_count += rate;
     mon_cnt   = 7'((fine_count >> 8) & 127);
-    vint_low  = $unsigned($random(seed)) % 400 == 0;
-    vint_high = $unsigned($random(seed)) % 400 == 0;
+    vint_low  = $unsigned($random(seed)) % 400 == 0 && !quiet_vint;
+    vint_high = $unsigned($random(seed)) % 400 == 0 && !quiet_vint;
   end
 
   // Drive random register traffic; writes avoid the control, target and gain registers
@@ -99,7 +105,7 @@ module qpll_ctrl_reset_tb;
     reg_addr = $random(seed);
     reg_wdata = $random(seed);
     reg_wr   = !quiet_bus && $unsigned($random(seed)) % 32 == 0 && reg_addr > 4'd4;
-    if (reg_wr && reg_addr == 4'd5) reg_wdata[15:8] = '0;
+    if (reg_wr && (reg_addr == 4'd5 || reg_addr == 4'd13)) reg_wdata[15:14] = '0;
   end
 
   // Assert the reset between clock edges, hold it a few cycles and release it
@@ -156,6 +162,64 @@ module qpll_ctrl_reset_tb;
     end
   endtask
 
+  function automatic logic selftest_flag(input int flag);
+    case (flag)
+      SELFTEST_PENDING: return dut.selftest_pending_q;
+      SELFTEST_ACTIVE:  return dut.selftest_active_q;
+      default:          return dut.selftest_done_q;
+    endcase
+  endfunction
+
+  // Write the control register with the random traffic held off
+  task automatic write_control(input logic [15:0] value);
+    quiet_bus = 1'b1;
+    repeat (2) @(posedge clk);
+    #1;
+    reg_wr    = 1'b1;
+    reg_addr  = 4'd0;
+    reg_wdata = value;
+    @(posedge clk);
+    #1;
+    reg_wr    = 1'b0;
+    quiet_bus = 1'b0;
+  endtask
+
+  // Request a rerun as a window starts in lock, once the self-test after lock has finished
+  task automatic request_selftest(input string where);
+    int cycles;
+    cycles = 0;
+    while (!(locked === 1'b1 && dut.selftest_done_q === 1'b1 && dut.u_monitor.state_q == 1)) begin
+      @(posedge clk);
+      cycles++;
+      if (cycles > WAIT_LIMIT) begin
+        $display("ERROR: no finished self-test in lock before the request for %s", where);
+        $fatal(1);
+      end
+    end
+    write_control(16'h0025);
+  endtask
+
+  // Wait for a self-test flag in lock, then a random number of cycles, and reset
+  task automatic reset_in_selftest(input int flag, input int spread, input string where);
+    int cycles;
+    cycles = 0;
+    while (!(locked === 1'b1 && selftest_flag(flag) === 1'b1)) begin
+      @(posedge clk);
+      cycles++;
+      if (cycles > WAIT_LIMIT) begin
+        $display("ERROR: self-test flag %0d not reached in lock for the reset during %s", flag, where);
+        $fatal(1);
+      end
+    end
+    repeat ($unsigned($random(seed)) % (spread + 1)) @(posedge clk);
+    if (selftest_flag(flag) !== 1'b1) begin
+      $display("ERROR: self-test flag %0d fell before the reset during %s", flag, where);
+      $fatal(1);
+    end
+    pulse_reset(where);
+    reached++;
+  endtask
+
   // Wait for a controller state and, if given, a monitor state, then a random number of cycles
   task automatic reset_in(input logic [3:0] state, input int monitor_state, input int spread, input string where);
     int cycles;
@@ -203,6 +267,18 @@ module qpll_ctrl_reset_tb;
     repeat ($unsigned($random(seed)) % 300) @(posedge clk);
     pulse_reset("lock");
     reached++;
+
+    // Reset in the self-test window after lock and after the self-test, with the comparator quiet so that lock holds
+    quiet_vint = 1'b1;
+    reset_in_selftest(SELFTEST_ACTIVE, 200, "the self-test window after lock");
+    reset_in_selftest(SELFTEST_DONE, 200, "a finished self-test");
+
+    // Reset with a rerun pending and in the rerun's window
+    request_selftest("a pending rerun");
+    reset_in_selftest(SELFTEST_PENDING, 100, "a pending rerun");
+    request_selftest("a rerun window");
+    reset_in_selftest(SELFTEST_ACTIVE, 200, "a rerun window");
+    quiet_vint = 1'b0;
 
     // Reset after a failed calibration, and in a recalibration after a failed gain check
     gain_per_window = 0;

@@ -12,8 +12,8 @@ CYCLE_US = PERIOD_PS * 1e-6
 RESET_CYCLES = 4
 
 # Register map
-CONTROL, MANUAL_BAND, MANUAL_TRIM, COUNT_TARGET_ADDR, GAIN_TARGET_ADDR, SELFTEST_WINDOW = range(6)
-STATUS, BAND, TRIM, COUNT, DELTA, SELFTEST_COUNT, RETRIES = range(6, 13)
+CONTROL, MANUAL_BAND, MANUAL_TRIM, COUNT_TARGET_ADDR, GAIN_TARGET_ADDR, SELFTEST_LOW = range(6)
+STATUS, BAND, TRIM, COUNT, DELTA, SELFTEST_COUNT, RETRIES, SELFTEST_HIGH = range(6, 14)
 ENABLE, START, AUTO_RECAL, MANUAL_BAND_EN, MANUAL_TRIM_EN, SELFTEST = (1 << bit for bit in range(6))
 LOCKED, CAL_ERROR, CLAMPED, LOST_COUNT, LOST_VINT, SELFTEST_DONE, SELFTEST_PASS = (1 << bit for bit in range(7))
 
@@ -56,6 +56,11 @@ class Harness:
         self.stuck_high = False
         self.vint_reports = 0
         self.windows: list[tuple[int, int]] = []
+        self.window_starts: list[int] = []
+        self.selftest_windows: list[int] = []
+        self.lock_windows: list[int] = []
+        self.start_cycle = None
+        self.clear_was_high = False
         self.garbles: list[list] = []
         self.garbled: list[int] = []
         self.garble_armed = False
@@ -91,9 +96,18 @@ class Harness:
             await Timer(1, unit="ns")
             self.cycle += 1
 
-            # Compare each finished window with the plant's own count
+            # Note where each window starts, from the rising edge of mon_clr
+            clear = int(dut.mon_clr.value)
+            if clear and not self.clear_was_high:
+                self.start_cycle = self.cycle
+            self.clear_was_high = clear
+
+            # Compare each finished window with the plant's own count, and note the self-test windows
             if int(done.value):
+                if int(dut.selftest_active_q.value):
+                    self.selftest_windows.append(len(self.windows))
                 self.windows.append((self.plant.count, int(read.value)))
+                self.window_starts.append(self.start_cycle)
 
             # Pick the windows to garble as their gate opens
             gate_open = int(dut.mon_en.value)
@@ -105,6 +119,8 @@ class Harness:
             locked = int(dut.locked.value)
             if self.lock_cycle is None and locked:
                 self.lock_cycle = self.cycle
+            if locked and not self.was_locked:
+                self.lock_windows.append(len(self.windows))
             if self.was_locked and not locked:
                 self.lock_losses += 1
             self.was_locked = locked

@@ -13,16 +13,20 @@ from scipy.optimize import brentq
 from qpll.model import fit as fitfile
 from qpll_harness import (AUTO_RECAL, BAND, CAL_ERROR, CARRY_WEIGHT, CAUSE_BAND_RANGE, CAUSE_GAIN_LOW,
                           CAUSE_GAIN_SIGN, CAUSE_LOCK_TIMEOUT, CAUSE_SEARCH, CLAMPED, CONTROL, COUNT,
-                          COUNT_TARGET_ADDR, CYCLE_US, DELTA, ENABLE, GAIN, GAIN_TARGET_ADDR, IDLE, LOST_COUNT,
-                          LOST_VINT, MANUAL_BAND, MANUAL_BAND_EN, MANUAL_TRIM, MANUAL_TRIM_EN, RETRIES, SEARCH,
-                          SELFTEST, SELFTEST_COUNT, SELFTEST_PASS, SELFTEST_WINDOW, START, STATUS, TRACK, TRIM,
-                          Harness, cause_of, progress, retries_of, started)
+                          COUNT_TARGET_ADDR, CYCLE_US, DELTA, ENABLE, GAIN, GAIN_TARGET_ADDR, IDLE, LOCKED,
+                          LOST_COUNT, LOST_VINT, MANUAL_BAND, MANUAL_BAND_EN, MANUAL_TRIM, MANUAL_TRIM_EN, RETRIES,
+                          SEARCH, SELFTEST, SELFTEST_COUNT, SELFTEST_DONE, SELFTEST_HIGH, SELFTEST_LOW,
+                          SELFTEST_PASS, START, STATUS, TRACK, TRIM, Harness, cause_of, progress, retries_of,
+                          started)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 # Fit file of each corner; every case but the corner locks uses the typical one
 FIT_FILE = "fit_{corner}.json"
+
+# Addresses that read 0
+UNUSED = (14, 15)
 
 # Controller settings, as in qpll_ctrl
 COUNT_TARGET = 4096
@@ -31,9 +35,12 @@ WINDOW_CYCLES = 256
 CAL_TRIM = 3
 DELTA_MIN = 47
 EDGE_MARGIN = 20
+LOSS_TOLERANCE = 4
 TIMEOUT_WINDOWS = 8
 RETRY_LIMIT = 3
 SEARCH_REPEATS = 3
+SELFTEST_LOW_COUNT = 4094
+SELFTEST_HIGH_COUNT = 4098
 
 # The specification's lock time limit from reset
 LOCK_LIMIT_US = 40.0
@@ -46,6 +53,9 @@ VERDICT_LIMIT_CYCLES = 1000 + ATTEMPTS * (8 + TIMEOUT_WINDOWS) * WINDOW_PERIOD_C
 
 # A shift of the oscillator, after release, that vint cannot follow
 RELEASE_SHIFT_HZ = -150e6
+
+# A shift of the oscillator in lock that vint cannot follow, with every band still in the search's range
+LOCKED_SHIFT_HZ = -300e6
 
 
 def fit_path(corner: str) -> Path:
@@ -71,6 +81,10 @@ def shifted(fit: fitfile.Fit, shift_hz: float) -> fitfile.Fit:
 # qpll architecture, "Frequency monitor": count = f_vco / 2 x 256 / f_ref, here with vint preset to vmid
 def window_count(fit: fitfile.Fit, band: int, vfine: float) -> float:
     return float(fit.frequency_hz(band, fit.filter.mid_v, vfine)) * WINDOW_CYCLES / (2 * fit.reference_hz)
+
+
+def count_at(fit: fitfile.Fit, band: int, vint: float) -> float:
+    return float(fit.frequency_hz(band, vint, fit.filter.rest_v)) * WINDOW_CYCLES / (2 * fit.reference_hz)
 
 
 def forced_vfine(fit: fitfile.Fit, direction: str) -> float:
@@ -199,6 +213,51 @@ async def failed_as_expected(harness: Harness, causes: tuple[int, ...], case: st
     return cause
 
 
+async def selftest_done(harness: Harness, case: str) -> tuple[int, int, int]:
+    """Wait for the self-test to finish; its count must be its window's, read exactly. Returns the window's
+    index, the count and STATUS."""
+    await harness.until(lambda: harness.dut.selftest_done_q.value == 1, 3 * WINDOW_PERIOD_CYCLES,
+                        f"{case}: self-test")
+    status = await harness.read(STATUS)
+    count = await harness.read(SELFTEST_COUNT)
+    index = harness.selftest_windows[-1]
+    exact, read = harness.windows[index]
+    assert status & SELFTEST_DONE, f"{case}: status {status:#06x}"
+    assert count == read == exact, f"{case}: self-test count {count}, window read {read}, plant count {exact}"
+    return index, count, status
+
+
+def verdict(status: int) -> str:
+    return "pass" if status & SELFTEST_PASS else "fail"
+
+
+async def selftest_after_lock(harness: Harness, case: str, losses: int = 0) -> dict:
+    """The self-test must take the first window after the lock declaration, pass, and leave lock alone."""
+    index, count, status = await selftest_done(harness, case)
+    lock_window = harness.lock_windows[-1]
+    progress(case, f"self-test after lock: count {count}, {verdict(status)}, window {index} "
+                   f"(lock declared at the end of window {lock_window - 1})")
+    assert index == lock_window, f"{case}: self-test in window {index}, not the first after lock ({lock_window})"
+    assert status & SELFTEST_PASS, f"{case}: self-test failed with count {count}"
+    assert SELFTEST_LOW_COUNT <= count <= SELFTEST_HIGH_COUNT
+    assert status & LOCKED and harness.lock_losses == losses, f"{case}: lock lost around the self-test"
+    return {"selftest_count": count, "selftest_pass": int(bool(status & SELFTEST_PASS))}
+
+
+async def rerun_selftest(harness: Harness, case: str, control: int) -> tuple[int, int, int]:
+    """Request a self-test with the control bits given; done and pass clear at once, and the first window that
+    starts after the write is the one taken."""
+    await harness.write(CONTROL, control | SELFTEST)
+    written = harness.cycle
+    cleared = await harness.read(STATUS)
+    assert not cleared & (SELFTEST_DONE | SELFTEST_PASS), f"{case}: request left status {cleared:#06x}"
+    index, count, status = await selftest_done(harness, case)
+    starts = harness.window_starts
+    assert starts[index] > written, f"{case}: self-test window started at cycle {starts[index]}, before the request"
+    assert index == 0 or starts[index - 1] <= written, f"{case}: self-test skipped the window after the request"
+    return index, count, status
+
+
 def corner_case(corner: str):
     async def case(dut):
         name = f"lock_{corner}"
@@ -206,6 +265,7 @@ def corner_case(corner: str):
         fit = edited_fit(corner)
         harness = await started(dut, fit)
         figures = await locked_as_expected(harness, expected_calibration(fit), name)
+        figures.update(await selftest_after_lock(harness, name))
         harness.check_windows(name)
         figures["windows"] = len(harness.windows)
         record(name, **figures)
@@ -402,15 +462,16 @@ async def registers(dut):
     # Check the reset values
     values = [await harness.read(address) for address in range(16)]
     defaults = {CONTROL: 0, MANUAL_BAND: 8, MANUAL_TRIM: 20, COUNT_TARGET_ADDR: 4096, GAIN_TARGET_ADDR: GAIN_TARGET,
-                SELFTEST_WINDOW: 4}
+                SELFTEST_LOW: SELFTEST_LOW_COUNT, SELFTEST_HIGH: SELFTEST_HIGH_COUNT, RETRIES: 0}
     for address, value in defaults.items():
         assert values[address] == value, f"{case}: address {address} reads {values[address]:#x}, not {value:#x}"
-    assert values[RETRIES:] == [0, 0, 0, 0], f"{case}: retries and unused addresses read {values[RETRIES:]}"
+    assert values[UNUSED[0]:] == [0, 0], f"{case}: unused addresses read {values[UNUSED[0]:]}"
 
     # Write each register, then try reserved values
     writes = [(MANUAL_BAND, 11, [16, 0x8003]), (MANUAL_TRIM, 7, [0, 32, 0x100]),
               (COUNT_TARGET_ADDR, 4000, [0, 0x4000]), (GAIN_TARGET_ADDR, 1000, [0]),
-              (SELFTEST_WINDOW, 9, [256]), (CONTROL, AUTO_RECAL, [0x40 | ENABLE, 0x8000 | ENABLE])]
+              (SELFTEST_LOW, 4000, [0x4000, 0x8000 | 4096]), (SELFTEST_HIGH, 4200, [0xC000]),
+              (CONTROL, AUTO_RECAL, [0x40 | ENABLE, 0x8000 | ENABLE])]
     for address, value, reserved in writes:
         await harness.write(address, value)
         assert await harness.read(address) == value, f"{case}: address {address} does not keep {value}"
@@ -422,17 +483,18 @@ async def registers(dut):
 
     # Read-only and unused addresses ignore writes
     before = [await harness.read(address) for address in range(16)]
-    for address in range(STATUS, 16):
+    for address in [*range(STATUS, SELFTEST_HIGH), *UNUSED]:
         await harness.write(address, 0xFFFF)
     after = [await harness.read(address) for address in range(16)]
     assert after == before, f"{case}: writes to read-only or unused addresses changed {before} to {after}"
-    assert after[RETRIES:] == [0, 0, 0, 0]
+    assert after[RETRIES] == 0 and after[UNUSED[0]:] == [0, 0]
     progress(case, "reset values, writes, reserved values and read-only addresses as expected")
 
     # Lock on manual band and trim
     expected = expected_calibration(fit)
     for address, value in ((MANUAL_BAND, expected.lock_band), (MANUAL_TRIM, 20), (COUNT_TARGET_ADDR, 4096),
-                           (GAIN_TARGET_ADDR, GAIN_TARGET), (SELFTEST_WINDOW, 4)):
+                           (GAIN_TARGET_ADDR, GAIN_TARGET), (SELFTEST_LOW, SELFTEST_LOW_COUNT),
+                           (SELFTEST_HIGH, SELFTEST_HIGH_COUNT)):
         await harness.write(address, value)
     manual = ENABLE | MANUAL_BAND_EN | MANUAL_TRIM_EN
     await harness.write(CONTROL, manual | START)
@@ -442,15 +504,11 @@ async def registers(dut):
     assert harness.signal("band") == expected.lock_band and harness.signal("ptrim") == 20
     assert await harness.read(BAND) == expected.lock_band and await harness.read(TRIM) == 20
 
-    # Self-test in lock
-    await harness.write(CONTROL, manual | SELFTEST)
-    await harness.until(lambda: harness.dut.selftest_done_q.value == 1, 2 * WINDOW_PERIOD_CYCLES,
-                        f"{case}: self-test")
-    status = await harness.read(STATUS)
-    count = await harness.read(SELFTEST_COUNT)
+    # Rerun the self-test in lock
+    _, count, status = await rerun_selftest(harness, case, manual)
     progress(case, f"manual lock in band {expected.lock_band} at trim 20 after {manual_us:.2f} us, "
                    f"self-test count {count}, status {status:#06x}")
-    assert status & SELFTEST_PASS and abs(count - COUNT_TARGET) <= 4
+    assert status & SELFTEST_PASS and SELFTEST_LOW_COUNT <= count <= SELFTEST_HIGH_COUNT
     harness.check_windows(case)
     record(case, manual_lock_us=round(manual_us, 3), selftest_count=count)
 
@@ -617,3 +675,149 @@ async def search_repeats_exhausted(dut):
     await failed_as_expected(harness, (CAUSE_SEARCH,), case, retries=(0, SEARCH_REPEATS))
     harness.check_windows(case, garbles=SEARCH_REPEATS + 1)
     record(case, failed_us=round(harness.error_time_us(), 3))
+
+
+@cocotb.test()
+async def selftest_rerun(dut):
+    """Two reruns by register write in lock each take the first window that starts after the write and pass; a
+    request during the band search is answered by the self-test after lock, not by a window in acquisition."""
+    case = "selftest_rerun"
+    fit = edited_fit("tt")
+    harness = await started(dut, fit)
+    figures = await locked_as_expected(harness, expected_calibration(fit), case)
+    figures.update(await selftest_after_lock(harness, case))
+
+    # Rerun twice in lock
+    counts = []
+    for run in (1, 2):
+        index, count, status = await rerun_selftest(harness, case, ENABLE | AUTO_RECAL)
+        progress(case, f"rerun {run}: count {count}, {verdict(status)}, window {index}")
+        assert status & SELFTEST_PASS and status & LOCKED, f"{case}: rerun {run} status {status:#06x}"
+        counts.append(count)
+
+    # Restart, and request the self-test during the search
+    await harness.write(CONTROL, ENABLE | AUTO_RECAL | START)
+    await harness.until(lambda: harness.state() == SEARCH, LOCK_LIMIT_CYCLES, f"{case}: search after the restart")
+    await harness.write(CONTROL, ENABLE | AUTO_RECAL | SELFTEST)
+    status = await harness.read(STATUS)
+    assert not status & (SELFTEST_DONE | SELFTEST_PASS), f"{case}: request in the search left {status:#06x}"
+    await harness.until(lambda: harness.signal("locked"), LOCK_LIMIT_CYCLES, f"{case}: lock after the restart")
+    assert harness.dut.selftest_done_q.value == 0, f"{case}: a self-test finished before the lock"
+    again = await selftest_after_lock(harness, case, losses=1)
+    harness.check_windows(case)
+    record(case, rerun_counts=counts, restart_selftest_count=again["selftest_count"], **figures)
+
+
+@cocotb.test()
+async def selftest_window_outside(dut):
+    """With the pass window moved above and then below the lock count, reruns fail while the loop stays locked;
+    with the reset values written back, a rerun passes."""
+    case = "selftest_window_outside"
+    fit = edited_fit("tt")
+    harness = await started(dut, fit)
+    figures = await locked_as_expected(harness, expected_calibration(fit), case)
+    figures.update(await selftest_after_lock(harness, case))
+
+    # Move the pass window off the lock count, then back
+    results = []
+    for low, high, passes in ((4100, 4200, False), (3900, 4090, False),
+                              (SELFTEST_LOW_COUNT, SELFTEST_HIGH_COUNT, True)):
+        await harness.write(SELFTEST_LOW, low)
+        await harness.write(SELFTEST_HIGH, high)
+        index, count, status = await rerun_selftest(harness, case, ENABLE | AUTO_RECAL)
+        progress(case, f"pass window {low} to {high}: count {count}, {verdict(status)}, window {index}")
+        assert bool(status & SELFTEST_PASS) == passes, f"{case}: window {low} to {high}, status {status:#06x}"
+        assert status & LOCKED and harness.lock_losses == 0, f"{case}: lock lost in the self-test"
+        assert abs(count - COUNT_TARGET) < LOSS_TOLERANCE
+        results.append({"low": low, "high": high, "count": count, "pass": int(passes)})
+    harness.check_windows(case)
+    record(case, reruns=results, **figures)
+
+
+def unreachable_band(fit: fitfile.Fit, lock_band: int) -> int:
+    """The band nearest the lock band whose count, over vint's whole range, stays outside the pass window by
+    more than the loss tolerance."""
+    low, high = fit.oscillator.vint_range_v
+    for step in (1, -1, 2, -2, 3, -3):
+        band = lock_band + step
+        if 0 <= band <= 15:
+            counts = (count_at(fit, band, low), count_at(fit, band, high))
+            above = min(counts) > SELFTEST_HIGH_COUNT + LOSS_TOLERANCE
+            below = max(counts) < SELFTEST_LOW_COUNT - LOSS_TOLERANCE
+            if above or below:
+                return band
+    raise AssertionError(f"every band within three of band {lock_band} can reach the target")
+
+
+@cocotb.test()
+async def selftest_band_off(dut):
+    """The manual band register forces the nearest band that vint cannot bring to the target: the loop never
+    locks, and a self-test requested in track fails with the band's own count."""
+    case = "selftest_band_off"
+    fit = edited_fit("tt")
+    expected = expected_calibration(fit)
+    band = unreachable_band(fit, expected.lock_band)
+    low, high = fit.oscillator.vint_range_v
+    progress(case, f"band {band} forced, {band - expected.lock_band:+d} from the lock band {expected.lock_band}, "
+                   f"counting {count_at(fit, band, low):.1f} to {count_at(fit, band, high):.1f} over vint's range")
+    harness = await started(dut, fit)
+    await harness.write(MANUAL_BAND, band)
+    await harness.write(MANUAL_TRIM, expected.trim)
+    manual = ENABLE | AUTO_RECAL | MANUAL_BAND_EN | MANUAL_TRIM_EN
+    await harness.write(CONTROL, manual | START)
+
+    # Request the self-test once the first window in track has finished
+    await harness.until(lambda: harness.state() == TRACK, LOCK_LIMIT_CYCLES, f"{case}: release")
+    released = len(harness.windows)
+    await harness.until(lambda: len(harness.windows) > released, 2 * WINDOW_PERIOD_CYCLES, f"{case}: first window")
+    index, count, status = await rerun_selftest(harness, case, manual)
+    progress(case, f"self-test in track: count {count}, {verdict(status)}, window {index}, locked {status & LOCKED}")
+    assert not status & SELFTEST_PASS, f"{case}: self-test passed in band {band} with count {count}"
+    assert abs(count - COUNT_TARGET) > LOSS_TOLERANCE, f"{case}: count {count} near the target"
+    assert harness.lock_cycle is None, f"{case}: locked in band {band}"
+    harness.check_windows(case)
+    record(case, band=band, lock_band=expected.lock_band, selftest_count=count, selftest_pass=0)
+
+
+@cocotb.test()
+async def selftest_off_target(dut):
+    """The oscillator moves 300 MHz down as a rerun's window starts, with the comparator held inside its window:
+    the self-test fails, lock drops by the count at the end of that same window, the result holds through the
+    recalibration, and the self-test after the new lock passes."""
+    case = "selftest_off_target"
+    fit = edited_fit("tt")
+    moved = shifted(fit, LOCKED_SHIFT_HZ)
+    harness = await started(dut, fit)
+    figures = await locked_as_expected(harness, expected_calibration(fit), case)
+    figures.update(await selftest_after_lock(harness, case))
+
+    # Move the oscillator as the rerun's window starts
+    await harness.write(CONTROL, ENABLE | AUTO_RECAL | SELFTEST)
+    await harness.until(lambda: harness.dut.selftest_active_q.value == 1, 2 * WINDOW_PERIOD_CYCLES,
+                        f"{case}: rerun window")
+    harness.hold_window = True
+    harness.plant.fit = moved
+    progress(case, f"oscillator moved by {LOCKED_SHIFT_HZ / 1e6:+.0f} MHz, comparator held inside its window")
+    await harness.until(lambda: harness.dut.selftest_done_q.value == 1, 2 * WINDOW_PERIOD_CYCLES,
+                        f"{case}: self-test")
+    dropped = not harness.signal("locked")
+    harness.hold_window = False
+    status = await harness.read(STATUS)
+    count = await harness.read(SELFTEST_COUNT)
+    index = harness.selftest_windows[-1]
+    progress(case, f"self-test count {count}, {verdict(status)}, lock dropped with it: {dropped}")
+    assert count == harness.windows[index][0], f"{case}: count {count}, plant {harness.windows[index][0]}"
+    assert not status & SELFTEST_PASS and status & SELFTEST_DONE, f"{case}: status {status:#06x}"
+    assert dropped and status & LOST_COUNT, f"{case}: lock not dropped by the self-test window's count"
+    assert abs(count - COUNT_TARGET) >= LOSS_TOLERANCE
+
+    # Hold the result through the recalibration, and pass the self-test after the new lock
+    await harness.until(lambda: harness.state() == GAIN, LOCK_LIMIT_CYCLES, f"{case}: recalibration")
+    held = await harness.read(STATUS)
+    assert held & SELFTEST_DONE and not held & SELFTEST_PASS, f"{case}: result lost in the recalibration"
+    assert await harness.read(SELFTEST_COUNT) == count
+    await harness.until(lambda: harness.signal("locked"), LOCK_LIMIT_CYCLES, f"{case}: lock after recalibration")
+    again = await selftest_after_lock(harness, case, losses=1)
+    harness.check_windows(case)
+    record(case, failed_count=count, relock_band=harness.signal("band"),
+           relock_selftest_count=again["selftest_count"], **figures)
