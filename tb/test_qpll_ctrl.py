@@ -83,8 +83,15 @@ def window_count(fit: fitfile.Fit, band: int, vfine: float) -> float:
     return float(fit.frequency_hz(band, fit.filter.mid_v, vfine)) * WINDOW_CYCLES / (2 * fit.reference_hz)
 
 
-def count_at(fit: fitfile.Fit, band: int, vint: float) -> float:
-    return float(fit.frequency_hz(band, vint, fit.filter.rest_v)) * WINDOW_CYCLES / (2 * fit.reference_hz)
+def count_span(fit: fitfile.Fit, band: int) -> tuple[float, float]:
+    """Least and greatest window count of a band with vint and vfine anywhere in the fit's clamped ranges."""
+    oscillator = fit.oscillator
+    vint = np.linspace(oscillator.vint_range_v[0] - fitfile.CLAMP_MARGIN_V,
+                       oscillator.vint_range_v[1] + fitfile.CLAMP_MARGIN_V, 25)[:, None]
+    vfine = np.linspace(oscillator.vfine_range_v[0] - fitfile.CLAMP_MARGIN_V,
+                        oscillator.vfine_range_v[1] + fitfile.CLAMP_MARGIN_V, 25)[None, :]
+    counts = fit.frequency_hz(band, vint, vfine) * WINDOW_CYCLES / (2 * fit.reference_hz)
+    return float(counts.min()), float(counts.max())
 
 
 def forced_vfine(fit: fitfile.Fit, direction: str) -> float:
@@ -735,31 +742,27 @@ async def selftest_window_outside(dut):
 
 
 def unreachable_band(fit: fitfile.Fit, lock_band: int) -> int:
-    """The band nearest the lock band whose count, over vint's whole range, stays outside the pass window by
-    more than the loss tolerance."""
-    low, high = fit.oscillator.vint_range_v
-    for step in (1, -1, 2, -2, 3, -3):
-        band = lock_band + step
-        if 0 <= band <= 15:
-            counts = (count_at(fit, band, low), count_at(fit, band, high))
-            above = min(counts) > SELFTEST_HIGH_COUNT + LOSS_TOLERANCE
-            below = max(counts) < SELFTEST_LOW_COUNT - LOSS_TOLERANCE
-            if above or below:
-                return band
-    raise AssertionError(f"every band within three of band {lock_band} can reach the target")
+    """The band nearest the lock band whose count stays outside the pass window by more than the loss tolerance
+    wherever vint and vfine lie. With vint at its rail a static phase error keeps the proportional pump on, so
+    vfine alone carries a band two steps away to the target."""
+    for band in sorted(range(16), key=lambda band: (abs(band - lock_band), -band)):
+        least, greatest = count_span(fit, band)
+        if least > SELFTEST_HIGH_COUNT + LOSS_TOLERANCE or greatest < SELFTEST_LOW_COUNT - LOSS_TOLERANCE:
+            return band
+    raise AssertionError("every band can reach the target")
 
 
 @cocotb.test()
 async def selftest_band_off(dut):
-    """The manual band register forces the nearest band that vint cannot bring to the target: the loop never
-    locks, and a self-test requested in track fails with the band's own count."""
+    """The manual band register forces the nearest band that vint and vfine cannot bring to the target: the loop
+    never locks, and a self-test requested in track fails with the band's own count."""
     case = "selftest_band_off"
     fit = edited_fit("tt")
     expected = expected_calibration(fit)
     band = unreachable_band(fit, expected.lock_band)
-    low, high = fit.oscillator.vint_range_v
+    least, greatest = count_span(fit, band)
     progress(case, f"band {band} forced, {band - expected.lock_band:+d} from the lock band {expected.lock_band}, "
-                   f"counting {count_at(fit, band, low):.1f} to {count_at(fit, band, high):.1f} over vint's range")
+                   f"counting {least:.1f} to {greatest:.1f} over vint's and vfine's ranges")
     harness = await started(dut, fit)
     await harness.write(MANUAL_BAND, band)
     await harness.write(MANUAL_TRIM, expected.trim)
