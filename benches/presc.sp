@@ -87,11 +87,6 @@ let count1 = 128 * carries1 + residual1
 let count2 = 128 * carries2 + residual2
 let count_error = max(abs(count1 - expected1), abs(count2 - expected2))
 
-* expected residuals; window 2's lies above 64, where cnt6 is high at the read and a rising-edge carry count would
-* read 128 high
-let expected_residual1 = expected1 - 128 * floor(expected1 / 128)
-let expected_residual2 = expected2 - 128 * floor(expected2 / 128)
-
 * power while counting
 let supply = -v(vdd) * i(vdd_dut)
 meas tran p_avg avg supply from=$&on2 to=$&off2 > /dev/null
@@ -107,14 +102,15 @@ echo "count_window2 = $&count2"
 echo "expected_window2 = $&expected2"
 echo "carries_window2 = $&carries2"
 echo "residual_window2 = $&residual2"
+
+* name the windows by their residual; in window 2 cnt6 is high at the read, so counting carries on its rising
+* edges would read 128 high
 echo "count_residual_below_64 = $&count1"
 echo "expected_count_residual_below_64 = $&expected1"
 echo "residual_below_64 = $&residual1"
-echo "expected_residual_below_64 = $&expected_residual1"
 echo "count_residual_above_64 = $&count2"
 echo "expected_count_residual_above_64 = $&expected2"
 echo "residual_above_64 = $&residual2"
-echo "expected_residual_above_64 = $&expected_residual2"
 echo "power_mw = $&power_mw"
 .endc
 .end
