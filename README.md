@@ -33,8 +33,8 @@ every corner by the `loop` bench's two runs, a settling run around a fitted osci
 the whole IP started in lock (`doc/loop.md`). An edge-by-edge model fitted at each corner gives the margin,
 bandwidth, jitter and lock time (`doc/model.md`), and the controller `qpll_ctrl` calibrates and watches the loop
 around that model (`doc/qpll_ctrl.md`). The quadrature divider is drawn and simulated extracted
-(`doc/qdiv_layout.md`). The logic's place-and-route flow, the monitor's self-test and the datasheet are not built
-yet.
+(`doc/qdiv_layout.md`). The controller checks the monitor's count in a self-test after each lock. The logic's
+place-and-route flow and the datasheet are not built yet.
 
 ## Sign-off
 

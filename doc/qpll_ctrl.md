@@ -1,7 +1,8 @@
 # qpll_ctrl user guide
 
 qpll_ctrl is the controller of the PLL. It runs on ref_clk (150 MHz), powers up the bias, picks the oscillator band
-and the proportional current code at start-up, releases the loop and then watches it with the frequency monitor.
+and the proportional current code at start-up, releases the loop and then watches it with the frequency monitor,
+whose count it checks in a self-test after each lock.
 The RTL is `rtl/qpll_ctrl.sv` with its sub-modules `qpll_sync` (two-flop synchroniser), `qpll_monitor` (monitor
 window and carry counter) and `qpll_muldiv` (sequential rounded multiply-divide).
 
@@ -157,6 +158,67 @@ range check and without comparing centres with search counts. With manual trim e
 gain checks are skipped; the search and the centre measurement still choose the band. With both, the loop is
 released right after the bias settling.
 
+## Self-test
+
+The self-test checks the frequency monitor against the locked loop. In lock the loop holds the oscillator at
+exactly 32 times the reference on average, so a window counts 4096 within one count of gate quantisation. The
+window that starts on the edge that declares lock is the self-test window. At its end its count goes to
+SELFTEST_COUNT and selftest_done rises, with selftest_pass when the count lies from SELFTEST_LOW to SELFTEST_HIGH
+inclusive. The self-test window is an ordinary tracking window, so it counts for loss of lock like any other and
+adds nothing to the lock time. The result is ready one window (277 cycles, 1.85 µs) after locked rises.
+
+The pass window resets to 4094 to 4098, which is 4096 within the lock criterion's one count (LOCK_TOLERANCE) and
+one more count of the monitor's resolution. It lies inside the four counts (LOSS_TOLERANCE) that drop lock, so the
+self-test is stricter than the loss-of-lock check. A pass window with SELFTEST_LOW above SELFTEST_HIGH never
+passes.
+
+To run the self-test again, write CONTROL with selftest set and the other bits as you want them to stay (0x0025
+with enable and auto recalibration on), poll selftest_done in STATUS, and then read SELFTEST_COUNT and
+selftest_pass. The write clears selftest_done and selftest_pass. In track the first window that starts after the
+write is the self-test window, whether the loop is locked or not, so you can also measure a loop that does not
+lock, for example in a manual band. A request during a calibration, or written together with start, is answered
+by the self-test after the next lock, and no window of the acquisition is taken. In power-down and after a failed
+calibration no self-test runs and selftest_done stays low.
+
+selftest_done and selftest_pass are cleared by a request, when a self-test window starts, and by start or enable.
+A recalibration after a loss of lock keeps them, so the result of a window that dropped lock can be read until the
+self-test after the new lock starts.
+
+A pass judges the count and not the loop. In lock it shows that the prescaler, the carry synchroniser and the
+decoding read the loop's 4096. Outside lock the self-test measures wherever the oscillator runs. With vint at its
+rail a static phase error keeps the proportional pump on, and vfine alone carries a band two steps from the lock
+band to the target, so a self-test in such a band passes while lock is never declared. In the typical fit bands 3
+to 9 reach 4096 within the fit's vint and vfine ranges, against lock band 6. Read locked with selftest_pass when
+you need both.
+
+At lock the residual cnt[6:0] is 127, 0 or 1, so only a window of 4095 has cnt6 high at the read. A monitor that
+counted rising edges of cnt6 would read that window as 4223 and fail the self-test, while 4096 and 4097 would pass.
+The prescaler's own count of a whole window is checked on transistors as below.
+
+### Prescaler count on transistors
+
+The presc bench (`benches/presc.sp`) counts two short windows of mon_tap at 2.4 GHz, one whose residual is below 64
+and one above it, and decodes each as the logic does, counting carries on the falling edges of cnt6. The deck
+`benches/presc_window.sp` counts one whole window of 256 reference cycles at 2.4 GHz in one transient. It is not
+in the configuration, because it takes about ten times as long as the presc bench and the presc bench runs at
+every corner.
+
+| Figure | Value | Expected | Run |
+|---|---|---|---|
+| count_residual_below_64, residual_below_64 | 144, 16 | 144, 16 | presc at tt |
+| count_residual_above_64, residual_above_64 | 208, 80 | 208, 80 | presc at tt |
+| count_error (row monitor_count) | 0 | at most 1 | presc at tt |
+| carries_full_window | 32 | 32 | presc_window at tt |
+| count_full_window, residual_full_window | 4096, 0 | 4096, 0 | presc_window at tt |
+
+The presc figures are from `signoff sim signoff/qpll.toml presc --corner tt` on commit 558848c (schematic),
+which took 48 s of wall time and 48 s of CPU, against 42 to 43 s for the bench before these figures were added
+(commit 9f386fd, the same transient). The presc_window figures are from `signoff sim` at tt on commit 42f09ca
+(schematic), with a configuration that includes `signoff/qpll.toml` and adds the deck as the bench presc_window.
+That one transient took 8 min 44 s of wall time and 521 s of CPU on a shared machine. To run it, add the deck as a
+bench (`[[bench]]` with name presc_window and deck `benches/presc_window.sp`) and run
+`signoff sim signoff/qpll.toml presc_window --corner tt`.
+
 ## Registers
 
 All registers are 16 bits. A write of a reserved value leaves the register unchanged, writes to read-only and
@@ -169,15 +231,16 @@ unused addresses are ignored, and unused addresses read 0.
 | 2 | MANUAL_TRIM | rw | 20 | trim used with manual trim, 1..31; 0 and larger values are reserved |
 | 3 | COUNT_TARGET | rw | 4096 | window count at lock, 1..16383; 0 and larger values are reserved |
 | 4 | GAIN_TARGET | rw | 1780 | numerator of k = round(GAIN_TARGET / ΔN), 1..65535; 0 is reserved |
-| 5 | SELFTEST_WINDOW | rw | 4 | counts from the target that pass the self-test, 0..255 |
+| 5 | SELFTEST_LOW | rw | 4094 | lowest self-test count that passes, 0..16383; a value with bit 15 or 14 set is reserved |
 | 6 | STATUS | ro | | status bits below |
 | 7 | BAND | ro | 8 | band on the band output: the trial band during calibration, the lock band after it |
 | 8 | TRIM | ro | 3 | code on the ptrim output |
 | 9 | COUNT | ro | 0 | count of the last finished window |
 | 10 | DELTA | ro | 0 | interpolated ΔN, two's complement; 0 until it is computed |
-| 11 | SELFTEST_COUNT | ro | 0 | count of the self-test window |
+| 11 | SELFTEST_COUNT | ro | 0 | count of the last self-test window |
 | 12 | RETRIES | ro | 0 | since the calibration started: bits 3:0 recalibrations after a lock timeout of 8 windows or a failed gain check, at most 3; bits 7:4 repeats of a rejected search, at most 3 |
-| 13 to 15 | | | 0 | unused |
+| 13 | SELFTEST_HIGH | rw | 4098 | highest self-test count that passes, 0..16383; a value with bit 15 or 14 set is reserved |
+| 14 to 15 | | | 0 | unused |
 
 | CONTROL bit | Name | Meaning |
 |---|---|---|
@@ -186,7 +249,7 @@ unused addresses are ignored, and unused addresses read 0.
 | 2 | auto_recal | recalibrate on a loss of lock |
 | 3 | manual_band | use MANUAL_BAND instead of the search |
 | 4 | manual_trim | use MANUAL_TRIM instead of the computed trim |
-| 5 | selftest | write 1 to take the next window in lock as the self-test; reads 0 |
+| 5 | selftest | write 1 to rerun the self-test: in track on the next window to start, otherwise after the next lock; reads 0 |
 
 | STATUS bits | Name | Meaning |
 |---|---|---|
@@ -195,8 +258,8 @@ unused addresses are ignored, and unused addresses read 0.
 | 2 | clamped | k was clamped to 1 or 31 |
 | 3 | lost_count | lock was lost by a window count; cleared by start or enable |
 | 4 | lost_vint | lock was lost by vint leaving its window; cleared by start or enable |
-| 5 | selftest_done | the self-test has finished; cleared by a new request |
-| 6 | selftest_pass | the self-test count lay within SELFTEST_WINDOW of the target |
+| 5 | selftest_done | the self-test has finished; cleared by a request, when a self-test window starts, and by start or enable |
+| 6 | selftest_pass | the self-test count lay from SELFTEST_LOW to SELFTEST_HIGH; cleared with selftest_done |
 | 11:8 | state | 0 idle, 1 fast start, 2 bias settling, 3 search, 4 gain, 5 check, 6 interpolate, 7 limit, 8 divide, 9 release, 10 track, 11 fail |
 | 14:12 | cause | calibration failure cause, below |
 
@@ -220,43 +283,53 @@ window is then compared with the exact count less 128.
 It also runs the reset test `tb/qpll_ctrl_reset_tb.sv`, which asserts rst_n between clock edges in every
 calibration phase, in lock, in a recalibration after a failed gain check, in acquisition with the timeout count
 running, in a search after a lock timeout, in a repeated search, after each kind of failure (gain, lock timeout and
-search repeats, each cause checked), while disabled and at 20 random points, and counts the output bits that are
-ever x or z after the first reset. A reset test that stops before its end counts as one failure, the cases still
+search repeats, each cause checked), in the self-test window after lock, after the self-test, with a rerun pending
+and in the rerun's window, while disabled and at 20 random points, and counts the output bits that are ever x or z
+after the first reset. A reset test that stops before its end counts as one failure, the cases still
 run, and reset_unknowns is not printed.
 
 The cases take the model's parameters from the loop bench's fit files, `tests/cases/fit_tt.json`,
 `fit_slow.json` and `fit_fast.json` (schematic, one per corner; the name pattern is the constant `FIT_FILE` of
 `tb/test_qpll_ctrl.py`). lock_tt, lock_slow and lock_fast calibrate and lock on the fit of their corner; every
 other case edits the typical fit. A missing or unreadable fit file fails each case that needs it, and the bench
-always expects all twenty-three cases.
+always expects all twenty-seven cases. Every case that reads the self-test compares its count with the model's
+exact count of the same window and checks that the window is the first to start after the lock or the request.
 
-The results below are from `signoff sim signoff/qpll.toml logic` on commit 85e66f3 (model, the three fit files as
+The results below are from `signoff sim signoff/qpll.toml logic` on commit 66f5a46 (model, the three fit files as
 committed, schematic fits written by `make fits`). Lock times are from reset release.
 
 | Case | Result |
 |---|---|
-| lock_tt | locked in band 6, ΔN 98, k 21, 22.15 µs |
-| lock_slow | locked in band 6, ΔN 107, k 19, 22.15 µs |
-| lock_fast | locked in band 7, ΔN 97, k 21, 22.15 µs |
+| lock_tt | locked in band 6, ΔN 98, k 18, 22.15 µs; self-test 4096, pass |
+| lock_slow | locked in band 6, ΔN 107, k 17, 22.15 µs; self-test 4096, pass |
+| lock_fast | locked in band 7, ΔN 97, k 18, 22.15 µs; self-test 4096, pass |
 | band_edge_low, band_edge_high | locked in band 0 (22.15 µs) and in band 15 (18.13 µs) |
 | between_bands | target between bands 7 and 8, locked in band 7 |
 | gain_above_minimum | ΔN 52, k clamped to 31, locked |
 | gain_below_minimum | ΔN 42 at each of four measurements, cal_error cause 2 after 3 recalibrations, 63.45 µs |
 | gain_zero, gain_negative | cal_error cause 1 after 3 recalibrations, 62.14 µs |
 | out_of_range | band 0 above the target, cal_error cause 3 at once, 17.80 µs |
-| loss_by_count | oscillator moved by +300 MHz in lock with the comparator held inside its window: lock dropped 1.81 µs later on a count of 4223, and without auto recalibration the controller kept tracking for nine windows, past the timeout |
+| loss_by_count | oscillator moved by +300 MHz in lock with the comparator held inside its window: lock dropped 1.81 µs later on a count of 4226, and without auto recalibration the controller kept tracking for nine windows, past the timeout |
 | loss_by_vint | vint set to 0.30 V in lock: lock dropped 3 cycles later, and auto recalibration locked again 22.10 µs after the restart |
-| registers | reset values, reserved values, read-only and unused addresses, manual lock, self-test |
+| registers | reset values, reserved values, read-only and unused addresses, manual lock, self-test rerun 4096, pass |
 | monitor_decoding | 8 forced windows, residuals above and below 64, all exact |
-| garbled_search_start | first search window (band 8) one carry low: the search ended on band 8, whose centre disagreed with its search count, and the repeated search locked in band 6 at k 21, 33.23 µs |
-| garbled_search_step | third search window one carry low, below the band kept before it: rejected at once, locked in band 6 at k 21, 27.69 µs |
-| garbled_gain_search_band | forced-up window of the search band one carry low: rejected after that band's windows, locked in band 6 at k 21, 33.23 µs |
-| garbled_gain_neighbour | forced-down window of the neighbour band one carry low: rejected after that band's windows, locked in band 6 at k 21, 36.92 µs |
-| garbled_track | first window after release one carry low: locked one window later, 23.99 µs; a window in lock one carry low dropped lock by its count, and auto recalibration locked again in band 6 at k 21 22.11 µs later |
+| garbled_search_start | first search window (band 8) one carry low: the search ended on band 8, whose centre disagreed with its search count, and the repeated search locked in band 6 at k 18, 33.23 µs |
+| garbled_search_step | third search window one carry low, below the band kept before it: rejected at once, locked in band 6 at k 18, 27.69 µs |
+| garbled_gain_search_band | forced-up window of the search band one carry low: rejected after that band's windows, locked in band 6 at k 18, 33.23 µs |
+| garbled_gain_neighbour | forced-down window of the neighbour band one carry low: rejected after that band's windows, locked in band 6 at k 18, 36.92 µs |
+| garbled_track | first window after release one carry low: locked one window later, 23.99 µs; a window in lock one carry low dropped lock by its count, and auto recalibration locked again in band 6 at k 18 22.11 µs later |
 | lock_timeout | vint_high held at 1: four releases timed out, cal_error cause 4 after 3 recalibrations, 123.85 µs |
-| timeout_retry_locks | oscillator moved by −150 MHz at the first release: the release timed out and one recalibration locked in band 9 at k 19 (the moved fit's choice), 33.90 µs after the first release and 52.35 µs after reset release |
+| timeout_retry_locks | oscillator moved by −150 MHz at the first release: the release timed out and one recalibration locked in band 9 at k 16 (the moved fit gives 17), 33.90 µs after the first release and 52.35 µs after reset release |
 | search_repeats_exhausted | third window of every search one carry low: cal_error cause 5 after 3 search repeats, 25.18 µs |
-| Figures | failures = 0, cases = 23, reset_unknowns = 0 (39 resets, 18 in chosen states), 67 s of wall time and 67 s of CPU |
+| selftest_rerun | two reruns in lock, each in the first window that started after the write, 4096, pass; a request during the search after a restart was answered by the self-test after the next lock, 4096, pass |
+| selftest_window_outside | pass window 4100 to 4200 and then 3900 to 4090: 4096, fail, lock kept; 4094 to 4098 written back: 4096, pass |
+| selftest_band_off | band 2 forced with manual band and trim, four below the lock band 6 and 3834 to 4078 counts over vint's and vfine's ranges: no lock, and a self-test requested in track read 4068, fail |
+| selftest_off_target | oscillator moved by −300 MHz as a rerun's window started, comparator held inside its window: 3959, fail, and lock dropped by the count of the same window; the result held through the recalibration, and the self-test after the new lock in band 12 read 4096, pass |
+| Figures | failures = 0, cases = 27, reset_unknowns = 0 (43 resets, 22 in chosen states), 83 s of wall time and 83 s of CPU |
+
+The old cases give the same figures on commit 9f386fd, before the self-test (failures = 0, cases = 23,
+reset_unknowns = 0, 62 s of wall time and 62 s of CPU). The table of commit 85e66f3 gave k 21, 19 and 21 at tt,
+slow and fast, and 4223 in loss_by_count; the gain target and the fits have changed since (commit 6433232).
 
 The same run before the lock timeout was added (commit fec504e) gave failures = 0, cases = 15 and
 reset_unknowns = 0 in 33 s of wall time and 33 s of CPU. On that RTL the new cases show the failures they cover:
@@ -266,14 +339,15 @@ stopped with cause 1, and garbled_gain_neighbour locked in band 5 where the fit 
 with the new cases on the earlier RTL; see the failure note on the calibration that never ended).
 
 With the planted carry fault (the monitor counting rising edges of cnt6) every case fails and so does the reset
-test, failures = 24. The search's order check rejects every search, since windows whose residual is 64 or more read
-128 counts high, and the cases that lock end in cal_error with cause 5.
+test, failures = 28 on commit 66f5a46 (24 before the self-test cases). The search's order check rejects every
+search, since windows whose residual is 64 or more read 128 counts high, and the cases that lock end in cal_error
+with cause 5. In the registers case a window of 4095 in lock read 4223.
 
 With BIAS_SETTLE_CYCLES at 150 the model bench's cold start at slow never locked: the band search began while
 the tail was still settling (see the failure note on the controller's bias wait).
 
-Yosys 0.69 (`read_slang rtl/*.sv; synth -top qpll_ctrl`) maps the controller to 4091 generic cells, 448 of them
-flip-flops (3516 and 408 before the lock timeout was added).
+Yosys 0.69 (`read_slang rtl/*.sv; synth -top qpll_ctrl`) maps the controller to 4268 generic cells, 469 of them
+flip-flops (4091 and 448 before the self-test's pass window and window flag, 3516 and 408 before the lock timeout).
 
 ### Cold start around the model
 
