@@ -102,6 +102,15 @@ echo "count_window2 = $&count2"
 echo "expected_window2 = $&expected2"
 echo "carries_window2 = $&carries2"
 echo "residual_window2 = $&residual2"
+
+* name the windows by their residual; in window 2 cnt6 is high at the read, so counting carries on its rising
+* edges would read 128 high
+echo "count_residual_below_64 = $&count1"
+echo "expected_count_residual_below_64 = $&expected1"
+echo "residual_below_64 = $&residual1"
+echo "count_residual_above_64 = $&count2"
+echo "expected_count_residual_above_64 = $&expected2"
+echo "residual_above_64 = $&residual2"
 echo "power_mw = $&power_mw"
 .endc
 .end
