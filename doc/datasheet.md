@@ -136,16 +136,16 @@ unused addresses are ignored, and unused addresses read 0.
 | 2 | MANUAL_TRIM | rw | 20 | trim used with manual trim, 1 to 31; 0 and larger values are reserved |
 | 3 | COUNT_TARGET | rw | 4096 | window count at lock, 1 to 16383; 0 and larger values are reserved |
 | 4 | GAIN_TARGET | rw | 1780 | numerator of the trim k = round(GAIN_TARGET / ΔN), 1 to 65535; 0 is reserved |
-| 5 | SELFTEST_WINDOW | rw | 4 | counts from the target that pass the self-test, 0 to 255 |
+| 5 | SELFTEST_LOW | rw | 4094 | lowest self-test count that passes, 0 to 16383; a value with bit 15 or 14 set is reserved |
 | 6 | STATUS | ro | | status bits below |
 | 7 | BAND | ro | 8 | band on the band output: the trial band during calibration, the lock band after it |
 | 8 | TRIM | ro | 3 | code on the ptrim output |
 | 9 | COUNT | ro | 0 | count of the last finished window |
 | 10 | DELTA | ro | 0 | interpolated gain count ΔN, two's complement; 0 until it is computed |
-| 11 | SELFTEST_COUNT | ro | 0 | count of the self-test window |
+| 11 | SELFTEST_COUNT | ro | 0 | count of the last self-test window |
 | 12 | RETRIES | ro | 0 | bits 3:0 recalibrations after a lock timeout or a failed gain check, bits 7:4 repeats of a rejected search |
-| 13 to 15 | | | 0 | unused |
-| | | | | further self-test registers of the monitor self-test are not yet in this document |
+| 13 | SELFTEST_HIGH | rw | 4098 | highest self-test count that passes, 0 to 16383; a value with bit 15 or 14 set is reserved |
+| 14 to 15 | | | 0 | unused |
 
 | CONTROL bit | Name | Meaning |
 |---|---|---|
@@ -154,7 +154,7 @@ unused addresses are ignored, and unused addresses read 0.
 | 2 | auto_recal | recalibrate on a loss of lock |
 | 3 | manual_band | use MANUAL_BAND instead of the band search |
 | 4 | manual_trim | use MANUAL_TRIM instead of the computed trim |
-| 5 | selftest | write 1 to take the next window in lock as the self-test; reads 0 |
+| 5 | selftest | write 1 to rerun the self-test: in track on the next window to start, otherwise after the next lock; reads 0 |
 
 | STATUS bits | Name | Meaning |
 |---|---|---|
@@ -163,8 +163,8 @@ unused addresses are ignored, and unused addresses read 0.
 | 2 | clamped | the trim was clamped to 1 or 31 |
 | 3 | lost_count | lock was lost by a window count; cleared by start or enable |
 | 4 | lost_vint | lock was lost by vint leaving its window; cleared by start or enable |
-| 5 | selftest_done | the self-test has finished; cleared by a new request |
-| 6 | selftest_pass | the self-test count lay within SELFTEST_WINDOW of the target |
+| 5 | selftest_done | the self-test has finished; cleared by a request, when a self-test window starts, and by start or enable |
+| 6 | selftest_pass | the self-test count lay from SELFTEST_LOW to SELFTEST_HIGH; cleared with selftest_done |
 | 11:8 | state | 0 idle, 1 fast start, 2 bias settling, 3 search, 4 gain, 5 check, 6 interpolate, 7 limit, 8 divide, 9 release, 10 track, 11 fail |
 | 14:12 | cause | calibration failure cause, below |
 
