@@ -46,14 +46,13 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run E: `bash .ci/run` on a fresh clone of commit 49b3ac6 with an empty HOME, on eight
+The figures are from CI run F: `bash .ci/run` on a fresh clone of commit 681f8a5 with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model or extracted (the quadrature divider is extracted in
 every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the schematic
 netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10)
-and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run E ended SIGNOFF FAIL for `signoff/qpll.toml`, because
-the planted fault carry_rising_edge made the logic bench exit with an error instead of a figure; the bench was
-mended after run E (a `signoff sim` of the logic bench on the patched copy gives 24 failures, on the clean tree 0),
-and no whole CI run has been made on that commit. `signoff/qpll_qdiv.toml` ended SIGNOFF PASS.
+and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run F ended SIGNOFF OPEN for `signoff/qpll.toml`, with
+every row that misses listed in `signoff/pending` and all four planted faults caught, and SIGNOFF PASS for
+`signoff/qpll_qdiv.toml`. Its figures equal run E's (commit 49b3ac6) but for the logic bench's cases.
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
@@ -74,7 +73,7 @@ and no whole CI run has been made on that commit. `signoff/qpll_qdiv.toml` ended
 | lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 134.6 | 134.7 | 134.5 | loop, settling run | yes |
 | agreement, model against the settling run on the same step (%) | at most 20 | 3.51 | 1.28 | 5.50 | loop (model and schematic) | yes |
 | logic_bench, failures | at most 0 | 0 | | | logic | yes |
-| logic_cases, cases run | at least 5 | 23 | | | logic | yes |
+| logic_cases, cases run | at least 5 | 27 | | | logic | yes |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic | yes |
 | logic_setup, logic_hold, logic_route | | | | | flow | not built |
 | lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
@@ -82,40 +81,52 @@ and no whole CI run has been made on that commit. `signoff/qpll_qdiv.toml` ended
 | drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1339 | -934 | -1513 | drift | no |
 
 drift_window, lock_count and lock_sign are rows of the project's own configuration (`doc/drift.md`,
-`doc/loop.md`). Three of the four planted faults were caught in run E, cp_int_double_output among them (loop_pm
-at fast, `doc/model.md`). Other figures, the open parts and the earlier runs are in `doc/results.md`, and every
+`doc/loop.md`). All four planted faults were caught in run F: cint_unit_on_vfine and cp_int_double_output by
+loop_pm at fast (47.0 and 54.8 deg, `doc/model.md`), presc_carry_stage by monitor_count and carry_rising_edge by
+the logic bench. Other figures, the open parts and the earlier runs are in `doc/results.md`, and every
 open row and part stands in `signoff/pending` with its reason.
 
 ## CI time
 
-Run E took 93 minutes (5566 s), of which `signoff run` took 91: 66 minutes in the spec check and 25 in the
-planted faults, with `signoff/qpll_qdiv.toml` (about 10 minutes) beside it. That is over the 45 minutes aimed at.
+Run F took 74 minutes (4434 s), of which `signoff run` took 72: 58 minutes in the spec check and 14 in the planted
+faults, with `signoff/qpll_qdiv.toml` (about 10 minutes) beside it. Run E, before the runs were kept by their
+decks, took 93. That is still over the 45 minutes aimed at.
+
+`qpll/ngspice.py` keeps every ngspice run it makes under `build/ngspice-runs`, keyed by ngspice's version, the
+run's start-up file and name, and its deck with the project's included files put in place and, of the cells, only
+the subcircuits that the run instantiates. A bench that meets a key already run copies that run's log and written
+files into its own folder, and the log's last line says that it was reused and counts no CPU. So at one corner the
+model, loop and drift benches fit the blocks once between them, the vco bench shares its band-centre runs with
+them, and a planted fault reruns only the runs that instantiate the cell it changes. Two benches that meet one key
+at once wait on a lock, and a failed run is not kept.
+
 signoff hands every run that the rows need to one pool of eight workers in the order of the specification's rows
 (vco, model, spur, the 60 quad samples, power, presc, loop, logic, then the project's drift row), and plants the
 faults only after the spec check has ended. The configuration cannot reorder the locked rows, so the loop bench,
-the longest, started 24 minutes in, behind the quad samples. Inside it the ten-cycle runs start as soon as the lock
-point is known. What still dominates is the loop bench's whole-IP runs (about 50 CPU minutes a corner), the block
-fits that the model, loop and drift benches each repeat at every corner (the pump fit now drives the detector
-through qpll_refbuf and div16, about 10 CPU minutes each), the drift bench's held-codes case, and the two faults
-aimed at loop_pm, which rerun the model bench at every corner. The table is `benches/run_times.py` on run E's
-folders; a command bench's CPU is its own `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time
-(one single-threaded ngspice run), all beside the other runs on eight cores.
+the longest, starts 24 minutes in, behind the quad samples, and its run at slow (34 minutes) ends the spec check.
+What still dominates is that bench's whole-IP runs (settling run, restart and the two ten-cycle runs, about 37 to 43
+CPU minutes a corner), the model bench's block fits and noise runs (about 24 CPU minutes a corner), the power bench,
+which runs every block bench in full at two at a time (29 minutes), and the fault cp_int_double_output, whose model
+benches rerun the pump fit and the pumps' noise at every corner two at a time. The table is `benches/run_times.py`
+on run F's folders, printed by CI; a command bench's CPU is its own `cpu_s` or the sum of its ngspice runs' CPU, a
+deck's is its wall time (one single-threaded ngspice run), all beside the other runs on eight cores, and the last
+two columns count the ngspice runs that a bench simulated and those it reused.
 
-| Bench | Runs | Wall of one run (min) | CPU, all runs (min) |
-|---|---|---|---|
-| loop | 3 | 37.8 to 42.3 | 157.0 |
-| drift | 3 | 34.5 to 35.2 | 119.7 |
-| model | 3 | 21.7 to 22.0 | 71.8 |
-| quad | 60 | 0.7 to 3.5 | 69.1 |
-| vco | 3 | 14.4 to 14.6 | 54.5 |
-| power | 1 | 38.2 | 31.5 |
-| spur | 3 | 3.8 to 4.1 | 6.1 |
-| presc | 3 | 1.1 to 1.5 | 3.8 |
-| logic | 1 | 4.0 | under 0.1 (Icarus, not ngspice) |
-| fault cint_unit_on_vfine (model) | 3 | 10.1 to 14.8 | 77.2 |
-| fault cp_int_double_output (model) | 3 | 10.2 to 14.7 | 77.2 |
-| fault presc_carry_stage (presc) | 3 | 1.6 to 1.9 | 5.2 |
-| fault carry_rising_edge (logic) | 1 | 1.8 | under 0.1 |
+| Bench | Runs | Wall of one run (min) | CPU, all runs (min) | ngspice runs simulated | reused |
+|---|---|---|---|---|---|
+| loop | 3 | 27.7 to 34.4 | 118.7 | 18 | 153 |
+| model | 3 | 21.3 to 21.6 | 73.5 | 280 | 8 |
+| drift | 3 | 17.3 to 17.6 | 69.3 | 158 | 153 |
+| quad | 60 | 0.9 to 3.4 | 76.3 | 60 | 0 |
+| vco | 3 | 11.9 to 12.1 | 42.2 | 120 | 48 |
+| power | 1 | 29.3 | 35.6 | 10 | 3 |
+| spur | 3 | 3.8 to 4.2 | 6.5 | 15 | 0 |
+| presc | 3 | 1.0 to 1.2 | 3.4 | 3 | 0 |
+| logic | 1 | 3.4 | under 0.1 (Icarus, not ngspice) | 0 | 0 |
+| fault cint_unit_on_vfine (model) | 3 | 0.1 to 0.2 | 0.3 | 9 | 279 |
+| fault cp_int_double_output (model) | 3 | 6.8 to 6.9 | 35.5 | 60 | 228 |
+| fault presc_carry_stage (presc) | 3 | 0.8 to 0.9 | 2.6 | 3 | 0 |
+| fault carry_rising_edge (logic) | 1 | 0.9 | under 0.1 | 0 | 0 |
 
 ## Quick start
 
