@@ -234,8 +234,13 @@ clock path, the oscillator and the bias, and their fixes are later work that has
      - serious
      - The held-codes case moved to the ``drift`` bench, the quad samples start from a generated preset
        oscillating state, the loop bench's ten-cycle runs start from the lock point beside the other block fits
-       and release the divider at 10 ns instead of 20, and every ngspice run logs its own CPU time.
-     - CI's wall time and each bench's CPU time in the README, from a clean-clone run (``benches/run_times.py``).
+       (an earlier release of the divider broke their start and was taken back,
+       ``doc/failures/loop-ten-cycle-early-release.md``), every ngspice run logs its own CPU time, and an
+       ngspice run whose deck, included files and instantiated cells equal one already run is copied, not run
+       again. CI run F took 74 minutes, still over the 45 aimed at, with the loop bench's whole-IP runs ending
+       the spec check.
+     - CI's wall time and each bench's CPU time and reused runs in the README, from CI run F on a clean clone
+       (``benches/run_times.py``); the run store's test in ``tests/test_ngspice.py``.
    * - 24
      - One garbled monitor window in the band search sent the controller to a band that cannot reach 4.8 GHz,
        where it waited for lock for ever with locked and cal_error both low.
