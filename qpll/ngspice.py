@@ -168,8 +168,8 @@ def _simulate(path: Path, log: Path) -> tuple[int, float]:
 def run(deck: str, folder: Path, name: str) -> str:
     """Run one deck in batch mode and return what it printed.
 
-    A deck that equals one run before (same ngspice, start-up file, name, deck and included files' texts,
-    see run_key) is not simulated again: its log and the files it wrote are copied from build/ngspice-runs,
+    A deck that equals one run before (same ngspice, start-up file, name, deck, included files and used
+    cells, see run_key) is not simulated again: its log and the files it wrote are copied from build/ngspice-runs,
     and the log ends with a line that says so and counts no CPU time. Runs of one deck from two benches at
     once wait for each other through a lock on the key. A run that fails is not kept.
     """
@@ -189,36 +189,38 @@ def run(deck: str, folder: Path, name: str) -> str:
     DONE.mkdir(parents=True, exist_ok=True)
     with open(DONE / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        # A copy of the project may hold an entry without its larger files; such an entry is run again
-        if (entry / "complete").exists() and all((entry / output).is_file() for output in outputs + ["run.log"]):
-            for output in outputs:
-                (folder / output).parent.mkdir(parents=True, exist_ok=True)
-                shutil.copyfile(entry / output, folder / output)
-            output = (entry / "run.log").read_text(errors="replace")
-            log.write_text(output + REUSED.format(key=key) + "\n")
-        else:
-            for stale in [log] + [folder / output for output in outputs]:
-                stale.unlink(missing_ok=True)
-            status, cpu = _simulate(path, log)
-            output = log.read_text(errors="replace")
-            with open(log, "a") as stream:
-                stream.write(f"ngspice cpu time {cpu:.2f} s\n")
-            _check(output, status, path)
-            staging = DONE / f"{key}.{os.getpid()}.{threading.get_ident()}"
-            shutil.rmtree(staging, ignore_errors=True)
-            staging.mkdir()
-            for name_out in outputs:
-                if not (folder / name_out).is_file():
-                    raise SimulationError(f"{path} wrote no {name_out}")
-                (staging / name_out).parent.mkdir(parents=True, exist_ok=True)
-                shutil.copyfile(folder / name_out, staging / name_out)
-            (staging / "run.log").write_text(output)
-            (staging / "complete").write_text(f"{folder / name}\n")
-            shutil.rmtree(entry, ignore_errors=True)
-            os.replace(staging, entry)
-            return output
-    _check(output, 0, path)
-    return output
+
+        # Copy a kept run; a copy of the project may hold an entry without its larger files, which is run again
+        if (entry / "complete").exists() and all((entry / written).is_file() for written in outputs + ["run.log"]):
+            for written in outputs:
+                (folder / written).parent.mkdir(parents=True, exist_ok=True)
+                shutil.copyfile(entry / written, folder / written)
+            text = (entry / "run.log").read_text(errors="replace")
+            log.write_text(text + REUSED.format(key=key) + "\n")
+            return text
+
+        # Simulate, then keep the run whole or not at all
+        for stale in [log] + [folder / written for written in outputs]:
+            stale.unlink(missing_ok=True)
+        status, cpu = _simulate(path, log)
+        text = log.read_text(errors="replace")
+        with open(log, "a") as stream:
+            stream.write(f"ngspice cpu time {cpu:.2f} s\n")
+        _check(text, status, path)
+        missing = [written for written in outputs if not (folder / written).is_file()]
+        if missing:
+            raise SimulationError(f"{path} wrote no {', '.join(missing)}")
+        staging = DONE / f"{key}.{os.getpid()}.{threading.get_ident()}"
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir()
+        for written in outputs:
+            (staging / written).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(folder / written, staging / written)
+        (staging / "run.log").write_text(text)
+        (staging / "complete").write_text(f"{folder / name}\n")
+        shutil.rmtree(entry, ignore_errors=True)
+        os.replace(staging, entry)
+        return text
 
 
 def _check(output: str, status: int, path: Path) -> None:
