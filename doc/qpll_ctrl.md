@@ -198,10 +198,10 @@ The prescaler's own count of a whole window is checked on transistors as below.
 ### Prescaler count on transistors
 
 The presc bench (`benches/presc.sp`) counts two short windows of mon_tap at 2.4 GHz, one whose residual is below 64
-and one above it, and decodes each as the logic does, counting carries on the falling edges of cnt6. The deck
-`benches/presc_window.sp` counts one whole window of 256 reference cycles at 2.4 GHz in one transient. It is not
-in the configuration, because it takes about ten times as long as the presc bench and the presc bench runs at
-every corner.
+and one above it, and decodes each as the logic does, counting carries on the falling edges of cnt6. The presc_window bench
+(`benches/presc_window.sp`) counts one whole window of 256 reference cycles at 2.4 GHz in one transient, and the
+configuration's row monitor_window holds its count to the exact number of edges. It runs at tt only, because its
+transient takes about ten times as long as the presc bench's, which runs at every corner.
 
 | Figure | Value | Expected | Run |
 |---|---|---|---|
@@ -210,14 +210,13 @@ every corner.
 | count_error (row monitor_count) | 0 | at most 1 | presc at tt |
 | carries_full_window | 32 | 32 | presc_window at tt |
 | count_full_window, residual_full_window | 4096, 0 | 4096, 0 | presc_window at tt |
+| count_error_full_window (row monitor_window) | 0 | at most 1 | presc_window at tt |
 
 The presc figures are from `signoff sim signoff/qpll.toml presc --corner tt` on commit 558848c (schematic),
 which took 48 s of wall time and 48 s of CPU, against 42 to 43 s for the bench before these figures were added
-(commit 9f386fd, the same transient). The presc_window figures are from `signoff sim` at tt on commit 42f09ca
-(schematic), with a configuration that includes `signoff/qpll.toml` and adds the deck as the bench presc_window.
-That one transient took 8 min 44 s of wall time and 521 s of CPU on a shared machine. To run it, add the deck as a
-bench (`[[bench]]` with name presc_window and deck `benches/presc_window.sp`) and run
-`signoff sim signoff/qpll.toml presc_window --corner tt`.
+(commit 9f386fd, the same transient). The presc_window figures are from
+`signoff sim signoff/qpll.toml presc_window --corner tt` on commit acccc8c with the bench added (schematic), which
+took 7 min 18 s of wall time and as much CPU beside two other jobs on eight cores.
 
 ## Registers
 
