@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test lock lock-full model fits logic sweeps vco-sizes crossings layout layout-plot signoff clean
+.PHONY: all venv netlists test lock lock-full model fits logic flow sweeps vco-sizes crossings layout layout-plot signoff clean
 
 all: netlists
 
@@ -64,6 +64,10 @@ fits: netlists layout venv
 # The controller's cocotb bench around the model and its reset test in Icarus
 logic: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/logic.py
+
+# The controller through the OpenROAD flow, routed in build/flow
+flow:
+	flow/run.sh $(CURDIR)/build/flow
 
 # Device sweeps behind the EKV and varactor fits
 sweeps: venv
