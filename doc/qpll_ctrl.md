@@ -383,3 +383,9 @@ fec504e, before the lock timeout, gives the same lock time, band, k and PFD erro
 | fit_tt.json | 22.147 | 6 | 21 | +2.03 | 7.2 |
 | fit_slow.json | 22.147 | 6 | 19 | +4.68 | 7.0 |
 | fit_fast.json | 22.147 | 7 | 21 | −1.47 | 6.9 |
+
+## Place and route
+
+The controller meets timing at 150 MHz after place and route on ihp-sg13g2, at the slow and fast corners with a
+5% derate, and routes with no violation. The flow, its constraints and its figures (slack, cells, area and a
+power estimate) are in *qpll_ctrl place and route*.

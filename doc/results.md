@@ -73,7 +73,7 @@ case fails because the oscillator falls about 250 MHz from -40 to 125 °C at hel
 and through the tank; the model's case with the codes held shows the same band no longer reaching 4.8 GHz. The
 oscillator's free-running phase noise misses the plan at 1 MHz through the tail gate line's noise. The GA's
 extended front holds one design. These are listed in `signoff/pending` with the other open rows and the parts
-not built yet (the logic's flow and the datasheet).
+not built yet (the datasheet's figures from a CI run).
 
 ## Layout
 
@@ -95,12 +95,13 @@ takes 6.1 degrees at tt (`doc/quadrature.md`).
 |---|---|
 | `cells/` | xschem leaf schematics, one block a file, with the reason for each size beside the device |
 | `spice/` | `qpll_top.spice` (the loop with coil, lane loads and estimated wire loads), the coil, the lane load and the generated oscillator sizes |
-| `benches/` | ngspice decks of every block, the command benches (`vco`, `spur`, `power`, `model`, `loop`, `logic`, `drift`), the behavioural loop and the configuration of `make lock-full` |
+| `benches/` | ngspice decks of every block, the command benches (`vco`, `spur`, `power`, `model`, `loop`, `logic`, `flow`, `drift`), the behavioural loop and the configuration of `make lock-full` |
 | `qpll/` | Python: device sweeps and fits, coil model, oscillator model, genetic algorithm and Pareto front, tuning, spur, quadrature, lock-figure and monitor measurements |
 | `qpll/model/` | the edge-by-edge loop model: fit file, filter network, plant, linearised loop, jitter from device noise, block runs that fit it, cold start of the RTL around it |
 | `rtl/` | SystemVerilog of the controller `qpll_ctrl` (sequencer, band search, gain trim, lock detection, registers, monitor counting) |
 | `tb/` | cocotb bench of the controller around the model, its reset test and the cold start of the model bench |
 | `tests/` | pytest, with `tests/cases/` (the corner fits and the hand-written model case), `tests/fixtures/` and `tests/faults/` (planted faults) |
+| `flow/` | the controller's OpenROAD flow: `run.sh`, its configuration, SDC and step scripts (*qpll_ctrl place and route*) |
 | `layout/` | the Magic script of qpll_qdiv and its two KLayout steps (EXTBlock over the loads, the picture) |
 | `signoff/` | the configurations (`qpll.toml`, and `qpll_qdiv.toml` for the drawn divider alone), the locked limits copy and `pending` |
 | `doc/` | design review table, oscillator sizing, loop runs, model, controller, divider layout, quadrature spacing, drift case, crossings, design failure notes |
@@ -115,6 +116,7 @@ takes 6.1 degrees at tt (`doc/quadrature.md`).
 | `make model` | the model bench at typical, with `doc/phase_noise.png` |
 | `make fits` | the model's fit at every corner into `tests/cases/fit_CORNER.json`, for the logic bench |
 | `make logic` | the logic bench (cocotb cases and the reset test in Icarus) |
+| `make flow` | the controller through the OpenROAD flow in `build/flow` |
 | `make sweeps` | the device sweeps behind the fits in `qpll/fits/` |
 | `make vco-sizes` | the GA, writing `spice/qpll_vco_sizes.spice` and `doc/vco_pareto.png` |
 | `make crossings` | every block bench at the crossings of the corner ranges, writing `doc/crossings.md` |
@@ -123,7 +125,8 @@ takes 6.1 degrees at tt (`doc/quadrature.md`).
 | `make signoff` | `signoff run` on `signoff/qpll.toml` and `signoff/qpll_qdiv.toml` |
 
 The Python packages are numpy, scipy, matplotlib, pillow, pytest and cocotb, all served as named. The logic
-bench needs Icarus Verilog (`iverilog`, `vvp`). The behavioural loop
+bench needs Icarus Verilog (`iverilog`, `vvp`), and the flow bench OpenROAD, Yosys and the OpenROAD flow scripts
+in `$FLOW_HOME`. The behavioural loop
 (`benches/loop_behavioural.sp`) runs in ngspice alone.
 
 ## Blocks
