@@ -15,6 +15,15 @@ CORNERS = {
     "slow": {"lib": "mos_ss", "temp": 125.0},
     "fast": {"lib": "mos_ff", "temp": -40.0},
 }
+
+# Each process at the other ends of the temperature range, for the drift at held codes
+DRIFT_CORNERS = {
+    "tt_cold": {"lib": "mos_tt", "temp": -40.0},
+    "tt_hot": {"lib": "mos_tt", "temp": 125.0},
+    "slow_cold": {"lib": "mos_ss", "temp": -40.0},
+    "fast_hot": {"lib": "mos_ff", "temp": 125.0},
+}
+CORNERS.update(DRIFT_CORNERS)
 LENGTHS = [0.13e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.5e-6, 1.0e-6]
 VARACTOR_LENGTHS = [0.13e-6, 0.25e-6, 0.5e-6, 1.0e-6]
 FINGER = 2e-6
