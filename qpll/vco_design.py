@@ -22,6 +22,19 @@ CORNERS = {
     "fast": {"vdd": 1.26, "temp": -40.0, "coil_q": 12.0, "cap_scale": 0.9, "rsh": 234.0},
 }
 
+# Each process at the other end of the temperature range, with the supply and passives of its corner
+# as the drift bench holds them
+DRIFT_CORNERS = {
+    "tt_cold": {**CORNERS["tt"], "temp": -40.0},
+    "tt_hot": {**CORNERS["tt"], "temp": 125.0},
+    "slow_cold": {**CORNERS["slow"], "temp": -40.0},
+    "fast_hot": {**CORNERS["fast"], "temp": 125.0},
+}
+SETTINGS = {**CORNERS, **DRIFT_CORNERS}
+
+# Cold and hot end of each process for the drift at held codes
+HELD = {"tt": ("tt_cold", "tt_hot"), "slow": ("slow_cold", "slow"), "fast": ("fast", "fast_hot")}
+
 REST = 0.6
 BIAS_CURRENT = 50e-6
 F_CENTRE = 4.8e9
@@ -29,6 +42,20 @@ COVER_LOW, COVER_HIGH = 4.68e9, 4.92e9
 OVERLAP = 5e6
 VINT = np.round(np.arange(0.3, 0.9001, 0.05), 3)
 FINE_STEP = 0.01
+
+# Gain measurement of the calibration: ptrim 3 (3 x 7 uA) across the 4 kohm filter resistor moves vfine by
+# +-84 mV, the monitor counts 4096 at 4.8 GHz, and the controller sets k = round(GAIN_TARGET / delta N)
+CAL_STEP = 3 * 7e-6 * 4e3
+COUNTS_PER_HZ = 4096 / 4.8e9
+GAIN_TARGET = 1780
+
+# The controller's cold start chose k = 21, 19 and 21 at tt, slow and fast on the sizes of GA seed 7, where
+# the model's k is 18.0, 16.8 and 19.1, so the model's code is scaled by their mean ratio
+TRIM_SCALE = 1.13
+
+# vint window of the comparators, inside which vint must hold lock at held codes
+WINDOW = (0.35, 0.85)
+
 MIM_AREA_C = 1.5e-15      # F/um^2 at cap_typ
 MIM_PERIMETER_C = 40e-18  # F/um
 RPPD_HEAD = 35e-6         # ohm m, each contact head of rppd
@@ -95,7 +122,7 @@ class Design:
 def load_fits(folder: Path = FIT_FOLDER) -> dict:
     """The committed device fits of every corner, checked."""
     fits = {}
-    for corner in CORNERS:
+    for corner in SETTINGS:
         path = Path(folder) / f"sg13_lv_{corner}.json"
         if not path.exists():
             raise FileNotFoundError(f"missing device fit {path}; run {FIT_COMMAND}")
@@ -103,7 +130,8 @@ def load_fits(folder: Path = FIT_FOLDER) -> dict:
             data = json.loads(path.read_text(), parse_constant=_reject_constant)
         except json.JSONDecodeError as error:
             raise ValueError(f"device fit {path} is not valid JSON: {error}") from error
-        if data.get("generated_by") != FIT_COMMAND or data.get("corner") != corner:
+        if (data.get("generated_by") != FIT_COMMAND or data.get("corner") != corner
+                or data.get("temperature") != SETTINGS[corner]["temp"]):
             raise ValueError(f"device fit {path} has a wrong header")
         for kind in ("nmos", "pmos"):
             if not data.get(kind):
@@ -147,7 +175,7 @@ def rppd_resistance(width: float, length: float, sheet: float) -> float:
 
 # Tail current through the mirror at the VDS the core leaves it
 def operating_point(design: Design, fits_corner: dict, corner: str) -> dict:
-    setting = CORNERS[corner]
+    setting = SETTINGS[corner]
     temp, vdd = setting["temp"], setting["vdd"]
     nmos = ekv.Device(entry_for(fits_corner, "nmos", design.vco_ln), design.vco_wn, design.vco_ln, temp)
     pmos = ekv.Device(entry_for(fits_corner, "pmos", design.vco_lp), design.vco_wp, design.vco_lp, temp)
@@ -236,7 +264,7 @@ class Tank:
     """Admittances of one corner's tank, vectorised over band code and control voltages."""
 
     def __init__(self, design: Design, fits_corner: dict, corner: str, point: dict):
-        setting = CORNERS[corner]
+        setting = SETTINGS[corner]
         self.design = design
         self.setting = setting
         self.fits = fits_corner
@@ -271,12 +299,16 @@ class Tank:
                                 for i in range(4)])
         self.bank_ron = np.array([switch.on_resistance(setting["vdd"]) / 2 ** i for i in range(4)])
         self.bank_coff = np.array([2 ** i * design.vco_wsw * switch_entry["cdd_per_m_off"] for i in range(4)])
+        self._fixed = {}
 
     def fixed_capacitance(self, amplitude: float) -> float:
-        d = self.design
-        return (pair_capacitance(self.nmos, d.vco_wn, d.vco_ngn, self.rest, amplitude)
-                + pair_capacitance(self.pmos, d.vco_wp, d.vco_ngp, self.rest, amplitude, self.top)
-                + LOAD_PER_SIDE)
+        if amplitude not in self._fixed:
+            d = self.design
+            self._fixed[amplitude] = (pair_capacitance(self.nmos, d.vco_wn, d.vco_ngn, self.rest, amplitude)
+                                      + pair_capacitance(self.pmos, d.vco_wp, d.vco_ngp, self.rest, amplitude,
+                                                         self.top)
+                                      + LOAD_PER_SIDE)
+        return self._fixed[amplitude]
 
     def varactor_state(self, params, width, coupling, control, amplitude):
         """Large-signal capacitance and loss of one varactor, computed once for each control voltage."""
@@ -384,16 +416,30 @@ def bias_resistor_noise(gain, resistance, capacitance, offset, temperature_c) ->
     return gain ** 2 * kt * resistance * lowpass / offset ** 2
 
 
-def corner_figures(design: Design, fits_corner: dict, corner: str) -> dict:
-    point = operating_point(design, fits_corner, corner)
-    tank = Tank(design, fits_corner, corner, point)
-    bands = np.arange(16)
-
-    # Settle the swing at the rest point of the middle band
+def settled_amplitude(tank: Tank, point: dict) -> float:
+    """Swing at the rest point of the middle band."""
     amplitude = 0.5
     for _ in range(3):
         _, rp, _ = tank.resonance(8, REST, REST, amplitude)
         amplitude = min(amplitude_of(point["tail_current"], float(rp)), 2 * point["vgs_n"])
+    return amplitude
+
+
+def window_curves(design: Design, fits_corner: dict, corner: str) -> dict:
+    """Every band's frequency at the lower window edge, vmid and the upper window edge of vint."""
+    point = operating_point(design, fits_corner, corner)
+    tank = Tank(design, fits_corner, corner, point)
+    amplitude = settled_amplitude(tank, point)
+    grid_band, grid_vint = np.meshgrid(np.arange(16), [WINDOW[0], REST, WINDOW[1]], indexing="ij")
+    freq, _, _ = tank.resonance(grid_band, grid_vint, REST, amplitude)
+    return {"window_freq": freq.tolist(), "tail_current": point["tail_current"], "amplitude": amplitude}
+
+
+def corner_figures(design: Design, fits_corner: dict, corner: str) -> dict:
+    point = operating_point(design, fits_corner, corner)
+    tank = Tank(design, fits_corner, corner, point)
+    bands = np.arange(16)
+    amplitude = settled_amplitude(tank, point)
 
     # Tuning curves of every band over vint
     grid_band, grid_vint = np.meshgrid(bands, VINT, indexing="ij")
@@ -406,6 +452,11 @@ def corner_figures(design: Design, fits_corner: dict, corner: str) -> dict:
     f_up, _, _ = tank.resonance(centre, REST, REST + FINE_STEP, amplitude)
     f_down, _, _ = tank.resonance(centre, REST, REST - FINE_STEP, amplitude)
     kp = float(f_up - f_down) / (2 * FINE_STEP)
+    f_up, _, _ = tank.resonance(centre, REST, REST + CAL_STEP, amplitude)
+    f_down, _, _ = tank.resonance(centre, REST, REST - CAL_STEP, amplitude)
+    delta_n = float(f_up - f_down) * COUNTS_PER_HZ
+    # A count under one stands for a gain the calibration cannot measure
+    trim = TRIM_SCALE * GAIN_TARGET / max(delta_n, 1.0)
     ki_curve = np.gradient(freq[centre], VINT)
     ki_peak = float(np.max(ki_curve))
     ki_mean = float(freq[centre, -1] - freq[centre, 0]) / float(VINT[-1] - VINT[0])
@@ -432,13 +483,18 @@ def corner_figures(design: Design, fits_corner: dict, corner: str) -> dict:
     upper_half = freq[:, -1] - freq[:, rest_index]
     reach = float(min(np.min(lower_half[near]), np.min(upper_half[near]))) if near.any() else 0.0
 
+    temperature = SETTINGS[corner]["temp"]
     pn_tank = phase_noise_dbc(at_rest[centre], 1e6, float(rp[centre, rest_index]), tank.inductance, amplitude,
-                              point["gm_n"] + point["gm_p"], CORNERS[corner]["temp"])
+                              point["gm_n"] + point["gm_p"], temperature)
     fine_c = tank.cc_fine + design.vco_wvf * float(varactor.capacitance_per_width(tank.vvar - REST, REST, tank.fine))
     main_c = tank.cc_main + design.vco_wvm * float(varactor.capacitance_per_width(tank.vvar - REST, REST, tank.main))
     ki_rest = float(ki_curve[rest_index])
-    bias_noise = (bias_resistor_noise(kp, tank.rvar, fine_c, 1e6, CORNERS[corner]["temp"])
-                  + bias_resistor_noise(ki_rest, tank.rvar, main_c, 1e6, CORNERS[corner]["temp"]))
+    bias_noise = (bias_resistor_noise(kp, tank.rvar, fine_c, 1e6, temperature)
+                  + bias_resistor_noise(ki_rest, tank.rvar, main_c, 1e6, temperature))
+
+    # Fine varactors of both sides as the filter sees them on vfine
+    vfine_c = 2 * design.vco_wvf * float(varactor.capacitance_per_width(tank.vvar - REST, REST, tank.fine))
+    window = [int(np.argmin(abs(VINT - v))) for v in (WINDOW[0], REST, WINDOW[1])]
     pn = 10 * math.log10(10 ** (pn_tank / 10) + bias_noise)
     return {
         **point,
@@ -453,6 +509,10 @@ def corner_figures(design: Design, fits_corner: dict, corner: str) -> dict:
         "band_high": high.tolist(),
         "centre_band": centre,
         "kp": kp,
+        "delta_n": delta_n,
+        "trim": trim,
+        "vfine_capacitance": vfine_c,
+        "window_freq": freq[:, window].tolist(),
         "ki_peak": ki_peak,
         "ki_mean": ki_mean,
         "worst_overlap": worst_overlap,
@@ -472,20 +532,27 @@ LIMITS = {
     "gm_id_min": 10.0,
     "startup_min": 2.5,
     "startup_tank_min": 1.5,
-    "amplitude_max": 0.9,
+    # Swing at every corner: vcobuf switches on the 0.58 V (schematic, 0.53 V model) of the slow tank, and
+    # the core stays current-limited below 0.9 V
+    "amplitude_range": (0.5, 0.9),
     "band0_max": 4.47e9,
     "band15_min": 5.13e9,
-    "kp_range": (0.7e9, 1.3e9),
-    "ki_peak_range": (160e6, 260e6),
+    # Trim code k at every corner: rounding moves the bandwidth by at most 4 % above 12, and 28 leaves three
+    # codes under the clamp at 31
+    "trim_range": (12.0, 28.0),
+    # The loop zero at most 40 % above its aim of 200 MHz/V, which holds 60 degrees with the pole 25 % low
+    "ki_peak_max": 280e6,
     "ki_mean_min": 150e6,
     "reach_fraction": 0.75,
-    "tail_range": (2.0e-3, 3.0e-3),
+    "held_margin_min": 0.0,
     "phase_noise_max": -115.0,
 }
 
 
 def corner_violations(corner: str, fig: dict) -> dict:
     """Normalised shortfall of each constraint that holds at every corner, zero when met."""
+    low, high = LIMITS["amplitude_range"]
+    trim_low, trim_high = LIMITS["trim_range"]
     return {
         f"{corner}_vds_tail": max(0.0, LIMITS["vds_tail_min"] - fig["vds_tail"]) / 0.15,
         f"{corner}_gm_id": max(0.0, LIMITS["gm_id_min"] - min(fig["gm_id_n"], fig["gm_id_p"])) / 10,
@@ -493,31 +560,50 @@ def corner_violations(corner: str, fig: dict) -> dict:
         f"{corner}_startup_tank": max(0.0, LIMITS["startup_tank_min"] - fig["startup_tank"]) / 1.5,
         f"{corner}_cover": max(0.0, -fig["cover_margin"]) / 50e6,
         f"{corner}_overlap": max(0.0, OVERLAP - fig["worst_overlap"]) / 50e6,
+        f"{corner}_swing": (max(0.0, low - fig["amplitude"]) + max(0.0, fig["amplitude"] - high)) / 0.9,
+        f"{corner}_trim": (max(0.0, trim_low - fig["trim"]) + max(0.0, fig["trim"] - trim_high)) / 10,
+        f"{corner}_ki_peak": max(0.0, fig["ki_peak"] - LIMITS["ki_peak_max"]) / 200e6,
     }
 
 
 def typical_violations(tt: dict) -> dict:
     """Shortfall of the constraints that hold at typical."""
     out = {}
-    out["tt_swing"] = max(0.0, tt["amplitude"] - LIMITS["amplitude_max"]) / 0.9
     out["tt_phase_noise"] = max(0.0, tt["phase_noise"] - LIMITS["phase_noise_max"]) / 10
     out["tt_band0"] = max(0.0, tt["band_freq"][0] - LIMITS["band0_max"]) / 100e6
     out["tt_band15"] = max(0.0, LIMITS["band15_min"] - tt["band_freq"][15]) / 100e6
-    low, high = LIMITS["kp_range"]
-    out["tt_kp"] = (max(0.0, low - tt["kp"]) + max(0.0, tt["kp"] - high)) / 1e9
-    low, high = LIMITS["ki_peak_range"]
-    out["tt_ki_peak"] = (max(0.0, low - tt["ki_peak"]) + max(0.0, tt["ki_peak"] - high)) / 200e6
     out["tt_ki_mean"] = max(0.0, LIMITS["ki_mean_min"] - tt["ki_mean"]) / 150e6
-    low, high = LIMITS["tail_range"]
-    current = tt["tail_current"]
-    out["tt_tail"] = (max(0.0, low - current) + max(0.0, current - high)) / 2.5e-3
     return out
+
+
+def held_codes(cold: dict, hot: dict) -> dict:
+    """Drift at held codes from one end of the temperature range to the other.
+
+    The calibration at either end picks the band nearest 4.8 GHz at vmid, so the target lies within half a
+    band step of that band's frequency at vmid. Every target in that span must be reachable inside vint's
+    window at both ends of the range with the band held. The margin is the least frequency left between the
+    span and the band's reach at the window edges.
+    """
+    margin = float("inf")
+    for calibrated, other in ((cold, hot), (hot, cold)):
+        at_cal = np.asarray(calibrated["window_freq"])
+        band = int(np.argmin(abs(at_cal[:, 1] - F_CENTRE)))
+        steps = np.diff(at_cal[:, 1])
+        step = max(steps[max(band - 1, 0)], steps[min(band, len(steps) - 1)])
+        low, high = at_cal[band, 1] - step / 2, at_cal[band, 1] + step / 2
+        for curves in (at_cal, np.asarray(other["window_freq"])):
+            margin = min(margin, curves[band, 2] - high, low - curves[band, 0])
+        if calibrated is cold:
+            held_band = band
+            drift = np.asarray(hot["window_freq"])[band, 1] - at_cal[band, 1]
+    return {"held_band": held_band, "held_drift": float(drift), "held_margin": float(margin)}
 
 
 def violations(figures: dict) -> dict:
     out = {}
     for corner, fig in figures.items():
         out.update(corner_violations(corner, fig))
+        out[f"{corner}_held"] = max(0.0, LIMITS["held_margin_min"] - fig["held_margin"]) / 50e6
     out.update(typical_violations(figures["tt"]))
     slow = figures["slow"]
     out["slow_reach"] = max(0.0, LIMITS["reach_fraction"] * slow["largest_step"] - slow["reach"]) / 50e6
@@ -547,6 +633,13 @@ def evaluate(design: Design, fits: dict, screen: float | None = None) -> dict:
                     "objectives": objectives_of(figures), "spread": float("inf"), "screened": True}
     for corner in ("slow", "fast"):
         figures[corner] = corner_figures(design, fits[corner], corner)
+
+    # Drift at held codes at each process, reusing the sign-off corner at its own end of the range
+    curves = {**figures, **{name: window_curves(design, fits[name], name) for name in DRIFT_CORNERS}}
+    for corner, (cold, hot) in HELD.items():
+        figures[corner].update(held_codes(curves[cold], curves[hot]))
+        figures[corner]["held_ends"] = {end: {"tail_current": curves[end]["tail_current"],
+                                              "amplitude": curves[end]["amplitude"]} for end in (cold, hot)}
     shortfall = violations(figures)
     return {"figures": figures, "violations": shortfall, "violation": float(sum(shortfall.values())),
             "objectives": objectives_of(figures), "spread": gain_spread(figures), "screened": False}

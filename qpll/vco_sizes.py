@@ -14,7 +14,13 @@ from qpll.vco_design import CORNERS, Design, evaluate, load_fits
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m qpll.vco_sizes"
 SEED = 7
-SETTINGS = ga.Settings(population=80, generations=60, crossover=0.9, seed=SEED)
+POPULATION = 80
+GENERATIONS = 100
+SETTINGS = ga.Settings(population=POPULATION, generations=GENERATIONS, crossover=0.9, seed=SEED)
+
+# Local search: the neighbours of this many designs a pass, until they stop changing
+LOCAL_SEEDS = 12
+PASSES = 30
 
 # Objectives are phase noise (dBc/Hz), power (mW) and coverage margin (MHz, negated).
 # A design within these of the front in every objective counts as near-optimal.
@@ -35,7 +41,7 @@ SPACE = {
     "p_fingers": list(range(4, 129, 4)),
     "p_length": [0.18 * UM, 0.25 * UM, 0.35 * UM, 0.5 * UM],
     "tail_finger": [2 * UM, 3 * UM, 4 * UM, 5 * UM],
-    "tail_ratio": list(range(40, 65, 2)),
+    "tail_ratio": list(range(32, 81, 2)),
     "tail_length": [0.25 * UM, 0.35 * UM, 0.5 * UM, 1.0 * UM],
     "varactor_length": [0.13 * UM, 0.25 * UM, 0.5 * UM, 1.0 * UM],
     "main_fingers": list(range(4, 129, 4)),
@@ -90,7 +96,7 @@ def score(genes: tuple, fits: dict):
     return result["objectives"], result["violation"], {"spread": spread, "shortfall": shortfall}
 
 
-def search(fits: dict, settings: ga.Settings = SETTINGS, verbose: bool = True):
+def search(fits: dict, settings: ga.Settings = SETTINGS, verbose: bool = True, tag: str = "vco_sizes"):
     start = time.time()
 
     def progress(generation, population):
@@ -98,7 +104,7 @@ def search(fits: dict, settings: ga.Settings = SETTINGS, verbose: bool = True):
             return
         feasible = [x for x in population if x.violation <= 0]
         best = min(x.violation for x in population)
-        line = f"vco_sizes: generation {generation + 1}/{settings.generations} feasible {len(feasible)}"
+        line = f"{tag}: generation {generation + 1}/{settings.generations} feasible {len(feasible)}"
         if feasible:
             line += f" best phase noise {min(x.objectives[0] for x in feasible):.1f} dBc/Hz"
         else:
@@ -108,7 +114,7 @@ def search(fits: dict, settings: ga.Settings = SETTINGS, verbose: bool = True):
     return ga.run(SIZES, lambda genes: score(genes, fits), settings, progress)
 
 
-def refine(archive: list[ga.Individual], fits: dict, passes: int = 8, seeds: int = 12) -> list[ga.Individual]:
+def refine(archive: list[ga.Individual], fits: dict, passes: int = PASSES, seeds: int = LOCAL_SEEDS) -> list[ga.Individual]:
     """Local search after the GA: evaluate the one- and two-step neighbours of the designs nearest to
     feasible (or, once some are feasible, of the near-optimal ones with the steadiest gains) until the
     seeds stop changing. This fills out the extended front around the GA's result."""
@@ -198,38 +204,66 @@ def sizes_text(design: Design, figures: dict) -> str:
 
 def summary(individual: ga.Individual, fits: dict) -> dict:
     result = evaluate(design_of(individual.genes), fits)
+    figures = result["figures"]
     row = {"genes": list(individual.genes), "phase_noise_dbc": result["objectives"][0],
            "power_mw": result["objectives"][1], "cover_margin_mhz": -result["objectives"][2],
            "spread": result["spread"], "violation": result["violation"],
            "misses": sorted(name for name, value in result["violations"].items() if value > 0)}
     for corner in CORNERS:
-        fig = result["figures"][corner]
+        fig = figures[corner]
         row[f"kp_{corner}_ghz_per_v"] = fig["kp"] / 1e9
+        row[f"trim_{corner}"] = fig["trim"]
         row[f"ki_mean_{corner}_mhz_per_v"] = fig["ki_mean"] / 1e6
         row[f"ki_peak_{corner}_mhz_per_v"] = fig["ki_peak"] / 1e6
+        row[f"held_margin_{corner}_mhz"] = fig["held_margin"] / 1e6
+        row[f"swing_{corner}_v"] = fig["amplitude"]
     return row
 
 
+def value_text(name: str, index: int) -> str:
+    value = SPACE[name][index]
+    return f"{value * 1e6:g}" if isinstance(value, float) else str(value)
+
+
 def difference(genes: list, reference: list) -> str:
-    changed = [f"{name} {SPACE[name][b] * (1e6 if isinstance(SPACE[name][b], float) else 1):g}"
-               for name, a, b in zip(GENES, reference, genes) if a != b]
+    changed = [f"{name} {value_text(name, b)}" for name, a, b in zip(GENES, reference, genes) if a != b]
     return ", ".join(changed) if changed else "chosen"
 
 
-def neighbour_table(rows: list[dict]) -> str:
-    """Markdown table of the chosen design and its neighbours."""
-    chosen = next(r for r in rows if r["chosen"])
-    picked = [chosen] + [r for r in rows if not r["chosen"]]
-    lines = ["| Design | Front | PN (dBc/Hz) | Power (mW) | Margin (MHz) | Kp tt/slow/fast (GHz/V) "
-             "| Ki mean tt/slow/fast (MHz/V) | Spread | Misses |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for row in picked:
+def design_table(rows: list[dict], reference: list) -> str:
+    """Markdown table of designs, each named by the genes in which it differs from the reference."""
+    lines = ["| Design | PN (dBc/Hz) | Power (mW) | Margin (MHz) | Kp tt/slow/fast (GHz/V) | k tt/slow/fast "
+             "| Ki mean tt/slow/fast (MHz/V) | Ki peak, most (MHz/V) | Held margin, least (MHz) | Spread | Misses |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
         kp = "/".join(f"{row[f'kp_{c}_ghz_per_v']:.3f}" for c in CORNERS)
+        trim = "/".join(f"{row[f'trim_{c}']:.1f}" for c in CORNERS)
         ki = "/".join(f"{row[f'ki_mean_{c}_mhz_per_v']:.0f}" for c in CORNERS)
-        lines.append(f"| {difference(row['genes'], chosen['genes'])} | {'yes' if row['front'] else 'no'} "
-                     f"| {row['phase_noise_dbc']:.2f} | {row['power_mw']:.3f} | {row['cover_margin_mhz']:.0f} "
-                     f"| {kp} | {ki} | {row['spread']:.3f} | {', '.join(row['misses']) or 'nothing'} |")
+        peak = max(row[f"ki_peak_{c}_mhz_per_v"] for c in CORNERS)
+        held = min(row[f"held_margin_{c}_mhz"] for c in CORNERS)
+        lines.append(f"| {difference(row['genes'], reference)} | {row['phase_noise_dbc']:.2f} | {row['power_mw']:.3f} "
+                     f"| {row['cover_margin_mhz']:.0f} | {kp} | {trim} | {ki} | {peak:.0f} | {held:.1f} "
+                     f"| {row['spread']:.4f} | {', '.join(row['misses']) or 'nothing'} |")
     return "\n".join(lines) + "\n"
+
+
+def size(fits: dict, seed: int = SEED, verbose: bool = True, tag: str = "vco_sizes") -> dict:
+    """The GA from one seed, the local search and the choice, with their counts and times."""
+    start = time.time()
+    settings = ga.Settings(population=POPULATION, generations=GENERATIONS, crossover=0.9, seed=seed)
+    _, archive = search(fits, settings, verbose, tag)
+    searched = time.time() - start
+    found = sum(x.violation <= 0 for x in archive)
+    if verbose:
+        print(f"{tag}: GA done, {len(archive)} designs, {found} feasible ({searched:.0f} s)", flush=True)
+    archive = refine(archive, fits)
+    outcome = {"seed": seed, "archive": archive, "ga_feasible": found, "ga_seconds": searched}
+    try:
+        outcome["feasible"], outcome["front"], outcome["extended"], outcome["chosen"] = choose(archive)
+    except RuntimeError as error:
+        outcome["error"] = str(error)
+    outcome["seconds"] = time.time() - start
+    return outcome
 
 
 def plot(path: Path, points: np.ndarray, front: np.ndarray, extended: np.ndarray, chosen: int,
@@ -262,13 +296,14 @@ def main(argv=None) -> int:
 
     # Load the fits and run the search
     fits = load_fits(args.fits) if args.fits else load_fits()
-    print(f"vco_sizes: GA seed {SEED}, {SETTINGS.population} x {SETTINGS.generations}", flush=True)
-    _, archive = search(fits)
-    archive = refine(archive, fits)
-    print(f"vco_sizes: local search done, {len(archive)} designs", flush=True)
-    feasible, front, extended, chosen = choose(archive)
-    print(f"vco_sizes: {len(archive)} designs, {len(feasible)} feasible, front {int(front.sum())}, "
-          f"near-optimal {int(extended.sum())}", flush=True)
+    print(f"vco_sizes: GA seed {SEED}, {POPULATION} x {GENERATIONS}", flush=True)
+    outcome = size(fits)
+    if "error" in outcome:
+        raise RuntimeError(outcome["error"])
+    archive, feasible = outcome["archive"], outcome["feasible"]
+    front, extended, chosen = outcome["front"], outcome["extended"], outcome["chosen"]
+    print(f"vco_sizes: local search done, {len(archive)} designs, {len(feasible)} feasible, front "
+          f"{int(front.sum())}, near-optimal {int(extended.sum())} ({outcome['seconds']:.0f} s)", flush=True)
 
     # Write the sizes file
     best = feasible[chosen]
@@ -277,23 +312,31 @@ def main(argv=None) -> int:
     (args.out / "spice").mkdir(parents=True, exist_ok=True)
     (args.out / "spice" / "qpll_vco_sizes.spice").write_text(sizes_text(design, result["figures"]))
 
-    # Write the front and the neighbours of the chosen design
-    points = np.array([x.objectives for x in feasible])
-    rows = [dict(summary(feasible[i], fits), front=bool(front[i]), chosen=bool(i == chosen))
-            for i in np.flatnonzero(extended)]
-    rows.sort(key=lambda r: r["spread"])
+    # Tabulate the ten near-optimal designs with the steadiest gains
+    near = sorted((feasible[i] for i in np.flatnonzero(extended)), key=lambda x: (x.extra["spread"], x.genes))
+    rows = [summary(x, fits) for x in near[:10]]
+    table = (f"{len(near)} near-optimal designs of {len(feasible)} feasible, {len(archive)} evaluated "
+             f"(model, {COMMAND}, GA seed {SEED}); the ten with the least spread:\n\n"
+             + design_table(rows, list(best.genes)))
 
-    # Tabulate the chosen design beside its near-optimal designs and its closest one-step neighbours
-    steps = [x for x in archive
-             if sum(a != b for a, b in zip(x.genes, best.genes)) == 1 and x.violation > 0]
+    # Tabulate the closest one-step neighbours that miss a constraint
+    steps = [x for x in archive if sum(a != b for a, b in zip(x.genes, best.genes)) == 1 and x.violation > 0]
     steps.sort(key=lambda x: (x.violation, x.genes))
-    table_rows = rows + [dict(summary(x, fits), front=False, chosen=False) for x in steps[:max(0, 8 - len(rows))]]
-    report = {"generated_by": COMMAND, "seed": SEED, "epsilon": EPSILON,
-              "design": design.as_dict(), "figures": result["figures"], "near_optimal": rows}
-    (args.out / "build" / "vco_sizes").mkdir(parents=True, exist_ok=True)
-    (args.out / "build" / "vco_sizes" / "front.json").write_text(json.dumps(report, indent=1) + "\n")
-    (args.out / "build" / "vco_sizes" / "neighbours.md").write_text(neighbour_table(table_rows))
+    neighbours = design_table([rows[0]] + [summary(x, fits) for x in steps[:8]], list(best.genes))
+
+    report = {"generated_by": COMMAND, "seed": SEED, "epsilon": EPSILON, "design": design.as_dict(),
+              "chosen_genes": list(best.genes), "figures": result["figures"],
+              "near_optimal": [{"genes": list(x.genes), "objectives": list(map(float, x.objectives)),
+                                "spread": x.extra["spread"]} for x in near],
+              "evaluated": len(archive), "feasible": len(feasible), "ga_feasible": outcome["ga_feasible"],
+              "seconds": outcome["seconds"]}
+    folder = args.out / "build" / "vco_sizes"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "front.json").write_text(json.dumps(report, indent=1) + "\n")
+    (folder / "near_optimal.md").write_text(table)
+    (folder / "neighbours.md").write_text(neighbours)
     (args.out / "doc").mkdir(parents=True, exist_ok=True)
+    points = np.array([x.objectives for x in feasible])
     close = np.array([x.objectives for x in archive if 0 < x.violation < CLOSE]).reshape(-1, 3)
     plot(args.out / "doc" / "vco_pareto.png", points, front, extended, chosen, close)
 
@@ -301,10 +344,11 @@ def main(argv=None) -> int:
     for corner in CORNERS:
         fig = result["figures"][corner]
         print(f"vco_sizes: {corner} model: f band0 {fig['band_freq'][0] / 1e9:.3f} GHz, band15 "
-              f"{fig['band_freq'][15] / 1e9:.3f} GHz, Kp {fig['kp'] / 1e9:.3f} GHz/V, Ki peak "
+              f"{fig['band_freq'][15] / 1e9:.3f} GHz, Kp {fig['kp'] / 1e9:.3f} GHz/V, k {fig['trim']:.1f}, Ki peak "
               f"{fig['ki_peak'] / 1e6:.0f} MHz/V, Ki mean {fig['ki_mean'] / 1e6:.0f} MHz/V, tail "
               f"{fig['tail_current'] * 1e3:.2f} mA, swing {fig['amplitude']:.2f} V, start-up "
-              f"{fig['startup_ratio']:.2f}, phase noise {fig['phase_noise']:.1f} dBc/Hz", flush=True)
+              f"{fig['startup_ratio']:.2f}, phase noise {fig['phase_noise']:.1f} dBc/Hz, held drift "
+              f"{fig['held_drift'] / 1e6:.1f} MHz, held margin {fig['held_margin'] / 1e6:.1f} MHz", flush=True)
     print(f"vco_sizes: wrote spice/qpll_vco_sizes.spice under {args.out}", flush=True)
     return 0
 

@@ -51,7 +51,7 @@ def test_missing_fit_file_raises(tmp_path):
 
 
 def test_nan_in_fit_file_raises(tmp_path):
-    for corner in vco_design.CORNERS:
+    for corner in vco_design.SETTINGS:
         shutil.copy(vco_design.FIT_FOLDER / f"sg13_lv_{corner}.json", tmp_path)
     path = tmp_path / "sg13_lv_slow.json"
     data = json.loads(path.read_text())
@@ -62,7 +62,7 @@ def test_nan_in_fit_file_raises(tmp_path):
 
 
 def test_garbled_fit_file_raises(tmp_path):
-    for corner in vco_design.CORNERS:
+    for corner in vco_design.SETTINGS:
         shutil.copy(vco_design.FIT_FOLDER / f"sg13_lv_{corner}.json", tmp_path)
     (tmp_path / "sg13_lv_fast.json").write_text('{"generated_by": "python3 -m qpll.sweeps", "corner": ')
     with pytest.raises(ValueError):
@@ -91,3 +91,42 @@ def test_frequency_rises_with_band_and_controls():
     assert freq[1] > freq[0]
     assert freq[3] > freq[2]
     assert freq[4] > tank.resonance(8, 0.6, 0.6, 0.5)[0]
+
+
+def test_fit_at_wrong_temperature_raises(tmp_path):
+    for corner in vco_design.SETTINGS:
+        shutil.copy(vco_design.FIT_FOLDER / f"sg13_lv_{corner}.json", tmp_path)
+    shutil.copy(vco_design.FIT_FOLDER / "sg13_lv_tt.json", tmp_path / "sg13_lv_tt_hot.json")
+    with pytest.raises(ValueError):
+        vco_design.load_fits(tmp_path)
+
+
+def bands(offset_mhz: float, gain_mhz_per_v: float) -> dict:
+    # 16 bands 50 MHz apart, band 8 at 4.8 GHz at vmid, linear in vint
+    centre = 4.8e9 + offset_mhz * 1e6 + 50e6 * (np.arange(16) - 8)
+    swing = gain_mhz_per_v * 1e6 * 0.25
+    return {"window_freq": np.stack([centre - swing, centre, centre + swing], axis=1).tolist()}
+
+
+def test_held_codes_margin_known_answer():
+    print("drift at held codes on linear bands")
+    # 40 MHz of reach each way less half a 50 MHz step leaves 15 MHz, of which a 10 MHz drift takes 10
+    held = vco_design.held_codes(bands(0.0, 160.0), bands(-10.0, 160.0))
+    assert held["held_band"] == 8
+    assert held["held_drift"] == pytest.approx(-10e6)
+    assert held["held_margin"] == pytest.approx(5e6)
+    # A drift larger than the reach fails whichever end the calibration was at
+    assert vco_design.held_codes(bands(0.0, 160.0), bands(20.0, 160.0))["held_margin"] == pytest.approx(-5e6)
+
+
+def test_trim_and_ki_constraints_bite():
+    fits = vco_design.load_fits()
+    genes = tuple(size // 2 for size in vco_sizes.SIZES)
+    result = vco_design.evaluate(vco_sizes.design_of(genes), fits)
+    for corner in vco_design.CORNERS:
+        fig = result["figures"][corner]
+        low, high = vco_design.LIMITS["trim_range"]
+        assert (low <= fig["trim"] <= high) == (result["violations"][f"{corner}_trim"] == 0)
+        over = fig["ki_peak"] > vco_design.LIMITS["ki_peak_max"]
+        assert over == (result["violations"][f"{corner}_ki_peak"] > 0)
+        assert (result["violations"][f"{corner}_held"] > 0) == (fig["held_margin"] < 0)
