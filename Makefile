@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test lock lock-full model fits logic sweeps vco-sizes crossings layout layout-plot signoff clean
+.PHONY: all venv netlists test lock lock-full model fits logic sweeps vco-sizes vco-seeds crossings layout layout-plot signoff clean
 
 all: netlists
 
@@ -72,6 +72,10 @@ sweeps: venv
 # GA sizing of the oscillator, written to spice/qpll_vco_sizes.spice
 vco-sizes: venv
 	$(PYTHON) -m qpll.vco_sizes
+
+# The same sizing from three other seeds, recorded in doc/vco_seeds.md (four runs, about 4 minutes each)
+vco-seeds: venv
+	$(PYTHON) -m qpll.vco_seeds --jobs $(or $(JOBS),1)
 
 # Block benches at the crossings of the corner ranges, written to doc/crossings.md
 crossings: netlists venv
