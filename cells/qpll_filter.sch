@@ -24,13 +24,13 @@ C {devices/lab_pin.sym} 100 130 2 0 {name=l2 sig_type=std_logic lab=vrest}
 T {4.0 kohm at 260 ohm/sq, 2u wide for matching and noise} 140 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 100 0 0 {name=CP
 model=cap_cmim
-w=34u
-l=34u
+w=36u
+l=36.5u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 2 0 {name=l3 sig_type=std_logic lab=vfine}
 C {devices/lab_pin.sym} 420 130 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {1.73 pF, so that with the fine varactor's 1.56 pF (charge step while oscillating, filter bench, tt, schematic) vfine carries 3.3 pF at vrest; the varactor shows 1.92 pF in the same bench's small-signal AC run} 460 140 0 0 0.2 0.2 {}
+T {1.97 pF, so that with the fine varactor's 1.32 pF (charge step while oscillating, filter bench, tt, schematic) vfine carries 3.3 pF at vrest; the varactor shows 1.49 pF in the same bench's small-signal AC run} 460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 740 100 0 0 {name=CINT0
 model=cap_cmim
 w=51.6u

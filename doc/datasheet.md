@@ -19,7 +19,7 @@ below gives. No netlist of the project joins the two parts yet.
  ref_in -> refbuf -> ref_clk -----------------------------------------> qpll_ctrl (150 MHz logic)
                         |                                                  band, ptrim, presets, monitor,
                         v                                                  register port, locked, cal_error
- fb_clk ----------->  pfd --up/dn--> cp_prop --vfine--+ R 4k to vrest (buffered), Cp 1.73p
+ fb_clk ----------->  pfd --up/dn--> cp_prop --vfine--+ R 4k to vrest (buffered), Cp 1.97p
     ^                     \--up/dn--> cp_int  --vint---+ C 20p, window comparator vwin
     |                                                  v
     |                         coil (double pi) == vco (4-bit bank, AC-coupled varactors, PMOS tail)

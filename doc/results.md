@@ -141,7 +141,7 @@ that drives it through a real source impedance with real edges and loads it with
 | qpll_cp_prop | proportional pump | cascoded current steering, 31 binary units of 7 µA, forced up and down for calibration |
 | qpll_cp_int | integral pump | cascoded current steering, 100 µA, transmission gate to vmid while preset |
 | qpll_vwin | vint window comparator | two comparators at 0.35 and 0.85 V with about 8 mV of hysteresis |
-| qpll_filter | loop filter | 4 kΩ rppd to vrest, 1.73 pF MIM (3.29 pF with the fine varactor at tt) and 20 pF MIM |
+| qpll_filter | loop filter | 4 kΩ rppd to vrest, 1.97 pF MIM (3.3 pF with the fine varactor at tt) and 20 pF MIM |
 | qpll_vco | LC oscillator without its coil | NMOS and PMOS cross pairs, PMOS tail (its mirror diode is in qpll_bias), AC-coupled main and fine varactors, 4-bit MIM bank; sizes from the GA |
 | qpll_vcobuf | tank isolation | CML buffer |
 | qpll_qdiv | quadrature divide-by-two | two symmetric CML latches in a ring |
