@@ -12,7 +12,7 @@ device models fitted to ngspice sweeps.
  ref_in -> refbuf -> ref_clk -----------------------------------------> qpll_ctrl (SystemVerilog)
                         |
                         v
- fb_clk ----------->  pfd --up/dn--> cp_prop --vfine--+ R 4k to vrest (buffered), Cp 1.73p
+ fb_clk ----------->  pfd --up/dn--> cp_prop --vfine--+ R 4k to vrest (buffered), Cp 1.97p
     ^                     \--up/dn--> cp_int  --vint---+ C 20p, window comparator vwin
     |                                                  v
     |                         coil (double pi) == vco (4-bit bank, AC-coupled varactors, PMOS tail)
@@ -34,8 +34,8 @@ the whole IP started in lock (`doc/loop.md`). An edge-by-edge model fitted at ea
 bandwidth, jitter and lock time (`doc/model.md`), and the controller `qpll_ctrl` calibrates and watches the loop
 around that model (`doc/qpll_ctrl.md`). The quadrature divider is drawn and simulated extracted
 (`doc/qdiv_layout.md`). The controller checks the monitor's count in a self-test after each lock. The datasheet
-(`doc/datasheet.md`) gives the pins, registers, start-up and every row at every corner. The logic's
-place-and-route flow is not built yet.
+(`doc/datasheet.md`) gives the pins, registers, start-up and every row at every corner. The controller goes
+through the kit's stock OpenROAD flow at 150 MHz, routed and timed at the slow and fast corners (`doc/qpll_ctrl_flow.md`).
 
 ## Sign-off
 

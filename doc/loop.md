@@ -150,34 +150,33 @@ with a 100 ps reset delay. The pumps (100 µA each) drive the filter of the plan
 
 ## Results
 
-The figures below are from one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner with div16
-driving fb_clk through qpll_refbuf's driver on 50 fF (schematic; tt on commit 6672a41, slow and fast on commit 1966991). step_error_pct compares the model with the schematic settling run and
+The figures below are from one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner on commit
+81acf1e (schematic), with the oscillator of the reworked sizing (`doc/vco_sizing.md`) and the filter's shunt MIM
+grown to 1.97 pF to keep 3.3 pF on vfine. step_error_pct compares the model with the schematic settling run and
 ten_cycle_model_error_pct with the whole transistor deck.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, vint preset from the fit (V) | 6, 0.5671 | 5, 0.7065 | 8, 0.4291 |
-| Kp at vrest, Ki at the preset (MHz/V) | 694, 259 | 761, 204 | 692, 144 |
-| settling run: phase_error_ps, initial_error_ps | 2.86, 129.8 | 2.43, 129.8 | 8.67, 129.7 |
-| step_error_pct, model against the settling run | 1.53 | 3.68 | 3.96 |
-| oscillator in the whole IP against the fit at the preset (MHz) | +1.90 | +3.75 | -1.12 |
-| offset left after the start was corrected (MHz) | -0.06 | +0.29 | -0.18 |
-| lag run: errors from the second feedback edge on (ps) | 40.0 to 27.0 | 39.9 to 19.2 | 40.0 to 32.4 |
-| lead run: errors (ps) | -40.0 to -4.3 | -40.1 to -12.6 | -40.0 to -1.6 |
-| lock_count, lock_sign | 0, 0 | 0, 0 | 0, 1 |
-| charge at zero error, proportional and integral, pump fit (fC) | -1.07, -0.06 | -0.02, -0.25 | -1.32, +0.37 |
-| the same, ten-cycle runs (fC) | -0.83, -0.02 | +0.14, -0.04 | -0.90, +0.28 |
-| model against the lag and lead runs (%) | 27.1, 12.8 | 14.1, 3.3 | 41.2, 18.0 |
-| CPU time of the bench (s) | 3422 | 3505 | 3313 |
+| lock band, vint preset from the fit (V) | 6, 0.5332 | 5, 0.6558 | 7, 0.5641 |
+| Kp at vrest, Ki at the preset (MHz/V) | 590, 243 | 620, 220 | 605, 254 |
+| settling run: phase_error_ps, initial_error_ps | 6.06, 134.7 | 5.67, 134.7 | 5.30, 134.5 |
+| step_error_pct, model against the settling run | 3.54 | 1.52 | 6.23 |
+| oscillator in the whole IP against the fit at the preset (MHz) | +1.86 | +2.90 | +0.91 |
+| offset left after the start was corrected (MHz) | -0.03 | +0.11 | +0.91 |
+| lag run, lead run: first error (ps) | 40.0, -40.0 | 39.9, -40.1 | 40.0, -40.0 |
+| lock_count, lock_sign | 0, 0 | 0, 0 | 0, 0 |
+| charge at zero error, proportional and integral, pump fit (fC) | -1.07, +0.03 | -0.02, +0.22 | -1.33, -0.28 |
+| the same, ten-cycle runs (fC) | -0.88, +0.08 | +0.13, +0.33 | -0.76, -0.20 |
+| model against the lag and lead runs (%) | 5.6, 4.1 | 3.5, 12.1 | 17.0, 30.6 |
+| CPU time of the bench (s) | 2813 | 2720 | 2995 |
 
-The pump fit and the ten-cycle runs now agree on the charge at zero error within 0.45 fC at every corner, where
-the fit with identical sources on the detector's inputs missed by 1.5 to 2.6 fC. At fast the integral pump still
-crosses zero at about -2 ps in the whole IP (+0.37 fC at zero error in the fit), and in the last cycle of the
-leading run, at -1.6 ps, it puts +0.04 fC on vint, so lock_sign reads 1 there and the row stays in
-`signoff/pending`. In every run of the whole IP the error ends higher than the model's from the same first
-error, by 1 to 17 ps after ten cycles, so the lagging runs close slowly and the leading runs quickly; this is what
-brings the leading run at fast near zero. Its cause is not investigated. At slow the whole IP's operating point
-converged only with 1 GΩ shunts.
+lock_sign is 0 at every corner. Before the oscillator was resized, the integral pump at fast crossed zero at
+about -2 ps in the whole IP (+0.37 fC at zero error in the pump fit), and in the last cycle of the leading run,
+at -1.6 ps, it put +0.04 fC on vint, so lock_sign read 1 there (commit 1966991). With the new tank the lock band
+at fast is 7 with vint at 0.56 V, where that charge is -0.28 fC. The pump's charge near zero error is unchanged,
+so this is a margin of about half a femtocoulomb and not a cure. In every run of the whole IP the error still ends
+higher than the model's from the same first error, so the lagging runs close slowly and the leading runs quickly,
+and its cause is not investigated. At slow the whole IP's operating point converged only with 1 GΩ shunts.
 
 The whole deck's lock at typical (`make lock-full`, on the cells of commit 5a82025, schematic) started with a
 PFD error of 125.0 ps at the second feedback edge and ended with a largest error of 9.9 ps over the last ten of
