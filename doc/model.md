@@ -114,21 +114,21 @@ pump's current gives 28%, so either slip fails the specification's 20%.
 
 ## Results
 
-The figures below are from one `signoff sim signoff/qpll.toml model --corner NAME` run at each corner on the
-committed cells (model, fitted to the schematic netlists; the jitter is an estimate from simulated
-sensitivities and device noise).
+The figures below are from one `signoff sim signoff/qpll.toml model --corner NAME` run at each corner on commit
+81acf1e (model, fitted to the schematic netlists; the jitter is an estimate from simulated sensitivities and
+device noise).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| pm_deg (row loop_pm, at least 55) | 62.78 | 63.83 | 61.43 |
-| bw_mhz (row loop_bw, 1.4 to 2.8) | 2.51 | 2.37 | 2.69 |
-| closed-loop -3 dB (MHz) | 3.98 | 3.75 | 4.28 |
-| jitter_ps (row jitter, at most 1.5; stretch 1.2) | 0.624 | 0.548 | 0.667 |
+| pm_deg (row loop_pm, at least 55) | 62.43 | 64.77 | 60.22 |
+| bw_mhz (row loop_bw, 1.4 to 2.8) | 2.20 | 2.02 | 2.36 |
+| closed-loop -3 dB (MHz) | 3.42 | 3.10 | 3.70 |
+| jitter_ps (row jitter, at most 1.5; stretch 1.2) | 0.649 | 0.545 | 0.705 |
 | lock_us (row lock_time, at most 40) | 22.147 | 22.147 | 22.147 |
-| band and trim code chosen by the cold start | 5, 21 | 5, 19 | 6, 21 |
-| CPU time of the 40 µs cold start (s) | 6.0 | 6.8 | 6.0 |
-| largest jitter sources (share of the variance) | tail line 68.5 %, div16 12.3 %, filter R 6.2 % | div16 41.8 %, filter R 15.8 %, tail line 12.6 %, proportional pump 12.3 % | tail line 81.7 %, div16 6.0 % |
-| CPU time of the bench (s) | 1826 | 1770 | 1787 |
+| band and trim code chosen by the cold start | 6, 21 | 5, 20 | 7, 20 |
+| largest jitter sources (share of the variance) | tail line 71.8 %, div16 11.4 %, filter R 4.8 % | div16 39.7 %, tail line 22.0 %, filter R 11.9 %, proportional pump 9.3 % | tail line 83.3 %, div16 5.4 %, tail 3.9 % |
+| oscillator phase noise at 1 MHz, free running (dBc/Hz) | -97.7 | -104.9 | -94.2 |
+| CPU time of the bench (s) | 1443 | 1391 | 1177 |
 
 Every row of the model is met at every corner. The cold start takes the same 3323 reference cycles at each
 corner, because the controller's sequence has fixed windows and the search and gain steps end in the same
@@ -136,16 +136,16 @@ number of windows.
 
 The tail gate line is the largest source at tt and fast. It is filtered at about 100 kHz, so its noise reaches
 the oscillator below the loop bandwidth and the loop takes most of it out, but the free-running estimate of the
-oscillator's phase noise at 1 MHz, about -97.5 dBc/Hz at tt, misses the plan's -115 dBc/Hz (listed in
+oscillator's phase noise at 1 MHz, -97.7 dBc/Hz at tt, misses the plan's -115 dBc/Hz (listed in
 `signoff/pending`).
 
 A planted fault, one unit of C labelled vfine instead of vint (`tests/faults/cint_unit_on_vfine.patch`),
-gives pm_deg = 48.35 at tt and fails loop_pm (`signoff sim` run of the model bench at tt on a patched copy). A
-second one, the integral pump's output doubled (`tests/faults/cp_int_double_output.patch`), gave 58.77 at tt with
-the gain target at 2048, which loop_pm did not catch. With the gain target at 1780 the trim lands one to three
-codes lower and the margin has less to spare, so the same fault gives 56.82 at tt and 54.82 at fast, and loop_pm
-catches it at fast by 0.18° (`signoff sim` runs of the model bench at tt and fast on a patched copy, model fitted
-to the schematic). The catch is narrow: the fault moves the margin by about 5° at every corner.
+gives pm_deg = 48.35 at tt and fails loop_pm (`signoff sim` run of the model bench at tt on a patched copy, before
+the oscillator was resized). A second one, the integral pump's output doubled
+(`tests/faults/cp_int_double_output.patch`), moves the margin by about 5° at every corner. On the resized
+oscillator it gives 54.97 at fast against 60.22 without it, so loop_pm catches it there by 0.03° (`signoff sim`
+run of the model bench at fast on a patched copy of commit 741baf5, model fitted to the schematic). The catch is
+that narrow because the margin at fast sits 5.2° above the limit.
 
 ## Running it
 
