@@ -26,6 +26,7 @@ FIGURES = {
     "quad.spacing_error_deg": ("20 mismatch samples", EXTRACTED_DIVIDER),
     "power.total_mw": ("block benches summed", EXTRACTED_DIVIDER),
     "presc.count_error": ("16 reference cycles", "schematic"),
+    "presc_window.count_error_full_window": ("256 reference cycles", "schematic"),
     "loop.phase_error_ps": ("settling run", "schematic, fitted oscillator and dividers"),
     "loop.initial_error_ps": ("settling run", "schematic, fitted oscillator and dividers"),
     "loop.step_error_pct": ("model against the settling run", "model and schematic"),

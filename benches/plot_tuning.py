@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from qpll import ngspice, tuning  # noqa: E402
 
-POINT = re.compile(r"^b(\d+)_i(\d+)p(\d+)_f(\d+)p(\d+)$")
+POINT = re.compile(r"^(?:vco_)?b(\d+)_i(\d+)p(\d+)_f(\d+)p(\d+)$")
 COVERAGE_GHZ = (4.68, 4.92)
 
 

@@ -6,26 +6,29 @@ whether it comes from the model, the schematic or the extracted divider.
 
 ## Other figures
 
+Run G is CI run G of the README (fresh clone of commit 5f3c7f1, schematic unless marked), the first with the
+oscillator of the reworked sizing; run D is the earlier CI run described below.
+
 | Other figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Kp at vfine = 0.6 V in band 8 (MHz/V) | 708 | 772 | 687 | vco bench, D |
-| Ki peak in band 8, Ki mean over vint 0.3 to 0.9 V in the weakest band (MHz/V) | 270, 144 | 285, 145 | 262, 141 | vco bench, D |
-| Control voltage of peak Kp, of peak Ki (V) | 0.58, 0.58 | 0.57, 0.56 | 0.61, 0.62 | vco bench, D |
-| Each half of vint against the largest band step, lower and upper | 0.85, 0.77 | 0.82, 0.59 | 0.79, 1.06 | vco bench, D |
-| Tail VDS (V), core current (mA) | 0.41, 3.11 | 0.32, 2.89 | 0.51, 3.05 | vco bench, D |
-| Lock band, vint preset (V), Kp and Ki of the fit at the lock point (MHz/V) | 6, 0.567, 694, 259 | 5, 0.707, 761, 204 | 8, 0.429, 692, 144 | loop bench, D (tt, fast) and L2 (slow) |
-| Oscillator in the whole IP against the fit at the preset (MHz) | +1.90 | +3.75 | -1.11 | loop bench, ten-cycle start run, D (tt, fast) and L2 (slow) |
-| Closed-loop -3 dB frequency (MHz) | 4.01 | 3.78 | 4.28 | model bench, D (model) |
-| Band and trim code chosen by the controller's cold start | 6, 21 | 6, 19 | 7, 21 | model bench, D (model with the RTL) |
-| Held codes at the other temperature extreme: °C, pm (deg), bw (MHz), band still reaches 4.8 GHz | 125, 72.0, 2.10, no | -40, 67.3, 2.82, no | 125, 60.0, 1.76, no | model bench, D (model) |
-| Largest jitter source, share of the variance | tail line 66.8 % | div16 42.3 % | tail line 81.7 % | model bench, D (model) |
-| CPU time of one 40 µs cold start of the RTL around the model (s) | 4.1 | 4.0 | 4.2 | model bench, D |
-| Filter: total C on vfine at vrest (pF), pole (MHz), zero (kHz), fc before trim (MHz) | 3.28, 12.1, 528, 1.97 | 3.37, 10.5, 409, 2.41 | 3.21, 13.8, 682, 1.71 | filter bench, `signoff sim` on the committed cells |
+| Kp at vfine = 0.6 V in band 8 (MHz/V) | 607 | 636 | 605 | vco bench, G |
+| Ki peak in band 8, Ki mean over vint 0.3 to 0.9 V in the weakest band (MHz/V) | 256, 149 | 265, 144 | 256, 151 | vco bench, G |
+| Control voltage of peak Kp, of peak Ki (V) | 0.57, 0.57 | 0.55, 0.55 | 0.61, 0.60 | vco bench, G |
+| Each half of vint against the largest band step, lower and upper | 0.87, 0.70 | 0.79, 0.51 | 0.88, 1.00 | vco bench, G |
+| Tail VDS (V), core current (mA) | 0.40, 3.88 | 0.32, 3.64 | 0.50, 3.86 | vco bench, G |
+| Lock band, vint preset (V), Kp and Ki of the fit at the lock point (MHz/V) | 6, 0.533, 590, 243 | 5, 0.656, 620, 220 | 7, 0.564, 605, 254 | loop bench, G |
+| Oscillator in the whole IP against the fit at the preset (MHz) | +1.86 | +2.90 | +0.91 | loop bench, ten-cycle start run, G |
+| Closed-loop -3 dB frequency (MHz) | 3.42 | 3.10 | 3.70 | model bench, G (model) |
+| Band and trim code chosen by the controller's cold start | 6, 21 | 5, 20 | 7, 20 | model bench, G (model with the RTL) |
+| Held codes at the other temperature extreme: °C, pm (deg), bw (MHz), band still reaches 4.8 GHz | 125, 72.4, 1.85, no | -40, 67.4, 2.47, no | 125, 58.4, 1.58, no | drift bench, G (model) |
+| Largest jitter source, share of the variance | tail line 71.8 % | div16 39.7 % | tail line 83.3 % | model bench, G (model) |
+| CPU time of one 40 µs cold start of the RTL around the model (s) | 4.5 | 4.4 | 4.1 | model bench, G |
+| Filter: total C on vfine at vrest (pF), pole (MHz), zero (kHz), fc before trim (MHz) | 3.29, 12.0, 577, 1.69 | | | filter testbench in the power bench, G |
 | ibias_cp times 4 kΩ of rppd, spread from -40 to 125 °C (%) | 1.18 | 1.14 | 1.20 | bias bench, `signoff sim` on the committed cells |
 | vrest buffer output impedance at 2 MHz (Ω), noise at 1 MHz (nV/√Hz) | 8.7, 3.5 | 14.6, 4.7 | 6.1, 2.9 | bias bench, `signoff sim` on the committed cells |
 | Power-up settling from pd release: vrest, vvar, tail gate (µs) | 0.61, 0.81, 0.97 | 0.61, 0.96, 2.44 | 0.52, 0.68, 0.70 | bias bench, `signoff sim` on the committed cells |
 | fb_tap swing (V) and duty (%) with ibias_cml at 70, 100, 150% | rail to rail, 52 | rail to rail, 53 | rail to rail, 52 | qbuf bench, `signoff sim` on the cells before the qpll_vcobuf resize |
-| CPU time of the bench at one corner (s) | model 1935, loop 2861 | model 1923, loop 2803 | model 1969, loop 2956 | D (loop at slow: L2) |
+| CPU time of the bench at one corner (s) | model 1646, loop 1933 | model 1629, loop 1857 | model 1684, loop 1818 | G |
 | Behavioural loop, phase error over the last ten cycles, initial error (ps) | 4.08, 123.4 | | | model: `ngspice -b benches/loop_behavioural.sp` |
 
 
@@ -46,34 +49,30 @@ bench to eight settled cycles did not shorten the run as a whole.
 
 ## Status
 
-The loop locks on transistors at every corner by the two runs of the `loop` bench. The settling run ends within
-2.87, 2.44 and 8.67 ps at tt, slow and fast, and the ten-cycle runs of the whole IP hold exactly 32 tank cycles in
-every feedback period. The model follows the settling run on the same phase step within 3.0, 1.9 and 5.0 % of the
-step. In the ten-cycle runs the pumps' charge opposes the phase error in no cycle at slow, in one cycle of twenty at
-tt and in two at fast, in the last cycles of the leading run, where the integral pump's charge crosses zero at
-about -11 to -13 ps of error instead of at zero (`doc/failures/loop-pump-charge.md`; runs D and L2).
-
-The model meets its rows at every corner: 61 to 64 degrees of margin and 2.4 to 2.7 MHz of bandwidth after trim,
-0.55 to 0.66 ps of jitter (an estimate from simulated sensitivities and device noise), and a cold start of the RTL
-controller that locks 22.15 µs after reset release. A doubled integral pump, planted as a fault, moves the margin
-only to 58.8 degrees (model bench on the patched copy before the qpll_vcobuf resize), so no row catches it; it
-is listed.
+The loop locks on transistors at every corner by the two runs of the `loop` bench (run G). The settling run ends
+within 6.06, 5.67 and 5.30 ps at tt, slow and fast, and the ten-cycle runs of the whole IP hold exactly 32 tank
+cycles in every feedback period, with no cycle in which a pump's charge opposes the phase error. The model
+follows the settling run on the same phase step within 3.5, 1.5 and 6.2 % of the step, and meets its rows at
+every corner: 60 to 65 degrees of margin and 2.0 to 2.4 MHz of bandwidth after trim, 0.55 to 0.70 ps of jitter (an
+estimate from simulated sensitivities and device noise), and a cold start of the RTL controller that locks
+22.15 µs after reset release. The controller is routed by the OpenROAD flow with positive slack at slow and fast.
 
 The whole transistor deck also locks at typical. `make lock-full` started it in lock, then ran 0.8 µs from a
 first PFD error of 125.0 ps, and the largest error over the last ten cycles was 9.9 ps (schematic, 4563 s of CPU
-for the 0.8 µs, on the cells of commit 5a82025, before the repairs of the pumps, bias and clock path). The error undershoots to about
--23 ps and returns slowly through the integral path.
+for the 0.8 µs, on the cells of commit 5a82025, before the repairs of the pumps, bias and clock path and before
+the oscillator was resized). The error undershoots to about -23 ps and returns slowly through the integral path.
 
 ![Lock of the whole transistor deck at typical](lock_transient.png)
 
 ![Phase noise by source at tt (model, estimate)](phase_noise.png)
 
-The quadrature error misses under mismatch at every corner (4.8 to 7.1 degrees against 3, extracted divider). The temperature drift
-case fails because the oscillator falls about 250 MHz from -40 to 125 °C at held codes, through the tail current
-and through the tank; the model's case with the codes held shows the same band no longer reaching 4.8 GHz. The
-oscillator's free-running phase noise misses the plan at 1 MHz through the tail gate line's noise. The GA's
-extended front holds one design. These are listed in `signoff/pending` with the other open rows and the parts
-not built yet (the datasheet's figures from a CI run).
+The quadrature error misses under mismatch at every corner (4.7 to 7.2 degrees against 3, extracted divider).
+The temperature drift case fails because the oscillator falls by far more than the main varactor reaches from -40
+to 125 °C at held codes, through the tail current and through the tank; the drift bench's case with the codes
+held shows the same band no longer reaching 4.8 GHz. The oscillator's free-running phase noise misses the plan at
+1 MHz through the tail gate line's noise. The GA's extended front holds 423 near-optimal designs, but runs from
+three other seeds do not reach the pick (`doc/vco_seeds.md`). These are listed in `signoff/pending` with the
+other open rows.
 
 ## Layout
 
