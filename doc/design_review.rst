@@ -160,9 +160,13 @@ same way. The figures below are from the schematic, and each names its bench.
    * - 17
      - The GA's extended front holds one design, so the pick by least gain spread decides nothing.
      - serious
-     - Not fixed yet. The constraints and the search size must be reworked until the front holds tens of
-       near-optimal designs.
-     - The GA's seed run (*not yet run*); listed in ``signoff/pending``.
+     - Partly fixed. The Kp window gives way to the trim code at every corner, the Ki window to a ceiling at
+       every corner, the tail window to a swing window, and the drift at held codes is a constraint. The GA of 80
+       for 100 generations and its local search reach 423 near-optimal designs from seed 7, and the pick by
+       least spread changed, so the oscillator was resized and the filter's shunt MIM grown (``doc/vco_sizing.md``).
+       Runs from seeds 1, 2 and 3 reach other groups of designs and none holds the pick.
+     - ``make vco-seeds`` and its record ``doc/vco_seeds.md``; the GA's test from its seed; the vco, model and
+       loop rows in CI run G; the seeds' miss is listed in ``signoff/pending``.
    * - 18
      - At held codes the oscillator falls 120 to 270 MHz from -40 to 125 °C, ten times the main varactor's spare
        reach.
