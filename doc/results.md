@@ -118,6 +118,7 @@ takes 6.1 degrees at tt (`doc/quadrature.md`).
 | `make flow` | the controller through the OpenROAD flow in `build/flow` |
 | `make sweeps` | the device sweeps behind the fits in `qpll/fits/` |
 | `make vco-sizes` | the GA, writing `spice/qpll_vco_sizes.spice` and `doc/vco_pareto.png` |
+| `make vco-seeds` | the GA from seeds 1, 2 and 3 beside seed 7, writing the record `doc/vco_seeds.md` |
 | `make crossings` | every block bench at the crossings of the corner ranges, writing `doc/crossings.md` |
 | `make layout` | the drawn divider `build/layout/qpll_qdiv.gds` from `layout/qpll_qdiv.tcl` |
 | `make layout-plot` | `doc/qdiv_layout.png` from the GDS |
