@@ -161,7 +161,7 @@ def main() -> int:
     print(f"power_typ_mw = {figures['power_typ_mw']:.3f} (estimate at typical from the routed layout, inputs "
           f"toggling {activity:g} times a clock cycle and propagated)")
     print(f"flow_wall_min = {wall_min:.1f}")
-    print(f"flow_cpu_min = {cpu_min:.1f}")
+    print(f"cpu_s = {cpu_min * 60:.0f}")
     print(f"flow bench took {wall_min * 60:.0f} s", flush=True)
     return 0
 

@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 CPU_FIGURE = re.compile(r"^cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-FLOW_CPU = re.compile(r"^flow_cpu_min\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 NGSPICE_CPU = re.compile(r"^ngspice cpu time ([0-9.]+) s$", re.M)
 NGSPICE_REUSED = re.compile(r"^ngspice cpu time 0\.00 s \(reused run [0-9a-f]+\)$", re.M)
 
@@ -32,12 +31,7 @@ def run_times(run: Path) -> dict:
         texts = [log.read_text(errors="replace") for log in run.rglob("*.log") if log != command]
         logs = [float(value) for text in texts for value in NGSPICE_CPU.findall(text)]
         counts = {"ran": len(logs), "reused": sum(len(NGSPICE_REUSED.findall(text)) for text in texts)}
-        text = command.read_text(errors="replace")
-        flow = FLOW_CPU.findall(text)
-        if flow:
-            # the flow bench runs OpenROAD, not ngspice, and prints its own CPU in minutes
-            return {"wall_s": wall, "cpu_s": 60 * float(flow[-1]), "cpu_from": "flow_cpu_min", **counts}
-        found = CPU_FIGURE.findall(text)
+        found = CPU_FIGURE.findall(command.read_text(errors="replace"))
         if not found:
             # a bench that failed before its last line gives the sum of its own ngspice runs
             return {"wall_s": wall, "cpu_s": sum(logs), "cpu_from": "ngspice logs", **counts}

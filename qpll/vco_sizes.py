@@ -1,6 +1,7 @@
 """GA sizing of the VCO"""
 
 import argparse
+import dataclasses
 import json
 import sys
 import time
@@ -250,8 +251,7 @@ def design_table(rows: list[dict], reference: list) -> str:
 def size(fits: dict, seed: int = SEED, verbose: bool = True, tag: str = "vco_sizes") -> dict:
     """The GA from one seed, the local search and the choice, with their counts and times."""
     start = time.time()
-    settings = ga.Settings(population=POPULATION, generations=GENERATIONS, crossover=0.9, seed=seed)
-    _, archive = search(fits, settings, verbose, tag)
+    _, archive = search(fits, dataclasses.replace(SETTINGS, seed=seed), verbose, tag)
     searched = time.time() - start
     found = sum(x.violation <= 0 for x in archive)
     if verbose:

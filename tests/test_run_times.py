@@ -33,15 +33,6 @@ def test_command_and_deck_runs_known_answer(tmp_path):
     assert "| all | | | | 27.5 | | | |" in text
 
 
-def test_flow_bench_gives_its_own_cpu_minutes(tmp_path):
-    run = tmp_path / "spec" / "flow" / "tt"
-    make_run(run, 0.0, 1464.0, "setup_slack_ns = 0.2434\nflow_wall_min = 24.4\nflow_cpu_min = 27.6\n")
-    times = run_times.run_times(run)
-    print(times)
-    assert times["cpu_s"] == pytest.approx(1656.0)
-    assert times["cpu_from"] == "flow_cpu_min"
-
-
 def test_failed_command_sums_its_own_ngspice_runs(tmp_path):
     run = tmp_path / "spec" / "model" / "slow"
     make_run(run, 0.0, 100.0, "loop: the cold start ended with cal_error 1\n")

@@ -108,13 +108,15 @@ at once wait on a lock, and a failed run is not kept.
 
 signoff hands every run that the rows need to one pool of eight workers in the order of the specification's rows,
 then the project's own rows, and plants the faults only after the spec check has ended. The configuration cannot
-reorder the locked rows, so the loop bench starts late and ends the spec check. What dominates is the CPU of the
-whole check (about 450 CPU minutes on eight cores): the loop bench's whole-IP runs, the model bench's block fits
-and noise runs, the 60 quad samples, the power bench, which runs every block bench in full, and the flow. The
-table is `benches/run_times.py` on run G's folders, printed by CI; a command bench's CPU is its own `cpu_s` (the
-flow's `flow_cpu_min`, which run G's printed table counted as 0 before the script read it) or the sum of its
-ngspice runs' CPU, a deck's is its wall time (one single-threaded ngspice run), all beside the other runs on eight
-cores, and the last two columns count the ngspice runs that a bench simulated and those it reused.
+reorder the locked rows, so in run G the power, loop and flow benches started about 22 minutes in, and the power
+bench, the longest single run (31.5 minutes), ended the spec check a minute after the loop bench at tt. What
+dominates is the CPU of the whole check (about 450 CPU minutes on eight cores): the loop bench's whole-IP runs,
+the model bench's block fits and noise runs, the 60 quad samples, the power bench, which runs every block bench in
+full, and the flow. The table is `benches/run_times.py` on run G's folders, printed by CI. A command bench's CPU
+is its own `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice
+run), all beside the other runs on eight cores. In run G the flow bench printed its CPU only as flow_cpu_min, so
+CI's table gave it 0, and its 27.6 minutes are filled in below; it now prints cpu_s. The last two columns count the
+ngspice runs that a bench simulated and those it reused.
 
 | Bench | Runs | Wall of one run (min) | CPU, all runs (min) | ngspice runs simulated | reused |
 |---|---|---|---|---|---|

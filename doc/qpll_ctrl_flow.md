@@ -89,8 +89,9 @@ at fast is the step between the two flip-flops of the reset synchroniser.
 
 Detailed routing takes most of the time and most of the threads, and its result does not depend on the number of
 threads (the two runs above give the same figures). The CPU time hardly changes with the thread count, so
-`flow/run.sh` takes 4 cores by default to keep the wall time well under 20 minutes when the flow runs beside
-the other benches on eight cores. Set NUM_CORES to change it. The 4-core run is the bench above, which shared the
+`flow/run.sh` takes 4 cores by default to shorten the wall time when the flow runs beside the other benches on
+eight cores. In CI run G, where it ran beside the loop and power benches, it still took 24.4 min of wall time and
+27.6 CPU min, with the same figures as the bench run above. Set NUM_CORES to change it. The 4-core run is the bench above, which shared the
 machine with one other single-threaded job, and an earlier bench run of the same sources on a quieter machine took
 8.2 min and 23.1 CPU min. The 2-core run is `flow/run.sh` alone on the same sources.
 
