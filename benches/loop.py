@@ -89,11 +89,6 @@ def cpu_seconds() -> float:
 
 # Block figures for the behavioural parts
 
-def bench_figures(name: str, folder: Path, includes: str) -> dict[str, float]:
-    """Every figure that one block bench prints at this corner."""
-    return ngspice.figures(ngspice.run_bench(name, folder, includes))
-
-
 def bias_point(folder: Path, includes: str) -> dict[str, float]:
     """vrest and vvar of qpll_bias at this corner, loaded as in the IP."""
     deck = f"""* qpll_bias operating point
@@ -574,6 +569,19 @@ def ten_cycle_zero_charge(ten: dict, instance: str) -> float:
     return float(np.interp(0.0, [errors[low], errors[high]], [charges[low], charges[high]]))
 
 
+def ten_cycle_static_offset(ten: dict) -> float:
+    """The whole IP's static phase offset: the error at which the integral pump's net charge crosses zero,
+    interpolated between the cycles of both runs nearest the crossing on either side."""
+    errors = np.concatenate([ten[name]["errors_ps"] for name in ("lag", "lead")])
+    charges = np.concatenate([ten[name]["charges"]["xcpint"] for name in ("lag", "lead")])
+    below, above = charges < 0, charges > 0
+    if not below.any() or not above.any():
+        raise lockfig.LockFigureError("the integral pump's net charge does not change sign in the ten-cycle runs")
+    low = np.flatnonzero(below)[np.argmax(charges[below])]
+    high = np.flatnonzero(above)[np.argmin(charges[above])]
+    return float(np.interp(0.0, [charges[low], charges[high]], [errors[low], errors[high]]))
+
+
 def ten_cycle_runs(folder: Path, includes: str, vdd: float, band: int, vint: float, ki: float,
                    latency: float) -> dict:
     start = in_lock_start(folder, includes, band, vint, vdd, ki)
@@ -670,8 +678,7 @@ def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int 
     with ThreadPoolExecutor(max_workers=blocks.BAND_THREADS) as pool:
         jobs = {
             "latency": pool.submit(lambda: point.get("latency") or reference_latency(folder, includes)),
-            "div16": pool.submit(bench_figures, "div16", folder / "blocks", includes),
-            "bias": pool.submit(bench_figures, "bias", folder / "blocks", includes),
+            "settle": pool.submit(blocks.bias_settle_s, folder / "blocks", includes),
             "filter": pool.submit(blocks.filter_fit, folder / "blocks", includes),
             "zout": pool.submit(blocks.rest_output_ohm, folder / "blocks", includes),
             "charge": pool.submit(varactor_charge, folder, includes, band, bias["vvar_v"]),
@@ -679,7 +686,7 @@ def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int 
         }
         found = {name: job.result() for name, job in jobs.items()}
     pumps, charge = found["pumps"], found["charge"]
-    print(f"reference latency {found['latency'] * 1e12:.1f} ps, div16 delay {found['div16']['delay_ps']:.1f} ps, "
+    print(f"reference latency {found['latency'] * 1e12:.1f} ps, div16 delay {pumps['divider_delay_s'] * 1e12:.1f} ps, "
           f"vrest buffer {found['zout']:.1f} ohm at 1 MHz", flush=True)
 
     fit = {
@@ -703,7 +710,7 @@ def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int 
         "pumps": {key: pumps[key] for key in ("prop_bit_up_a", "prop_bit_dn_a", "int_up_a", "int_dn_a",
                                               "charge_error_s", "prop_charge_c", "int_charge_c")},
         "pfd": {"reset_pulse_s": pumps["reset_pulse_s"]},
-        "delays": {"reference_s": found["latency"], "divider_s": found["div16"]["delay_ps"] * 1e-12},
+        "delays": {"reference_s": found["latency"], "divider_s": pumps["divider_delay_s"]},
         "filter": {
             "r_ohm": found["filter"]["r_ohm"],
             "cp_f": found["filter"]["cp_f"],
@@ -716,7 +723,7 @@ def block_fit(folder: Path, includes: str, vdd: float, temp_c: float, band: int 
             "preset_ohm": pumps["preset_ohm"],
         },
         "window": {"low_v": pumps["bias"]["vwin_lo_v"], "high_v": pumps["bias"]["vwin_hi_v"]},
-        "bias": {"settle_s": blocks.bias_settle_s(found["bias"])},
+        "bias": {"settle_s": found["settle"]},
         "noise": [],
     }
     return {"fit": fit, "table": table, "oscillator": oscillator, "vint": vint, "charge": charge,
@@ -802,13 +809,21 @@ def loop_bench(folder: Path, includes: str, vdd: float) -> int:
     print(f"pump_fit_int_zero_fc = {fit['pumps']['int_charge_c'][zero] * 1e15:.3f}")
     print(f"ten_cycle_prop_zero_fc = {ten_cycle_zero_charge(ten, 'xcpprop') * 1e15:.3f}")
     print(f"ten_cycle_int_zero_fc = {ten_cycle_zero_charge(ten, 'xcpint') * 1e15:.3f}")
+    integral = fit["pumps"]["int_charge_c"]
+    print(f"pump_fit_static_offset_ps = {np.interp(0.0, integral, fit['pumps']['charge_error_s']) * 1e12:.3f}")
+    print(f"ten_cycle_static_offset_ps = {ten_cycle_static_offset(ten):.3f}")
 
-    # The model against the whole transistor deck, from each ten-cycle run's first error. The runs start with
-    # the IP's oscillator corrected to the target, so the model starts at its own lock voltage.
+    # The model against the whole transistor deck, from each ten-cycle run's first error. The IP's oscillator
+    # starts within LOCK_TOLERANCE_HZ of the target, and the model starts off its own lock voltage by the offset
+    # left, so that both drift alike before the pumps act.
     ten_model_pct = {}
+    model_vint = vint + ten["start"]["offset_hz"] / ki
+    print(f"ten-cycle model start: vint {model_vint:.5f} V for {ten['start']['offset_hz'] / 1e6:.3f} MHz of offset",
+          flush=True)
     for name in ("lag", "lead"):
         ten_errors = np.asarray(ten[name]["errors_ps"]) * 1e-12
-        ten_model = step.phase_step(model, band, PTRIM, vint, bias["vrest_v"], ten_errors[0], ten_errors.size)
+        ten_model = step.phase_step(model, band, PTRIM, model_vint, bias["vrest_v"], ten_errors[0],
+                                    ten_errors.size)
         print(f"model errors from the {name} run's first error (ps): "
               + np.array2string(np.asarray(ten_model) * 1e12, precision=1), flush=True)
         ten_model_pct[name] = step.step_error_pct(ten_model, ten_errors)
@@ -836,11 +851,18 @@ def model_bench(folder: Path, includes: str, vdd: float) -> int:
     The case with the codes held at the other end of the temperature range is the drift bench's.
     """
     temp = corner_temperature()
-    corner = block_fit(folder, includes, vdd, temp)
-    fit = corner["fit"]
-    band = fit["oscillator"]["fit_band"]
-    fit["noise"] = device_noise.noise_sources(folder / "noise", includes, band, corner["vint"],
-                                              corner["bias"]["vrest_v"], temp, fit["pfd"]["reset_pulse_s"], PTRIM)
+    point = lock_point(folder, includes)
+    band = point["band"]
+
+    # Fit the blocks and run the noise sources side by side from the lock point
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fitting = pool.submit(block_fit, folder, includes, vdd, temp, point=point)
+        noise = pool.submit(device_noise.noise_sources, folder / "noise", includes, band, point["vint"],
+                            point["bias"]["vrest_v"], temp,
+                            lambda: fitting.result()["fit"]["pfd"]["reset_pulse_s"], PTRIM)
+        corner = fitting.result()
+        fit = corner["fit"]
+        fit["noise"] = noise.result()
     fit_path = write_fit(folder, fit)
     model = model_fit.load(fit_path)
     target = os.environ.get(FIT_VARIABLE)
@@ -881,6 +903,8 @@ def model_bench(folder: Path, includes: str, vdd: float) -> int:
     for name, value in neighbours.items():
         print(f"bw_code_{name}_mhz = {value / 1e6:.4f}")
     print(f"bw_static_mhz = {static.unity_gain_hz() / 1e6:.4f}")
+    print(f"int_up_ua = {fit['pumps']['int_up_a'] * 1e6:.2f}")
+    print(f"int_dn_ua = {fit['pumps']['int_dn_a'] * 1e6:.2f}")
     print(f"prop_gain_ratio = {gain_ratio:.4f}")
     print(f"closed_loop_3db_mhz = {loop.closed_loop_3db_hz() / 1e6:.4f}")
     print(f"jitter_ps = {budget.total_s * 1e12:.4f}")

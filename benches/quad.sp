@@ -89,23 +89,27 @@ cwfb fb_clk 0 50f
 
 .control
 set num_threads=1
-let start = 3n
-* From the preset the spacing has settled by 3 ns: on one mismatch sample each at tt and slow, eight cycles
-* from 3 ns gave the error of eight cycles from 6 ns and from 13.5 ns within 0.007 deg
-let stop = 7.2n
-let cycles = 8
+* measured window
+* On seeds 1 to 3 at tt and slow, two cycles of ck0 from 4 ns gave the spacing error of 24 cycles from 16 ns
+* within 0.041 deg, from a preset written on the resized oscillator. From 3 ns one slow sample was 0.069 deg off
+* (doc/quad_cycles.md). The stop leaves at least 0.25 ns after the third ck0 edge at fast.
+let start = 4n
+let stop = 5.5n
+let cycles = 2
 * A 2 ps step is about 200 steps a period of the outputs. 1 ps gave the same spacing within 0.001 deg
 * and the same duty within 0.01% at tt without mismatch, at twice the cost.
-echo "quad: transient to 7.2 ns"
+echo "quad: transient to 5.5 ns"
 tran 2p $&stop 0 2p
 
 let threshold = v(vdd)[0] / 2
 let power = -v(vdd) * i(vdd_dut)
 
-* average the four spacings over eight cycles of ck0
+* average the four spacings over the cycles of ck0
 echo "quad: phase spacing"
 let spacing = vector(4) * 0
 let period_sum = 0
+let first = -1
+let last = -1
 let k = 1
 while k le cycles
   let t0 = -1
@@ -131,6 +135,10 @@ while k le cycles
     echo "quad: phases out of order in cycle $&k"
     quit 1
   end
+  if k = 1
+    let first = t0
+  end
+  let last = tnext
   let spacing[0] = spacing[0] + t90 - t0
   let spacing[1] = spacing[1] + t180 - t90
   let spacing[2] = spacing[2] + t270 - t180
@@ -139,30 +147,33 @@ while k le cycles
   let k = k + 1
 end
 
-* measure each phase's duty cycle over eight periods
+* each phase's first pulse over its mean period
 echo "quad: duty cycles"
 let duties = vector(4) * 0
 let index = 0
+let again_rise = cycles + 1
 foreach phase ck0 ck90 ck180 ck270
   let up = -1
   let down = -1
   let again = -1
   meas tran up when v($phase)=$&threshold rise=1 td=$&start > /dev/null
   meas tran down when v($phase)=$&threshold fall=1 td=$&up > /dev/null
-  meas tran again when v($phase)=$&threshold rise=9 td=$&start > /dev/null
+  meas tran again when v($phase)=$&threshold rise=$&again_rise td=$&start > /dev/null
   if (up < 0) | (down < 0) | (again < 0)
     echo "quad: duty measure failed on $phase"
     quit 1
   end
-  let duties[index] = 100 * (down - up) / ((again - up) / 8)
+  let duties[index] = 100 * (down - up) / ((again - up) / cycles)
   let index = index + 1
 end
 
 * clock path supply and the ibias_cml line
+* Both are averaged over the measured periods of ck0, because the short span from start to stop ends
+* inside a period.
 let supply = 0
 let line_current = 0
-meas tran supply avg power from=$&start to=$&stop > /dev/null
-meas tran line_current avg i(vcml_meter) from=$&start to=$&stop > /dev/null
+meas tran supply avg power from=$&first to=$&last > /dev/null
+meas tran line_current avg i(vcml_meter) from=$&first to=$&last > /dev/null
 if (supply <= 0) | (line_current <= 0)
   echo "quad: supply or line measure failed"
   quit 1

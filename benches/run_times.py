@@ -8,7 +8,6 @@ from pathlib import Path
 
 CPU_FIGURE = re.compile(r"^cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 NGSPICE_CPU = re.compile(r"^ngspice cpu time ([0-9.]+) s$", re.M)
-NGSPICE_REUSED = re.compile(r"^ngspice cpu time 0\.00 s \(reused run [0-9a-f]+\)$", re.M)
 
 
 class RunTimeError(ValueError):
@@ -20,7 +19,7 @@ def run_times(run: Path) -> dict:
 
     A command bench prints its ngspice children's CPU as cpu_s; a deck run by signoff is one
     single-threaded ngspice, so its CPU is taken as its wall time and marked so. A command bench's
-    ngspice runs are counted, with those whose deck had been run before and were copied.
+    ngspice runs are counted.
     """
     stamps = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
     if len(stamps) < 2:
@@ -30,13 +29,13 @@ def run_times(run: Path) -> dict:
     if command.exists():
         texts = [log.read_text(errors="replace") for log in run.rglob("*.log") if log != command]
         logs = [float(value) for text in texts for value in NGSPICE_CPU.findall(text)]
-        counts = {"ran": len(logs), "reused": sum(len(NGSPICE_REUSED.findall(text)) for text in texts)}
+        counts = {"ran": len(logs)}
         found = CPU_FIGURE.findall(command.read_text(errors="replace"))
         if not found:
             # a bench that failed before its last line gives the sum of its own ngspice runs
             return {"wall_s": wall, "cpu_s": sum(logs), "cpu_from": "ngspice logs", **counts}
         return {"wall_s": wall, "cpu_s": float(found[-1]), "cpu_from": "cpu_s", **counts}
-    return {"wall_s": wall, "cpu_s": wall, "cpu_from": "wall", "ran": 1, "reused": 0}
+    return {"wall_s": wall, "cpu_s": wall, "cpu_from": "wall", "ran": 1}
 
 
 def bench_runs(check: Path) -> dict[str, dict[str, list[dict]]]:
@@ -52,8 +51,8 @@ def bench_runs(check: Path) -> dict[str, dict[str, list[dict]]]:
 
 
 def markdown(table: dict[str, dict[str, list[dict]]], title: str) -> str:
-    lines = [f"| {title} | corner | runs | wall each (min) | CPU (min) | CPU from | ngspice runs | reused |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = [f"| {title} | corner | runs | wall each (min) | CPU (min) | CPU from | ngspice runs |",
+             "|---|---|---|---|---|---|---|"]
     total = 0.0
     for bench, corners in table.items():
         for corner, runs in corners.items():
@@ -62,9 +61,9 @@ def markdown(table: dict[str, dict[str, list[dict]]], title: str) -> str:
             total += cpu
             each = f"{walls[0]:.1f}" if len(walls) == 1 else f"{min(walls):.1f} to {max(walls):.1f} (median {statistics.median(walls):.1f})"
             sources = ", ".join(sorted({run["cpu_from"] for run in runs}))
-            ran, reused = sum(run["ran"] for run in runs), sum(run["reused"] for run in runs)
-            lines.append(f"| {bench} | {corner} | {len(runs)} | {each} | {cpu:.1f} | {sources} | {ran} | {reused} |")
-    lines.append(f"| all | | | | {total:.1f} | | | |")
+            ran = sum(run["ran"] for run in runs)
+            lines.append(f"| {bench} | {corner} | {len(runs)} | {each} | {cpu:.1f} | {sources} | {ran} |")
+    lines.append(f"| all | | | | {total:.1f} | | |")
     return "\n".join(lines)
 
 

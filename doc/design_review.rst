@@ -240,11 +240,12 @@ clock path, the oscillator and the bias, and their fixes are later work that has
        oscillating state, the loop bench's ten-cycle runs start from the lock point beside the other block fits
        (an earlier release of the divider broke their start and was taken back,
        ``doc/failures/loop-ten-cycle-early-release.md``), every ngspice run logs its own CPU time, and an
-       ngspice run whose deck, included files and instantiated cells equal one already run is copied, not run
-       again. CI run F took 74 minutes, still over the 45 aimed at, with the loop bench's whole-IP runs ending
-       the spec check.
-     - CI's wall time and each bench's CPU time and reused runs in the README, from CI run F on a clean clone
-       (``benches/run_times.py``); the run store's test in ``tests/test_ngspice.py``.
+       ngspice run whose deck, included files and instantiated cells equalled one already run was copied, not
+       run again. CI run F took 74 minutes, still over the 45 aimed at, with the loop bench's whole-IP runs
+       ending the spec check. The run store broke the rule that benches share no results and was taken out
+       again (finding 27).
+     - CI's wall time and each bench's CPU time in the README, from a CI run on a clean clone
+       (``benches/run_times.py``).
    * - 24
      - One garbled monitor window in the band search sent the controller to a band that cannot reach 4.8 GHz,
        where it waited for lock for ever with locked and cal_error both low.
@@ -270,3 +271,47 @@ clock path, the oscillator and the bias, and their fixes are later work that has
      - Later work: vvar that keeps the steep part at the middle of the control range, a lock band chosen by the
        reach left towards the target, and a monotone tuning fit.
      - The loop and model benches at the slow-cold and fast-hot-low crossings (*not yet run*).
+   * - 27
+     - A run store under ``build/ngspice-runs`` shared ngspice runs between benches, corners, planted faults and
+       make targets: the faults on loop_pm took 279 and 228 of their runs from the spec check, and a reused run
+       lost the operating point that the ten-cycle runs write with ``print all``.
+     - serious
+     - The store is gone and every bench simulates every run it uses in its own folder
+       (``doc/failures/ci-run-store.md``). The CPU was cut where it goes: the pumps' static currents from one
+       run of operating points, their charge against the error from one transient that steps the error, the
+       detector's edges from its drivers alone, a power-up run of the bias of its own, oscillator runs of 7 ns
+       and a power bench of short runs of each block.
+     - ``tests/test_ngspice.py`` (every run simulates, a stale output is not read); CI's bench table in the
+       README, from a clean clone, with each bench's CPU and wall time.
+   * - 28
+     - lock_sign is met by ten-cycle runs that end near ±15 ps, outside the pumps' offset zone, and the whole
+       IP's static phase offset is printed nowhere. The fast start kept 0.91 MHz of offset, about 1.26 ps of
+       drift a cycle, against which the model was compared.
+     - moderate
+     - The loop bench prints the whole IP's static phase offset (ten_cycle_static_offset_ps, where the integral
+       pump's net charge crosses zero in the ten-cycle runs) beside the pump fit's (pump_fit_static_offset_ps)
+       and each pump's zero-error charge, and the model is started off its lock voltage by the offset that the
+       IP's start keeps. The proportional pump's zero-error charge is not removed yet.
+     - The ``loop`` bench's ten_cycle_static_offset_ps and ten_cycle_model_error_pct at every corner;
+       ``signoff/pending`` holds the proportional pump's zero-error charge.
+   * - 29
+     - The planted pump fault doubled only the sources of the integral pump's output, which gave 129 and 181 µA
+       against 106 and 104 µA, and was caught by 0.03° at one corner.
+     - serious
+     - The fault now doubles the whole output stack, sources and cascodes, and its first lines give the
+       integral currents that its fit measures at each corner.
+     - The fault's loop_pm at every corner and its fit's int_up_a and int_dn_a, in the README.
+   * - 30
+     - The GA's phase noise leaves out the tail line, which sets the oscillator's noise about 18 dB above the
+       GA's figure.
+     - serious
+     - Later work: the bias lines' noise times their pushing in the GA's phase noise, a quieter tail line and a
+       new GA run.
+     - The model bench's free-running noise against the GA's figure at every corner (*not yet run*).
+   * - 31
+     - The oscillator's tail current follows the constant-gm core, so at ss, 1.14 V and -40 °C the tank swings
+       0.30 V, and the GA never looks at the crossings.
+     - serious
+     - Later work: the tail and the CML currents set from the stable voltage over rppd, with the quadrature
+       work, and the crossings in the GA's constraints.
+     - ``make crossings`` on the oscillator and the clock path (*not yet run*).

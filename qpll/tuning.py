@@ -12,6 +12,16 @@ VINT_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
 VINT_MID = 0.6
 VFINE_REST = 0.6
 
+# Tuning runs: the kicked tank swings fully by about 2.7 ns; three windows from 3 to 7 ns give the settled
+# frequency within 0.4 MHz of the same runs taken to 12 ns (52 runs at tt)
+RUN_STOP_S = 7e-9
+RUN_SETTLE_S = 3e-9
+WINDOW_CYCLES = 5
+
+# Take 4 ps steps, about 50 a tank cycle, as the whole IP's runs do. The trapezoidal rule then reads the tank
+# 3.7 MHz (band 0) to 6.0 MHz (band 15) lower than at 2 ps, at 0.6 times the CPU (bands 0, 6 and 15 at tt)
+RUN_STEP_S = 4e-12
+
 # qpll_qdiv's clock input and its wire on each vcobuf output
 DIVIDER_LOAD_F = 60e-15
 IBIAS_CML = 50e-6
@@ -56,7 +66,7 @@ def tank_load_lines(use_cell: bool) -> str:
 
 
 def vco_deck(includes: str, band: int, vint: float, vfine: float, use_bias_cell: bool,
-             vvar: float = 1.0, ibias: float = 50e-6, stop: float = 12e-9, step: float = 2e-12,
+             vvar: float = 1.0, ibias: float = 50e-6, stop: float = RUN_STOP_S, step: float = RUN_STEP_S,
              data: str = "tank.txt") -> str:
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
@@ -121,8 +131,8 @@ def settled_frequency(first: float, second: float, third: float, largest_ratio: 
 
 
 def run_vco(folder: Path, includes: str, band: int, vint: float, vfine: float = VFINE_REST,
-            use_bias_cell: bool = False, vvar: float = 1.0, ibias: float = 50e-6, stop: float = 12e-9,
-            settle: float = 4e-9, step: float = 2e-12, name: str | None = None,
+            use_bias_cell: bool = False, vvar: float = 1.0, ibias: float = 50e-6, stop: float = RUN_STOP_S,
+            settle: float = RUN_SETTLE_S, step: float = RUN_STEP_S, name: str | None = None,
             min_swing: float = 0.05) -> dict[str, float]:
     """Simulate one tuning point and measure it over the settled part of the run."""
     name = name or f"vco_b{band}_i{vint:.3f}_f{vfine:.3f}".replace(".", "p")
@@ -133,7 +143,7 @@ def run_vco(folder: Path, includes: str, band: int, vint: float, vfine: float = 
 
 
 def measure_vco(data: Path, band: int, vint: float, vfine: float = VFINE_REST, use_bias_cell: bool = False,
-                ibias: float = 50e-6, settle: float = 4e-9, min_swing: float = 0.05) -> dict[str, float]:
+                ibias: float = 50e-6, settle: float = RUN_SETTLE_S, min_swing: float = 0.05) -> dict[str, float]:
     """Frequency, swing and supply figures of one tuning point from the data file of its run."""
     name = Path(data).stem
     table = np.loadtxt(data, skiprows=1)
@@ -146,8 +156,8 @@ def measure_vco(data: Path, band: int, vint: float, vfine: float = VFINE_REST, u
     # settle with time constants of several nanoseconds, so extrapolate their drift
     edges = np.linspace(settle, time[-1], 4)
     try:
-        windows = [frequency(time[(time >= a) & (time <= b)], differential[(time >= a) & (time <= b)])
-                   for a, b in zip(edges[:-1], edges[1:])]
+        windows = [frequency(time[(time >= a) & (time <= b)], differential[(time >= a) & (time <= b)],
+                             WINDOW_CYCLES) for a, b in zip(edges[:-1], edges[1:])]
     except ValueError as error:
         raise ngspice.SimulationError(f"{name}: {error}") from error
     last = time >= edges[-2]

@@ -26,11 +26,11 @@ def test_command_and_deck_runs_known_answer(tmp_path):
     make_run(spec / "quad" / "tt_sample_2", 1100.0, 90.0)
     table = run_times.bench_runs(spec)
     print(table)
-    assert table["loop"]["tt"] == [{"wall_s": 600.0, "cpu_s": 1500.0, "cpu_from": "cpu_s", "ran": 0, "reused": 0}]
+    assert table["loop"]["tt"] == [{"wall_s": 600.0, "cpu_s": 1500.0, "cpu_from": "cpu_s", "ran": 0}]
     assert [run["wall_s"] for run in table["quad"]["tt"]] == [60.0, 90.0]
     text = run_times.markdown(table, "bench")
-    assert "| quad | tt | 2 | 1.0 to 1.5 (median 1.2) | 2.5 | wall | 2 | 0 |" in text
-    assert "| all | | | | 27.5 | | | |" in text
+    assert "| quad | tt | 2 | 1.0 to 1.5 (median 1.2) | 2.5 | wall | 2 |" in text
+    assert "| all | | | | 27.5 | | |" in text
 
 
 def test_failed_command_sums_its_own_ngspice_runs(tmp_path):
@@ -39,11 +39,10 @@ def test_failed_command_sums_its_own_ngspice_runs(tmp_path):
     (run / "vco").mkdir()
     (run / "vco" / "a.log").write_text("ngspice cpu time 12.50 s\n")
     (run / "vco" / "b.log").write_text("ngspice cpu time 7.50 s\n")
-    (run / "vco" / "c.log").write_text("ngspice cpu time 0.00 s (reused run 0123abcd)\n")
     found = run_times.run_times(run)
     print(found)
     assert found["cpu_s"] == 20.0 and found["cpu_from"] == "ngspice logs"
-    assert (found["ran"], found["reused"]) == (2, 1)
+    assert found["ran"] == 2
 
 
 @pytest.mark.parametrize("case", ["empty spec folder", "run with one file"])

@@ -2,8 +2,8 @@
 
 import math
 import re
-import resource
 import time
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -466,10 +466,11 @@ def switched_psd(frequency_hz, sweep_hz, on, off, duty: float, rate_hz: float,
     return psd
 
 
-def pump_sources(folder: Path, includes: str, vint: float, vfine: float, code: int, reset_pulse_s: float) -> list[dict]:
+def pump_sources(folder: Path, includes: str, vint: float, vfine: float, code: int,
+                 reset_pulse_s: Callable[[], float]) -> list[dict]:
     raws = [f"{pump}_{state}.raw" for pump in ("prop", "int") for state in PUMP_STATES]
     runs = run_noise(pumps_deck(includes, vint, vfine, code), Path(folder), "pumps", raws)
-    duty = reset_pulse_s * REFERENCE_HZ
+    duty = reset_pulse_s() * REFERENCE_HZ
     entries = []
     for pump, block, kind in (("prop", "qpll_cp_prop", "prop_current"), ("int", "qpll_cp_int", "int_current")):
         frequency = runs[f"{pump}_off.raw"].frequency_hz
@@ -788,14 +789,11 @@ def value_at(frequency_hz, psd, at: float) -> float:
     return float(log_interpolate(frequency_hz, psd, at))
 
 
-def cpu_seconds() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def noise_sources(folder: Path, includes: str, band: int, vint: float, vfine: float, temp_c: float,
-                  reset_pulse_s: float, pump_codes: int = 20) -> list[dict]:
+                  reset_pulse_s: Callable[[], float], pump_codes: int = 20) -> list[dict]:
     """Every noise source of the loop model at one corner, from ngspice runs of the blocks, two at a time.
+    The PFD's reset pulse is asked for only when the pumps' runs have ended, so that the pump fit that
+    measures it can run beside them.
 
     All figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise
     analysis, so the oscillator's sources come from .noise at held points of its cycle weighted by the
@@ -803,7 +801,7 @@ def noise_sources(folder: Path, includes: str, band: int, vint: float, vfine: fl
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    started, cpu_before = time.time(), cpu_seconds()
+    started = time.time()
     with ThreadPoolExecutor(max_workers=4) as pool, ThreadPoolExecutor(max_workers=2) as stages:
         oscillator = pool.submit(oscillator_sources, folder / "vco", includes, band, vint, vfine, pool)
         others = [pool.submit(lambda: [filter_source(folder / "filter", includes, vint, vfine, temp_c)[0]]),
@@ -818,6 +816,6 @@ def noise_sources(folder: Path, includes: str, band: int, vint: float, vfine: fl
         values = ", ".join(f"{value_at(item['freq_hz'], item['psd'], at):.3e} at {at / 1e6:g} MHz" for at in REPORT_HZ)
         print(f"noise source {item['name']} ({item['block']}, {item['kind']}): {values}", flush=True)
     print(f"vco phase noise at 1 MHz (estimate): {summary['phase_noise_1mhz_dbc']:.1f} dBc/Hz", flush=True)
-    print(f"noise runs: {cpu_seconds() - cpu_before:.0f} s of ngspice CPU, {time.time() - started:.0f} s wall",
+    print(f"noise runs: {ngspice.cpu_under(folder):.0f} s of ngspice CPU, {time.time() - started:.0f} s wall",
           flush=True)
     return entries

@@ -95,46 +95,8 @@ open row and part stands in `signoff/pending` with its reason.
 
 ## CI time
 
-Run G took 75 minutes (4501 s), of which `signoff run` took 70: 57 minutes in the spec check and 13 in the planted
-faults, with `signoff/qpll_qdiv.toml` (about 12 minutes) beside it. That is over the 45 minutes aimed at.
-
-`qpll/ngspice.py` keeps every ngspice run it makes under `build/ngspice-runs`, keyed by ngspice's version, the
-run's start-up file and name, and its deck with the project's included files put in place and, of the cells, only
-the subcircuits that the run instantiates. A bench that meets a key already run copies that run's log and written
-files into its own folder, and the log's last line says that it was reused and counts no CPU. So at one corner the
-model, loop and drift benches fit the blocks once between them, the vco bench shares its band-centre runs with
-them, and a planted fault reruns only the runs that instantiate the cell it changes. Two benches that meet one key
-at once wait on a lock, and a failed run is not kept.
-
-signoff hands every run that the rows need to one pool of eight workers in the order of the specification's rows,
-then the project's own rows, and plants the faults only after the spec check has ended. The configuration cannot
-reorder the locked rows, so in run G the power, loop and flow benches started about 22 minutes in, and the power
-bench, the longest single run (31.5 minutes), ended the spec check a minute after the loop bench at tt. What
-dominates is the CPU of the whole check (about 450 CPU minutes on eight cores): the loop bench's whole-IP runs,
-the model bench's block fits and noise runs, the 60 quad samples, the power bench, which runs every block bench in
-full, and the flow. The table is `benches/run_times.py` on run G's folders, printed by CI. A command bench's CPU
-is its own `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice
-run), all beside the other runs on eight cores. In run G the flow bench printed its CPU only as flow_cpu_min, so
-CI's table gave it 0, and its 27.6 minutes are filled in below; it now prints cpu_s. The last two columns count the
-ngspice runs that a bench simulated and those it reused.
-
-| Bench | Runs | Wall of one run (min) | CPU, all runs (min) | ngspice runs simulated | reused |
-|---|---|---|---|---|---|
-| loop | 3 | 27.2 to 29.5 | 93.4 | 17 | 153 |
-| model | 3 | 24.3 to 24.6 | 82.6 | 279 | 9 |
-| quad | 60 | 0.9 to 3.7 | 82.0 | 60 | 0 |
-| drift | 3 | 17.1 to 19.1 | 66.5 | 158 | 153 |
-| vco | 3 | 13.8 to 14.1 | 50.1 | 123 | 45 |
-| power | 1 | 31.5 | 31.6 | 10 | 3 |
-| flow | 1 | 24.4 | 27.6 (OpenROAD on four threads) | 0 | 0 |
-| presc_window | 1 | 8.6 | 8.6 | 1 | 0 |
-| spur | 3 | 3.9 to 5.0 | 7.4 | 15 | 0 |
-| presc | 3 | 1.1 to 1.3 | 3.6 | 3 | 0 |
-| logic | 1 | 3.5 | under 0.1 (Icarus, not ngspice) | 0 | 0 |
-| fault cint_unit_on_vfine (model) | 3 | 0.1 to 0.2 | 0.3 | 9 | 279 |
-| fault cp_int_double_output (model) | 3 | 6.0 to 6.9 | 33.3 | 60 | 228 |
-| fault presc_carry_stage (presc) | 3 | 0.7 | 2.2 | 3 | 0 |
-| fault carry_rising_edge (logic) | 1 | 0.8 | under 0.1 | 0 | 0 |
+The bench times of the CI run after the run store was removed are filled in from that run; run G's times, taken
+with the store, are in `doc/results.md`.
 
 ## Quick start
 

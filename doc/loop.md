@@ -101,6 +101,8 @@ eleven reference edges (ten cycles).
 | ten_cycle_lag_first_ps, ten_cycle_lead_first_ps | the PFD error at the first reference edge of each run | |
 | ten_cycle_prop_zero_fc, ten_cycle_int_zero_fc | each pump's net charge at zero error, interpolated between the cycles of both runs nearest zero on either side | |
 | pump_fit_prop_zero_fc, pump_fit_int_zero_fc | the same from the model's pump fit | |
+| ten_cycle_static_offset_ps | the whole IP's static phase offset, the error at which the integral pump's net charge crosses zero, interpolated between the cycles of both runs nearest the crossing | |
+| pump_fit_static_offset_ps | the same from the pump fit's charge table | |
 
 The tank cycles of a feedback period are the advance of the tank's phase between two fb_clk edges, rounded to
 whole cycles. The phase counts the rising zero crossings of the differential tank voltage and is interpolated
@@ -120,15 +122,17 @@ current doubled 28 %, so either slip fails the row.
 
 The settling run's oscillator and dividers are the model's own fits, so only the pumps and the filter can make
 the model disagree with it. The bench therefore also runs the model from the first error of each ten-cycle run of
-the whole IP, for its eleven edges, from the model's own lock voltage (the runs start with the IP's oscillator
-corrected to the target). It prints ten_cycle_model_lag_pct and ten_cycle_model_lead_pct, the largest difference
+the whole IP, for its eleven edges. The IP's start keeps up to 1 MHz of offset from 4.8 GHz
+(ten_cycle_start_offset_mhz), which drifts the phase by up to 1.4 ps a cycle, so the model starts off its own lock
+voltage by that offset over Ki and drifts alike. It prints ten_cycle_model_lag_pct and ten_cycle_model_lead_pct, the largest difference
 from each run as a share of its first error, and the larger of the two as ten_cycle_model_error_pct. No row
 judges them yet.
 
 The model's pump fit drives the detector as the IP does: qpll_refbuf on ref_clk from the same 50 Ω source,
-qpll_div16 clocked from a 2.4 GHz tap on fb_clk, and the top level's wire loads on every net. A first run sets
-where div16's edges fall, each run moves only the reference, and the fit fails when an error at the pins is more
-than 0.5 ps from its aim. The bench prints each pump's charge at zero error from the fit beside the ten-cycle runs' (failure note
+qpll_div16 clocked from a 2.4 GHz tap on fb_clk, and the top level's wire loads on every net. A first run of the
+detector and its drivers alone sets where div16's edges fall. One transient of the pumps then places every
+reference edge by the error wanted in its cycle, and the fit fails when an error at the pins is more than 0.5 ps
+from its aim. The bench prints each pump's charge at zero error from the fit beside the ten-cycle runs' (failure note
 "PFD: static phase offset from unequal input drivers").
 
 ## Whole-deck lock

@@ -47,14 +47,14 @@ writes them to `fit.json` in its run folder.
 | band centres | qpll_vco with its coil, qpll_bias and the qpll_vcobuf load, every band at vint = vfine = 0.6 V |
 | tuning of the fit band | the same at vint 0.3 to 0.9 V and vfine 0.4 to 0.8 V |
 | varactor capacitance | 1 MHz AC runs of qpll_vco from 0.3 to 0.9 V on each control net |
-| static pump currents | operating points of qpll_cp_prop with cal_up or cal_dn and one ptrim bit set, on the bias cell |
-| charge table | qpll_pfd driving both pumps on the bias cell, its inputs driven as in the IP (qpll_refbuf on ref_clk, qpll_div16 clocked from a 2.4 GHz tap on fb_clk, 50 fF of wire on each), 8 cycles at errors of 0, ±20, ±60 and ±150 ps |
-| reset pulse | the up pulse width at zero error in the same run |
-| preset switch | qpll_cp_int with int_preset high and vint 50 mV from vmid |
+| static pump currents | one run of eleven operating points of both pumps on the bias cell, each with cal_up or cal_dn and one ptrim bit set, altered between them |
+| charge table | qpll_pfd driving both pumps on the bias cell, its inputs driven as in the IP (qpll_refbuf on ref_clk, qpll_div16 clocked from a 2.4 GHz tap on fb_clk, 50 fF of wire on each), in two transients side by side whose reference steps the error through -150, -60, -20 and 0 ps, and +20, +60 and +150 ps, four cycles each after three at zero, the last two of each averaged; at tt the table came within 1.1% (proportional) and 0.07 fC (integral) of the earlier eight-cycle runs at one error each (model bench with signoff sim, schematic) |
+| reset pulse | the up pulse width in the same run's zero-error cycles |
+| preset switch | an operating point of the same run with int_preset high and vint 50 mV from vmid |
 | R, Cp, C | operating point and AC admittance of qpll_filter |
 | vrest buffer | AC output impedance of qpll_bias at 1 MHz, loaded as in the IP |
-| delays | the reference latency into qpll_pfd, and the div16 bench's delay |
-| bias settling | the latest settling figure of the bias bench's power-up case |
+| delays | the reference latency into qpll_pfd, and div16's delay from a run of qpll_refbuf, qpll_div16 and qpll_pfd on the top level's wire loads |
+| bias settling | the latest settling of qpll_bias's outputs in a power-up run of its own, loaded as in the bias bench's power-up case |
 | window thresholds | vwin_lo and vwin_hi from the bias cell |
 | noise sources | see Jitter |
 
@@ -78,7 +78,8 @@ the phase margin there. The closed-loop -3 dB frequency is printed beside them.
 The bench also prints the bandwidth one trim code below and above the chosen one (bw_code_below_mhz,
 bw_code_above_mhz), the bandwidth with the pumps' static currents in place of their small-signal slopes
 (bw_static_mhz), and the ratio of the two proportional currents (prop_gain_ratio). The trim measures the static
-currents, so that ratio sets where the bandwidth lands after trim.
+currents, so that ratio sets where the bandwidth lands after trim. int_up_ua and int_dn_ua are the integral
+pump's currents from the ends of its charge table.
 
 The case with the codes held at the other end of the temperature range is a figure of the `drift` bench
 (`doc/drift.md`), which judges temperature at held codes.

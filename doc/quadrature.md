@@ -67,8 +67,8 @@ The layout adds a systematic I/Q skew of about 0.17° at nominal bias. It comes 
 
 ## Start of the bench
 
-Each sample of the quad bench starts in steady oscillation and measures its eight cycles from 3 to 7.2 ns. The
-preset state is the corner's block in `spice/quad_preset.spice`, which `python3 benches/quad_preset.py` writes
+Each sample of the quad bench starts in steady oscillation and measures two cycles of ck0 from 4 to 5.5 ns
+(`doc/quad_cycles.md`). The preset state is the corner's block in `spice/quad_preset.spice`, which `python3 benches/quad_preset.py` writes
 from nominal runs of the bench's earlier start (a 200 µA kick into the tank and the divider held unbalanced, run
 to 12 ns). At the last peak of the coil current before 12 ns the coil holds only its resistive drop, so the
 operating point can carry that current. Every net of the VCO, its buffer, the divider, the quadrature buffers and
@@ -79,7 +79,12 @@ lines, the tank and the sample's own mismatch come from the operating point, whi
 let Newton find without gmin stepping. The preset is the same for every sample. When a cell changes, you rerun
 `signoff sim signoff/qpll.toml quad --corner tt,slow,fast --samples 0 --out DIR` and then the generator on DIR.
 
-The table compares the largest spacing error (°) of the same three seeds at tt and slow from each start. The runs
+The preset was not written again when the oscillator was resized, so from the stale preset the spacing still
+moved after 10 ns and the row read 0.38 to 0.56° away from a settled long run on six samples. It has since been
+written from the resized cells, and the window chosen on it (`doc/quad_cycles.md`).
+
+The table compares the largest spacing error (°) of the same three seeds at tt and slow from each start, on the
+earlier oscillator sizes and the earlier window of eight cycles from 3 ns. The runs
 are `signoff sim signoff/qpll.toml quad --corner CORNER --samples 3` on commit fec504e (earlier start) and on the
 preset deck that replaced it, both with the extracted divider. The columns at 13.5 ns come from 18 ns scratch runs
 of the earlier deck's sample folders, and those at 6 ns for the preset from the same preset before its nodesets

@@ -36,6 +36,32 @@ The oscillator sizes and the model's figures beside them are in `doc/vco_sizing.
 at the four crossings of the corner ranges are in `doc/crossings.md` (`make crossings`, schematic, rerun after the
 repairs of the pumps, filter, bias and clock path; the misses it lists are not mended yet).
 
+## CI run G
+
+Run G took 75 minutes (4501 s), of which `signoff run` took 70: 57 minutes in the spec check and 13 in the planted
+faults, with `signoff/qpll_qdiv.toml` (about 12 minutes) beside it. It still had the run store, which kept every
+ngspice run under `build/ngspice-runs` and copied it into any bench, corner or fault run that met the same deck,
+so its benches shared results. The store was removed afterwards (`doc/failures/ci-run-store.md`). The last two
+columns count the ngspice runs that a bench simulated and those it took from the store.
+
+| Bench | Runs | Wall of one run (min) | CPU, all runs (min) | ngspice runs simulated | reused |
+|---|---|---|---|---|---|
+| loop | 3 | 27.2 to 29.5 | 93.4 | 17 | 153 |
+| model | 3 | 24.3 to 24.6 | 82.6 | 279 | 9 |
+| quad | 60 | 0.9 to 3.7 | 82.0 | 60 | 0 |
+| drift | 3 | 17.1 to 19.1 | 66.5 | 158 | 153 |
+| vco | 3 | 13.8 to 14.1 | 50.1 | 123 | 45 |
+| power | 1 | 31.5 | 31.6 | 10 | 3 |
+| flow | 1 | 24.4 | 27.6 (OpenROAD on four threads) | 0 | 0 |
+| presc_window | 1 | 8.6 | 8.6 | 1 | 0 |
+| spur | 3 | 3.9 to 5.0 | 7.4 | 15 | 0 |
+| presc | 3 | 1.1 to 1.3 | 3.6 | 3 | 0 |
+| logic | 1 | 3.5 | under 0.1 (Icarus, not ngspice) | 0 | 0 |
+| fault cint_unit_on_vfine (model) | 3 | 0.1 to 0.2 | 0.3 | 9 | 279 |
+| fault cp_int_double_output (model) | 3 | 6.0 to 6.9 | 33.3 | 60 | 228 |
+| fault presc_carry_stage (presc) | 3 | 0.7 | 2.2 | 3 | 0 |
+| fault carry_rising_edge (logic) | 1 | 0.8 | under 0.1 | 0 | 0 |
+
 ## CI run D
 
 CI run D took about 93 minutes on eight cores: 92 minutes in `signoff run`, of which 61 in the spec check and 31

@@ -1,0 +1,62 @@
+# Quad bench window
+
+Each sample of the `quad` bench now measures two cycles of ck0 from 4 ns in a transient to 5.5 ns. It used to
+measure eight cycles from 3 ns in a transient to 7.2 ns. Every figure here is from the schematic cells with the
+extracted qpll_qdiv, as `signoff sim` runs the bench through `signoff/qpll.toml`.
+
+## Runs
+
+The long run is a copy of the quad deck with a transient to 28 ns. It measures 24 cycles from 16 ns, and from
+the same transient every window of 2 to 24 cycles that starts between 1 and 16 ns. It ran on seeds 1, 2 and 3 at
+tt and at slow (`--samples 3`, through a copy of `signoff/qpll.toml` that names the copied deck). The changed
+deck then ran on the same six samples, and each of its figures equals the matching window of the long run.
+
+These runs start from the preset that `benches/quad_preset.py` writes from nominal long starts of the resized
+cells, the tt and slow blocks of today's `spice/quad_preset.spice`. The preset before it was written before the
+oscillator was resized. Its tt block carried 29.97 mA through the coil, while a long start of the resized
+oscillator peaks at 34.25 mA. From that preset the spacing error was still moving after 10 ns, and the former deck
+read 0.38 to 0.56° away from the long run on these six samples.
+
+## Spacing error
+
+| Sample | Corner | 24 cycles from 16 ns (°) | 2 cycles from 4 ns (°) | Difference (°) |
+|---|---|---|---|---|
+| seed 1 | tt | 2.7117 | 2.7339 | +0.0221 |
+| seed 2 | tt | 0.6214 | 0.6010 | -0.0204 |
+| seed 3 | tt | 3.7495 | 3.7322 | -0.0173 |
+| seed 1 | slow | 4.8095 | 4.8110 | +0.0015 |
+| seed 2 | slow | 2.1281 | 2.0872 | -0.0409 |
+| seed 3 | slow | 3.8305 | 3.8022 | -0.0283 |
+
+The table below gives the largest difference from the long run over the six samples for other windows. Slow
+seed 2 settles slowest and sets every entry. No window that starts at 2.5 or 3 ns comes within 0.05° in four
+cycles or fewer. Two cycles from 4 ns end at the third ck0 edge, near 5.2 ns, which is the earliest end of any
+window run that is within 0.05°. The former window ended near 6.4 ns.
+
+| Start | 2 cycles (°) | 3 cycles (°) | 4 cycles (°) | 8 cycles (°) |
+|---|---|---|---|---|
+| 2.5 ns | 0.094 | 0.083 | 0.074 | 0.055 |
+| 3 ns | 0.069 | 0.062 | 0.058 | 0.045 |
+| 4 ns | 0.041 | 0.039 | 0.036 | 0.030 |
+
+## Other figures
+
+The duties keep their definition, the first pulse of each phase over the mean period of the measured cycles.
+Supply power and the ibias_cml line current are now averaged over the measured periods of ck0, from the first
+edge to the closing one. The span from start to stop is now 1.5 ns and ends inside a period. Against the long
+run the new window moves the duties by at most 0.06 percentage points, the power by 0.003 mW and the line current
+by 0.006 µA. The output frequency reads 0.001 GHz higher, as it did in the former window, because the frequency
+still falls slowly after 5 ns.
+
+## CPU time
+
+One sample, as `/usr/bin/time` reports user and system time for the run folder's deck. Each was run twice,
+with two or three runs at a time beside other jobs at a load of 7 to 13 on eight cores. Before is the former
+deck with the committed preset, and after is the new deck with the new preset. With the committed preset the
+new deck took 62.4 s at tt and 51.3 s at slow. About 3 s of each run goes to the netlist and the operating
+point.
+
+| Sample | Before (s) | After (s) |
+|---|---|---|
+| tt, seed 1 | 76.6, 73.4 | 53.5, 52.8 |
+| slow, seed 1 | 62.0, 67.2 | 51.4, 53.6 |
