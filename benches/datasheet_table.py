@@ -24,7 +24,7 @@ FIGURES = {
     "model.lock_us": ("cold start of the RTL", "model with the RTL"),
     "spur.ref_spur_dbc": ("pumps at lock and VCO gains", "schematic"),
     "quad.spacing_error_deg": ("20 mismatch samples", EXTRACTED_DIVIDER),
-    "power.total_mw": ("block benches summed", EXTRACTED_DIVIDER),
+    "power.total_mw": ("short runs of each block, summed", EXTRACTED_DIVIDER),
     "presc.count_error": ("16 reference cycles", "schematic"),
     "presc_window.count_error_full_window": ("256 reference cycles", "schematic"),
     "loop.phase_error_ps": ("settling run", "schematic, fitted oscillator and dividers"),

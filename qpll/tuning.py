@@ -13,10 +13,11 @@ VINT_MID = 0.6
 VFINE_REST = 0.6
 
 # Tuning runs: the kicked tank swings fully by about 2.7 ns; three windows from 3 to 7 ns give the settled
-# frequency within 0.4 MHz of the same runs taken to 12 ns (52 runs at tt)
+# frequency within 0.4 MHz of the same runs taken to 12 ns (52 runs at tt). A window of 1.33 ns holds only
+# 5.99 periods at 4.49 GHz, so it is asked for four whole cycles and measured over all that it holds.
 RUN_STOP_S = 7e-9
 RUN_SETTLE_S = 3e-9
-WINDOW_CYCLES = 5
+WINDOW_CYCLES = 4
 
 # Take 4 ps steps, about 50 a tank cycle, as the whole IP's runs do. The trapezoidal rule then reads the tank
 # 3.7 MHz (band 0) to 6.0 MHz (band 15) lower than at 2 ps, at 0.6 times the CPU (bands 0, 6 and 15 at tt)
