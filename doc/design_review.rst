@@ -292,15 +292,18 @@ clock path, the oscillator and the bias, and their fixes are later work that has
        pump's net charge crosses zero in the ten-cycle runs) beside the pump fit's (pump_fit_static_offset_ps)
        and each pump's zero-error charge, and the model is started off its lock voltage by the offset that the
        IP's start keeps. The proportional pump's zero-error charge is not removed yet.
-     - The ``loop`` bench's ten_cycle_static_offset_ps and ten_cycle_model_error_pct at every corner;
-       ``signoff/pending`` holds the proportional pump's zero-error charge.
+     - The ``loop`` bench's ten_cycle_static_offset_ps (-0.60, -3.32 and +1.53 ps at tt, slow and fast in the CI
+       run of commit b887dca) and ten_cycle_model_error_pct (5.05, 7.61 and 7.20%, against 30.6% at fast
+       before); ``signoff/pending`` holds the offset at slow, over 3 ps, and the proportional pump's zero-error
+       charge.
    * - 29
      - The planted pump fault doubled only the sources of the integral pump's output, which gave 129 and 181 µA
        against 106 and 104 µA, and was caught by 0.03° at one corner.
      - serious
      - The fault now doubles the whole output stack, sources and cascodes, and its first lines give the
-       integral currents that its fit measures at each corner.
-     - The fault's loop_pm at every corner and its fit's int_up_a and int_dn_a, in the README.
+       integral currents that its fit measures at each corner (205, 178 and 237 µA up at tt, slow and fast).
+     - The fault's loop_pm at every corner (52.13, 57.42 and 49.20°, caught at tt and fast) and its fit's
+       int_up_ua and int_dn_ua, in the README.
    * - 30
      - The GA's phase noise leaves out the tail line, which sets the oscillator's noise about 18 dB above the
        GA's figure.

@@ -17,10 +17,11 @@ The whole deck's lock is `make lock-full`, run at typical outside CI (see Whole-
     make lock
 
 runs the bench at typical and prints its figures (it sets up the venv from `requirements.txt` first). At another
-corner use `signoff sim signoff/qpll.toml loop --corner NAME`. A run at one corner takes 3300 to 3500 s of CPU
+corner use `signoff sim signoff/qpll.toml loop --corner NAME`. A run at one corner takes 2800 to 2900 s of CPU
 on up to six cores: the ten-cycle runs, the bench's longest path, start as soon as the lock band, its tuning fit
-and the bias point are known, and the other block runs and then the settling run go on beside them. It takes 33
-to 39 minutes beside other runs on eight cores.
+and the bias point are known, and the other block runs and then the settling run go on beside them. It took 43
+to 45 minutes beside the rest of the spec check on eight cores in the CI run of commit b887dca, and 24 minutes at
+tt at a load of 4 to 13.
 
 ## Block runs and fits
 
@@ -154,33 +155,35 @@ with a 100 ps reset delay. The pumps (100 µA each) drive the filter of the plan
 
 ## Results
 
-The figures below are from one `signoff sim signoff/qpll.toml loop --corner NAME` run at each corner on commit
-81acf1e (schematic), with the oscillator of the reworked sizing (`doc/vco_sizing.md`) and the filter's shunt MIM
-grown to 1.97 pF to keep 3.3 pF on vfine. step_error_pct compares the model with the schematic settling run and
-ten_cycle_model_error_pct with the whole transistor deck.
+The figures below are from the loop bench in the CI run of commit b887dca at each corner (schematic), with tuning
+runs at 4 ps and the model started off its lock voltage by the offset that the IP's start keeps. step_error_pct
+compares the model with the schematic settling run and ten_cycle_model_error_pct with the whole transistor deck.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, vint preset from the fit (V) | 6, 0.5332 | 5, 0.6558 | 7, 0.5641 |
-| Kp at vrest, Ki at the preset (MHz/V) | 590, 243 | 620, 220 | 605, 254 |
-| settling run: phase_error_ps, initial_error_ps | 6.06, 134.7 | 5.67, 134.7 | 5.30, 134.5 |
-| step_error_pct, model against the settling run | 3.54 | 1.52 | 6.23 |
-| oscillator in the whole IP against the fit at the preset (MHz) | +1.86 | +2.90 | +0.91 |
-| offset left after the start was corrected (MHz) | -0.03 | +0.11 | +0.91 |
+| lock band, vint preset from the fit (V) | 6, 0.5509 | 5, 0.6803 | 7, 0.5813 |
+| Kp at vrest, Ki at the preset (MHz/V) | 588, 246 | 622, 204 | 606, 256 |
+| settling run: phase_error_ps, initial_error_ps | 5.66, 134.6 | 4.32, 134.7 | 5.19, 134.5 |
+| step_error_pct, model against the settling run | 3.57 | 1.50 | 6.48 |
+| oscillator in the whole IP against the fit at the preset (MHz) | +6.24 | +7.77 | +5.39 |
+| offset left after the start was corrected (MHz) | -0.04 | +0.02 | -0.07 |
 | lag run, lead run: first error (ps) | 40.0, -40.0 | 39.9, -40.1 | 40.0, -40.0 |
 | lock_count, lock_sign | 0, 0 | 0, 0 | 0, 0 |
-| charge at zero error, proportional and integral, pump fit (fC) | -1.07, +0.03 | -0.02, +0.22 | -1.33, -0.28 |
-| the same, ten-cycle runs (fC) | -0.88, +0.08 | +0.13, +0.33 | -0.76, -0.20 |
-| model against the lag and lead runs (%) | 5.6, 4.1 | 3.5, 12.1 | 17.0, 30.6 |
-| CPU time of the bench (s) | 2813 | 2720 | 2995 |
+| charge at zero error, proportional and integral, pump fit (fC) | -1.08, -0.02 | +0.02, -0.01 | -1.36, -0.29 |
+| the same, ten-cycle runs (fC) | -0.88, +0.08 | +0.13, +0.33 | -0.79, -0.23 |
+| static phase offset, pump fit and ten-cycle runs (ps) | +0.18, -0.60 | +0.09, -3.32 | +1.90, +1.53 |
+| model against the lag and lead runs (%) | 5.05, 4.41 | 0.80, 7.61 | 7.14, 7.20 |
+| CPU time of the bench (s) | 2867 | 2771 | 2934 |
 
-lock_sign is 0 at every corner. Before the oscillator was resized, the integral pump at fast crossed zero at
-about -2 ps in the whole IP (+0.37 fC at zero error in the pump fit), and in the last cycle of the leading run,
-at -1.6 ps, it put +0.04 fC on vint, so lock_sign read 1 there (commit 1966991). With the new tank the lock band
-at fast is 7 with vint at 0.56 V, where that charge is -0.28 fC. The pump's charge near zero error is unchanged,
-so this is a margin of about half a femtocoulomb and not a cure. In every run of the whole IP the error still ends
-higher than the model's from the same first error, so the lagging runs close slowly and the leading runs quickly,
-and its cause is not investigated. At slow the whole IP's operating point converged only with 1 GΩ shunts.
+lock_sign is 0 at every corner. The tuning runs at 4 ps read the tank about 4 MHz lower than at 2 ps, so the fit
+now puts the IP 5 to 8 MHz above the target at the preset and the start is corrected at every corner. Run from
+each ten-cycle run's first error with the same offset, the model now differs from the whole IP by 5 to 8%, where
+it differed by 30.6% at fast when it started at its own lock voltage against a start that kept 0.91 MHz. At slow
+the whole IP still closes the leading run faster than the model (7.61% against 0.80% on the lagging run), and the
+cause is not investigated. The static phase offset of the whole IP is -3.32 ps at slow, where the integral pump's
+charge at zero error is +0.33 fC. Before the oscillator was resized, the integral pump at fast crossed zero at
+about -2 ps in the whole IP and lock_sign read 1 there (commit 1966991). At slow the whole IP's operating point
+converged only with 1 GΩ shunts.
 
 The whole deck's lock at typical (`make lock-full`, on the cells of commit 5a82025, schematic) started with a
 PFD error of 125.0 ps at the second feedback edge and ended with a largest error of 9.9 ps over the last ten of
