@@ -51,7 +51,7 @@ def test_every_run_simulates(tmp_path: Path):
         log = (tmp_path / folder / "rc.log").read_text()
         assert re.search(r"^ngspice cpu time [0-9.]+ s$", log.splitlines()[-1])
         assert "tran" in (tmp_path / folder / "rc.sp").read_text()
-    assert not (tmp_path.parent / "build" / "ngspice-runs").exists()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["first", "net.spice", "second"]
 
     # change the cell: the same deck now gives another answer
     (tmp_path / "net.spice").write_text(cells("2k"))

@@ -16,7 +16,7 @@ CHARGE_ERRORS_S = (-150e-12, -60e-12, -20e-12, 0.0, 20e-12, 60e-12, 150e-12)
 # Stepped pump runs: cycles at zero error while the divider starts, cycles at each error of the table and the
 # last of them averaged. The lagging errors and the leading ones (with zero) go to two runs side by side.
 STEPPED_ERRORS_S = {"lead": CHARGE_ERRORS_S[:4], "lag": CHARGE_ERRORS_S[4:]}
-LEAD_CYCLES = 3
+START_CYCLES = 3
 STEP_CYCLES = 4
 MEASURED_CYCLES = 2
 PRESET_STEP_V = 0.05
@@ -234,7 +234,7 @@ echo "divider_delay_s = $&divider_delay"
 def error_schedule(errors) -> list[float]:
     """The phase error aimed at in each reference cycle of a stepped run: zero while the divider starts,
     then each of the errors for STEP_CYCLES cycles."""
-    return [0.0] * LEAD_CYCLES + [error for error in errors for _ in range(STEP_CYCLES)]
+    return [0.0] * START_CYCLES + [error for error in errors for _ in range(STEP_CYCLES)]
 
 
 def stepped_reference(edges: dict[str, float], schedule: list[float]) -> str:
@@ -307,7 +307,7 @@ def crossings(time, signal, threshold: float, rising: bool) -> np.ndarray:
 
 
 def cycle_figures(waves: dict[str, np.ndarray], fb_first: float, schedule: list[float]) -> dict:
-    """Per reference cycle after the lead cycles, from half a period before its feedback edge to half a period
+    """Per reference cycle after the zero-error start cycles, from half a period before its feedback edge to half a period
     after: each pump's net charge onto its output, the error at the detector's pins (feedback edge less
     reference edge) and the width of its up pulse."""
     time = waves["time"]
@@ -317,7 +317,7 @@ def cycle_figures(waves: dict[str, np.ndarray], fb_first: float, schedule: list[
     up_rises = crossings(time, waves["v(up)"], half, True)
     up_falls = crossings(time, waves["v(up)"], half, False)
     result = {name: [] for name in ("error_s", "prop_c", "int_c", "up_width_s")}
-    for cycle in range(LEAD_CYCLES, len(schedule)):
+    for cycle in range(START_CYCLES, len(schedule)):
         centre = fb_first + cycle * PERIOD
         low, high = centre - PERIOD / 2, centre + PERIOD / 2
         if high > time[-1]:
@@ -354,7 +354,7 @@ def pump_fit(folder: Path, includes: str, vfine: float, vint: float) -> dict:
     for error in CHARGE_ERRORS_S:
         name = next(name for name, errors in STEPPED_ERRORS_S.items() if error in errors)
         cycles = stepped[name]
-        schedule = np.array(error_schedule(STEPPED_ERRORS_S[name])[LEAD_CYCLES:])
+        schedule = np.array(error_schedule(STEPPED_ERRORS_S[name])[START_CYCLES:])
         chosen = np.flatnonzero(schedule == error)[-MEASURED_CYCLES:]
         aimed = np.abs(cycles["error_s"][chosen] - error)
         if aimed.max() > PIN_ERROR_TOLERANCE_S:
