@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Supply power of every block at typical"""
 
-import re
 import sys
 import threading
 import time
@@ -17,7 +16,6 @@ from qpll import ngspice, tuning  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "power"
 RUNS_AT_ONCE = 2
-CPU_LINE = re.compile(r"^ngspice cpu time ([0-9.]+) s$", re.M)
 
 # Decks that print <block>_mw for each of their blocks
 DECK_BLOCKS = {"pumps": ["bias", "pfd", "cp_prop", "cp_int", "vwin", "filter"], "presc": ["presc"],
@@ -47,13 +45,6 @@ def report(text: str) -> None:
 def deck_text(name: str, includes: str) -> str:
     lines = (DECKS / f"{name}.sp").read_text().splitlines()
     return "\n".join([lines[0], includes] + lines[1:]) + "\n"
-
-
-def cpu_seconds(log: Path) -> float:
-    found = CPU_LINE.findall(log.read_text(errors="replace"))
-    if not found:
-        raise ngspice.SimulationError(f"{log} holds no ngspice cpu time")
-    return float(found[-1])
 
 
 def checked(name: str, power_mw: float) -> float:
@@ -126,7 +117,7 @@ def measure(run: str, folder: Path, includes: str) -> tuple[dict[str, float], fl
         powers = run_oscillator(folder, includes)
     else:
         powers = run_deck(run, folder, includes)
-    cpu = cpu_seconds(folder / run / f"{run}.log")
+    cpu = ngspice.cpu_under(folder / run)
     report(f"{run}: " + ", ".join(f"{name} {power:.4f} mW" for name, power in powers.items())
            + f" ({cpu:.1f} s CPU)")
     return powers, cpu

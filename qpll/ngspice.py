@@ -106,8 +106,16 @@ CPU_LINE = re.compile(r"^ngspice cpu time ([0-9.]+) s$", re.M)
 
 def cpu_under(folder: Path) -> float:
     """CPU seconds of every ngspice run whose log lies under a folder."""
-    return sum(float(value) for log in Path(folder).rglob("*.log")
-               for value in CPU_LINE.findall(log.read_text(errors="replace")))
+    logs = sorted(Path(folder).rglob("*.log"))
+    if not logs:
+        raise SimulationError(f"no ngspice log under {folder}")
+    total = 0.0
+    for log in logs:
+        found = CPU_LINE.findall(log.read_text(errors="replace"))
+        if not found:
+            raise SimulationError(f"{log} holds no ngspice cpu time")
+        total += sum(float(value) for value in found)
+    return total
 
 
 def _check(output: str, status: int, path: Path) -> None:

@@ -20,7 +20,8 @@ RUN_SETTLE_S = 3e-9
 WINDOW_CYCLES = 4
 
 # Take 4 ps steps, about 50 a tank cycle, as the whole IP's runs do. The trapezoidal rule then reads the tank
-# 3.7 MHz (band 0) to 6.0 MHz (band 15) lower than at 2 ps, at 0.6 times the CPU (bands 0, 6 and 15 at tt)
+# 3.7 MHz (band 0) to 6.0 MHz (band 15) lower than at 2 ps, at 0.6 times the CPU (tuning runs of bands 0, 6 and
+# 15 at tt at both steps, schematic, on the cells of commit b887dca)
 RUN_STEP_S = 4e-12
 
 # qpll_qdiv's clock input and its wire on each vcobuf output

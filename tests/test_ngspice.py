@@ -97,3 +97,14 @@ def test_cpu_under_sums_every_run(tmp_path: Path):
         (tmp_path / name).mkdir(parents=True)
         (tmp_path / name / "run.log").write_text(f"Note: done\nngspice cpu time {cpu} s\n")
     assert ngspice.cpu_under(tmp_path) == pytest.approx(3.75)
+
+
+def test_cpu_under_refuses_a_log_without_cpu_time(tmp_path: Path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "run.log").write_text("ngspice cpu time 1.00 s\n")
+    (tmp_path / "b").mkdir()
+    (tmp_path / "b" / "run.log").write_text("Note: done\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.cpu_under(tmp_path)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.cpu_under(tmp_path / "empty")

@@ -48,7 +48,7 @@ writes them to `fit.json` in its run folder.
 | tuning of the fit band | the same at vint 0.3 to 0.9 V and vfine 0.4 to 0.8 V |
 | varactor capacitance | 1 MHz AC runs of qpll_vco from 0.3 to 0.9 V on each control net |
 | static pump currents | one run of eleven operating points of both pumps on the bias cell, each with cal_up or cal_dn and one ptrim bit set, altered between them |
-| charge table | qpll_pfd driving both pumps on the bias cell, its inputs driven as in the IP (qpll_refbuf on ref_clk, qpll_div16 clocked from a 2.4 GHz tap on fb_clk, 50 fF of wire on each), in two transients side by side whose reference steps the error through -150, -60, -20 and 0 ps, and +20, +60 and +150 ps, four cycles each after three at zero, the last two of each averaged; at tt the table came within 1.1% (proportional) and 0.07 fC (integral) of the earlier eight-cycle runs at one error each (model bench with signoff sim, schematic) |
+| charge table | qpll_pfd driving both pumps on the bias cell, its inputs driven as in the IP (qpll_refbuf on ref_clk, qpll_div16 clocked from a 2.4 GHz tap on fb_clk, 50 fF of wire on each), in two transients side by side whose reference steps the error through -150, -60, -20 and 0 ps, and +20, +60 and +150 ps, four cycles each after three at zero, the last two of each averaged; at tt the table came within 1.1% (proportional) and 0.07 fC (integral) of the earlier eight-cycle runs at one error each (model bench with signoff sim at tt, schematic, on the cells of commit b887dca) |
 | reset pulse | the up pulse width in the same run's zero-error cycles |
 | preset switch | an operating point of the same run with int_preset high and vint 50 mV from vmid |
 | R, Cp, C | operating point and AC admittance of qpll_filter |

@@ -119,6 +119,16 @@ from the preset.
 
 
 
+## Attempt 4, a differential converter
+
+A qpll_qbuf that converts each of I and Q once, differentially, and drives the spines through pseudo-differential
+inverter pairs was tried on the stand-in bench (qbuf alone on ideal quadrature sines, mismatch in qbuf only, `signoff sim` on schematic-level netlists). No
+variant came near 0.5° one sigma, and every complete variant was worse than the cell as it is (the note
+"Differential qbuf against its spacing budget"). Each CMOS stage moves its edge by its drive error times its delay,
+about 0.5° a stage at 2.4 GHz, so even the inverter chain alone, driven by ideal rail-to-rail edges, gives 0.91° one
+sigma at tt for 7.2 mW. The cell is unchanged, and the quad bench was not rerun. A continuous correction of the
+spacing on the spines is the route left, and it has not been tried.
+
 ## Status
 
 quad_error is not met at any corner after three recorded attempts and stays in `signoff/pending` with these
