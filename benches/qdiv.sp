@@ -129,7 +129,10 @@ foreach case 1 2 3 4 5
   let tank_period = (tank_last - tank_first) / 8
   let tank = 1e-9 / tank_period
 
-  * a divider counts as working when I runs at half the tank frequency and Q lags it by 45 to 135 degrees
+  * a divider counts as working when I swings at least 100 mV, runs at half the tank frequency and Q lags it
+  * by 45 to 135 degrees; the swing is needed because the clock's feedthrough alone gives a stalled divider's
+  * outputs crossings at the right period
+  let swing = 500 * (i_max - i_min)
   let period = 0
   let skew_found = 0
   let divides = 0
@@ -154,10 +157,9 @@ foreach case 1 2 3 4 5
     else
       let skew = 360 * lag / period - 90
       let skew_found = 1
-      let divides = (abs(period / (2 * tank_period) - 1) lt 0.01) & (abs(skew) lt 45)
+      let divides = (abs(period / (2 * tank_period) - 1) lt 0.01) & (abs(skew) lt 45) & (swing ge 100)
     end
   end
-  let swing = 500 * (i_max - i_min)
   let mw = 1000 * supply
 
   if $case = 1

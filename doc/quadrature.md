@@ -38,9 +38,25 @@ run.
 | qpll_vcobuf, before the resize | 1.48 | | | rms of the alternating part, 10 samples |
 | qpll_vcobuf, after the resize | 0.49 | 0.47 | 0.39 | the same, 10, 5 and 5 samples |
 | qpll_qdiv, first cut (schematic) | 0.7 to 1.4 | | | largest spacing error, 3 samples |
-| qpll_qdiv, extracted | | | | not run |
+| qpll_qdiv, extracted | | | | see below |
 | qpll_qbuf | 1.69 | 2.45 | | sigma of one spacing, 10 and 6 samples |
 | qpll_qbuf | 6.10 | 9.53 | | mean plus three sigma of the largest error, 10 and 6 samples |
+
+The three blocks were measured again on the cells of commit 2107986 with one figure for all of them, the largest
+spacing error as the row takes it, on seeds 1 to 10 at tt and 1 to 6 at slow. The decks are copies of the decks
+that `signoff sim signoff/qpll.toml quad --samples 2` wrote at each corner, with only the seed changed and mm_ok=0
+on every kit instance outside the block, run with plain ngspice. The same deck with mm_ok=0 on every instance
+gives 0.14° at tt and 0.25° at slow, which is the systematic part (the drawn divider's skew among it). The fast
+corner was not run.
+
+| Block with mismatch | tt mean, sigma (°) | tt mean plus three sigma (°) | slow mean, sigma (°) | slow mean plus three sigma (°) |
+|---|---|---|---|---|
+| qpll_vcobuf | 0.47, 0.30 | 1.36 | 0.62, 0.32 | 1.58 |
+| qpll_qdiv, extracted | 0.47, 0.35 | 1.51 | 0.45, 0.10 | 0.74 |
+| qpll_qbuf | 2.18, 1.31 | 6.12 | 2.78, 2.23 | 9.46 |
+
+The extracted divider's share is about that of the buffer before it, and qpll_qbuf still carries nearly all of
+the row. One tt seed (10) gives the divider 1.36°, which sets most of its sigma there.
 
 qpll_qbuf alone is over the limit. Its share is spread over every stage of each path by gate area, and neither
 sizing nor coupling the four paths brought it near 0.3° one sigma within its power (see the notes "qbuf share

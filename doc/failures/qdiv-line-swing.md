@@ -23,7 +23,10 @@ The divider's own tail current sets the loss, not its clock. In scratch runs of 
 With 30 % less line current the bench swing at slow falls by 43 % (57 % with the earlier qpll_qbuf), more than the current, so the latches do not switch fully at slow (wcs loads, 1.14 V, 125 °C) and the output is set by how far each latch regenerates in half a clock period. The hold pairs' loop gain was not measured. The qbuf converters receive this swing, and qpll_qbuf loses its phases at slow with 70 % of the line ("qbuf phases fail at slow on the real bias").
 
 ## Fix
-Not fixed. qpll_qdiv must keep at least 200 mV over 70 to 150 % of the line at slow, for example with a larger tail ratio or hold pairs with more gain, or the line must hold its current over the corners ("Bias: output currents and window references at the crossings").
+Mended at the three corners by the resized qpll_vcobuf and the later qpll_qbuf. On the cells of commit 2107986
+the 70 % case swings 278, 212 and 253 mV at tt, slow and fast, and divides in every case (`signoff sim
+signoff/qpll.toml qdiv`, extracted divider). The crossings, where the line moves by more than 30 %, are not
+mended. There the divider still needs a larger tail ratio, hold pairs with more gain, or a line that holds its current over the corners ("Bias: output currents and window references at the crossings").
 
 ## Run
 `signoff sim signoff/qpll.toml qdiv` at tt, slow and fast, from the schematic, with each qpll_qbuf netlist. The table under Cause is from scratch decks of that bench at slow with ideal currents into each block's mirror diode, band 8 and the window 5 to 8 ns.
