@@ -116,6 +116,7 @@ end
 
 foreach case 100 70 150
   echo "case: ibias_cml at $case % of nominal"
+  set case_failed = 0
   let extra = ($case - 100) / 100 * $line_ua * 1e-6
   alter iline dc = $&extra
   tran 2p 24n 0 2p
@@ -185,11 +186,14 @@ foreach case 100 70 150
   if abs(degrees - 90) > error
     let error = abs(degrees - 90)
   end
+  * print no figure that could not be measured, so that a failed case never reads as a zero
   if order_ok eq 0
     echo "qbuf: phases out of order or missing edges"
     set failed = 1
+    set case_failed = 1
+  else
+    echo "spacing_error_deg_bias$case = $&error"
   end
-  echo "spacing_error_deg_bias$case = $&error"
 
   * duty cycle: each falling edge against the rising edge before it
   foreach node ck0 ck90 ck180 ck270 fb_tap
@@ -197,9 +201,8 @@ foreach case 100 70 150
     let count = mean(rises) * length(rises)
     if count < 10
       echo "qbuf: $node has only $&count rising edges in the window"
-      let duty_{$node} = 0
-      echo "duty_{$node}_pct_bias$case = 0"
       set failed = 1
+      set case_failed = 1
     else
       let first = vecmin({$node}_time * rises + (1 - rises))
       let last = vecmax({$node}_time * rises)
@@ -214,6 +217,7 @@ foreach case 100 70 150
 
   * 20 to 80 % rise time, worst phase
   let rise_worst = 0
+  let rise_ok = 1
   foreach node ck0 ck90 ck180 ck270
     let xa = v($node)[0,n-2] - 0.2 * v(vdd)[0]
     let xb = v($node)[1,n-1] - 0.2 * v(vdd)[0]
@@ -234,9 +238,13 @@ foreach case 100 70 150
     else
       echo "qbuf: $node does not reach 20 and 80 % of the supply in every cycle"
       set failed = 1
+      set case_failed = 1
+      let rise_ok = 0
     end
   end
-  echo "rise_ps_bias$case = $&rise_worst"
+  if rise_ok eq 1
+    echo "rise_ps_bias$case = $&rise_worst"
+  end
 
   * div16: fb_tap rising edges in each whole fb_clk period of the window
   let rises = fb_clk_up * (fb_clk_time ge ws) * (fb_clk_time le we)
@@ -261,7 +269,7 @@ foreach case 100 70 150
   echo "power_mw_bias$case = $&mw"
 
   * repeat the nominal case under the names that the power and crossing scripts read
-  if $case = 100
+  if ($case = 100) & ($case_failed = 0)
     echo "spacing_error_deg = $&error"
     echo "output_ghz = $&ghz"
     echo "duty_ck0_pct = $&duty_ck0"
