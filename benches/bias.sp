@@ -72,7 +72,8 @@ vfs_up fs_up_src 0 pwl(0 0 {tramp} {vdd} {tramp+tpd+tfast} {vdd} {tramp+tpd+tfas
 rfs_up fs_up_src fast_start_up 1k
 xup vdd_up 0 pd_up fast_start_up ibias_cp4 ibias_vco4 ibias_cml4 vrest4 vmid4 vvar4 vwin_lo4 vwin_hi4 qpll_bias
 vcp4 ibias_cp4 cp_load4 0
-xloads4 vdd_up cp_load4 ibias_cml4 ibias_vco4 bias_loads
+vcml4 ibias_cml4 cml_load4 0
+xloads4 vdd_up cp_load4 cml_load4 ibias_vco4 bias_loads
 crest4 vrest4 0 3p
 cmid4 vmid4 0 3p
 cvar4 vvar4 0 7p
@@ -245,6 +246,9 @@ set up_gate = $&up_gate_v
 let late = vecmax((abs(i(vcp4) - i(vcp4)[last]) gt 0.01 * abs(i(vcp4)[last])) * time)
 let up_cp_v = (late - release) * 1e6
 set up_cp = $&up_cp_v
+let late = vecmax((abs(i(vcml4) - i(vcml4)[last]) gt 0.01 * abs(i(vcml4)[last])) * time)
+let up_cml_v = (late - release) * 1e6
+set up_cml = $&up_cml_v
 let end_move = vecmax(abs(v(vvar4) - v(vvar4)[last]) * (time gt tend - 5u))
 if end_move > 1m
   echo "error: vvar of the powered-up copy still moves at the end of the run"
@@ -313,6 +317,7 @@ echo "powerup_settle_vmid_us = $up_mid"
 echo "powerup_settle_vvar_us = $up_var"
 echo "powerup_settle_vco_gate_us = $up_gate"
 echo "powerup_settle_ibias_cp_us = $up_cp"
+echo "powerup_settle_ibias_cml_us = $up_cml"
 echo "ibias_cp_ua_cold = $icp_cold"
 echo "ibias_cp_ua_hot = $icp_hot"
 echo "ip_r_mv_cold = $ip_r_cold"

@@ -100,12 +100,17 @@ cwcnt4 cnt4 0 40f
 cwcnt5 cnt5 0 40f
 cwcnt6 cnt6 0 40f
 
+* The whole chain with the bias cell has no operating point that Newton, gmin or source stepping finds at the
+* slow_cold crossing without these, as the whole IP in the loop bench; each shunt draws at most 0.1 nA
+.options gmin=1e-10 rshunt=1e10
+
 .control
 set num_threads=1
 set failed = 0
 
-* Find the line's nominal current
+* Find the line's nominal current; a failed operating point leaves it at 0 and stops the run below
 op
+let line_ua = 0
 let line_ua = i(vline) * 1e6
 set line_ua = "$&line_ua"
 echo "ibias_cml_line_ua = $line_ua"
@@ -120,6 +125,15 @@ foreach case 100 70 150
   let extra = ($case - 100) / 100 * $line_ua * 1e-6
   alter iline dc = $&extra
   tran 2p 24n 0 2p
+  * a failed transient leaves no time axis in the current plot, since each case ends with destroy all
+  let tran_points = 0
+  let tran_points = length(time)
+  if tran_points < 100
+    echo "qbuf: the transient of case $case failed"
+    set failed = 1
+    destroy all
+    continue
+  end
 
   * settled window, after the slicers and div16 have started
   let ws = 8e-9
@@ -154,6 +168,7 @@ foreach case 100 70 150
   if cycles < 10
     echo "qbuf: ck0 has only $&cycles rising edges in the window"
     set failed = 1
+    destroy all
     continue
   end
   let first0 = vecmin(ck0_time * mask + (1 - mask))

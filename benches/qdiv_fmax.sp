@@ -11,8 +11,8 @@ qpll_qdiv fmax bench: input frequency stepped until the divider stops dividing b
 * supply
 vdd_dut vdd 0 {vdd}
 
-* ibias_cml line at its nominal 150 uA (qpll_bias schematic and bias bench), shared as in the IP by the
-* mirror diodes of qpll_vcobuf, qpll_qdiv and qpll_qbuf
+* ibias_cml line at 150 uA, 73 % of its nominal 204.8 uA at tt (qpll_bias schematic and bias bench), shared
+* as in the IP by the mirror diodes of qpll_vcobuf, qpll_qdiv and qpll_qbuf
 iline 0 ibias_cml dc 150u
 xvcobuf_diode ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 xqbuf_diode ibias_cml ibias_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {50 uA from the bias, mirror reference} 60 40 0 0 0.2 0.2 {}
+T {68 uA at tt from the bias (a third of the 204.8 uA line), mirror reference} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MA1
 l=0.5u
 w=112u
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {28 x reference, 1.4 mA a latch} 460 40 0 0 0.2 0.2 {}
+T {28 x reference, 1.9 mA a latch at tt} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MA2a
 l=0.18u
 w=8u
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 1620 870 2 0 {name=l109 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l110 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} 1620 930 2 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 900 2 0 {name=l112 sig_type=std_logic lab=vss}
-T {28 x reference, 1.4 mA a latch} 1660 940 0 0 0.2 0.2 {}
+T {28 x reference, 1.9 mA a latch at tt} 1660 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MB2a
 l=0.18u
 w=8u

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {50 uA from the bias, mirror reference} 60 40 0 0 0.2 0.2 {}
+T {68 uA at tt from the bias (a third of the 204.8 uA line), mirror reference} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1
 l=0.5u
 w=112u
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {28 x reference, 1.4 mA tail} 460 40 0 0 0.2 0.2 {}
+T {28 x reference, 1.9 mA tail at tt} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2a
 l=0.4u
 w=4u

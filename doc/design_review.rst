@@ -261,9 +261,12 @@ clock path, the oscillator and the bias, and their fixes are later work that has
      - The ibias_cml line spans 2.2 times across the crossings, so at slow, 1.14 V and -40 °C the divider stops
        dividing and qbuf finds no operating point, and at fast, 1.14 V and 125 °C div16 stops counting.
      - serious
-     - Later work: the CML currents set by a stable voltage across an rppd matched to their loads, and the tail
-       current held over temperature.
-     - ``make crossings`` on the clock path (*not yet run* on a new bias); ``signoff/pending`` lists the misses.
+     - The ibias_cml line is now vfilt across rppd, matched to the CML loads, times ten plus four units of the
+       constant-gm core, which rise with heat (``doc/failures/crossings-bias-cml-line.md``): 204.8 µA at tt and
+       166.7 to 228.3 µA over the crossings. The oscillator's tail current is not reworked yet.
+     - ``make crossings`` (``doc/crossings.md``): vcobuf, qdiv and the quad run without mismatch meet every
+       criterion at all four crossings; qbuf misses its 70 and 150% cases at slow_cold, which
+       ``signoff/pending`` lists as qbuf_slow_cold.
    * - 26
      - At ss, 1.14 V and -40 °C the varactors' steep part moves to about 0.51 V, the cubic tuning fit turns over
        in the flat part and the loop and model benches stop.

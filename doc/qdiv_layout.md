@@ -84,7 +84,7 @@ The divider sees the following drive and load in the testbench.
 | Clock mean | 0.788 V | qpll_vcobuf bench at tt, band 8 (4.93 GHz) |
 | Clock swing at the pins at 4.9 GHz | 0.27 V differential peak (0.29 V peak to peak on each side) | the same run |
 | Source resistance | 373 Ω on each side | AC of qpll_vcobuf's differential output at 10 MHz, tt |
-| ibias_cml | 150 µA into the qdiv diode and two more like it, as from qpll_bias | nominal line current |
+| ibias_cml | 150 µA into the qdiv diode and two more like it | 73 % of the line that qpll_bias gives at tt (204.8 µA, bias bench, schematic) |
 | Output load | 25 fF and 10 fF of wire on each of i_p, i_n, q_p and q_n | estimate of qpll_qbuf's converter input, AC of its schematic at tt |
 
 The clock is that of tt at every corner, so the slow figure leaves out the buffer's own loss of swing there. The qbuf load is a capacitor, because the configuration holds no qpll_qbuf cell.

@@ -60,3 +60,25 @@ point.
 |---|---|---|
 | tt, seed 1 | 76.6, 73.4 | 53.5, 52.8 |
 | slow, seed 1 | 62.0, 67.2 | 51.4, 53.6 |
+
+## Preset start against the kicked start
+
+The preset was written again when the ibias_cml line of qpll_bias was rebuilt (204.8 µA at tt in place of
+150), from nominal long starts of that bias cell. The bench on that preset was then compared with a start that
+owes nothing to the preset: a copy of the quad deck with the preset's include replaced by the long start it is
+written from (a 200 µA kick into the tank and the divider held unbalanced), run to 28 ns and measured over 24
+cycles of ck0 from 16 ns. Both ran on seeds 1, 2 and 3 at tt and at slow (`--samples 3`, the kicked copy through a
+copy of `signoff/qpll.toml` that names it), schematic cells with the extracted qpll_qdiv. All six samples agree
+within 0.05°. The first comparison of this kind, on the preset of the earlier oscillator sizes, had one slow
+sample 0.064° off.
+
+| Sample | Corner | Kicked start, 24 cycles from 16 ns (°) | Preset, 2 cycles from 4 ns (°) | Difference (°) |
+|---|---|---|---|---|
+| seed 1 | tt | 1.9252 | 1.9707 | +0.0455 |
+| seed 2 | tt | 1.9954 | 1.9602 | -0.0351 |
+| seed 3 | tt | 5.7602 | 5.7482 | -0.0120 |
+| seed 1 | slow | 2.3165 | 2.3563 | +0.0398 |
+| seed 2 | slow | 2.4997 | 2.4668 | -0.0329 |
+| seed 3 | slow | 7.2432 | 7.2194 | -0.0238 |
+
+The window table above was measured on the preset before the line was rebuilt and was not run again on this one.

@@ -145,10 +145,34 @@ about 0.5° a stage at 2.4 GHz, so even the inverter chain alone, driven by idea
 sigma at tt for 7.2 mW. The cell is unchanged, and the quad bench was not rerun. A continuous correction of the
 spacing on the spines is the route left, and it has not been tried.
 
+## The clock path at the crossings
+
+qpll_vcobuf, qpll_qdiv and the converters of qpll_qbuf take their tails from the ibias_cml line of qpll_bias.
+The line used to follow the constant-gm core alone and gave 92.6 µA at slow_cold against 207 µA at fast_hot_low,
+so the buffer swung too little at the cold end and the chain stopped there. It is now the sum of a current set by
+vfilt across rppd, matched to the CML loads, and four units of the core, which rise with heat and hold the
+latches' gain at 125 °C (note "Bias: an ibias_cml line of vfilt over rppd alone stops the divider at 125 C"). It
+gives 204.8, 180.0 and 230.8 µA at tt, slow and fast and 166.7 to 228.3 µA over the four crossings. In the
+`make crossings` run of doc/crossings.md (every cell from its schematic) the vcobuf and qdiv benches meet every
+criterion at all four crossings, in their 70 and 150 % cases too, and a run of the quad bench without mismatch,
+started from the preset's long start and measured over eight ck0 cycles from 12 ns, gives these figures:
+
+| Crossing | Line (µA) | Spacing error (°) | Duty of the four phases (%) |
+|---|---|---|---|
+| slow_cold (ss, 1.14 V, -40 °C, wcs) | 166.7 | 0.027 | 53.41 to 53.42 |
+| fast_hot_low (ff, 1.14 V, 125 °C, bcs) | 226.7 | 0.003 | 51.95 |
+| ss_bcs (ss, 1.2 V, 27 °C, bcs) | 228.3 | 0.011 | 51.44 |
+| ff_wcs (ff, 1.2 V, 27 °C, wcs) | 185.4 | 0.004 | 51.63 |
+
+The qbuf bench misses only its 70 and 150 % cases at slow_cold (pending row qbuf_slow_cold). The new line
+raised qbuf's supply power at tt from 10.2 to 10.64 mW (qbuf bench with `signoff sim`, schematic). The preset of
+the quad bench was written again from the new bias cell and compared with a kicked start on six samples
+(doc/quad_cycles.md).
+
 ## Status
 
 quad_error is not met at any corner after three recorded attempts and stays in `signoff/pending` with these
 figures. The chain needs its edge timing set after the CMOS buffers, either by retiming the four phases on the
 4.8 GHz clock, which gives qpll_qbuf the clock as a port, or by a correction of the spacing; the specification
-asks for the spacing untrimmed, so a correction has to be continuous and not a start-up trim. qbuf's power (10.2
+asks for the spacing untrimmed, so a correction has to be continuous and not a start-up trim. qbuf's power (10.64
 mW against 8) and its duty cycle (51.4 to 52.0 % at tt) are also still open.

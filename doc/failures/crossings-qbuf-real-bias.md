@@ -19,7 +19,7 @@ At slow_cold (70 % case) and at ss_bcs (first operating point) ngspice finds no 
 At fast_hot_low the miss is the bench's. div16 sees two fb_clk rising edges in the window, so the bench's count of whole periods is 1, but it forms the count as a mean times a length, which gives 1 - 2.2e-16, and its test "at least one period" then fails and leaves the ratio at 0. A copy of the deck found 16 fb_tap rising edges between the two fb_clk edges.
 
 ## Status
-Open. The slow and cold case needs more gain ahead of the slicer, or a line that holds its current. The bench must stop when its first operating point fails, count edges with a rounding, and find its operating point at every crossing (for example from `.nodeset` values of the bias cell).
+Partly mended. The ibias_cml line was rebuilt (note "Bias: an ibias_cml line of vfilt over rppd alone stops the divider at 125 C") and gives 166.7 µA at slow_cold, 226.7 at fast_hot_low, 228.3 at ss_bcs and 185.4 at ff_wcs. With it, in the `make crossings` run that doc/crossings.md records, the qbuf bench meets every criterion at fast_hot_low, ss_bcs and ff_wcs, and at slow_cold in its nominal case (duty 53.41 %, rise 49.14 ps, spacing error 0.031°, div16 divides by 16). The bench counts periods with a rounding and finds its operating point at every crossing with a gmin of 0.1 nS and a 10 GΩ shunt on every node (note "qbuf bench: no operating point at slow_cold, and a run that went on without one"). Still open at slow_cold: with the line at 70 % the duty is 61.9 to 62.0 % and the rise 50.48 ps, and at 150 % ck0 has only 6 rising edges in the window, so the run fails.
 
 ## Run
 `make crossings` (build/crossings/<crossing>/qbuf/), and a copy of the fast_hot_low deck run once by hand for the 100 % case, printing the period count less one and the fb_tap edges between the fb_clk edges.
