@@ -46,33 +46,34 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run H: `bash .ci/run` on a fresh clone of commit 2eefbab with an empty HOME, on eight
+The figures are from CI run I: `bash .ci/run` on a fresh clone of commit ebf1e72 with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model, extracted or routed (the quadrature divider is
 extracted in every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the
 schematic netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
-coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run H ended SIGNOFF OPEN for
+coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run I ended SIGNOFF OPEN for
 `signoff/qpll.toml`, with the two rows that miss listed in `signoff/pending` and all four planted faults caught,
-and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It is the first run in which every bench simulates every run it
-uses, with no run store.
+and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It is the first run on the rebuilt ibias_cml line of qpll_bias,
+with which qpll_vcobuf, qpll_qdiv and a quad run without mismatch meet their criteria at the four crossings of the
+corner ranges (`doc/crossings.md`, `doc/quadrature.md`).
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
-| vco_low, lowest frequency (GHz) | at most 4.68 | 4.510 | 4.505 | 4.487 | vco | yes |
-| vco_high, highest frequency (GHz) | at least 4.92 | 5.320 | 5.428 | 5.195 | vco | yes |
-| vco_overlap, least band overlap (MHz) | at least 5 | 51.2 | 43.2 | 56.6 | vco | yes |
-| loop_pm, phase margin after trim (deg) | at least 55 | 62.13 | 65.47 | 60.16 | model (model) | yes |
-| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 1.98 | 2.38 | model (model) | yes |
-| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.650 | 0.552 | 0.703 | model (model) | yes |
-| jitter_stretch (ps) | at most 1.2 | 0.650 | 0.552 | 0.703 | model (model) | yes |
+| vco_low, lowest frequency (GHz) | at most 4.68 | 4.506 | 4.504 | 4.481 | vco | yes |
+| vco_high, highest frequency (GHz) | at least 4.92 | 5.315 | 5.426 | 5.188 | vco | yes |
+| vco_overlap, least band overlap (MHz) | at least 5 | 51.2 | 43.1 | 57.3 | vco | yes |
+| loop_pm, phase margin after trim (deg) | at least 55 | 62.06 | 64.29 | 59.73 | model (model) | yes |
+| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 2.05 | 2.35 | model (model) | yes |
+| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.672 | 0.549 | 0.725 | model (model) | yes |
+| jitter_stretch (ps) | at most 1.2 | 0.672 | 0.549 | 0.725 | model (model) | yes |
 | lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -72.3 | -67.1 | -74.8 | spur | yes |
-| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 5.72 | 7.11 | 4.77 | quad (extracted divider) | no |
-| power, short runs of each block summed (mW) | at most 36 at tt | 22.90 | | | power | yes |
+| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 6.90 | 9.47 | 4.56 | quad (extracted divider) | no |
+| power, short runs of each block summed (mW) | at most 36 at tt | 24.13 | | | power | yes |
 | monitor_count, count error | at most 1 | 0 | 0 | 0 | presc | yes |
-| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.66 | | | loop, settling run | yes |
-| lock_corners, the same at every corner (ps) | at most 25 | 5.66 | 4.32 | 5.19 | loop, settling run | yes |
+| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.36 | | | loop, settling run | yes |
+| lock_corners, the same at every corner (ps) | at most 25 | 5.36 | 3.92 | 9.50 | loop, settling run | yes |
 | lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 134.6 | 134.7 | 134.5 | loop, settling run | yes |
-| agreement, model against the settling run on the same step (%) | at most 20 | 3.57 | 1.50 | 6.48 | loop (model and schematic) | yes |
+| agreement, model against the settling run on the same step (%) | at most 20 | 3.62 | 1.49 | 5.96 | loop (model and schematic) | yes |
 | logic_bench, failures | at most 0 | 0 | | | logic | yes |
 | logic_cases, cases run | at least 5 | 27 | | | logic | yes |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic | yes |
@@ -81,61 +82,69 @@ uses, with no run store.
 | logic_route, routing violations | at most 0 | 0 | | | flow (routed) | yes |
 | lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
 | lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
-| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1366 | -608 | -1538 | drift | no |
+| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1098 | -619 | -1331 | drift | no |
 | monitor_window, count error of one whole window | at most 1 | 0 | | | presc_window | yes |
 
 The logic rows have no process corner: the flow times the routed controller at its own slow and fast corners
 with a 5% derate, and its setup slack is 0.243 ns at slow and 3.175 ns at fast, its hold slack 0.171 ns at slow
 and 0.113 ns at fast (`doc/qpll_ctrl_flow.md`). drift_window, monitor_window, lock_count and lock_sign are rows
 of the project's own configuration (`doc/drift.md`, `doc/qpll_ctrl.md`, `doc/loop.md`). The whole IP's static
-phase offset in the ten-cycle runs is -0.60, -3.32 and +1.53 ps at tt, slow and fast. Other figures, the open
+phase offset in the ten-cycle runs is -0.39, -2.92 and -2.87 ps at tt, slow and fast. Other figures, the open
 parts and the earlier runs are in `doc/results.md`, and every open row and part stands in `signoff/pending` with
 its reason.
 
-All four planted faults were caught in run H:
+All four planted faults were caught in run I:
 
 | Fault | Row | tt | slow | fast |
 |---|---|---|---|---|
-| cp_int_double_output, the integral pump's output stack doubled | loop_pm (deg), at least 55 | 52.13 | 57.42 | 49.20 |
-| the same fault's integral current, up and down (µA) | | 205, 202 | 178, 175 | 237, 233 |
-| cint_unit_on_vfine, one unit of the integral capacitor on vfine | loop_pm (deg), at least 55 | 48.44 | 51.08 | 47.56 |
+| cp_int_double_output, the integral pump's output stack doubled | loop_pm (deg), at least 55 | 51.97 | 55.89 | 49.04 |
+| the same fault's integral current, up and down (µA) | | 206, 202 | 177, 174 | 229, 232 |
+| cint_unit_on_vfine, one unit of the integral capacitor on vfine | loop_pm (deg), at least 55 | 48.37 | 49.53 | 47.20 |
 | presc_carry_stage | monitor_count (counts), at most 1 | 192 | 192 | 192 |
 | carry_rising_edge | logic_bench (failures), at most 0 | 28 | | |
 
-Without the faults loop_pm is 62.13, 65.47 and 60.16° and the integral pump gives 106 and 104 µA at tt.
+Without the faults loop_pm is 62.06, 64.29 and 59.73° and the integral pump gives 106 and 104 µA at tt. The pump
+fault's patch gives in its first lines what its fit measured in the CI run of commit b887dca; run I's fit reads
+within 8 µA of those figures.
 
 ## CI time
 
-Run H took 60 minutes (3574 s), of which `signoff run` took 56: 44 minutes in the spec check and 12 in the
-planted faults, with `signoff/qpll_qdiv.toml` (about 12 minutes) beside it. The rest went to the venv, the
-netlists, the divider's layout and the tests (3.5 minutes). The whole of signoff used about 452 CPU minutes, 359
-in the spec check and 93 in the faults. That is over the 45 minutes and the 240 CPU minutes aimed at. What
+Run I took 82 minutes (4904 s). `signoff run` took 78 of them: 64 minutes in the spec check and 15 in the
+planted faults, which start after it, with `signoff/qpll_qdiv.toml` beside them. The rest went to the venv, the
+netlists, the divider's layout and the tests (about 4 minutes). The whole of signoff used about 556 CPU minutes,
+446 in the spec check and 110 in the faults. That is over the 45 minutes and the 240 CPU minutes aimed at, and
+over run H (60 minutes, 452 CPU minutes). The longest path was the loop bench at slow, 63.5 minutes. What
 dominates is the loop bench's whole-IP runs (two ten-cycle runs of 98 ns, a start and a restart of 30 ns, and
-the settling run at each corner, which put the loop bench on the longest path at 36 to 38 minutes), the 60 quad
-samples, the model bench, which each model-row fault runs again at every corner, the flow and the drift bench,
-which fits the loop model twice for its held-codes case.
+the settling run, 35 to 39 CPU minutes a corner in their ngspice logs), the 60 quad samples, the model bench,
+which each model-row fault runs again at every corner, the flow and the drift bench, which fits the loop model
+twice for its held-codes case.
 
-The table is `benches/run_times.py` on run H's folders, as CI prints it. A command bench's CPU is its own
+Every bench took more CPU than in run H, the flow too, whose logic and flow did not change (31.9 against 26.9
+CPU minutes), so part of the rise is the machine: the model bench at tt on the same cells took 16.3 CPU minutes
+with `signoff sim` beside a load of about eight, and 20.1 in run I beside a load of 15 to 30. The loop bench at
+slow counts 67.9 CPU minutes of its own, while its 41 ngspice logs add up to 46.2; the gap was not examined.
+
+The table is `benches/run_times.py` on run I's folders, as CI prints it. A command bench's CPU is its own
 `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice run), all
-beside the other runs on eight cores (a load of 15 to 30).
+beside the other runs on eight cores.
 
 | Bench | tt CPU (min) | slow CPU (min) | fast CPU (min) | Wall of one run (min) |
 |---|---|---|---|---|
-| loop | 40.5 | 39.0 | 41.6 | 35.7 to 37.8 |
-| quad, 20 samples a corner | 28.9 | 22.9 | 20.2 | 0.8 to 1.8 a sample |
-| flow (OpenROAD on four threads) | 26.9 | | | 27.5 |
-| drift | 17.3 | 17.0 | 17.3 | 9.0 to 9.2 |
-| model | 16.3 | 15.7 | 16.8 | 14.7 to 15.0 |
-| vco | 7.5 | 6.4 | 7.0 | 3.8 to 6.5 |
-| presc_window | 7.7 | | | 7.7 |
-| power | 2.5 | | | 6.6 |
-| presc | 1.2 | 1.2 | 1.7 | 1.2 to 1.7 |
-| spur | 1.2 | 1.1 | 1.1 | 0.9 to 1.0 |
-| logic (Icarus, not ngspice) | under 0.1 | | | 3.3 |
-| fault cp_int_double_output (model) | 15.5 | 14.7 | 13.8 | 3.9 to 8.1 |
-| fault cint_unit_on_vfine (model) | 15.4 | 14.8 | 13.8 | 3.8 to 8.1 |
-| fault presc_carry_stage (presc) | 1.6 | 1.6 | 1.6 | 1.6 |
-| fault carry_rising_edge (logic) | under 0.1 | | | 1.7 |
+| loop | 49.8 | 67.9 | 51.3 | 45.3 to 63.5 |
+| quad, 20 samples a corner | 31.6 | 26.5 | 23.9 | 0.9 to 2.2 a sample |
+| flow (OpenROAD on four threads) | 31.9 | | | 33.9 |
+| model | 20.1 | 18.9 | 21.1 | 18.9 to 21.2 |
+| drift | 19.3 | 18.9 | 18.7 | 10.2 to 10.8 |
+| vco | 9.6 | 8.6 | 8.8 | 5.2 to 8.7 |
+| presc_window | 8.0 | | | 8.0 |
+| power | 2.8 | | | 8.3 |
+| presc | 1.0 | 1.3 | 2.0 | 1.0 to 2.0 |
+| spur | 1.4 | 1.4 | 1.4 | 1.2 to 1.4 |
+| logic (Icarus, not ngspice) | under 0.1 | | | 3.6 |
+| fault cp_int_double_output (model) | 18.1 | 17.1 | 17.1 | 5.3 to 9.7 |
+| fault cint_unit_on_vfine (model) | 18.1 | 17.1 | 17.0 | 5.3 to 9.8 |
+| fault presc_carry_stage (presc) | 1.5 | 1.7 | 1.9 | 1.5 to 1.9 |
+| fault carry_rising_edge (logic) | under 0.1 | | | 1.6 |
 
 ## Quick start
 

@@ -40,7 +40,7 @@ rst_n rises.
 | Parameter | Default | Meaning |
 |---|---|---|
 | BIAS_FAST_CYCLES | 150 | cycles with fast_start high (1 µs) |
-| BIAS_SETTLE_CYCLES | 300 | further bias settling (2 µs; the tail gate settles 2.44 µs after pd release at slow) |
+| BIAS_SETTLE_CYCLES | 300 | further bias settling (2 µs; set when the tail gate settled 2.44 µs after pd release at slow; with the rebuilt ibias_cml line it settles 0.91 µs after, inside fast_start, and 7.3 µs after at the slow_cold crossing) |
 | SETTLE_CYCLES | 16 | settling before each window, with mon_clr high |
 | WINDOW_CYCLES | 256 | monitor window, 4096 counts at lock |
 | CAL_TRIM | 3 | ptrim during the gain measurement |

@@ -19,6 +19,7 @@ them) or from a CI run, as named (the CI runs are those of the README's results)
 | 2 | qbuf restored at the slow corner, taps taken from the lane spines, schematic divider | 6.33 | 7.46 | 5.42 | | CI run C |
 | 2, divider extracted | the same cells, qpll_qdiv extracted | 7.27 | 7.82 | 6.06 | 1.45, 1.43, 1.21 | `signoff sim`, 20 samples |
 | 3 | qpll_vcobuf resized (see below), divider extracted | 5.72 | 7.13 | 4.77 | 1.04, 1.22, 0.91 | `signoff sim`, 20 samples, and CI run D (the same figures) |
+| 3, on the rebuilt ibias_cml line | the same cells, qpll_bias with the line of vfilt over rppd (not an attempt at this row) | 6.90 | 9.47 | 4.56 | 1.31, 1.85, 0.82 | CI run I |
 
 In attempt 3 the mean of the largest spacing error is 2.60, 3.48 and 2.03° at tt, slow and fast, against
 2.93, 3.53 and 2.42° in attempt 2 with the divider extracted. The quad bench now averages the spacing over
@@ -164,7 +165,17 @@ started from the preset's long start and measured over eight ck0 cycles from 12 
 | ss_bcs (ss, 1.2 V, 27 °C, bcs) | 228.3 | 0.011 | 51.44 |
 | ff_wcs (ff, 1.2 V, 27 °C, wcs) | 185.4 | 0.004 | 51.63 |
 
-The qbuf bench misses only its 70 and 150 % cases at slow_cold (pending row qbuf_slow_cold). The new line
+The qbuf bench misses only its 70 and 150 % cases at slow_cold (pending row qbuf_slow_cold). In CI run I, the first on the
+new line, quad_error reads 6.90, 9.47 and 4.56° at tt, slow and fast, against 5.72, 7.11 and 4.77° before. The
+bias cell gained devices that draw mismatch, so every later device draws other values for the same seed and the
+20 samples are new draws. To see whether the larger line itself moved the row, a scratch copy of the quad deck
+took 54.8 µA off the line with a plain current sink, bringing the current into the CML mirrors back to about 150
+µA at tt (125 µA at slow) while keeping the same draws: the same 20 samples then gave 7.43° at tt and 12.13° at
+slow (`signoff sim` through a copy of `signoff/qpll.toml` that names the copied deck). On these draws the larger
+line lowers the figure. The rise against the earlier runs is therefore not the line's current, but it is not
+explained either: sigma rose from 1.04 to 1.31° at tt and from 1.22 to 1.85° at slow, and a sigma taken from 20
+samples is uncertain by about 16 % of itself, which covers the change at tt but not at slow. The earlier bias
+cell cannot be run on the same draws, since it has fewer devices. The new line
 raised qbuf's supply power at tt from 10.2 to 10.64 mW (qbuf bench with `signoff sim`, schematic). The preset of
 the quad bench was written again from the new bias cell and compared with a kicked start on six samples
 (doc/quad_cycles.md).

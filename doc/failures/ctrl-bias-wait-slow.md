@@ -22,3 +22,11 @@ bench), 1 µs later than before.
 ## Run
 
 The `model` bench at slow (schematic fit, controller in Icarus) and `benches/logic.py`, before and after the change.
+
+## Since
+
+With the ibias_cml line rebuilt from vfilt over rppd (note "Bias: an ibias_cml line of vfilt over rppd alone stops
+the divider at 125 C"), the bias bench's power-up case measures the tail gate within 1 mV 0.77, 0.91 and 0.52 µs
+after pd release at tt, slow and fast (`signoff sim` on commit ebf1e72), inside the 1 µs of fast_start; on the cell
+just before that change it was 1.35 µs at slow. At the slow_cold crossing it is still 7.3 µs (`make crossings`).
+The 2 µs wait is kept; shortening it would take 1 µs off the lock time and has not been tried.
