@@ -44,6 +44,20 @@ FULL_STOP_S = 0.8e-6
 MAX_STEP = "4p"
 OP_FALLBACK = "gmin=1e-10 rshunt=1e9"
 
+# The fallbacks that a run of this bench has needed at its corner. Once a run has needed one, the later runs of
+# the same deck start with it instead of failing first: at slow each failed attempt took several CPU minutes,
+# on the bench's longest path. Runs that never needed one are run as before.
+NEEDED = {"op_shunt": False, "held": False}
+
+
+def keep_failed(folder: Path, name: str) -> None:
+    """Keep a failed attempt's log beside the retry, which writes the run's own log again, so that its CPU
+    still counts in the bench's table."""
+    log = folder / f"{name}.log"
+    if log.is_file():
+        count = len(list(folder.glob(f"{name}.failed*.log")))
+        log.rename(folder / f"{name}.failed{count + 1}.log")
+
 
 TOP = ngspice.ROOT / "spice" / "qpll_top.spice"
 TOP_PORTS = ("vdd 0 ref_in band0 band1 band2 band3 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 "
@@ -438,25 +452,31 @@ ikick_div xtop.i_n xtop.i_p pulse(0 500u 2n 20p 20p 100p 1)
 
 
 def operating_point(folder: Path, includes: str, band: int, vint: float,
-                    guess: dict[str, float] | None = None) -> dict[str, float]:
+                    guess: dict[str, float] | None = None, name: str = "op") -> dict[str, float]:
     """Every node voltage of the whole IP, the divider in reset and the reference low.
 
     A guess, the operating point at a nearby vint, starts the solution there: at tt the whole IP's
     operating point at vint 0.578 V does not converge from ngspice's own start.
     """
-    try:
-        ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / "op", "op")
-    except ngspice.SimulationError as error:
-        # At slow, with div16's output stage at the reference buffer's size, Newton diverges from ngspice's own
-        # start (the qbuf chain's nodes go to NaN) and every stepping fails, while a 1 Gohm shunt converges. Each
-        # shunt still draws at most 1.2 nA, and the transients solve again from these voltages with 10 Gohm.
-        if "operating point could not" not in str(error):
-            raise
-        print("operating point run: no operating point with 10 Gohm shunts, solving it with 1 Gohm", flush=True)
+    if not NEEDED["op_shunt"]:
+        try:
+            ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / name, name)
+        except ngspice.SimulationError as error:
+            # At slow, with div16's output stage at the reference buffer's size, Newton diverges from ngspice's
+            # own start (the qbuf chain's nodes go to NaN) and every stepping fails, while a 1 Gohm shunt
+            # converges. Each shunt still draws at most 1.2 nA, and the transients solve again from these
+            # voltages with 10 Gohm.
+            if "operating point could not" not in str(error):
+                raise
+            print("operating point run: no operating point with 10 Gohm shunts, solving it with 1 Gohm",
+                  flush=True)
+            keep_failed(folder / name, name)
+            NEEDED["op_shunt"] = True
+    if NEEDED["op_shunt"]:
         ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess, convergence=OP_FALLBACK),
-                    folder / "op", "op")
+                    folder / name, name)
     state = {}
-    for line in (folder / "op" / "state.txt").read_text().splitlines():
+    for line in (folder / name / "state.txt").read_text().splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=" and "#" not in words[0] and not words[0].startswith("@"):
             state[words[0]] = float(words[2])
@@ -469,18 +489,25 @@ def whole_run(folder: Path, name: str, includes: str, band: int, vint: float, re
               stop: float, state: dict[str, float], probes: tuple[str, ...] = (),
               pumps_on: float | None = None) -> dict:
     started = time.time()
-    try:
-        ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on),
-                    folder / name, name)
-    except ngspice.SimulationError as error:
-        # At slow the qbuf chain's inverters, all biased at their thresholds, leave Newton no way back to
-        # the operating point from nodesets alone, so that chain is held at the operating point run's
-        # voltages while the rest is solved. Holding every node instead starts the oscillator from the
-        # operating point run's unsettled bias lines (vvar 0.83 V against 1.02 V at slow).
-        if "initial timepoint" not in str(error) and "operating point could not" not in str(error):
-            raise
-        print(f"{name} run: no operating point from the nodesets, holding xtop.xqbuf at the operating point "
-              f"run's voltages", flush=True)
+    if not NEEDED["held"]:
+        try:
+            ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on),
+                        folder / name, name)
+        except ngspice.SimulationError as error:
+            # At slow the qbuf chain's inverters, all biased at their thresholds, leave Newton no way back to
+            # the operating point from nodesets alone, so that chain is held at the operating point run's
+            # voltages while the rest is solved. Holding every node instead starts the oscillator from the
+            # operating point run's unsettled bias lines (vvar 0.83 V against 1.02 V at slow).
+            if "initial timepoint" not in str(error) and "operating point could not" not in str(error):
+                raise
+            print(f"{name} run: no operating point from the nodesets, holding xtop.xqbuf at the operating "
+                  f"point run's voltages", flush=True)
+            keep_failed(folder / name, name)
+            NEEDED["held"] = True
+    if NEEDED["held"]:
+        if not (folder / name).is_dir() or not list((folder / name).glob(f"{name}.failed*.log")):
+            print(f"{name} run: holding xtop.xqbuf at the operating point run's voltages, as an earlier run "
+                  f"of this bench needed", flush=True)
         ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on,
                               held="xtop.xqbuf."), folder / name, name)
     print(f"{name} run: {stop * 1e9:.1f} ns in {time.time() - started:.0f} s", flush=True)
@@ -518,7 +545,7 @@ def in_lock_start(folder: Path, includes: str, band: int, vint: float, vdd: floa
     fitted_offset = frequency - tuning.TARGET_HZ
     if abs(fitted_offset) > LOCK_TOLERANCE_HZ:
         vint -= fitted_offset / ki
-        state = operating_point(folder, includes, band, vint, guess=state)
+        state = operating_point(folder, includes, band, vint, guess=state, name="op_restart")
         frequency, second_fb = start_run(folder, "restart", includes, band, vint, vdd, state)
     return {"state": state, "vint": vint, "second_fb": second_fb, "fitted_offset_hz": fitted_offset,
             "offset_hz": frequency - tuning.TARGET_HZ}
