@@ -54,7 +54,9 @@ coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run I ended 
 `signoff/qpll.toml`, with the two rows that miss listed in `signoff/pending` and all four planted faults caught,
 and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It is the first run on the rebuilt ibias_cml line of qpll_bias,
 with which qpll_vcobuf, qpll_qdiv and a quad run without mismatch meet their criteria at the four crossings of the
-corner ranges (`doc/crossings.md`, `doc/quadrature.md`).
+corner ranges (`doc/crossings.md`, `doc/quadrature.md`). CI run J, on commit 7c2b888, which changes only how the
+loop bench retries a whole-IP run that found no operating point, gave every row and fault figure of run I
+again, digit for digit, and the same verdicts; the CI time below is run J's.
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
@@ -109,42 +111,45 @@ within 8 µA of those figures.
 
 ## CI time
 
-Run I took 82 minutes (4904 s). `signoff run` took 78 of them: 64 minutes in the spec check and 15 in the
+Run J took 79 minutes (4742 s). `signoff run` took 75 of them: 59 minutes in the spec check and 16 in the
 planted faults, which start after it, with `signoff/qpll_qdiv.toml` beside them. The rest went to the venv, the
-netlists, the divider's layout and the tests (about 4 minutes). The whole of signoff used about 556 CPU minutes,
-446 in the spec check and 110 in the faults. That is over the 45 minutes and the 240 CPU minutes aimed at, and
-over run H (60 minutes, 452 CPU minutes). The longest path was the loop bench at slow, 63.5 minutes. What
-dominates is the loop bench's whole-IP runs (two ten-cycle runs of 98 ns, a start and a restart of 30 ns, and
-the settling run, 35 to 39 CPU minutes a corner in their ngspice logs), the 60 quad samples, the model bench,
-which each model-row fault runs again at every corner, the flow and the drift bench, which fits the loop model
-twice for its held-codes case.
+netlists, the divider's layout and the tests (about 4 minutes). The whole of signoff used about 566 CPU minutes,
+453 in the spec check and 112 in the faults. That is over the 45 minutes and the 240 CPU minutes aimed at. The
+longest path was the loop bench at slow, 59.4 minutes. What dominates is the loop bench's whole-IP runs (two
+ten-cycle runs of 98 ns, a start and a restart of 30 ns, and the settling run, 35 to 39 CPU minutes a corner),
+the 60 quad samples, the model bench, which each model-row fault runs again at every corner, the flow and the
+drift bench, which fits the loop model twice for its held-codes case.
 
-Every bench took more CPU than in run H, the flow too, whose logic and flow did not change (31.9 against 26.9
-CPU minutes), so part of the rise is the machine: the model bench at tt on the same cells took 16.3 CPU minutes
-with `signoff sim` beside a load of about eight, and 20.1 in run I beside a load of 15 to 30. The loop bench at
-slow counts 67.9 CPU minutes of its own, while its 41 ngspice logs add up to 46.2; the gap was not examined.
+At slow the whole IP finds no operating point from the loop bench's first settings, and each whole-IP run used
+to fail once before its fallback: in run I (82 minutes, 556 CPU minutes) the loop bench at slow took 67.9 CPU
+minutes by its own count but 46.2 in its logs; the 21.7 between went to failed attempts whose logs the retries
+overwrote. It now keeps each failed log and starts the later runs with the fallback that the first one needed, and took 56.8 CPU minutes at slow, all of
+them in its 44 logs. Every bench took more CPU than in run H (60 minutes, 452 CPU minutes), the flow too, whose
+logic and flow did not change (31.9 against 26.9 CPU minutes), so part of the rise is the machine: the model
+bench at tt on the same cells took 16.3 CPU minutes with `signoff sim` beside a load of about eight, and 19.5 in
+run J beside a load of 10 to 30.
 
-The table is `benches/run_times.py` on run I's folders, as CI prints it. A command bench's CPU is its own
+The table is `benches/run_times.py` on run J's folders, as CI prints it. A command bench's CPU is its own
 `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice run), all
 beside the other runs on eight cores.
 
 | Bench | tt CPU (min) | slow CPU (min) | fast CPU (min) | Wall of one run (min) |
 |---|---|---|---|---|
-| loop | 49.8 | 67.9 | 51.3 | 45.3 to 63.5 |
-| quad, 20 samples a corner | 31.6 | 26.5 | 23.9 | 0.9 to 2.2 a sample |
-| flow (OpenROAD on four threads) | 31.9 | | | 33.9 |
-| model | 20.1 | 18.9 | 21.1 | 18.9 to 21.2 |
-| drift | 19.3 | 18.9 | 18.7 | 10.2 to 10.8 |
-| vco | 9.6 | 8.6 | 8.8 | 5.2 to 8.7 |
-| presc_window | 8.0 | | | 8.0 |
-| power | 2.8 | | | 8.3 |
-| presc | 1.0 | 1.3 | 2.0 | 1.0 to 2.0 |
-| spur | 1.4 | 1.4 | 1.4 | 1.2 to 1.4 |
-| logic (Icarus, not ngspice) | under 0.1 | | | 3.6 |
-| fault cp_int_double_output (model) | 18.1 | 17.1 | 17.1 | 5.3 to 9.7 |
-| fault cint_unit_on_vfine (model) | 18.1 | 17.1 | 17.0 | 5.3 to 9.8 |
-| fault presc_carry_stage (presc) | 1.5 | 1.7 | 1.9 | 1.5 to 1.9 |
-| fault carry_rising_edge (logic) | under 0.1 | | | 1.6 |
+| loop | 48.9 | 56.8 | 51.0 | 48.5 to 59.4 |
+| quad, 20 samples a corner | 34.0 | 31.5 | 27.9 | 1.1 to 2.2 a sample |
+| flow (OpenROAD on four threads) | 31.9 | | | 35.0 |
+| drift | 21.6 | 21.4 | 21.7 | 13.9 to 14.5 |
+| model | 19.5 | 18.6 | 20.4 | 18.9 to 20.6 |
+| vco | 9.2 | 7.9 | 8.6 | 4.9 to 8.0 |
+| presc_window | 11.0 | | | 11.0 |
+| power | 2.8 | | | 9.2 |
+| presc | 1.3 | 1.5 | 1.7 | 1.3 to 1.7 |
+| spur | 1.4 | 1.4 | 1.4 | 1.4 |
+| logic (Icarus, not ngspice) | under 0.1 | | | 5.4 |
+| fault cp_int_double_output (model) | 19.4 | 18.2 | 15.6 | 4.9 to 11.3 |
+| fault cint_unit_on_vfine (model) | 19.3 | 18.1 | 15.5 | 5.0 to 11.3 |
+| fault presc_carry_stage (presc) | 1.9 | 1.9 | 2.3 | 1.9 to 2.3 |
+| fault carry_rising_edge (logic) | under 0.1 | | | 2.7 |
 
 ## Quick start
 

@@ -182,8 +182,9 @@ the quad bench was written again from the new bias cell and compared with a kick
 
 ## Status
 
-quad_error is not met at any corner after three recorded attempts and stays in `signoff/pending` with these
-figures. The chain needs its edge timing set after the CMOS buffers, either by retiming the four phases on the
+quad_error is not met at any corner after four recorded attempts and stays in `signoff/pending` with these
+figures; on the rebuilt ibias_cml line it reads 6.90, 9.47 and 4.56° in CI run I. The chain needs its edge timing set after the CMOS buffers, either by retiming the four phases on the
 4.8 GHz clock, which gives qpll_qbuf the clock as a port, or by a correction of the spacing; the specification
-asks for the spacing untrimmed, so a correction has to be continuous and not a start-up trim. qbuf's power (10.64
-mW against 8) and its duty cycle (51.4 to 52.0 % at tt) are also still open.
+asks for the spacing untrimmed, so a correction has to be continuous and not a start-up trim. qbuf's power (10.63
+mW against 8 in the power bench of run I) and its duty cycle (51.5 to 51.6 % at tt in the qbuf bench) are also still
+open, and so are qbuf's 70 and 150 % cases at slow_cold.
