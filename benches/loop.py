@@ -59,6 +59,25 @@ def keep_failed(folder: Path, name: str) -> None:
         log.rename(folder / f"{name}.failed{count + 1}.log")
 
 
+def run_with_fallback(kind: str, deck: str, fallback: str, folder: Path, name: str, failures: tuple[str, ...],
+                      what: str) -> None:
+    """Run a deck, or its fallback when the deck fails with one of the given errors or an earlier run of
+    this bench needed that fallback."""
+    if not NEEDED[kind]:
+        try:
+            ngspice.run(deck, folder, name)
+            return
+        except ngspice.SimulationError as error:
+            if not any(failure in str(error) for failure in failures):
+                raise
+            print(f"{what}, after a failed attempt", flush=True)
+            keep_failed(folder, name)
+            NEEDED[kind] = True
+    else:
+        print(f"{what}, as an earlier run of this bench needed", flush=True)
+    ngspice.run(fallback, folder, name)
+
+
 TOP = ngspice.ROOT / "spice" / "qpll_top.spice"
 TOP_PORTS = ("vdd 0 ref_in band0 band1 band2 band3 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 "
              "pump_en int_preset cal_up cal_dn div_rst pd fast_start mon_en mon_clr "
@@ -458,23 +477,13 @@ def operating_point(folder: Path, includes: str, band: int, vint: float,
     A guess, the operating point at a nearby vint, starts the solution there: at tt the whole IP's
     operating point at vint 0.578 V does not converge from ngspice's own start.
     """
-    if not NEEDED["op_shunt"]:
-        try:
-            ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess), folder / name, name)
-        except ngspice.SimulationError as error:
-            # At slow, with div16's output stage at the reference buffer's size, Newton diverges from ngspice's
-            # own start (the qbuf chain's nodes go to NaN) and every stepping fails, while a 1 Gohm shunt
-            # converges. Each shunt still draws at most 1.2 nA, and the transients solve again from these
-            # voltages with 10 Gohm.
-            if "operating point could not" not in str(error):
-                raise
-            print("operating point run: no operating point with 10 Gohm shunts, solving it with 1 Gohm",
-                  flush=True)
-            keep_failed(folder / name, name)
-            NEEDED["op_shunt"] = True
-    if NEEDED["op_shunt"]:
-        ngspice.run(loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess, convergence=OP_FALLBACK),
-                    folder / name, name)
+    # At slow, with div16's output stage at the reference buffer's size, Newton diverges from ngspice's own
+    # start (the qbuf chain's nodes go to NaN) and every stepping fails, while a 1 Gohm shunt converges. Each
+    # shunt still draws at most 1.2 nA, and the transients solve again from these voltages with 10 Gohm.
+    run_with_fallback("op_shunt", loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess),
+                      loop_deck(includes, band, vint, 1e-6, 1e-9, guess=guess, convergence=OP_FALLBACK),
+                      folder / name, name, ("operating point could not",),
+                      f"{name} run: solving the operating point with 1 Gohm shunts")
     state = {}
     for line in (folder / name / "state.txt").read_text().splitlines():
         words = line.split()
@@ -489,27 +498,15 @@ def whole_run(folder: Path, name: str, includes: str, band: int, vint: float, re
               stop: float, state: dict[str, float], probes: tuple[str, ...] = (),
               pumps_on: float | None = None) -> dict:
     started = time.time()
-    if not NEEDED["held"]:
-        try:
-            ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on),
-                        folder / name, name)
-        except ngspice.SimulationError as error:
-            # At slow the qbuf chain's inverters, all biased at their thresholds, leave Newton no way back to
-            # the operating point from nodesets alone, so that chain is held at the operating point run's
-            # voltages while the rest is solved. Holding every node instead starts the oscillator from the
-            # operating point run's unsettled bias lines (vvar 0.83 V against 1.02 V at slow).
-            if "initial timepoint" not in str(error) and "operating point could not" not in str(error):
-                raise
-            print(f"{name} run: no operating point from the nodesets, holding xtop.xqbuf at the operating "
-                  f"point run's voltages", flush=True)
-            keep_failed(folder / name, name)
-            NEEDED["held"] = True
-    if NEEDED["held"]:
-        if not (folder / name).is_dir() or not list((folder / name).glob(f"{name}.failed*.log")):
-            print(f"{name} run: holding xtop.xqbuf at the operating point run's voltages, as an earlier run "
-                  f"of this bench needed", flush=True)
-        ngspice.run(loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on,
-                              held="xtop.xqbuf."), folder / name, name)
+    # At slow the qbuf chain's inverters, all biased at their thresholds, leave Newton no way back to the
+    # operating point from nodesets alone, so that chain is held at the operating point run's voltages while
+    # the rest is solved. Holding every node instead starts the oscillator from the operating point run's
+    # unsettled bias lines (vvar 0.83 V against 1.02 V at slow).
+    run_with_fallback("held", loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on),
+                      loop_deck(includes, band, vint, reference_delay, stop, state, probes, pumps_on,
+                                held="xtop.xqbuf."),
+                      folder / name, name, ("initial timepoint", "operating point could not"),
+                      f"{name} run: holding xtop.xqbuf at the operating point run's voltages")
     print(f"{name} run: {stop * 1e9:.1f} ns in {time.time() - started:.0f} s", flush=True)
     return lockfig.read_wrdata(folder / name / "waves.txt", WAVES + list(probes))
 

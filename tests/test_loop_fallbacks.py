@@ -1,15 +1,7 @@
 """The loop bench's fallbacks: a failed attempt keeps its log, and later runs start with the fallback."""
 
-import importlib.util
-
 from qpll import ngspice
-
-
-def load_loop_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench_fallbacks", ngspice.ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from test_detector_drivers import load_loop_bench
 
 
 def test_keep_failed_numbers_each_failed_log(tmp_path):
@@ -56,7 +48,7 @@ def test_whole_run_passes_other_failures_on(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "loop_deck", lambda *args, **kwargs: "deck")
     monkeypatch.setattr(loop.ngspice, "run", fake_run)
     try:
-        loop.whole_run(tmp_path, "lead", "", 8, 0.6, 1e-6, 30e-9, {})
+        loop.whole_run(tmp_path, "lag", "", 8, 0.6, 1e-6, 30e-9, {})
     except ngspice.SimulationError as error:
         assert "timestep" in str(error)
     else:

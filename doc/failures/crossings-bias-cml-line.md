@@ -21,7 +21,7 @@ The divider's latches need loop gain, not swing, at 125 °C. Scratch copies of t
 At fast_hot_low the divider needs about 145 µA in its 70 % case, so about 207 µA of nominal line, and at slow about 105 µA, so 150 µA. Both sit where the constant-gm line put them, since a current of 1/(µ R²) holds gm R of the latch pairs. A line of vdd/2 over rppd follows 1/R and the supply, so at 1.14 V and bcs it gives only 1.05 times its typical current at fast_hot_low. At slow_cold the need comes from qpll_vcobuf instead: the oscillator's tail, still fed by the constant-gm core, leaves the tank small at -40 °C, and the buffer needs 110 µA at 70 % to reach 200 mV, so about 160 µA of nominal line.
 
 ## Fix
-The line is now the sum of two shares. MPRL sets 16.5 µA by vfilt across 36.6 kΩ of rppd and MPCML copies it ten times, which holds the cold crossings. MPCG adds four units (40 µA) of the constant-gm core, which rise with heat and keep the latch gain at 125 °C. The line gives 204.8 µA at tt, 180.0 at slow, 230.8 at fast, 166.7 at slow_cold, 226.7 at fast_hot_low, 228.3 at ss_bcs and 185.4 at ff_wcs (operating point of the cell with the three CML mirror diodes, schematic). The crossings run now holds ibias_cml to 204.8 µA ± 10 %, the line's figure at tt, in place of the 150 µA of the earlier line, and the CML blocks draw about a third more at tt (qbuf bench at tt: 10.64 mW against 10.2). In the `make crossings` run that doc/crossings.md records, qpll_vcobuf and qpll_qdiv meet every criterion at all four crossings, in their 70 and 150 % cases too, and the quad run without mismatch gives a spacing error of 0.027, 0.003, 0.011 and 0.004° at slow_cold, fast_hot_low, ss_bcs and ff_wcs with every duty from 51.4 to 53.4 %. The qbuf bench still misses its 70 and 150 % cases at slow_cold (note "Quadrature buffers on the real bias at the crossings"), and the line itself spans 166.7 to 228.3 µA over the crossings, outside the ± 10 % held for it at slow_cold, fast_hot_low and ss_bcs, since its heat-rising share is there on purpose.
+The line is now the sum of two shares. MPRL sets 16.5 µA by vfilt across 36.6 kΩ of rppd and MPCML copies it ten times, which holds the cold crossings. MPCG adds four units (40 µA) of the constant-gm core, which rise with heat and keep the latch gain at 125 °C. The line gives 204.8 µA at tt, 180.0 at slow, 230.8 at fast, 166.7 at slow_cold, 226.7 at fast_hot_low, 228.3 at ss_bcs and 185.4 at ff_wcs (operating point of the cell with the three CML mirror diodes, schematic). The crossings run now holds ibias_cml to 204.8 µA ± 10 %, the line's figure at tt, in place of the 150 µA of the earlier line, and the CML blocks draw about a third more at tt (qbuf bench at tt with `signoff sim`, schematic: 10.64 mW against 10.2 on the earlier line). In the `make crossings` run that doc/crossings.md records, qpll_vcobuf and qpll_qdiv meet every criterion at all four crossings, in their 70 and 150 % cases too, and the quad run without mismatch gives a spacing error of 0.027, 0.003, 0.011 and 0.004° at slow_cold, fast_hot_low, ss_bcs and ff_wcs with every duty from 51.4 to 53.4 %. The qbuf bench still misses its 70 and 150 % cases at slow_cold (note "Quadrature buffers on the real bias at the crossings"), and the line itself spans 166.7 to 228.3 µA over the crossings, outside the ± 10 % held for it at slow_cold, fast_hot_low and ss_bcs, since its heat-rising share is there on purpose.
 
 ## Run
 Scratch copies of the qdiv and vcobuf benches with the line set by iline, then the vcobuf, qdiv, qbuf and bias benches at the crossings through the functions of benches/crossings.py (build/crossings_h1/) and with `signoff sim` at tt, slow and fast; then `make crossings` (run as `python3 benches/crossings.py --processes 6`).
