@@ -320,4 +320,7 @@ clock path, the oscillator and the bias, and their fixes are later work that has
      - serious
      - Later work: the tail and the CML currents set from the stable voltage over rppd, with the quadrature
        work, and the crossings in the GA's constraints.
-     - ``make crossings`` on the oscillator and the clock path (*not yet run*).
+     - ``make crossings`` on the clock path with the CML line rebuilt (``doc/crossings.md``). The tail current now
+       comes from the pump reference (bias bench, note *Bias: a tail current from the pump reference settles
+       after the controller's bias wait*). The oscillator with that tail at the crossings and the GA's crossing
+       constraints: *not yet run*.

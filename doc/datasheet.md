@@ -31,7 +31,8 @@ below gives. No netlist of the project joins the two parts yet.
     |                                               qbuf --> ck0 ck90 ck180 ck270, four lanes each
     |                                                  |
     +------- div16 (TSPC) <----------------------------+---> presc (7-bit ripple) --> monitor count to qpll_ctrl
- bias: constant-gm core, pump reference, buffered vrest and vmid, filtered tail gate and vvar, fast start
+ bias: constant-gm core, pump reference, buffered vrest and vmid, tail current from the pump reference
+       behind a 12 kHz filter, filtered vvar, fast start
 ```
 
 ## Pins

@@ -84,6 +84,32 @@ To hold lock over the range, you need both of these changes in qpll_bias:
 
 The residual after both changes must stay within the reach of vint from its lock point to the nearer window edge. With a main varactor gain of about 150 MHz/V, that is about 35 MHz when the lock point sits at 0.6 V and about 15 MHz when it sits half a band step away.
 
+## Tracking varactor
+
+The plan holds vint at vmid after lock with a slow integrator that drives a tracking varactor. Its reach must
+cover the drift at held codes less what vint has to the window edges (about 45 MHz from vmid), and it is held at
+mid during calibration, so it needs that reach on both sides of mid. Tuning runs of qpll_vco at tt (schematic,
+`qpll/tuning.py`'s deck, a copy of the cell with a third varactor branch of the main varactor's devices, coupling
+MIM and bias resistor, its sources and drains on a tracking control) gave:
+
+| Tracking branch | Band | Frequency at 0.6 V (GHz) | Reach over the control range (MHz) | Shift of the band at 0.6 V (MHz) |
+|---|---|---|---|---|
+| none | 10 | 4.990 | | |
+| 4 devices a side, the main varactor's size, 0 to 1.2 V | 10 | 4.907 | 114 | -83 |
+| 8 devices a side, 0 to 1.2 V | 10 | 4.809 | 165 | -181 |
+| 6 devices a side, -40 °C, 0.25 to 0.95 V | 8 | 4.851 | 150 | |
+| 6 devices a side, 125 °C, 0.25 to 0.95 V | 8 | 4.615 | 122 | |
+
+The reach saturates below 0.3 V and above 0.9 V, so the branch's whole C-V swing is used inside the
+integrator's output range. Every MHz of reach lowers the band table by about as much at mid, because the
+branch's mean capacitance is about its swing. With the tank's own drift of about -160 MHz at tt (the trial
+tail of the note *Bias: a tail current from the pump reference settles after the controller's bias wait*) the
+branch needs about 115 MHz each side of mid. Eight devices a side give about 80 MHz each side and already lower
+the band table by 181 MHz, and the reach grows more slowly than the shift as the branch loads the tank, so a
+branch that reaches far enough would move the top bands below the coverage at fast (4.92 GHz against 5.19 GHz
+today). The branch must therefore go into the GA's tank, which centres the band table again with it, before the
+tracking path can be built.
+
 ## Attempts
 
 | Attempt | Change | window_margin_mv tt, slow, fast | Run |
