@@ -25,7 +25,7 @@ device models fitted to ngspice sweeps.
     |                                                  |
     +------- div16 (TSPC, refbuf's driver) <-----------+---> presc (7-bit ripple) --> monitor counter
  bias: constant-gm core, pump reference from vrest's divider over rppd, buffered vrest and vmid,
-       tail current from the pump reference behind a 12 kHz filter, filtered vvar, fast start
+       tail current from the pump reference behind a 50 kHz filter, filtered vvar, fast start
 ```
 
 Every leaf block is in transistors with its own bench (`cells/`, `benches/`). The loop is judged on transistors at

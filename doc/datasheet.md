@@ -32,7 +32,7 @@ below gives. No netlist of the project joins the two parts yet.
     |                                                  |
     +------- div16 (TSPC) <----------------------------+---> presc (7-bit ripple) --> monitor count to qpll_ctrl
  bias: constant-gm core, pump reference, buffered vrest and vmid, tail current from the pump reference
-       behind a 12 kHz filter, filtered vvar, fast start
+       behind a 50 kHz filter, filtered vvar, fast start
 ```
 
 ## Pins

@@ -174,7 +174,7 @@ that drives it through a real source impedance with real edges and loads it with
 | qpll_qbuf | quadrature buffers | CML-to-CMOS converters AC-coupled into self-biased inverter chains of one threshold, inverter drivers, fb_tap and mon_tap from the lane spines |
 | qpll_div16 | feedback divider | four TSPC stages with reset |
 | qpll_presc | monitor prescaler | 7-bit ripple counter, enable retimed on mon_tap |
-| qpll_bias | bias | constant-gm core, pump reference as vrest's divider over a matched rppd, buffered vrest and vmid, the tail's mirror diode fed from the pump reference behind a 12 kHz RC with a boost that discharges it during fast start, vvar behind a 20 kHz RC, fast start |
+| qpll_bias | bias | constant-gm core, pump reference as vrest's divider over a matched rppd, buffered vrest and vmid, the tail's mirror diode fed from the pump reference behind a 50 kHz RC with a boost that discharges it during fast start, vvar behind a 20 kHz RC, fast start |
 | qpll_coil | coil (SPICE) | double-pi model, Q from the corner's coil_q |
 | qpll_laneload | lane clock input (SPICE) | an inverter input and its local wire |
 

@@ -30,14 +30,24 @@ during fast start) moved ibias_cp's own settling from 0.68 to 1.02 µs and was d
   PMOS's switch is a transmission gate (MPVDS 64 µm, MNVDS 32 µm), because its node sits near mid-supply where
   either device alone drops enough to unbalance the boost by a few millivolts at slow.
 - The fast-start switches across the filter resistor are 32 µm each.
-- With the start fixed, the filter moved from 80 kΩ and 20 pF (100 kHz) to 320 kΩ and 40 pF (12 kHz), which
-  lowers the line's noise at 1 MHz by four.
+- With the start fixed, the filter's capacitance doubled to 40 pF (50 kHz with the 80 kΩ of RVT), which halves
+  the line's noise at 1 MHz.
 
 | Figure (bias bench, schematic) | tt | slow | fast |
 |---|---|---|---|
-| ibias_vco (µA) | 50.5 | 42.2 | 60.3 |
-| tail gate line noise at 1 MHz (nV/√Hz) | 0.90 | 0.90 | 0.93 |
-| tail gate within 1 mV after pd release (µs) | 0.81 | 0.96 | 0.64 |
+| ibias_vco (µA) | 50.5 | 42.2 | 60.5 |
+| tail gate line noise at 1 MHz (nV/√Hz) | 1.96 | 1.95 | 2.02 |
+| tail gate within 1 mV after pd release (µs) | 0.81 | 1.51 | 0.65 |
+
+## Still open
+At ss, 1.14 V and -40 °C (the slow_cold crossing, bias bench at slow with the temperature set to -40 °C) gpcp
+comes up only after fast start, so the boost does nothing there and the tail gate settles 27.0 µs after pd
+release, against 7.3 µs on the core. A 12 kHz filter (320 kΩ and 40 pF) gave 0.90, 0.90 and 0.93 nV/√Hz at
+tt, slow and fast, inside what -115 dBc/Hz needs, and settled 0.81, 0.96 and 0.64 µs after pd release at the
+three corners, but 57.9 µs at slow_cold. Its slow settling there stopped the drift bench at slow in the CI run
+of commit f252167 (the spec check finished, the faults were not run), because the held-codes case refits the bias at -40 °C and its power-up run still
+moved in its last 5 µs; 160 kΩ with 40 pF settled in 49.3 µs there, too near that bound. The quieter filter
+needs a reference that is up inside fast start at every crossing.
 
 ## Run
 The bias bench with `signoff sim signoff/qpll.toml bias --corner tt,slow,fast` on each version of the cell,
