@@ -311,9 +311,11 @@ clock path, the oscillator and the bias, and their fixes are later work that has
      - The GA's phase noise leaves out the tail line, which sets the oscillator's noise about 18 dB above the
        GA's figure.
      - serious
-     - Later work: the bias lines' noise times their pushing in the GA's phase noise, a quieter tail line and a
-       new GA run.
-     - The model bench's free-running noise against the GA's figure at every corner (*not yet run*).
+     - The tail line is quieter (1.95 to 2.01 nV/√Hz at 1 MHz, the tail current from the pump reference behind a
+       50 kHz filter). Later work: the bias lines' noise times their pushing in the GA's phase noise and a new GA
+       run; a trial of both on a copy of the model found no design that meets every constraint.
+     - The model bench's free-running noise, -105.2, -111.5 and -101.3 dBc/Hz in CI run K; against the GA's
+       figure at every corner: *not yet run*.
    * - 31
      - The oscillator's tail current follows the constant-gm core, so at ss, 1.14 V and -40 °C the tank swings
        0.30 V, and the GA never looks at the crossings.

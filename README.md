@@ -46,36 +46,36 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run I: `bash .ci/run` on a fresh clone of commit ebf1e72 with an empty HOME, on eight
+The figures are from CI run K: `bash .ci/run` on a fresh clone of commit a1dd303 with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model, extracted or routed (the quadrature divider is
 extracted in every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the
 schematic netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
-coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run I ended SIGNOFF OPEN for
+coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run K ended SIGNOFF OPEN for
 `signoff/qpll.toml`, with the two rows that miss listed in `signoff/pending` and all four planted faults caught,
-and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It is the first run on the rebuilt ibias_cml line of qpll_bias,
-with which qpll_vcobuf, qpll_qdiv and a quad run without mismatch meet their criteria at the four crossings of the
-corner ranges (`doc/crossings.md`, `doc/quadrature.md`). CI run J, on commit 7c2b888, which changes only how the
-loop bench retries a whole-IP run that found no operating point, gave every row and fault figure of run I
-again, digit for digit, and the same verdicts; the CI time below is run J's.
+and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It is the first run in which the oscillator's tail current comes
+from the pump reference, a stable voltage over rppd, instead of the constant-gm core
+(`doc/failures/bias-tail-pump-reference-start.md`): the drift at held codes fell from about -240 to about -100
+MHz, the jitter estimate and the oscillator's phase noise improved, and drift_window still misses
+(`doc/drift.md`).
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
-| vco_low, lowest frequency (GHz) | at most 4.68 | 4.506 | 4.504 | 4.481 | vco | yes |
-| vco_high, highest frequency (GHz) | at least 4.92 | 5.315 | 5.426 | 5.188 | vco | yes |
-| vco_overlap, least band overlap (MHz) | at least 5 | 51.2 | 43.1 | 57.3 | vco | yes |
-| loop_pm, phase margin after trim (deg) | at least 55 | 62.06 | 64.29 | 59.73 | model (model) | yes |
-| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 2.05 | 2.35 | model (model) | yes |
-| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.672 | 0.549 | 0.725 | model (model) | yes |
-| jitter_stretch (ps) | at most 1.2 | 0.672 | 0.549 | 0.725 | model (model) | yes |
+| vco_low, lowest frequency (GHz) | at most 4.68 | 4.509 | 4.514 | 4.420 | vco | yes |
+| vco_high, highest frequency (GHz) | at least 4.92 | 5.320 | 5.474 | 5.084 | vco | yes |
+| vco_overlap, least band overlap (MHz) | at least 5 | 51.5 | 44.0 | 54.2 | vco | yes |
+| loop_pm, phase margin after trim (deg) | at least 55 | 62.08 | 62.92 | 61.52 | model (model) | yes |
+| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.21 | 2.11 | 2.37 | model (model) | yes |
+| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.377 | 0.501 | 0.370 | model (model) | yes |
+| jitter_stretch (ps) | at most 1.2 | 0.377 | 0.501 | 0.370 | model (model) | yes |
 | lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
-| ref_spur (dBc) | at most -45 | -72.3 | -67.1 | -74.8 | spur | yes |
-| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 6.90 | 9.47 | 4.56 | quad (extracted divider) | no |
-| power, short runs of each block summed (mW) | at most 36 at tt | 24.13 | | | power | yes |
+| ref_spur (dBc) | at most -45 | -72.2 | -66.1 | -76.2 | spur | yes |
+| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 5.16 | 7.92 | 3.62 | quad (extracted divider) | no |
+| power, short runs of each block summed (mW) | at most 36 at tt | 24.12 | | | power | yes |
 | monitor_count, count error | at most 1 | 0 | 0 | 0 | presc | yes |
-| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.36 | | | loop, settling run | yes |
-| lock_corners, the same at every corner (ps) | at most 25 | 5.36 | 3.92 | 9.50 | loop, settling run | yes |
+| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.56 | | | loop, settling run | yes |
+| lock_corners, the same at every corner (ps) | at most 25 | 5.56 | 7.40 | 8.84 | loop, settling run | yes |
 | lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 134.6 | 134.7 | 134.5 | loop, settling run | yes |
-| agreement, model against the settling run on the same step (%) | at most 20 | 3.62 | 1.49 | 5.96 | loop (model and schematic) | yes |
+| agreement, model against the settling run on the same step (%) | at most 20 | 3.62 | 1.36 | 6.09 | loop (model and schematic) | yes |
 | logic_bench, failures | at most 0 | 0 | | | logic | yes |
 | logic_cases, cases run | at least 5 | 27 | | | logic | yes |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic | yes |
@@ -84,72 +84,66 @@ again, digit for digit, and the same verdicts; the CI time below is run J's.
 | logic_route, routing violations | at most 0 | 0 | | | flow (routed) | yes |
 | lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
 | lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
-| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -1098 | -619 | -1331 | drift | no |
+| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -411 | -480 | -279 | drift | no |
 | monitor_window, count error of one whole window | at most 1 | 0 | | | presc_window | yes |
 
 The logic rows have no process corner: the flow times the routed controller at its own slow and fast corners
 with a 5% derate, and its setup slack is 0.243 ns at slow and 3.175 ns at fast, its hold slack 0.171 ns at slow
 and 0.113 ns at fast (`doc/qpll_ctrl_flow.md`). drift_window, monitor_window, lock_count and lock_sign are rows
 of the project's own configuration (`doc/drift.md`, `doc/qpll_ctrl.md`, `doc/loop.md`). The whole IP's static
-phase offset in the ten-cycle runs is -0.39, -2.92 and -2.87 ps at tt, slow and fast. Other figures, the open
+phase offset in the ten-cycle runs is -0.68, -6.80 and -1.99 ps at tt, slow and fast. Other figures, the open
 parts and the earlier runs are in `doc/results.md`, and every open row and part stands in `signoff/pending` with
 its reason.
 
-All four planted faults were caught in run I:
+All four planted faults were caught in run K:
 
 | Fault | Row | tt | slow | fast |
 |---|---|---|---|---|
-| cp_int_double_output, the integral pump's output stack doubled | loop_pm (deg), at least 55 | 51.97 | 55.89 | 49.04 |
-| the same fault's integral current, up and down (µA) | | 206, 202 | 177, 174 | 229, 232 |
-| cint_unit_on_vfine, one unit of the integral capacitor on vfine | loop_pm (deg), at least 55 | 48.37 | 49.53 | 47.20 |
+| cp_int_double_output, the integral pump's output stack doubled | loop_pm (deg), at least 55 | 52.09 | 53.79 | 51.38 |
+| the same fault's integral current, up and down (µA) | | 205, 202 | 181, 177 | 230, 232 |
+| cint_unit_on_vfine, one unit of the integral capacitor on vfine | loop_pm (deg), at least 55 | 48.34 | 47.79 | 48.49 |
 | presc_carry_stage | monitor_count (counts), at most 1 | 192 | 192 | 192 |
 | carry_rising_edge | logic_bench (failures), at most 0 | 28 | | |
 
-Without the faults loop_pm is 62.06, 64.29 and 59.73° and the integral pump gives 106 and 104 µA at tt. The pump
-fault's patch gives in its first lines what its fit measured in the CI run of commit b887dca; run I's fit reads
-within 8 µA of those figures.
+Without the faults loop_pm is 62.08, 62.92 and 61.52° and the integral pump gives 106 and 104 µA at tt. The pump
+fault's patch gives in its first lines what its fit measured in the CI run of commit b887dca; run K's fit reads
+within 7 µA of those figures.
 
 ## CI time
 
-Run J took 79 minutes (4742 s). `signoff run` took 75 of them: 59 minutes in the spec check and 16 in the
+Run K took 76 minutes (4578 s). `signoff run` took 73 of them: 52 minutes in the spec check and 21 in the
 planted faults, which start after it, with `signoff/qpll_qdiv.toml` beside them. The rest went to the venv, the
-netlists, the divider's layout and the tests (about 4 minutes). The whole of signoff used about 566 CPU minutes,
-453 in the spec check and 112 in the faults. That is over the 45 minutes and the 240 CPU minutes aimed at. The
-longest path was the loop bench at slow, 59.4 minutes. What dominates is the loop bench's whole-IP runs (two
-ten-cycle runs of 98 ns, a start and a restart of 30 ns, and the settling run, 35 to 39 CPU minutes a corner),
+netlists, the divider's layout and the tests (about 3 minutes). The whole of signoff used about 537 CPU minutes,
+418 in the spec check and 119 in the faults. That is over the 45 minutes and the 240 CPU minutes aimed at. The
+longest path was the loop bench at fast, 45.2 minutes. What dominates is the loop bench's whole-IP runs (two
+ten-cycle runs of 98 ns, a start and a restart of 30 ns, and the settling run, 43 to 49 CPU minutes a corner),
 the 60 quad samples, the model bench, which each model-row fault runs again at every corner, the flow and the
 drift bench, which fits the loop model twice for its held-codes case.
 
-At slow the whole IP finds no operating point from the loop bench's first settings, and each whole-IP run used
-to fail once before its fallback: in run I (82 minutes, 556 CPU minutes) the loop bench at slow took 67.9 CPU
-minutes by its own count but 46.2 in its logs; the 21.7 between went to failed attempts whose logs the retries
-overwrote. It now keeps each failed log and starts the later runs with the fallback that the first one needed, and took 56.8 CPU minutes at slow, all of
-them in its 44 logs. Every bench took more CPU than in run H (60 minutes, 452 CPU minutes), the flow too, whose
-logic and flow did not change (31.9 against 26.9 CPU minutes), so part of the rise is the machine: the model
-bench at tt on the same cells took 16.3 CPU minutes with `signoff sim` beside a load of about eight, and 19.5 in
-run J beside a load of 10 to 30.
+The loop bench at slow keeps each failed whole-IP attempt's log and starts its later runs with the fallback
+that its first run needed (43.5 CPU minutes at slow in run K, all in its 42 logs).
 
-The table is `benches/run_times.py` on run J's folders, as CI prints it. A command bench's CPU is its own
+The table is `benches/run_times.py` on run K's folders, as CI prints it. A command bench's CPU is its own
 `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice run), all
 beside the other runs on eight cores.
 
 | Bench | tt CPU (min) | slow CPU (min) | fast CPU (min) | Wall of one run (min) |
 |---|---|---|---|---|
-| loop | 48.9 | 56.8 | 51.0 | 48.5 to 59.4 |
-| quad, 20 samples a corner | 34.0 | 31.5 | 27.9 | 1.1 to 2.2 a sample |
-| flow (OpenROAD on four threads) | 31.9 | | | 35.0 |
-| drift | 21.6 | 21.4 | 21.7 | 13.9 to 14.5 |
-| model | 19.5 | 18.6 | 20.4 | 18.9 to 20.6 |
-| vco | 9.2 | 7.9 | 8.6 | 4.9 to 8.0 |
-| presc_window | 11.0 | | | 11.0 |
-| power | 2.8 | | | 9.2 |
-| presc | 1.3 | 1.5 | 1.7 | 1.3 to 1.7 |
-| spur | 1.4 | 1.4 | 1.4 | 1.4 |
-| logic (Icarus, not ngspice) | under 0.1 | | | 5.4 |
-| fault cp_int_double_output (model) | 19.4 | 18.2 | 15.6 | 4.9 to 11.3 |
-| fault cint_unit_on_vfine (model) | 19.3 | 18.1 | 15.5 | 5.0 to 11.3 |
-| fault presc_carry_stage (presc) | 1.9 | 1.9 | 2.3 | 1.9 to 2.3 |
-| fault carry_rising_edge (logic) | under 0.1 | | | 2.7 |
+| loop | 46.4 | 43.5 | 48.7 | 39.3 to 45.2 |
+| quad, 20 samples a corner | 35.9 | 25.6 | 27.2 | 0.9 to 2.2 a sample |
+| flow (OpenROAD on four threads) | 30.6 | | | 30.5 |
+| drift | 20.6 | 20.6 | 20.8 | 11.6 to 12.2 |
+| model | 17.3 | 16.5 | 18.5 | 15.0 to 17.1 |
+| vco | 8.2 | 7.9 | 9.1 | 5.1 to 6.8 |
+| presc_window | 9.2 | | | 9.2 |
+| power | 2.4 | | | 7.0 |
+| presc | 1.3 | 1.5 | 1.6 | 1.3 to 1.6 |
+| spur | 1.4 | 1.3 | 1.3 | 1.0 to 1.5 |
+| logic (Icarus, not ngspice) | under 0.1 | | | 3.9 |
+| fault cp_int_double_output (model) | 18.8 | 18.2 | 19.2 | 8.9 to 12.5 |
+| fault cint_unit_on_vfine (model) | 18.8 | 18.1 | 19.4 | 8.8 to 12.7 |
+| fault presc_carry_stage (presc) | 2.1 | 2.1 | 2.6 | 2.1 to 2.6 |
+| fault carry_rising_edge (logic) | under 0.1 | | | 2.3 |
 
 ## Quick start
 

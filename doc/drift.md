@@ -102,9 +102,10 @@ MIM and bias resistor, its sources and drains on a tracking control) gave:
 
 The reach saturates below 0.3 V and above 0.9 V, so the branch's whole C-V swing is used inside the
 integrator's output range. Every MHz of reach lowers the band table by about as much at mid, because the
-branch's mean capacitance is about its swing. With the tank's own drift of about -160 MHz at tt (the trial
-tail of the note *Bias: a tail current from the pump reference settles after the controller's bias wait*) the
-branch needs about 115 MHz each side of mid. Eight devices a side give about 80 MHz each side and already lower
+branch's mean capacitance is about its swing. With the tail current from the pump reference (attempt 4) the drift at held codes is -118, -97 and -95 MHz at
+tt, slow and fast, of which the tank at a fixed bias gives -108, -112 and -129 MHz (drift bench, CI run K), and
+the tuning runs above, on a band and vint where the tank fell 159 MHz, set the larger need: the branch needs about
+115 MHz each side of mid there. Eight devices a side give about 80 MHz each side and already lower
 the band table by 181 MHz, and the reach grows more slowly than the shift as the branch loads the tank, so a
 branch that reaches far enough would move the top bands below the coverage at fast (4.92 GHz against 5.19 GHz
 today). The branch must therefore go into the GA's tank, which centres the band table again with it, before the
@@ -117,6 +118,7 @@ tracking path can be built.
 | 1 | first cut: tail and vvar from the constant-gm core | -1157, -1017, -1515 | drift bench, CI (schematic) |
 | 2 | the review's repairs: pump reference over rppd, 100 kHz RC on the tail gate, large RC after the vvar diode | -1350, -982, -1477 | drift bench, CI run B (schematic) |
 | 3 | a trial rework of the tail and vvar lines in a copy of the cells (tail current from the temperature-stable pump reference, vvar tracking the varactor's C-V centre) | -418, -440, -192 | drift bench at each corner with `signoff sim` (schematic) |
+| 4 | the tail current from the pump reference (qpll_bias, commit a1dd303), vvar as before | -411, -480, -279 | drift bench, CI run K (schematic) |
 
 Attempt 3 cut the drift at held codes to 66 to 99 MHz and halved the tail gate's noise (8.75 to 4.53 nV/√Hz at
 tt), with the tail settling 1.00, 0.98 and 0.63 µs after pd release at tt, slow and fast, and the vco rows still
@@ -124,3 +126,12 @@ met. The window margin still misses at every corner, and the change moved Kp at 
 MHz/V), so the loop's fits, the model's figures and the trim would all move with it. It is not in the committed
 cells; the row stays unmet with the best figure of attempt 3 (-192 mV at fast). What is left is the tank's own
 drift of about 70 to 85 MHz, which needs the vvar slope of the proposed fix to cancel it.
+
+Attempt 4 is in the committed cells. The tail's part of the drift fell to -3.7, +6.1 and +51.7 MHz at tt, slow
+and fast (from -153 MHz at tt on the core), and the window margin to -411, -480 and -279 mV (drift bench, CI run
+K, schematic); vint still leaves its range at every corner (held_vint_in_range = 0). What is left is the tank's
+own drift of 108 to 129 MHz, which needs the tracking path, and a vvar that follows the varactors' C-V centre.
+A GA run with the tracking branch in the tank, the bias lines' noise in the phase noise and the slow-cold and
+fast-hot-low crossings in the constraints, made on a copy of the model that is not in the project, found no
+design that meets every constraint from seeds 7, 1, 2 and 3 (model): the nearest misses the held-codes margin by
+2 to 11 MHz with a 160 MHz fall, gives -111.8 dBc/Hz at tt, and leaves 0.055 V across the tail at slow_cold.

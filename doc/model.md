@@ -135,10 +135,12 @@ Every row of the model is met at every corner. The cold start takes the same 332
 corner, because the controller's sequence has fixed windows and the search and gain steps end in the same
 number of windows.
 
-The tail gate line is the largest source at tt and fast. It is filtered at about 100 kHz, so its noise reaches
-the oscillator below the loop bandwidth and the loop takes most of it out, but the free-running estimate of the
-oscillator's phase noise at 1 MHz, -97.7 dBc/Hz at tt, misses the plan's -115 dBc/Hz (listed in
-`signoff/pending`).
+The tail gate line was the largest source at tt and fast in the runs above. Since the tail current comes from
+the pump reference behind a 50 kHz filter (1.95 to 2.02 nV/√Hz at 1 MHz on the line, bias bench), CI run K
+(commit a1dd303, model) gives a jitter of 0.377, 0.501 and 0.370 ps at tt, slow and fast, with div16 the largest
+source at tt (34.3 %) and slow (50.5 %) and the tail line at fast (37.9 %, through 4.53 GHz/V of pushing). The
+free-running estimate of the oscillator's phase noise at 1 MHz is -105.2, -111.5 and -101.3 dBc/Hz there, still
+short of the plan's -115 dBc/Hz (listed in `signoff/pending`).
 
 A planted fault, one unit of C labelled vfine instead of vint (`tests/faults/cint_unit_on_vfine.patch`),
 gives pm_deg = 48.35 at tt and fails loop_pm (`signoff sim` run of the model bench at tt on a patched copy, before

@@ -20,6 +20,7 @@ them) or from a CI run, as named (the CI runs are those of the README's results)
 | 2, divider extracted | the same cells, qpll_qdiv extracted | 7.27 | 7.82 | 6.06 | 1.45, 1.43, 1.21 | `signoff sim`, 20 samples |
 | 3 | qpll_vcobuf resized (see below), divider extracted | 5.72 | 7.13 | 4.77 | 1.04, 1.22, 0.91 | `signoff sim`, 20 samples, and CI run D (the same figures) |
 | 3, on the rebuilt ibias_cml line | the same cells, qpll_bias with the line of vfilt over rppd (not an attempt at this row) | 6.90 | 9.47 | 4.56 | 1.31, 1.85, 0.82 | CI run I |
+| 3, with the tail current from the pump reference | the same cells, the oscillator's tail from the pump reference, which changes the tank's swing (not an attempt at this row) | 5.16 | 7.92 | 3.62 | 0.97, 1.70, 0.67 | CI run K |
 
 In attempt 3 the mean of the largest spacing error is 2.60, 3.48 and 2.03° at tt, slow and fast, against
 2.93, 3.53 and 2.42° in attempt 2 with the divider extracted. The quad bench now averages the spacing over
