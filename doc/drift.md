@@ -90,7 +90,8 @@ The plan holds vint at vmid after lock with a slow integrator that drives a trac
 cover the drift at held codes less what vint has to the window edges (about 45 MHz from vmid), and it is held at
 mid during calibration, so it needs that reach on both sides of mid. Tuning runs of qpll_vco at tt (schematic,
 `qpll/tuning.py`'s deck, a copy of the cell with a third varactor branch of the main varactor's devices, coupling
-MIM and bias resistor, its sources and drains on a tracking control) gave:
+MIM and bias resistor, its sources and drains on a tracking control, with the tail still on the constant-gm
+core) gave:
 
 | Tracking branch | Band | Frequency at 0.6 V (GHz) | Reach over the control range (MHz) | Shift of the band at 0.6 V (MHz) |
 |---|---|---|---|---|
@@ -102,14 +103,15 @@ MIM and bias resistor, its sources and drains on a tracking control) gave:
 
 The reach saturates below 0.3 V and above 0.9 V, so the branch's whole C-V swing is used inside the
 integrator's output range. Every MHz of reach lowers the band table by about as much at mid, because the
-branch's mean capacitance is about its swing. With the tail current from the pump reference (attempt 4) the drift at held codes is -118, -97 and -95 MHz at
-tt, slow and fast, of which the tank at a fixed bias gives -108, -112 and -129 MHz (drift bench, CI run K), and
-the tuning runs above, on a band and vint where the tank fell 159 MHz, set the larger need: the branch needs about
-115 MHz each side of mid there. Eight devices a side give about 80 MHz each side and already lower
-the band table by 181 MHz, and the reach grows more slowly than the shift as the branch loads the tank, so a
-branch that reaches far enough would move the top bands below the coverage at fast (4.92 GHz against 5.19 GHz
-today). The branch must therefore go into the GA's tank, which centres the band table again with it, before the
-tracking path can be built.
+branch's mean capacitance is about its swing. With the tail current from the pump reference (attempt 4) the
+drift at held codes is -118, -97 and -95 MHz at tt, slow and fast, of which the tank at a fixed bias gives -108,
+-112 and -129 MHz (drift bench, CI run K, schematic). In a tuning run of the same copy with 6 devices a side and
+a trial of that tail (band 8, vint and the tracking control at 0.6 V, schematic) the oscillator fell from 4.817 to
+4.658 GHz between -40 and 125 °C, so with vint's 45 MHz the branch needs up to about 115 MHz each side of mid.
+Eight devices a side give about 80 MHz each side and already lower the band table by 181 MHz, and the reach grows
+more slowly than the shift as the branch loads the tank, so a branch that reaches far enough would move the top
+bands below the coverage at fast (4.92 GHz against 5.08 GHz in CI run K). The branch must therefore go into the GA's tank, which centres
+the band table again with it, before the tracking path can be built.
 
 ## Attempts
 
@@ -132,6 +134,6 @@ and fast (from -153 MHz at tt on the core), and the window margin to -411, -480 
 K, schematic); vint still leaves its range at every corner (held_vint_in_range = 0). What is left is the tank's
 own drift of 108 to 129 MHz, which needs the tracking path, and a vvar that follows the varactors' C-V centre.
 A GA run with the tracking branch in the tank, the bias lines' noise in the phase noise and the slow-cold and
-fast-hot-low crossings in the constraints, made on a copy of the model that is not in the project, found no
+fast-hot-low crossings in the constraints, made on a copy of the model that is not in the project (branch wip-tracking), found no
 design that meets every constraint from seeds 7, 1, 2 and 3 (model): the nearest misses the held-codes margin by
 2 to 11 MHz with a 160 MHz fall, gives -111.8 dBc/Hz at tt, and leaves 0.055 V across the tail at slow_cold.
