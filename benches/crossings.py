@@ -245,7 +245,7 @@ def run_block(block: str, crossing: Crossing, folder: Path, cells: str) -> dict[
 
 # The quad bench's window moved past the long start of its preset, which has settled by 12 ns, and widened to
 # eight ck0 cycles since this run is one run a crossing
-QUAD_WINDOW = {"let start = 4n": "let start = 12n", "let stop = 5.5n": "let stop = 16.5n",
+QUAD_WINDOW = {"let start = 4.2n": "let start = 12n", "let span = 1.3n": "let span = 4.2n",
                "let cycles = 2": "let cycles = 8"}
 
 
@@ -257,7 +257,6 @@ def run_quad(crossing: Crossing, folder: Path, cells: str) -> dict[str, float]:
         if control.count(old) != 1:
             raise ngspice.SimulationError(f"{quad_preset.DECK.name} has no single line '{old}'")
         control = control.replace(old, new)
-    control = control.replace("transient to 5.5 ns", "transient to 16.5 ns")
     circuit = quad_preset.circuit(quad_preset.LONG_START)
     # Without the preset's nodesets the whole chain finds no operating point at slow_cold; a 10 Gohm shunt on every
     # node and a gmin of 0.1 nS find it, as for the whole IP in the loop bench

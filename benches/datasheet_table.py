@@ -23,6 +23,8 @@ FIGURES = {
     "model.jitter_ps": ("device noise through the loop", "model, estimate"),
     "model.lock_us": ("cold start of the RTL", "model with the RTL"),
     "spur.ref_spur_dbc": ("pumps at lock and VCO gains", "schematic"),
+    "cp_int.iup_ua": ("integral pump bench", "schematic"),
+    "cp_int.idn_ua": ("integral pump bench", "schematic"),
     "quad.spacing_error_deg": ("20 mismatch samples", EXTRACTED_DIVIDER),
     "power.total_mw": ("short runs of each block, summed", EXTRACTED_DIVIDER),
     "presc.count_error": ("16 reference cycles", "schematic"),

@@ -85,6 +85,9 @@ TOP_PORTS = ("vdd 0 ref_in band0 band1 band2 band3 ptrim0 ptrim1 ptrim2 ptrim3 p
 WAVES = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vint)", "v(xtop.vfine)", "v(xtop.tank_p)", "v(xtop.tank_n)"]
 SETTLE_WAVES = ["v(ref_clk)", "v(fb_clk)", "v(vint)", "v(vfine)", "v(vrest)"]
 PUMPS = {"xcpint": ("qpll_cp_int", "vint"), "xcpprop": ("qpll_cp_prop", "vfine")}
+# The spacing loops' integrators have no DC feedback, so the operating point would leave their outputs at a rail.
+# They are started at mid, where they rest within a few degrees, and move by well under a millivolt in a run.
+LOOP_CONTROLS = ("xtop.dly90", "xtop.dly180", "xtop.dly270")
 PLOT_VARIABLE = "QPLL_PLOT_TO"
 FULL_VARIABLE = "QPLL_LOCK_FULL"
 FIT_VARIABLE = "QPLL_FIT_TO"
@@ -419,7 +422,8 @@ def loop_deck(includes: str, band: int, vint: float, reference_delay: float, sto
     """
     if state is None:
         guesses = "".join(f".nodeset v({node})={value:.6e}\n" for node, value in (guess or {}).items()
-                          if node not in ("xtop.vint", "xtop.vfine"))
+                          if node not in ("xtop.vint", "xtop.vfine") + LOOP_CONTROLS)
+        guesses += "".join(f".nodeset v({node})={{vdd/2}}\n" for node in LOOP_CONTROLS)
         analysis = f"""{guesses}.ic v(xtop.vint)={vint:.4f}
 .options {convergence}
 .control
@@ -429,7 +433,9 @@ print all > state.txt
 .endc"""
     else:
         nodesets = "\n".join(f"{'.ic' if held and node.startswith(held) else '.nodeset'} v({node})={value:.6e}"
-                             for node, value in state.items() if node not in ("xtop.vint", "xtop.vfine"))
+                             for node, value in state.items()
+                             if node not in ("xtop.vint", "xtop.vfine") + LOOP_CONTROLS)
+        nodesets += "".join(f"\n.ic v({node})={{vdd/2}}" for node in LOOP_CONTROLS)
         saved = " ".join(WAVES + list(probes))
         analysis = f"""{nodesets}
 .ic v(xtop.vint)={vint:.5f}

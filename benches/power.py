@@ -23,7 +23,8 @@ DECK_BLOCKS = {"pumps": ["bias", "pfd", "cp_prop", "cp_int", "vwin", "filter"], 
 
 # The clock chain deck's supply of each block it measures. The tank has swung fully and the divider has
 # started well before 6 ns; from there to the end of the run at 12 ns each supply drifts by under 0.3 %.
-CHAIN_SUPPLIES = {"vcobuf": "i(vdd_vcobuf)", "qdiv": "i(vdd_qdiv)", "qbuf": "i(vdd_qbuf)"}
+CHAIN_SUPPLIES = {"vcobuf": "i(vdd_vcobuf)", "qdiv": "i(vdd_qdiv)", "qbuf": "i(vdd_qbuf)",
+                  "qloop": "i(vdd_qloop)"}
 CHAIN_SETTLE_S = 6e-9
 
 # Runs, longest first, so that the short ones fill in beside the chain
@@ -33,7 +34,7 @@ RUN_ORDER = ["chain", "pumps", "presc", "vco", "div16", "refbuf"]
 NO_SUPPLY = {"filter"}
 
 PRINT_ORDER = ["refbuf", "pfd", "cp_prop", "cp_int", "vwin", "filter", "bias", "vco", "vcobuf", "qdiv", "qbuf",
-               "div16", "presc"]
+               "qloop", "div16", "presc"]
 _PRINTING = threading.Lock()
 
 

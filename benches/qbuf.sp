@@ -1,4 +1,4 @@
-qpll_qbuf bench: oscillator chain on the bias cell, ibias_cml at 100, 70 and 150 % of nominal
+qpll_qbuf bench: oscillator chain on the bias cell, ibias_cml at 100, 70 and 150 % of nominal, dly at both ends
 
 * supplies, one for the buffers under test
 vdd_dut vdd 0 {vdd}
@@ -53,8 +53,22 @@ ikick_div i_n i_p pulse(0 500u 2n 20p 20p 100p 1)
 * clock chain
 xvcobuf vdd_chain 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xqdiv vdd_chain 0 clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
-xdut vdd 0 i_p i_n q_p q_n ibias_cml ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+xdut vdd 0 i_p i_n q_p q_n ibias_cml dly0 dly90 dly180 dly270 ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
 * the extracted divider carries its own wiring on clk_p, clk_n and its outputs, in place of 10 fF estimates
+
+* delay controls at mid, each through the spacing loop's output resistance and wire (estimates)
+vdly0 dly0_src 0 {vdd/2}
+vdly90 dly90_src 0 {vdd/2}
+vdly180 dly180_src 0 {vdd/2}
+vdly270 dly270_src 0 {vdd/2}
+rdly0 dly0_src dly0 10k
+rdly90 dly90_src dly90 10k
+rdly180 dly180_src dly180 10k
+rdly270 dly270_src dly270 10k
+cdly0 dly0 0 100f
+cdly90 dly90 0 100f
+cdly180 dly180 0 100f
+cdly270 dly270 0 100f
 
 * 1 mm spines (200 fF estimate) and four lanes on each phase
 cspine0 ck0 0 200f
@@ -110,6 +124,9 @@ set failed = 0
 
 * Find the line's nominal current; a failed operating point leaves it at 0 and stops the run below
 op
+let supply = v(vdd)
+set supply_v = "$&supply"
+set mid_ok = 0
 let line_ua = 0
 let line_ua = i(vline) * 1e6
 set line_ua = "$&line_ua"
@@ -122,6 +139,11 @@ end
 foreach case 100 70 150
   echo "case: ibias_cml at $case % of nominal"
   set case_failed = 0
+
+  * Start each case from a fresh operating point, because the search from the end of the previous
+  * transient returned NaN at 150 % once the delay varactors were added. The actuator cases below
+  * also need the same start as the nominal case, so that the divider's edges fall at the same times.
+  reset
   let extra = ($case - 100) / 100 * $line_ua * 1e-6
   alter iline dc = $&extra
   tran 2p 24n 0 2p
@@ -154,6 +176,11 @@ foreach case 100 70 150
     let {$node}_down = (xa ge 0) * (xb lt 0)
     let {$node}_time = cross
   end
+  let xa = v(i_p)[0,n-2] - v(i_n)[0,n-2]
+  let xb = v(i_p)[1,n-1] - v(i_n)[1,n-1]
+  let input_time = ta + (0 - xa) * (tb - ta) / (xb - xa + (xb eq xa))
+  let input_up = (xa lt 0) * (xb ge 0)
+  let input_down = (xa ge 0) * (xb lt 0)
 
   * fb_tap swing over the window
   let inside = (time ge ws) * (time le we)
@@ -294,7 +321,150 @@ foreach case 100 70 150
     echo "rise_ps = $&rise_worst"
     echo "power_mw = $&mw"
   end
+
+  * Keep each phase's edges over 16 cycles of the nominal case in the const plot, because destroy all
+  * clears every other plot and the actuator cases below compare their edges with these.
+  if ($case = 100) & ($case_failed = 0)
+    set run_plot = $curplot
+    foreach node ck0 ck90 ck180 ck270 input
+      foreach edge up down
+        let mask = {$node}_{$edge} * ({$node}_time ge ws)
+        let from = vecmin({$node}_time * mask + (1 - mask)) - period / 2
+        let mask = {$node}_{$edge} * ({$node}_time gt from) * ({$node}_time le from + 16 * period)
+        let count = mean(mask) * length(mask)
+        let total = mean({$node}_time * mask) * length(mask)
+        setplot const
+        let {$node}_{$edge}_from = {$run_plot}.from
+        let {$node}_{$edge}_count = {$run_plot}.count
+        let {$node}_{$edge}_sum = {$run_plot}.total
+        setplot $run_plot
+      end
+    end
+    setplot const
+    let period_mid = {$run_plot}.period
+    setplot $run_plot
+    set mid_ok = 1
+  end
   destroy all
+end
+
+* actuator cases: every dly at 0.25 V and at vdd - 0.25 V, nominal ibias_cml
+set worst_duty = 0
+set actuator_failed = 0
+foreach side 0 1
+  if $mid_ok = 0
+    echo "qbuf: the nominal case failed, so the actuator has no reference"
+    set failed = 1
+    set actuator_failed = 1
+    break
+  end
+  let setting = 0.25 + $side * ($supply_v - 0.5)
+  if $side = 0
+    set level = low
+  else
+    set level = high
+  end
+  echo "case: every dly at $&setting V"
+  reset
+  alter vdly0 dc = $&setting
+  alter vdly90 dc = $&setting
+  alter vdly180 dc = $&setting
+  alter vdly270 dc = $&setting
+  tran 2p 16n 0 2p
+  let tran_points = 0
+  let tran_points = length(time)
+  if tran_points < 100
+    echo "qbuf: the transient at dly $level failed"
+    set failed = 1
+    set actuator_failed = 1
+    destroy all
+    continue
+  end
+
+  * interpolate the phases' and the divider's crossings as in the nominal case
+  let threshold = v(vdd)[0] / 2
+  let n = length(time)
+  let ta = time[0,n-2]
+  let tb = time[1,n-1]
+  foreach node ck0 ck90 ck180 ck270
+    let xa = v($node)[0,n-2] - threshold
+    let xb = v($node)[1,n-1] - threshold
+    let {$node}_time = ta + (0 - xa) * (tb - ta) / (xb - xa + (xb eq xa))
+    let {$node}_up = (xa lt 0) * (xb ge 0)
+    let {$node}_down = (xa ge 0) * (xb lt 0)
+  end
+  let xa = v(i_p)[0,n-2] - v(i_n)[0,n-2]
+  let xb = v(i_p)[1,n-1] - v(i_n)[1,n-1]
+  let input_time = ta + (0 - xa) * (tb - ta) / (xb - xa + (xb eq xa))
+  let input_up = (xa lt 0) * (xb ge 0)
+  let input_down = (xa ge 0) * (xb lt 0)
+
+  * shift of each edge against the same 16 cycles at mid
+  let period = const.period_mid
+  let side_ok = 1
+  foreach node ck0 ck90 ck180 ck270 input
+    foreach edge up down
+      let from = const.{$node}_{$edge}_from
+      let mask = {$node}_{$edge} * ({$node}_time gt from) * ({$node}_time le from + 16 * period)
+      let count = mean(mask) * length(mask)
+      let {$node}_{$edge}_shift = 0
+      let stored = const.{$node}_{$edge}_count
+      if abs(count - stored) lt 0.5
+        let {$node}_{$edge}_shift = (mean({$node}_time * mask) * length(mask) - const.{$node}_{$edge}_sum) / count
+      else
+        echo "qbuf: $node has $&count edges where the nominal case has $&stored"
+        let side_ok = 0
+      end
+    end
+  end
+  if side_ok eq 0
+    set failed = 1
+    set actuator_failed = 1
+    destroy all
+    continue
+  end
+
+  * report each phase, then the least movement of a rising edge in degrees
+  let input_ps = input_up_shift / 1e-12
+  echo "dly_input_shift_ps_$level = $&input_ps"
+  let least = 360
+  foreach node ck0 ck90 ck180 ck270
+    let rise_ps = {$node}_up_shift / 1e-12
+    let fall_ps = {$node}_down_shift / 1e-12
+    let duty_change = 100 * ({$node}_down_shift - {$node}_up_shift) / period
+    echo "dly_rise_shift_ps_{$node}_$level = $&rise_ps"
+    echo "dly_fall_shift_ps_{$node}_$level = $&fall_ps"
+    echo "dly_duty_change_pct_{$node}_$level = $&duty_change"
+    let rise_shift = {$node}_up_shift
+    let moved = 360 * abs(rise_shift) / period
+    if (2 * $side - 1) * rise_shift gt 0
+      let moved = 0 - moved
+    end
+    if moved < least
+      let least = moved
+    end
+    if abs(duty_change) > $worst_duty
+      let worst = abs(duty_change)
+      set worst_duty = "$&worst"
+    end
+  end
+  if $side = 0
+    echo "dly_retard_deg = $&least"
+  else
+    echo "dly_advance_deg = $&least"
+  end
+
+  * qbuf supply power over the same cycles
+  let supply = -v(vdd) * i(vdd_dut)
+  let from = const.ck0_up_from
+  let slice = (ta ge from) * (tb le from + 16 * period)
+  let energy = mean((supply[0,n-2] + supply[1,n-1]) / 2 * (tb - ta) * slice) * (n - 1)
+  let mw = 1000 * energy / (16 * period)
+  echo "dly_power_mw_$level = $&mw"
+  destroy all
+end
+if $actuator_failed = 0
+  echo "dly_duty_change_pct = $worst_duty"
 end
 
 if $failed

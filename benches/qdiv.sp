@@ -50,7 +50,11 @@ ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)
 * VCO buffer, divider under test, quadrature buffers with their spines
 xbuf vdd_load 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xdiv vdd 0 clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
-xqbuf vdd_load 0 i_p i_n q_p q_n ibias_cml ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+xqbuf vdd_load 0 i_p i_n q_p q_n ibias_cml dly_mid dly_mid dly_mid dly_mid ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+* qbuf's actuators at mid, where the spacing loops hold them on average
+vdly dly_src 0 {vdd/2}
+rdly dly_src dly_mid 10k
+cdly dly_mid 0 100f
 cspine0 ck0 0 280f
 cspine90 ck90 0 280f
 cspine180 ck180 0 280f

@@ -48,8 +48,42 @@ xcoil tank_p tank_n 0 qpll_coil
 * clock path
 xbuf vdd 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xdiv vdd 0 clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
-xqbuf vdd 0 i_p i_n q_p q_n ibias_cml ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+xqbuf vdd 0 i_p i_n q_p q_n ibias_cml dly0 dly90 dly180 dly270 ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
 * the extracted divider carries its own wiring on clk_p, clk_n and its outputs, in place of 10 fF estimates
+
+* spacing loops at the spine ends
+xloop vdd 0 ck0 ck90 ck180 ck270 dly0 dly90 dly180 dly270 qpll_qloop
+* control lines back to the actuators, 100 um
+cwdly0 dly0 0 20f
+cwdly90 dly90 0 20f
+cwdly180 dly180 0 20f
+cwdly270 dly270 0 20f
+
+* Bench holds and charges on the loops' slow nodes. Each hold is a transconductance to a bench source whose gain
+* is zero except in the integrators' operating points, the first picosecond and the averaging nodes' preset,
+* and each charge source is zero except for 0.1 ns between windows, so that no source stands in the loops
+* while a window is measured. The averaging nodes start from .ic.
+.param hold_gain=1e-3 preset_gain=0
+.param hold90_v={vdd/2} hold180_v={vdd/2} hold270_v={vdd/2}
+.param avg0_ic={vdd/4} avg1_ic={vdd/4} avg2_ic={vdd/4} avg3_ic={vdd/4}
+vhold90 hold90 0 dc {hold90_v}
+vhold180 hold180 0 dc {hold180_v}
+vhold270 hold270 0 dc {hold270_v}
+ghold90 dly90 0 dly90 hold90 {hold_gain}
+ghold180 dly180 0 dly180 hold180 {hold_gain}
+ghold270 dly270 0 dly270 hold270 {hold_gain}
+iset90 0 dly90 dc 0
+iset180 0 dly180 dc 0
+iset270 0 dly270 dc 0
+vavg0 avghold0 0 dc {vdd/4}
+vavg1 avghold1 0 dc {vdd/4}
+vavg2 avghold2 0 dc {vdd/4}
+vavg3 avghold3 0 dc {vdd/4}
+gavg0 xloop.avg0 0 xloop.avg0 avghold0 {preset_gain}
+gavg1 xloop.avg1 0 xloop.avg1 avghold1 {preset_gain}
+gavg2 xloop.avg2 0 xloop.avg2 avghold2 {preset_gain}
+gavg3 xloop.avg3 0 xloop.avg3 avghold3 {preset_gain}
+.ic v(xloop.avg0)={avg0_ic} v(xloop.avg1)={avg1_ic} v(xloop.avg2)={avg2_ic} v(xloop.avg3)={avg3_ic}
 
 * 1 mm spines (200 fF estimate) and four lanes on each phase
 cspine0 ck0 0 200f
@@ -89,87 +123,512 @@ cwfb fb_clk 0 50f
 
 .control
 set num_threads=1
-* measured window
-* On seeds 1 to 3 at tt and slow, two cycles of ck0 from 4 ns gave the spacing error of 24 cycles from 16 ns
-* within 0.041 deg, from a preset written on the resized oscillator. From 3 ns one slow sample was 0.069 deg off
-* (doc/quad_cycles.md). The stop leaves at least 0.25 ns after the third ck0 edge at fast.
-let start = 4n
-let stop = 5.5n
+option noinit
+
+* windows
+* With the loops open, two cycles of ck0 from 4 ns gave the spacing error of 24 cycles from 16 ns within 0.041 deg
+* on seeds 1 to 3 at tt and slow, and from 3 ns one slow sample was 0.069 deg off (doc/quad_cycles.md). The first
+* measured window starts at 4.2 ns, after two early windows, and each later one follows a 0.1 ns preset of the
+* loops' outputs and 0.2 ns.
+let start = 4.2n
+let span = 1.3n
 let cycles = 2
-* A 2 ps step is about 200 steps a period of the outputs. 1 ps gave the same spacing within 0.001 deg
-* and the same duty within 0.01% at tt without mismatch, at twice the cost.
-echo "quad: transient to 5.5 ns"
-tran 2p $&stop 0 2p
+let preset_time = 0.1n
+let settle = 0.2n
+let last_stop = 34n
+let tolerance = 0.05
+let most_steps = 14
 
-let threshold = v(vdd)[0] / 2
-let power = -v(vdd) * i(vdd_dut)
+* Actuator gain near mid in degrees a volt, the first step's guess; later steps take each gain from the two
+* windows before them
+let gain_guess = 90
 
-* average the four spacings over the cycles of ck0
-echo "quad: phase spacing"
-let spacing = vector(4) * 0
-let period_sum = 0
-let first = -1
-let last = -1
-let k = 1
-while k le cycles
-  let t0 = -1
-  let t90 = -1
-  let t180 = -1
-  let t270 = -1
-  let t360 = -1
-  let tnext = -1
-  meas tran t0 when v(ck0)=$&threshold rise=$&k td=$&start > /dev/null
-  meas tran t90 when v(ck90)=$&threshold rise=1 td=$&t0 > /dev/null
-  meas tran t180 when v(ck180)=$&threshold rise=1 td=$&t90 > /dev/null
-  meas tran t270 when v(ck270)=$&threshold rise=1 td=$&t180 > /dev/null
-  meas tran t360 when v(ck0)=$&threshold rise=1 td=$&t270 > /dev/null
-  let t0_after = t0 + 10p
-  meas tran tnext when v(ck0)=$&threshold rise=1 td=$&t0_after > /dev/null
-  if (t0 < 0) | (t90 < 0) | (t180 < 0) | (t270 < 0) | (t360 < 0) | (tnext < 0)
-    echo "quad: a phase has no rising edge in cycle $&k"
-    quit 1
-  end
+* integrators' output swing, inside the limits that the qloop bench measures at every corner (0.08 to 1.01 V
+* at slow)
+let swing_low = 0.1
+let swing_margin = 0.15
+let delta = 2m
+* integrating capacitor of each loop and the actuators on its line, at nominal
+let line_capacitance = 12.8p
+let out_step = 0.1
 
-  * check that the chain ck0, ck90, ck180, ck270 closes on the next ck0 edge
-  if abs(t360 - tnext) > 1p
-    echo "quad: phases out of order in cycle $&k"
-    quit 1
-  end
-  if k = 1
-    let first = t0
-  end
-  let last = tnext
-  let spacing[0] = spacing[0] + t90 - t0
-  let spacing[1] = spacing[1] + t180 - t90
-  let spacing[2] = spacing[2] + t270 - t180
-  let spacing[3] = spacing[3] + t360 - t270
-  let period_sum = period_sum + tnext - t0
-  let k = k + 1
-end
-
-* each phase's first pulse over its mean period
-echo "quad: duty cycles"
+* results kept across the runs, made in the constants' plot before the first run
+let current_nominal = vector(3) * 0
+let current_input = vector(3) * 0
+let current_output = vector(3) * 0
+let gm = vector(3) * 0
+let go = vector(3) * 0
+let offset = vector(3) * 0
+let control = vector(3) * 0
+let estimate = vector(3) * 0
+let detector = vector(4) * 0
+let free = vector(3) * 0
+let closed = vector(4) * 0
 let duties = vector(4) * 0
-let index = 0
-let again_rise = cycles + 1
-foreach phase ck0 ck90 ck180 ck270
-  let up = -1
-  let down = -1
-  let again = -1
-  meas tran up when v($phase)=$&threshold rise=1 td=$&start > /dev/null
-  meas tran down when v($phase)=$&threshold fall=1 td=$&up > /dev/null
-  meas tran again when v($phase)=$&threshold rise=$&again_rise td=$&start > /dev/null
-  if (up < 0) | (down < 0) | (again < 0)
-    echo "quad: duty measure failed on $phase"
+let open = vector(4) * 0
+let open_duties = vector(4) * 0
+let vdd_now = 0
+let avg_nominal = 0
+let mid = 0
+let raised = 0
+let lowered = 0
+let lowered2 = 0
+let out_high = 0
+let open_error = 0
+let error = 0
+let steps = 0
+let at_limit = 0
+let frequency = 0
+let mw = 0
+let line_ua = 0
+let detector_gain = 0
+
+* integrators' currents at three held operating points
+echo "quad: integrators' operating points"
+tran 1p 1p
+let const.vdd_now = v(vdd)[0]
+let const.avg_nominal = const.vdd_now / 4
+let const.mid = const.vdd_now / 2
+let const.raised = const.avg_nominal + delta
+let const.lowered = const.avg_nominal - delta
+let const.lowered2 = const.avg_nominal - 2 * delta
+let const.out_high = const.mid + out_step
+let const.current_nominal[0] = 1e-3 * (v(dly90)[0] - v(hold90)[0])
+let const.current_nominal[1] = 1e-3 * (v(dly180)[0] - v(hold180)[0])
+let const.current_nominal[2] = 1e-3 * (v(dly270)[0] - v(hold270)[0])
+
+* raise each integrator's input by delta
+alterparam avg0_ic = $&raised
+alterparam avg2_ic = $&lowered
+alterparam avg3_ic = $&lowered2
+reset
+tran 1p 1p
+let const.current_input[0] = 1e-3 * (v(dly90)[0] - v(hold90)[0])
+let const.current_input[1] = 1e-3 * (v(dly180)[0] - v(hold180)[0])
+let const.current_input[2] = 1e-3 * (v(dly270)[0] - v(hold270)[0])
+
+* raise each output by out_step
+alterparam avg0_ic = $&avg_nominal
+alterparam avg2_ic = $&avg_nominal
+alterparam avg3_ic = $&avg_nominal
+alterparam hold90_v = $&out_high
+alterparam hold180_v = $&out_high
+alterparam hold270_v = $&out_high
+reset
+tran 1p 1p
+let const.current_output[0] = 1e-3 * (v(dly90)[0] - v(hold90)[0])
+let const.current_output[1] = 1e-3 * (v(dly180)[0] - v(hold180)[0])
+let const.current_output[2] = 1e-3 * (v(dly270)[0] - v(hold270)[0])
+alterparam hold90_v = $&mid
+alterparam hold180_v = $&mid
+alterparam hold270_v = $&mid
+reset
+
+* transconductance, input offset and output conductance of each integrator
+let gm = (const.current_input - const.current_nominal) / delta
+let go = -(const.current_output - const.current_nominal) / out_step
+if (gm[0] <= 0) | (gm[1] <= 0) | (gm[2] <= 0)
+  echo "quad: an integrator's transconductance is not positive"
+  quit 1
+end
+let const.gm = gm
+let const.go = go
+let const.offset = const.current_nominal / gm
+
+* release the output holds after the first picosecond
+echo "quad: transient from the preset"
+stop when time = 1p
+tran 2p $&last_stop 0 2p
+alter ghold90 gain = 0
+alter ghold180 gain = 0
+alter ghold270 gain = 0
+
+* check the start against the preset
+* The preset starts the tank at a peak of the coil current, so the first peak of the transient comes half a tank
+* period later with the other sign. Its size is taken as the preset's generator takes it, from the largest sample
+* and a parabola through its neighbours. A preset written before a cell changed leaves it more than 2 % off.
+let peak_stop = 0.5n
+stop when time = $&peak_stop
+resume
+echo "quad: first coil current peak"
+let peak_error = 1000
+let preset_current = preset_coil_current
+if preset_current = 0
+  echo "quad: kicked start, no preset to check"
+  let peak_error = 0
+else
+  let swing = -i(l.xcoil.l1) * preset_current / abs(preset_current)
+  let peak_span = 1.2 / 4.8e9
+  let best = 1
+  let k = 1
+  while time[k] < peak_span
+    if swing[k] > swing[best]
+      let best = k
+    end
+    let k = k + 1
+  end
+  if (best = 1) | (best = k - 1)
+    echo "quad: no coil current peak inside the first tank period"
     quit 1
   end
-  let duties[index] = 100 * (down - up) / ((again - up) / cycles)
-  let index = index + 1
+  let before = best - 1
+  let after = best + 1
+  let h0 = time[before] - time[best]
+  let h2 = time[after] - time[best]
+  let d0 = (swing[before] - swing[best]) / h0
+  let d2 = (swing[after] - swing[best]) / h2
+  let curve = (d2 - d0) / (h2 - h0)
+  let slope = d0 - curve * h0
+  let first_peak = swing[best] - slope * slope / (4 * curve)
+  let first_peak_ma = 1000 * first_peak
+  let peak_error = 100 * (first_peak / abs(preset_current) - 1)
+  echo "first_peak_ma = $&first_peak_ma"
+  echo "preset_peak_error_pct = $&peak_error"
+end
+if abs(peak_error) > 2
+  echo "quad: first coil current peak is $&peak_error % off the preset's, so write the preset again"
+  quit 1
 end
 
-* clock path supply and the ibias_cml line
-* Both are averaged over the measured periods of ck0, because the short span from start to stop ends
-* inside a period.
+let kd = const.vdd_now / 360
+let threshold = const.vdd_now / 2
+let swing_high = const.vdd_now - swing_margin
+let actuator_gain = vector(3) * 0 + gain_guess
+let last_spacing = vector(4) * 0
+let last_control = vector(3) * 0
+let last_detector = vector(4) * 0
+let gain_ratio = 1
+let open_spacing = vector(4) * 0
+let open_duties = vector(4) * 0
+let open_error = 0
+let at_limit = 0
+let converged = 0
+
+* The two early windows before start only preset the averaging nodes, because the detectors' outputs sag with
+* the load of their averaging nodes, whose .ic value is only a guess
+let early_detector = vector(4) * 0
+let early_averaged = vector(4) * 0
+let window = start - 2 * (span + preset_time + settle)
+let step = -2
+while step <= most_steps
+  let window_end = window + span
+  stop when time = $&window_end
+  resume
+
+  * average the four spacings over the cycles of ck0
+  let spacing = vector(4) * 0
+  let period_sum = 0
+  let first = -1
+  let last = -1
+  let k = 1
+  while k le cycles
+    let t0 = -1
+    let t90 = -1
+    let t180 = -1
+    let t270 = -1
+    let t360 = -1
+    let tnext = -1
+    meas tran t0 when v(ck0)=$&threshold rise=$&k td=$&window > /dev/null
+    meas tran t90 when v(ck90)=$&threshold rise=1 td=$&t0 > /dev/null
+    meas tran t180 when v(ck180)=$&threshold rise=1 td=$&t90 > /dev/null
+    meas tran t270 when v(ck270)=$&threshold rise=1 td=$&t180 > /dev/null
+    meas tran t360 when v(ck0)=$&threshold rise=1 td=$&t270 > /dev/null
+    let t0_after = t0 + 10p
+    meas tran tnext when v(ck0)=$&threshold rise=1 td=$&t0_after > /dev/null
+    if (t0 < 0) | (t90 < 0) | (t180 < 0) | (t270 < 0) | (t360 < 0) | (tnext < 0)
+      echo "quad: a phase has no rising edge in cycle $&k of the window from $&window"
+      quit 1
+    end
+
+    * check that the chain ck0, ck90, ck180, ck270 closes on the next ck0 edge
+    if abs(t360 - tnext) > 1p
+      echo "quad: phases out of order in cycle $&k of the window from $&window"
+      quit 1
+    end
+    if k = 1
+      let first = t0
+    end
+    let last = tnext
+    let spacing[0] = spacing[0] + t90 - t0
+    let spacing[1] = spacing[1] + t180 - t90
+    let spacing[2] = spacing[2] + t270 - t180
+    let spacing[3] = spacing[3] + t360 - t270
+    let period_sum = period_sum + tnext - t0
+    let k = k + 1
+  end
+  let degrees = 360 * spacing / period_sum
+
+  * each phase's first pulse over its mean period
+  let duties = vector(4) * 0
+  let index = 0
+  let again_rise = cycles + 1
+  foreach phase ck0 ck90 ck180 ck270
+    let up = -1
+    let down = -1
+    let again = -1
+    meas tran up when v($phase)=$&threshold rise=1 td=$&window > /dev/null
+    meas tran down when v($phase)=$&threshold fall=1 td=$&up > /dev/null
+    meas tran again when v($phase)=$&threshold rise=$&again_rise td=$&window > /dev/null
+    if (up < 0) | (down < 0) | (again < 0)
+      echo "quad: duty measure failed on $phase"
+      quit 1
+    end
+    let duties[index] = 100 * (down - up) / ((again - up) / cycles)
+    let index = index + 1
+  end
+
+  * Each detector's output and each control line averaged directly over the measured periods of ck0, from an
+  * eighth of a period after its edges, by the trapezoid rule with the ends interpolated. meas avg runs one
+  * time point past its end, which on a detector's high level reads up to 3 mV off.
+  let quiet_from = first + period_sum / cycles / 8
+  let quiet_to = last + period_sum / cycles / 8
+  let points = length(time)
+  let n1 = mean(time lt quiet_from) * points
+  let n2 = mean(time le quiet_to) * points - 1
+  let m = n2 - n1
+  if (n1 < 1) | (m < 2) | (n2 > points - 2)
+    echo "quad: the window from $&window holds too few time points"
+    quit 1
+  end
+  let tt = time[n1,n2]
+  let ta = time[n1 - 1]
+  let tb = time[n2 + 1]
+  let averages = vector(11) * 0
+  let index = 0
+  foreach node xloop.d0 xloop.d1 xloop.d2 xloop.d3 dly90 dly180 dly270 xloop.avg0 xloop.avg1 xloop.avg2 xloop.avg3
+    let vv = v($node)[n1,n2]
+    let va = v($node)[n1 - 1]
+    let vb = v($node)[n2 + 1]
+    let v_from = va + (vv[0] - va) * (quiet_from - ta) / (tt[0] - ta)
+    let v_to = vv[m] + (vb - vv[m]) * (quiet_to - tt[m]) / (tb - tt[m])
+    let area = mean((vv[1,m] + vv[0,m-1]) * (tt[1,m] - tt[0,m-1])) * m / 2
+    let area = area + (tt[0] - quiet_from) * (v_from + vv[0]) / 2 + (quiet_to - tt[m]) * (vv[m] + v_to) / 2
+    let averages[index] = area / (quiet_to - quiet_from)
+    let index = index + 1
+  end
+  let detector = averages[0,3]
+  let control = averages[4,6]
+  let averaged = averages[7,10]
+  if vecmin(detector) <= 0
+    echo "quad: a detector's average is not positive in the window from $&window"
+    quit 1
+  end
+
+  * Preset the averaging nodes before the first window. The first early window's detector averages set them
+  * once, and the second's give each detector's sag against its averaging node, from which the preset is put
+  * where the node equals its detector's average.
+  if step < 0
+    let node_preset = detector * 1
+    if step = -1
+      let sag = (detector - early_detector) / (averaged - early_averaged + 1e-9)
+      let index = 0
+      while index < 4
+        if (abs(averaged[index] - early_averaged[index]) < 1m) | (sag[index] < 0)
+          let sag[index] = 0
+        end
+        if sag[index] > 0.5
+          let sag[index] = 0.5
+        end
+        let index = index + 1
+      end
+      let node_preset = (detector - sag * averaged) / (1 - sag)
+    end
+    let early_detector = detector
+    let early_averaged = averaged
+    let value = node_preset[0]
+    alter vavg0 dc = $&value
+    let value = node_preset[1]
+    alter vavg1 dc = $&value
+    let value = node_preset[2]
+    alter vavg2 dc = $&value
+    let value = node_preset[3]
+    alter vavg3 dc = $&value
+    alter gavg0 gain = 1
+    alter gavg1 gain = 1
+    alter gavg2 gain = 1
+    alter gavg3 gain = 1
+    let preset_end = window_end + preset_time
+    stop when time = $&preset_end
+    resume
+    alter gavg0 gain = 0
+    alter gavg1 gain = 0
+    alter gavg2 gain = 0
+    alter gavg3 gain = 0
+    let window = preset_end + settle
+    let step = step + 1
+    continue
+  end
+
+  * each integrator's input error in degrees at its output
+  let input = vector(3) * 0
+  let input[0] = detector[0] - detector[1]
+  let input[1] = detector[1] - detector[2]
+  let input[2] = detector[2] - detector[3]
+  let needed = -const.offset + const.go * (control - mid) / const.gm
+  let residual = (input - needed) / kd
+  let worst = vecmax(abs(residual))
+  let error = vecmax(abs(degrees - 90))
+  echo "quad: window $&step from $&window: spacing error $&error deg, residual $&worst deg"
+  echo "quad:   spacings $&degrees deg, detectors $&detector V"
+  echo "quad:   residuals $&residual deg, controls $&control V, actuator gains $&actuator_gain deg/V, detector gain $&gain_ratio of vdd/360"
+
+  if step = 0
+    let open_spacing = degrees
+    let open_duties = duties
+    let open_error = error
+  else
+    * Take each actuator's gain from the two windows where its move was large enough to read. A reading outside
+    * a tenth to three times the first guess comes from a move lost in the windows' scatter, or from a line
+    * near its swing limit where the actuator flattens, and the gain before it is kept.
+    let moved = degrees - last_spacing
+    let change = control - last_control
+    let reading = actuator_gain * 1
+    if abs(change[0]) > 2m
+      let reading[0] = -moved[0] / change[0]
+    end
+    if abs(change[2]) > 2m
+      let reading[2] = moved[3] / change[2]
+    end
+    if abs(change[1]) > 2m
+      let reading[1] = (moved[2] + reading[2] * change[2]) / change[1]
+    end
+    let index = 0
+    while index < 3
+      if (reading[index] > 0.1 * gain_guess) & (reading[index] < 3 * gain_guess)
+        let actuator_gain[index] = reading[index]
+      end
+      let index = index + 1
+    end
+
+    * take the detectors' gain against vdd/360 from the same moves, less the averaging nodes' common drift
+    let spread = moved - mean(moved)
+    let detector_moved = detector - last_detector
+    let detector_moved = detector_moved - mean(detector_moved)
+    if mean(spread * spread) > 1e-4
+      let gain_ratio = mean(detector_moved * spread) / mean(spread * spread) / kd
+      if gain_ratio < 0.5
+        let gain_ratio = 0.5
+      end
+      if gain_ratio > 2.5
+        let gain_ratio = 2.5
+      end
+    end
+  end
+  * Solve the three loops: the moves x of the spacings cancel the residuals through the gain matrix, whose row
+  * i reads 2 x(i) - x(i-1) - x(i+1). A loop whose output sits at its swing limit and would go further stays
+  * there, as the integrator would, and the others are solved without it, by Gauss-Seidel sweeps.
+  let free = vector(3) * 0 + 1
+  let pass = 0
+  while pass < 2
+    let x = vector(3) * 0
+    let sweep = 0
+    while sweep < 40
+      if free[0] > 0
+        let x[0] = (residual[0] + x[1]) / 2
+      end
+      if free[1] > 0
+        let x[1] = (residual[1] + x[0] + x[2]) / 2
+      end
+      if free[2] > 0
+        let x[2] = (residual[2] + x[1]) / 2
+      end
+      let sweep = sweep + 1
+    end
+    let target = control + x / actuator_gain / gain_ratio
+    let index = 0
+    while index < 3
+      if (target[index] > swing_high) & (control[index] > swing_high - 2m)
+        let free[index] = 0
+      end
+      if (target[index] < swing_low) & (control[index] < swing_low + 2m)
+        let free[index] = 0
+      end
+      let index = index + 1
+    end
+    let pass = pass + 1
+  end
+
+  * hold each output inside the integrator's swing
+  let index = 0
+  while index < 3
+    if target[index] < swing_low
+      let target[index] = swing_low
+    end
+    if target[index] > swing_high
+      let target[index] = swing_high
+    end
+    let index = index + 1
+  end
+  let at_limit = 3 - mean(free) * 3
+  let worst_free = vecmax(abs(residual) * free)
+  if (step > 0) & (worst_free <= tolerance)
+    let converged = 1
+    break
+  end
+  if step = most_steps
+    break
+  end
+  let last_spacing = degrees
+  let last_control = control
+  let last_detector = detector
+
+  * move each output there by a charge into its integrating capacitor
+  * A charge keeps each line's ripple, which the actuators' channel charge sets at a few millivolts a cycle,
+  * where a held value would restart it at the release's phase. The capacitor's own spread over the corners
+  * is left to the next window's gains.
+  let charge = (target - control) * line_capacitance / preset_time
+  let value = charge[0]
+  alter iset90 dc = $&value
+  let value = charge[1]
+  alter iset180 dc = $&value
+  let value = charge[2]
+  alter iset270 dc = $&value
+
+  * Hold each averaging node at its detector's average after the move, because a detector's output sags with
+  * its node's error and the node itself would take tens of nanoseconds to follow. The holds end on a ck0
+  * edge, so that each node's ripple restarts at the same phase every time.
+  let moved_x = (target - control) * actuator_gain * gain_ratio
+  let predicted = detector * 1
+  let predicted[0] = detector[0] - kd * moved_x[0]
+  let predicted[1] = detector[1] + kd * (moved_x[0] - moved_x[1])
+  let predicted[2] = detector[2] + kd * (moved_x[1] - moved_x[2])
+  let predicted[3] = detector[3] + kd * moved_x[2]
+  let value = predicted[0]
+  alter vavg0 dc = $&value
+  let value = predicted[1]
+  alter vavg1 dc = $&value
+  let value = predicted[2]
+  alter vavg2 dc = $&value
+  let value = predicted[3]
+  alter vavg3 dc = $&value
+  alter gavg0 gain = 1
+  alter gavg1 gain = 1
+  alter gavg2 gain = 1
+  alter gavg3 gain = 1
+  let charge_end = window_end + preset_time
+  stop when time = $&charge_end
+  resume
+  alter iset90 dc = 0
+  alter iset180 dc = 0
+  alter iset270 dc = 0
+  let period = period_sum / cycles
+  let preset_end = last + period * ceil((charge_end + 0.05n - last) / period)
+  stop when time = $&preset_end
+  resume
+  alter gavg0 gain = 0
+  alter gavg1 gain = 0
+  alter gavg2 gain = 0
+  alter gavg3 gain = 0
+  let window = preset_end + settle
+  let step = step + 1
+end
+if converged = 0
+  echo "quad: the loops' equilibrium was not found in $&most_steps steps (residual $&worst_free deg)"
+  quit 1
+end
+
+* clock path supply and the ibias_cml line over the last window's periods of ck0
+let power = -v(vdd) * i(vdd_dut)
 let supply = 0
 let line_current = 0
 meas tran supply avg power from=$&first to=$&last > /dev/null
@@ -178,24 +637,108 @@ if (supply <= 0) | (line_current <= 0)
   echo "quad: supply or line measure failed"
   quit 1
 end
-
-let degrees = 360 * spacing / period_sum
-let error = vecmax(abs(degrees - 90))
 let frequency = cycles / period_sum / 1e9
 let mw = 1000 * supply
 let line_ua = 1e6 * line_current
-let duty0 = duties[0]
-let duty90 = duties[1]
-let duty180 = duties[2]
-let duty270 = duties[3]
+let const.closed = degrees
+let const.duties = duties
+let const.open = open_spacing
+let const.open_duties = open_duties
+let const.open_error = open_error
+let const.error = error
+let const.steps = step
+let const.at_limit = at_limit
+let const.free = free
+let const.estimate = residual
+let const.control = control
+let const.detector = detector
+let const.frequency = frequency
+let const.mw = mw
+let const.line_ua = line_ua
+let const.detector_gain = gain_ratio
+
+* each integrator's input error at the row's inputs and outputs, from an operating point on the same draw
+echo "quad: integrators at the measured inputs"
+delete all
+let value = const.detector[0]
+alterparam avg0_ic = $&value
+let value = const.detector[1]
+alterparam avg1_ic = $&value
+let value = const.detector[2]
+alterparam avg2_ic = $&value
+let value = const.detector[3]
+alterparam avg3_ic = $&value
+let value = const.control[0]
+alterparam hold90_v = $&value
+let value = const.control[1]
+alterparam hold180_v = $&value
+let value = const.control[2]
+alterparam hold270_v = $&value
+reset
+tran 1p 1p
+let current = vector(3) * 0
+let current[0] = 1e-3 * (v(dly90)[0] - v(hold90)[0])
+let current[1] = 1e-3 * (v(dly180)[0] - v(hold180)[0])
+let current[2] = 1e-3 * (v(dly270)[0] - v(hold270)[0])
+let residual = current / const.gm / (const.vdd_now / 360)
+let worst = vecmax(abs(residual) * const.free)
+
+* figures
+let error = const.error
+let open_error = const.open_error
+let steps = const.steps
+let at_limit = const.at_limit
+let frequency = const.frequency
+let mw = const.mw
+let line_ua = const.line_ua
+let duty0 = const.duties[0]
+let duty90 = const.duties[1]
+let duty180 = const.duties[2]
+let duty270 = const.duties[3]
+let open_duty0 = const.open_duties[0]
+let open_duty90 = const.open_duties[1]
+let open_duty180 = const.open_duties[2]
+let open_duty270 = const.open_duties[3]
+let residual90 = residual[0]
+let residual180 = residual[1]
+let residual270 = residual[2]
+let offset90 = 1000 * const.offset[0]
+let offset180 = 1000 * const.offset[1]
+let offset270 = 1000 * const.offset[2]
+let dly90 = const.control[0]
+let dly180 = const.control[1]
+let dly270 = const.control[2]
+let detector_gain = const.detector_gain
 echo "spacing_error_deg = $&error"
+echo "open_spacing_error_deg = $&open_error"
+echo "residual_deg = $&worst"
+echo "residual_ck90_deg = $&residual90"
+echo "residual_ck180_deg = $&residual180"
+echo "residual_ck270_deg = $&residual270"
+echo "loop_steps = $&steps"
+echo "loops_at_limit = $&at_limit"
+echo "detector_gain_ratio = $&detector_gain"
+echo "dly90_v = $&dly90"
+echo "dly180_v = $&dly180"
+echo "dly270_v = $&dly270"
+echo "offset_ck90_mv = $&offset90"
+echo "offset_ck180_mv = $&offset180"
+echo "offset_ck270_mv = $&offset270"
 echo "output_ghz = $&frequency"
 echo "duty_ck0_pct = $&duty0"
 echo "duty_ck90_pct = $&duty90"
 echo "duty_ck180_pct = $&duty180"
 echo "duty_ck270_pct = $&duty270"
+echo "open_duty_ck0_pct = $&open_duty0"
+echo "open_duty_ck90_pct = $&open_duty90"
+echo "open_duty_ck180_pct = $&open_duty180"
+echo "open_duty_ck270_pct = $&open_duty270"
 echo "ibias_cml_ua = $&line_ua"
 echo "power_mw = $&mw"
+if worst > tolerance
+  echo "quad: an integrator's input error at the row's operating point is $&worst deg, over $&tolerance"
+  quit 1
+end
 .endc
 
 .end

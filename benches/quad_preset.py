@@ -20,7 +20,9 @@ COMMAND = "python3 benches/quad_preset.py"
 CORNERS = ("tt", "slow", "fast")
 
 # the bench's start before the preset: a small kick and an unbalanced divider, settled well before STOP
-LONG_START = ["ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)", ".ic v(i_p)=1.1 v(i_n)=0.8"]
+# A zero preset coil current tells the bench's start check that this start has no preset to hold to.
+LONG_START = ["ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)", ".ic v(i_p)=1.1 v(i_n)=0.8",
+              ".csparam preset_coil_current=0"]
 STOP = 12e-9
 TANK_PERIOD = 1 / 4.8e9
 
@@ -191,8 +193,8 @@ class Corner:
         return [f".if (vdd == {self.vdd:g} && coil_q == {self.coil_q:g})",
                 f"* {self.name}: {self.moment * 1e9:.4f} ns into the long start, coil current "
                 f"{self.peak * 1e3:.3f} mA, pairs offset by " +
-                ", ".join(f"{value * 1e3:+.3f}" for value in self.offsets) + " mV"] + \
-            self.preset() + self.guesses()
+                ", ".join(f"{value * 1e3:+.3f}" for value in self.offsets) + " mV",
+                f".csparam preset_coil_current={self.peak:.7g}"] + self.preset() + self.guesses()
 
 
 def main() -> None:

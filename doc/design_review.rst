@@ -326,3 +326,131 @@ clock path, the oscillator and the bias, and their fixes are later work that has
        comes from the pump reference (bias bench, note *Bias: a tail current from the pump reference settles
        after the controller's bias wait*). The oscillator with that tail at the crossings and the GA's crossing
        constraints: *not yet run*.
+
+Review after the tail change
+----------------------------
+
+The design of CI run K, with the oscillator's tail current taken from the pump reference, was reviewed in the same
+way, together with a clean-clone run of it. The review changed the plan in two places (the spacing loops at the
+spine ends and the GA's phase-noise constraint), and a reading of those two changes added findings 39 to 43. Where
+a cover reads *not yet run*, you are looking at later work that has no run behind it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - At ss, 1.14 V and -40 °C the pump reference comes up only after fast start, so the tail gate settles
+       27.0 µs after pd release, while the controller has no bias input and opens its first search window at
+       3.03 µs. The search then counts an oscillator whose tail is still about 18 mV off.
+     - serious
+     - Later work, with the temperature and supply work: a bias_ok signal from qpll_bias into the controller,
+       with a time-out, and the model's cold start at slow_cold.
+     - The model bench at slow with the temperature at -40 °C (lock_time and cal_error) and the bias bench at
+       the four crossings (*not yet run*).
+   * - 33
+     - The tail reference is half the supply over rppd, so the tail current follows vdd (3.33, 3.64 and
+       3.93 mA at 1.14, 1.20 and 1.26 V at tt), and vvar and vrest move with it. A 60 mV supply move after
+       calibration shifts the oscillator by tens of MHz, and the schematic's comment says the opposite.
+     - serious
+     - Later work, with the temperature and supply work: a tail that holds over supply and temperature, vvar and
+       vrest references that hold over supply, a held-codes supply case in the drift bench with its own row, and
+       the comment made true.
+     - The drift bench's supply case (row supply_window) and the bias bench's tail current against vdd (*not yet
+       run*).
+   * - 34
+     - The quad bench's preset predates the tail change, so run K's quad figures at slow and fast start from a
+       stale state.
+     - serious
+     - The preset was written again from the committed cells and again with the spacing loops in the clock path,
+       and the deck fails when its first coil-current peak is more than 2% off the preset's (it reads +0.43 to
+       +0.55% on nominal parts). Nine kicked starts agree with the preset within 0.03° (``doc/quad_cycles.md``).
+     - The quad bench's start check in every sample (preset_peak_error_pct); the kicked comparison at three
+       corners, three seeds each. The check does not catch a stale slow block (-0.97% for a tank 12.6% high),
+       which ``doc/quadrature.md`` says.
+   * - 35
+     - CI took 76 minutes and 537 CPU minutes. The two planted faults on loop_pm reran the whole model bench at
+       every corner, 112 of the faults' 119 CPU minutes.
+     - serious
+     - The pump fault ``cp_int_double_output`` is aimed at the project's row cp_int_up, which with cp_int_down
+       holds the cp_int bench's up and down currents inside 60 to 140 µA at every corner, so the fault reruns
+       the cp_int bench (2.2 to 2.8 CPU minutes a corner) instead of the model bench (18 to 19). The spec check
+       runs the same bench for the two rows, so the pair costs about 15 CPU minutes where the fault took about
+       56. ``cint_unit_on_vfine`` stays on loop_pm as the one fault on a model row.
+     - The fault's currents at every corner in its patch's first lines; CI's bench table and the CPU total of
+       the clean-clone run, reported in the README.
+   * - 36
+     - At the slow corner a target just under half a band step above the lock band's centre needs vint above
+       0.85 V, so the part loses lock, recalibrates into the same band three times and raises cal_error.
+     - moderate
+     - Later work, with the temperature and supply work: the tracking path, which takes the residual off vint
+       after lock. Until it stands, the band is chosen by the reach left inside 0.35 to 0.85 V.
+     - A logic bench case on the slow fit with the target 0.45 of a band step above the lock band's centre
+       (*not yet run*).
+   * - 37
+     - No CMOS buffer within the power meets the spacing budget. The inverter chain alone gives 0.91° one sigma
+       at tt for 7.2 mW.
+     - plan change
+     - qpll_qloop: four pass-gate spacing detectors, averaging RCs and three gm-C integrators at the spine ends,
+       driving MOS-varactor delay controls in every phase of qpll_qbuf (ck0's held at mid). The spacing stays
+       untrimmed and the datasheet gives it with the loops open beside it.
+     - quad_error with the loops at equilibrium at every corner, the loops-open figure beside it (README,
+       ``doc/quadrature.md``); the settling from either rail is *not yet run* (pending quad_loops_settling).
+   * - 38
+     - A GA run with the tracking branch, the bias lines' noise and the crossings found no feasible design from
+       four seeds, because its -115 dBc/Hz was the plan's own goal and its model misreads the drift at held codes.
+     - plan change
+     - Later work, with the temperature and supply work: the GA holds the phase noise at the committed design's
+       bench figures or better once its model agrees with the benches, and the held-codes margin with the
+       tracking varactor is a constraint.
+     - The GA's figures for the pick against the model bench's noise and the drift bench at every corner (*not
+       yet run*).
+   * - 39
+     - Two short runs with held sources do not find the spacing loops' equilibrium.
+     - serious, plan fixed
+     - The quad deck measures each detector's average directly over whole ck0 periods, takes each integrator's
+       offset and conductances from operating points on the same draw, solves the three loops with the gain
+       matrix (a loop at its swing limit stays there), moves the control lines by a charge, and repeats until
+       every free integrator's input error is at most 0.05°; an operating point at the final inputs gives the
+       residual, and a sample that does not converge fails.
+     - Every quad sample's residual_deg and loop_steps; one tt sample with 5.3° of open error run on to 30 ns
+       (``doc/quadrature.md``).
+   * - 40
+     - The second quad run and the loops' settling run are not paid for in CPU.
+     - serious, plan fixed
+     - The pump fault moved to a short row (finding 35), and the equilibrium steps continue the first run's
+       transient by ``stop`` and ``resume`` instead of a second run from the preset. Scaled integrating
+       capacitors would move the loops' crossovers onto the integrators' own poles, so the settling is not shown
+       that way.
+     - CI's bench table and CPU total in the README; the settling run is *not yet run* (pending
+       quad_loops_settling).
+   * - 41
+     - The GA's model is 2 to 16 dB, 120 MHz and 0.2 V from the benches on the committed sizes (-116.0 against
+       -105.2 dBc/Hz at tt, +17.5 against -118 MHz of drift at held codes), so bench figures cannot bound it.
+     - serious, plan fixed
+     - Later work, with the temperature and supply work: bring the GA's model to the benches on the committed
+       sizes and on the copy with the tracking branch at every corner (noise within 2 dB, drift within 10 MHz,
+       headroom within 30 mV, pushing within 20%), then search.
+     - A test that evaluates the GA's model on both sizings against the recorded bench figures (*not yet run*).
+   * - 42
+     - ±6° of loop range is 2.45 sigma at slow, and a slicer-bias actuator turns spacing into duty.
+     - serious, plan fixed
+     - MOS varactors on the second, third and fourth nodes of each phase move both edges alike; ck0 carries the
+       same actuator at mid; the advance reaches 15.4, 11.0 and 12.7° at tt, slow and fast and the retard two to
+       three times that; each phase's duty with the loops open and closed is printed beside the row.
+     - qbuf bench's actuator cases; the quad row's duties and loops_at_limit. At slow the chain stops with the
+       control at 0.25 V (pending qbuf_actuator_slow).
+   * - 43
+     - At ss, 1.14 V and -40 °C waiting for bias_ok gives about 46 µs to lock against 40, and a time-out that
+       keeps 40 µs fires with the tail about 7 mV off.
+     - serious, plan fixed
+     - Later work, with the temperature and supply work: fast_start held until bias_ok and then 2 µs of settling,
+       bias_ok over the tail, pump and vvar lines, forced low at zero reference current, and a time-out that
+       toggles pd once and then raises cal_error with its own cause.
+     - The model's cold start at slow_cold with the bias bench's settling times, and the bias bench at slow_cold
+       with the reference's start-up device removed (*not yet run*).

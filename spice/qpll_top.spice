@@ -28,7 +28,10 @@ xcoil tank_p tank_n vss qpll_coil
 * buffer, quadrature divider and output buffers
 xvcobuf vdd vss tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xqdiv vdd vss clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
-xqbuf vdd vss i_p i_n q_p q_n ibias_cml ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+xqbuf vdd vss i_p i_n q_p q_n ibias_cml dly0 dly90 dly180 dly270 ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+
+* spacing loops at the spine ends
+xqloop vdd vss ck0 ck90 ck180 ck270 dly0 dly90 dly180 dly270 qpll_qloop
 
 * feedback divider and monitor prescaler
 xdiv16 vdd vss fb_tap div_rst fb_clk qpll_div16
@@ -81,6 +84,11 @@ cwvar vvar vss 60f
 * taps to div16 and the prescaler, 100 um
 cwfbtap fb_tap vss 20f
 cwmontap mon_tap vss 20f
+* loops' control lines back to qbuf's actuators, 100 um
+cwdly0 dly0 vss 20f
+cwdly90 dly90 vss 20f
+cwdly180 dly180 vss 20f
+cwdly270 dly270 vss 20f
 * comparator and counter outputs to the logic, 200 um
 cwlow vint_low vss 40f
 cwhigh vint_high vss 40f

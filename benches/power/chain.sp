@@ -1,10 +1,11 @@
-qpll clock chain supply power: vcobuf, qdiv and qbuf on the oscillator in band 8
+qpll clock chain supply power: vcobuf, qdiv, qbuf and the spacing loops on the oscillator in band 8
 
 * supplies: oscillator with its bias, one for each block under test, loads
 vdd_osc vdd_osc 0 {vdd}
 vdd_vcobuf vdd_vcobuf 0 {vdd}
 vdd_qdiv vdd_qdiv 0 {vdd}
 vdd_qbuf vdd_qbuf 0 {vdd}
+vdd_qloop vdd_qloop 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
 * bias cell enabled, fast start off
@@ -47,7 +48,8 @@ ikick tank_n tank_p pulse(0 200u 50p 20p 20p 100p 1)
 * clock chain, each block on its own supply
 xvcobuf vdd_vcobuf 0 tank_p tank_n ibias_cml clk_p clk_n qpll_vcobuf
 xqdiv vdd_qdiv 0 clk_p clk_n ibias_cml i_p i_n q_p q_n qpll_qdiv
-xqbuf vdd_qbuf 0 i_p i_n q_p q_n ibias_cml ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+xqbuf vdd_qbuf 0 i_p i_n q_p q_n ibias_cml dly0 dly90 dly180 dly270 ck0 ck90 ck180 ck270 fb_tap mon_tap qpll_qbuf
+xqloop vdd_qloop 0 ck0 ck90 ck180 ck270 dly0 dly90 dly180 dly270 qpll_qloop
 * the extracted divider carries its own wiring on clk_p, clk_n and its outputs, in place of 10 fF estimates
 
 * 1 mm spines (200 fF estimate) and four lanes on each phase
@@ -86,6 +88,12 @@ vclr clr_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rclr clr_src mon_clr 1k
 xpresc vdd_load 0 mon_tap mon_en mon_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 qpll_presc
 cwmontap mon_tap 0 20f
+
+* control lines of the loops, 100 um each
+cwdly0 dly0 0 20f
+cwdly90 dly90 0 20f
+cwdly180 dly180 0 20f
+cwdly270 dly270 0 20f
 cwcnt0 cnt0 0 40f
 cwcnt1 cnt1 0 40f
 cwcnt2 cnt2 0 40f
@@ -98,10 +106,10 @@ cwcnt6 cnt6 0 40f
 .ic v(i_p)=1.1 v(i_n)=0.8
 
 .control
-save v(tank_p) v(tank_n) v(ck0) v(vdd_osc) i(vdd_vcobuf) i(vdd_qdiv) i(vdd_qbuf)
+save v(tank_p) v(tank_n) v(ck0) v(vdd_osc) i(vdd_vcobuf) i(vdd_qdiv) i(vdd_qbuf) i(vdd_qloop)
 tran 2p 12n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt v(tank_p) v(tank_n) v(ck0) v(vdd_osc) i(vdd_vcobuf) i(vdd_qdiv) i(vdd_qbuf)
+wrdata chain.txt v(tank_p) v(tank_n) v(ck0) v(vdd_osc) i(vdd_vcobuf) i(vdd_qdiv) i(vdd_qbuf) i(vdd_qloop)
 .endc
 .end

@@ -2,11 +2,12 @@
 
 qpll is the clock IP of a four-lane serial receiver on IHP SG13G2 at 1.2 V. An integer-N charge-pump PLL
 multiplies a 150 MHz reference by 32 to 4.8 GHz in an LC oscillator, and a CML divide-by-two turns that into four
-quadrature phases at 2.4 GHz for the samplers of all four lanes. The loop has a dual path: a proportional pump into
-a resistor drives a fine varactor, and an integral pump into a large capacitor drives the main varactor. A small
-controller calibrates the band and the proportional current at start-up from a frequency monitor and watches the
-lock afterwards. The oscillator and its tank are sized by a genetic algorithm over kit-legal sizes from analytical
-device models fitted to ngspice sweeps.
+quadrature phases at 2.4 GHz for the samplers of all four lanes. Three continuous loops at the spine ends hold the
+phases' spacing against mismatch through a delay control in each phase's buffer. The PLL has a dual path: a
+proportional pump into a resistor drives a fine varactor, and an integral pump into a large capacitor drives the
+main varactor. A small controller calibrates the band and the proportional current at start-up from a frequency
+monitor and watches the lock afterwards. The oscillator and its tank are sized by a genetic algorithm over
+kit-legal sizes from analytical device models fitted to ngspice sweeps.
 
 ```
  ref_in -> refbuf -> ref_clk -----------------------------------------> qpll_ctrl (SystemVerilog)
@@ -21,7 +22,9 @@ device models fitted to ngspice sweeps.
     |                                                  |
     |                                            qdiv (CML /2)
     |                                                  |  I, Q, Ib, Qb at 2.4 GHz
-    |                                               qbuf --> four lanes (ck0 ck90 ck180 ck270)
+    |                                               qbuf --> four spines, four lanes each (ck0 ck90 ck180 ck270)
+    |                                                  |  ^ dly90 dly180 dly270         |
+    |                                                  |  +------ qloop <---------------+  (spacing loops)
     |                                                  |
     +------- div16 (TSPC, refbuf's driver) <-----------+---> presc (7-bit ripple) --> monitor counter
  bias: constant-gm core, pump reference from vrest's divider over rppd, buffered vrest and vmid,
@@ -46,17 +49,17 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run K: `bash .ci/run` on a fresh clone of commit a1dd303 with an empty HOME, on eight
+The figures are from CI run L: `bash .ci/run` on a fresh clone of commit e521e31 with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model, extracted or routed (the quadrature divider is
 extracted in every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the
 schematic netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
-coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run K ended SIGNOFF OPEN for
-`signoff/qpll.toml`, with the two rows that miss listed in `signoff/pending` and all four planted faults caught,
-and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It is the first run in which the oscillator's tail current comes
-from the pump reference, a stable voltage over rppd, instead of the constant-gm core
-(`doc/failures/bias-tail-pump-reference-start.md`): the drift at held codes fell from about -240 to about -100
-MHz, the jitter estimate and the oscillator's phase noise improved, and drift_window still misses
-(`doc/drift.md`).
+coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run L is the first with the spacing loops at the
+spine ends (`doc/quadrature.md`, `doc/qloop.md`): with each quad sample at its loops' equilibrium the spacing error
+is 1.10° at tt and 1.02° at fast against 7.0° and 4.4° with the loops open, and at slow seven of twenty samples
+fail. Run L ended SIGNOFF FAIL for `signoff/qpll.toml` only
+because quad_error, which fails at slow, had been taken off `signoff/pending` for that run; the next commit
+(111e541) puts it back with run L's figures, and every other row is met, or open in `signoff/pending` as before
+(drift_window). `signoff/qpll_qdiv.toml` ended SIGNOFF PASS.
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
@@ -69,8 +72,8 @@ MHz, the jitter estimate and the oscillator's phase noise improved, and drift_wi
 | jitter_stretch (ps) | at most 1.2 | 0.377 | 0.501 | 0.370 | model (model) | yes |
 | lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -72.2 | -66.1 | -76.2 | spur | yes |
-| quad_error, mean + 3 sigma of 20 samples (deg) | at most 3 | 5.16 | 7.92 | 3.62 | quad (extracted divider) | no |
-| power, short runs of each block summed (mW) | at most 36 at tt | 24.12 | | | power | yes |
+| quad_error, mean + 3 sigma of 20 samples at the loops' equilibrium (deg) | at most 3 | 1.10 | 7 of 20 samples fail | 1.02 | quad (extracted divider) | no (slow) |
+| power, short runs of each block summed (mW) | at most 36 at tt | 25.77 | | | power | yes |
 | monitor_count, count error | at most 1 | 0 | 0 | 0 | presc | yes |
 | lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.56 | | | loop, settling run | yes |
 | lock_corners, the same at every corner (ps) | at most 25 | 5.56 | 7.40 | 8.84 | loop, settling run | yes |
@@ -86,64 +89,63 @@ MHz, the jitter estimate and the oscillator's phase noise improved, and drift_wi
 | lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
 | drift_window, vint margin after a temperature sweep (mV) | at least 0 | -411 | -480 | -279 | drift | no |
 | monitor_window, count error of one whole window | at most 1 | 0 | | | presc_window | yes |
+| cp_int_up, integral pump's up current (µA) | 60 to 140 | 99.3 | 100.4 | 100.5 | cp_int | yes |
+| cp_int_down, integral pump's down current (µA) | 60 to 140 | 99.2 | 101.0 | 99.5 | cp_int | yes |
 
 The logic rows have no process corner: the flow times the routed controller at its own slow and fast corners
 with a 5% derate, and its setup slack is 0.243 ns at slow and 3.175 ns at fast, its hold slack 0.171 ns at slow
 and 0.113 ns at fast (`doc/qpll_ctrl_flow.md`). drift_window, monitor_window, lock_count and lock_sign are rows
 of the project's own configuration (`doc/drift.md`, `doc/qpll_ctrl.md`, `doc/loop.md`). The whole IP's static
-phase offset in the ten-cycle runs is -0.68, -6.80 and -1.99 ps at tt, slow and fast. Other figures, the open
+phase offset in the ten-cycle runs is -0.59, -6.79 and -1.95 ps at tt, slow and fast. Other figures, the open
 parts and the earlier runs are in `doc/results.md`, and every open row and part stands in `signoff/pending` with
 its reason.
 
-All four planted faults were caught in run K:
+All four planted faults were caught in run L:
 
 | Fault | Row | tt | slow | fast |
 |---|---|---|---|---|
-| cp_int_double_output, the integral pump's output stack doubled | loop_pm (deg), at least 55 | 52.09 | 53.79 | 51.38 |
-| the same fault's integral current, up and down (µA) | | 205, 202 | 181, 177 | 230, 232 |
+| cp_int_double_output, the integral pump's output stack doubled | cp_int_up (µA), 60 to 140 | 197.9 | 199.9 | 200.5 |
 | cint_unit_on_vfine, one unit of the integral capacitor on vfine | loop_pm (deg), at least 55 | 48.34 | 47.79 | 48.49 |
 | presc_carry_stage | monitor_count (counts), at most 1 | 192 | 192 | 192 |
 | carry_rising_edge | logic_bench (failures), at most 0 | 28 | | |
 
-Without the faults loop_pm is 62.08, 62.92 and 61.52° and the integral pump gives 106 and 104 µA at tt. The pump
-fault's patch gives in its first lines what its fit measured in the CI run of commit b887dca; run K's fit reads
-within 7 µA of those figures.
+Without the faults loop_pm is 62.08, 62.92 and 61.52° and the cp_int bench gives 99.3, 100.4 and 100.5 µA up. The
+pump fault now reruns only the cp_int bench (10.8 CPU minutes in run L against 56 when it reran the model bench).
 
 ## CI time
 
-Run K took 76 minutes (4578 s). `signoff run` took 73 of them: 52 minutes in the spec check and 21 in the
-planted faults, which start after it, with `signoff/qpll_qdiv.toml` beside them. The rest went to the venv, the
-netlists, the divider's layout and the tests (about 3 minutes). The whole of signoff used about 537 CPU minutes,
-418 in the spec check and 119 in the faults. That is over the 45 minutes and the 240 CPU minutes aimed at. The
-longest path was the loop bench at fast, 45.2 minutes. What dominates is the loop bench's whole-IP runs (two
-ten-cycle runs of 98 ns, a start and a restart of 30 ns, and the settling run, 43 to 49 CPU minutes a corner),
-the 60 quad samples, the model bench, which each model-row fault runs again at every corner, the flow and the
-drift bench, which fits the loop model twice for its held-codes case.
+The specification aims CI at 30 minutes on eight cores and the whole of signoff at 240 CPU minutes. Run L took 84
+minutes (5045 s), of which `signoff run` took 79 (4749 s): 68 minutes in the spec check and 11 in the planted
+faults, with `signoff/qpll_qdiv.toml` beside them. The whole run used 600 CPU minutes by `/usr/bin/time` (user and
+system), and the bench table below, which counts a deck by its wall time, gives 563 CPU minutes for the spec check
+and 67 for the faults. That is over run K's 76 minutes and 537 CPU minutes: the pump fault's move to the cp_int
+bench saved about 45 CPU minutes, but the quad samples, each now searching its loops' equilibrium, took 191 CPU
+minutes against 89, and the slow samples (median 3.7 minutes, up to 9.1) ran last. What dominates besides the
+quad bench is the loop bench's whole-IP runs (48 to 57 CPU minutes a corner), the flow, the drift bench and the
+model bench.
 
-The loop bench at slow keeps each failed whole-IP attempt's log and starts its later runs with the fallback
-that its first run needed (43.5 CPU minutes at slow in run K, all in its 42 logs).
-
-The table is `benches/run_times.py` on run K's folders, as CI prints it. A command bench's CPU is its own
+The table is `benches/run_times.py` on run L's folders, as CI prints it. A command bench's CPU is its own
 `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice run), all
 beside the other runs on eight cores.
 
 | Bench | tt CPU (min) | slow CPU (min) | fast CPU (min) | Wall of one run (min) |
 |---|---|---|---|---|
-| loop | 46.4 | 43.5 | 48.7 | 39.3 to 45.2 |
-| quad, 20 samples a corner | 35.9 | 25.6 | 27.2 | 0.9 to 2.2 a sample |
-| flow (OpenROAD on four threads) | 30.6 | | | 30.5 |
-| drift | 20.6 | 20.6 | 20.8 | 11.6 to 12.2 |
-| model | 17.3 | 16.5 | 18.5 | 15.0 to 17.1 |
-| vco | 8.2 | 7.9 | 9.1 | 5.1 to 6.8 |
-| presc_window | 9.2 | | | 9.2 |
-| power | 2.4 | | | 7.0 |
-| presc | 1.3 | 1.5 | 1.6 | 1.3 to 1.6 |
-| spur | 1.4 | 1.3 | 1.3 | 1.0 to 1.5 |
-| logic (Icarus, not ngspice) | under 0.1 | | | 3.9 |
-| fault cp_int_double_output (model) | 18.8 | 18.2 | 19.2 | 8.9 to 12.5 |
-| fault cint_unit_on_vfine (model) | 18.8 | 18.1 | 19.4 | 8.8 to 12.7 |
-| fault presc_carry_stage (presc) | 2.1 | 2.1 | 2.6 | 2.1 to 2.6 |
-| fault carry_rising_edge (logic) | under 0.1 | | | 2.3 |
+| quad, 20 samples a corner | 70.8 | 78.5 | 41.4 | 1.6 to 9.1 a sample |
+| loop | 57.2 | 48.3 | 55.9 | 42.1 to 51.3 |
+| flow (OpenROAD on four threads) | 29.4 | | | 31.3 |
+| model | 20.4 | 18.6 | 22.0 | 18.2 to 21.0 |
+| drift | 19.7 | 19.9 | 20.7 | 10.8 to 11.0 |
+| vco | 9.3 | 8.4 | 9.4 | 5.7 to 8.1 |
+| presc_window | 9.4 | | | 9.4 |
+| cp_int | 4.5 | 3.8 | 4.0 | 3.8 to 4.5 |
+| power | 3.2 | | | 9.0 |
+| presc | 1.2 | 1.0 | 1.7 | 1.0 to 1.7 |
+| spur | 1.5 | 1.5 | 1.5 | 0.9 to 1.1 |
+| logic (Icarus, not ngspice) | under 0.1 | | | 3.7 |
+| fault cp_int_double_output (cp_int) | 4.3 | 3.7 | 2.9 | 2.9 to 4.3 |
+| fault cint_unit_on_vfine (model) | 18.3 | 16.8 | 16.6 | 4.9 to 6.4 |
+| fault presc_carry_stage (presc) | 1.2 | 1.6 | 1.4 | 1.2 to 1.6 |
+| fault carry_rising_edge (logic) | under 0.1 | | | 1.7 |
 
 ## Quick start
 

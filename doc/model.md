@@ -142,13 +142,16 @@ source at tt (34.3 %) and slow (50.5 %) and the tail line at fast (37.9 %, throu
 free-running estimate of the oscillator's phase noise at 1 MHz is -105.2, -111.5 and -101.3 dBc/Hz there, still
 short of the plan's -115 dBc/Hz (listed in `signoff/pending`).
 
-A planted fault, one unit of C labelled vfine instead of vint (`tests/faults/cint_unit_on_vfine.patch`),
-gives pm_deg = 48.35 at tt and fails loop_pm (`signoff sim` run of the model bench at tt on a patched copy, before
-the oscillator was resized). A second one, the integral pump's output doubled
-(`tests/faults/cp_int_double_output.patch`), moves the margin by about 5° at every corner. On the resized
-oscillator it gives 54.97 at fast against 60.22 without it, so loop_pm catches it there by 0.03° (`signoff sim`
-run of the model bench at fast on a patched copy of commit 741baf5, model fitted to the schematic). The catch is
-that narrow because the margin at fast sits 5.2° above the limit.
+One planted fault is aimed at the model rows. One unit of C labelled vfine instead of vint
+(`tests/faults/cint_unit_on_vfine.patch`) fails loop_pm at every corner, with 48.34, 47.79 and 48.49° in CI run K
+(commit a1dd303, model fitted to the schematic). It is the only fault on the model bench, because a fault reruns
+its row's bench at every corner. The integral pump's doubled output stack (`tests/faults/cp_int_double_output.patch`)
+also lowers the margin, to 52.09, 53.79 and 51.38° in the same run, but it is aimed at the cp_int bench's row
+cp_int_up. That row and cp_int_down hold the pump's up and down currents inside 60 to 140 µA, and the doubled
+current (about 200 µA) leaves both at every corner, as the patch's first lines give. Note that the model's fit
+reads the pump on the bias cell (106 and 104 µA at tt, about 91 and 88 at slow and 123 and 121 at fast, up and
+down, in the CI run of commit b887dca), while the cp_int bench feeds it an ideal 10 µA reference and reads 99.2 to
+101.0 µA at every corner (`signoff sim` of the cp_int bench on commit 1489615, schematic).
 
 ## Running it
 

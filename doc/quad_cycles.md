@@ -12,7 +12,7 @@ tt and at slow (`--samples 3`, through a copy of `signoff/qpll.toml` that names 
 deck then ran on the same six samples, and each of its figures equals the matching window of the long run.
 
 These runs start from the preset that `benches/quad_preset.py` writes from nominal long starts of the resized
-cells, the tt and slow blocks of today's `spice/quad_preset.spice`. The preset before it was written before the
+cells, the tt and slow blocks of `spice/quad_preset.spice` at that time. The preset before it was written before the
 oscillator was resized. Its tt block carried 29.97 mA through the coil, while a long start of the resized
 oscillator peaks at 34.25 mA. From that preset the spacing error was still moving after 10 ns, and the former deck
 read 0.38 to 0.56° away from the long run on these six samples.
@@ -63,12 +63,36 @@ point.
 
 ## Preset start against the kicked start
 
-The preset was written again when the ibias_cml line of qpll_bias was rebuilt (204.8 µA at tt in place of
-150), from nominal long starts of that bias cell. The bench on that preset was then compared with a start that
-owes nothing to the preset: a copy of the quad deck with the preset's include replaced by the long start it is
-written from (a 200 µA kick into the tank and the divider held unbalanced), run to 28 ns and measured over 24
-cycles of ck0 from 16 ns. Both ran on seeds 1, 2 and 3 at tt and at slow (`--samples 3`, the kicked copy through a
-copy of `signoff/qpll.toml` that names it), schematic cells with the extracted qpll_qdiv. All six samples agree
+The preset was written again after the oscillator's tail current moved to the pump reference, from nominal long
+starts of the committed cells (commit 7d460fc). The bench on this preset was compared with a start that owes
+nothing to the preset: a copy of the quad deck with the preset's include replaced by the long start it is written
+from (a 200 µA kick into the tank and the divider held unbalanced), run to 28 ns and measured over 24 cycles of ck0
+from 16 ns. Both ran on seeds 1, 2 and 3 at tt, slow and fast (`signoff sim signoff/qpll.toml quad --corner CORNER
+--samples 3` on commit 7d460fc, the kicked copy through a copy of `signoff/qpll.toml` that names it), schematic
+cells with the extracted qpll_qdiv. All nine samples agree within 0.03°, and the preset reads a little lower on
+every one.
+
+| Sample | Corner | Kicked start, 24 cycles from 16 ns (°) | Preset, 2 cycles from 4 ns (°) | Difference (°) |
+|---|---|---|---|---|
+| seed 1 | tt | 2.1470 | 2.1384 | -0.0086 |
+| seed 2 | tt | 2.9349 | 2.9177 | -0.0171 |
+| seed 3 | tt | 4.0655 | 4.0512 | -0.0142 |
+| seed 1 | slow | 3.5680 | 3.5573 | -0.0107 |
+| seed 2 | slow | 3.8601 | 3.8316 | -0.0285 |
+| seed 3 | slow | 5.8310 | 5.8102 | -0.0208 |
+| seed 1 | fast | 1.2962 | 1.2924 | -0.0039 |
+| seed 2 | fast | 2.3842 | 2.3781 | -0.0061 |
+| seed 3 | fast | 2.5916 | 2.5828 | -0.0088 |
+
+On the same samples the preset moves the duties by at most 0.05 percentage points, the output frequency by at
+most 0.003 GHz, the ibias_cml line by at most 0.04 µA and the power by at most 0.021 mW. The deck's start check
+read +0.56 to +0.79 % on the nine preset runs (preset_peak_error_pct, against its limit of 2 %). The kicked copy's
+long start gives a zero preset current, so its check stands aside.
+
+### Earlier comparison
+
+The preset written when the ibias_cml line of qpll_bias was rebuilt (commit ebf1e72, 204.8 µA at tt in place
+of 150) was compared in the same way at tt and slow only, on the cells of that commit. All six samples agreed
 within 0.05°. The first comparison of this kind, on the preset of the earlier oscillator sizes, had one slow
 sample 0.064° off.
 
@@ -81,4 +105,5 @@ sample 0.064° off.
 | seed 2 | slow | 2.4997 | 2.4668 | -0.0329 |
 | seed 3 | slow | 7.2432 | 7.2194 | -0.0238 |
 
-The window table above was measured on the preset before the line was rebuilt and was not run again on this one.
+The window table above was measured on the preset before the line was rebuilt and was not run again on either
+later preset.

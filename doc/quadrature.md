@@ -21,6 +21,24 @@ them) or from a CI run, as named (the CI runs are those of the README's results)
 | 3 | qpll_vcobuf resized (see below), divider extracted | 5.72 | 7.13 | 4.77 | 1.04, 1.22, 0.91 | `signoff sim`, 20 samples, and CI run D (the same figures) |
 | 3, on the rebuilt ibias_cml line | the same cells, qpll_bias with the line of vfilt over rppd (not an attempt at this row) | 6.90 | 9.47 | 4.56 | 1.31, 1.85, 0.82 | CI run I |
 | 3, with the tail current from the pump reference | the same cells, the oscillator's tail from the pump reference, which changes the tank's swing (not an attempt at this row) | 5.16 | 7.92 | 3.62 | 0.97, 1.70, 0.67 | CI run K |
+| 5, baseline | the committed cells with the quad preset written again from them | 5.18 | 7.96 | 3.63 | 0.974, 1.708, 0.672 | `signoff sim signoff/qpll.toml quad --corner CORNER` on commit 7d460fc |
+| 5, spacing loops at equilibrium | qpll_qloop and qbuf's delay controls, each sample at its loops' equilibrium | 1.10 | missed, 7 of 20 samples fail (2.65 over the 13 that converged) | 1.02 | 0.185, 0.530, 0.206 | CI run L (commit e521e31) |
+| 5, the same with the loops open | the same samples in their loops-open window | 7.01 | 16.6 over the 13 | 4.44 | 1.395, 3.258, 0.804 | CI run L |
+
+The baseline of attempt 5 runs the same draws as CI run K, because the devices of the cells and the seeds are
+the same, and only the preset differs. It moves the row by 0.02 to 0.04°, so the stale preset had not distorted run K's figures by more
+than that. Its means and duty cycles are below (20 samples a corner, schematic cells with the extracted
+qpll_qdiv). The duty columns give the mean of each phase over the samples and the range over every phase and
+sample.
+
+| Corner | Mean (°) | Sigma (°) | Mean plus three sigma (°) | Mean duty of ck0, ck90, ck180, ck270 (%) | Duty range (%) | Largest duty sigma (%) |
+|---|---|---|---|---|---|---|
+| tt | 2.254 | 0.974 | 5.177 | 51.65, 51.60, 51.58, 51.50 | 50.37 to 52.64 | 0.47 |
+| slow | 2.834 | 1.708 | 7.960 | 52.04, 51.78, 51.83, 51.85 | 50.23 to 53.63 | 0.77 |
+| fast | 1.612 | 0.672 | 3.627 | 51.52, 51.56, 51.49, 51.38 | 50.57 to 52.19 | 0.33 |
+
+The start check read +0.21 to +0.94 % at tt, +0.23 to +0.80 % at slow and +0.10 to +0.96 % at fast over these
+samples.
 
 In attempt 3 the mean of the largest spacing error is 2.60, 3.48 and 2.03° at tt, slow and fast, against
 2.93, 3.53 and 2.42° in attempt 2 with the divider extracted. The quad bench now averages the spacing over
@@ -96,6 +114,25 @@ the kit's devices that `.ic` cannot set (see the note "quad preset start leaves 
 lines, the tank and the sample's own mismatch come from the operating point, which nodesets from the nominal one
 let Newton find without gmin stepping. The preset is the same for every sample. When a cell changes, you rerun
 `signoff sim signoff/qpll.toml quad --corner tt,slow,fast --samples 0 --out DIR` and then the generator on DIR.
+
+Each block also gives the coil current at its preset instant as `.csparam preset_coil_current`, and the deck checks
+its own start against it. The first peak of the coil current comes half a tank period after the release, with the
+other sign, and the deck takes it as the generator takes the preset's (the largest sample and a parabola through
+its neighbours). It prints the peak as first_peak_ma and its difference from the preset's as
+preset_peak_error_pct, and stops with `quit 1` when the difference is more than 2 %. If you see that stop, the
+preset is older than the cells and you must write it again. The long start that the generator and the crossings
+runs use gives a zero coil current, which the deck reads as a start without a preset.
+
+The check sees only half a period of settling, so it reads a stale tank at a fraction of its error. The preset
+written before the tail current moved to the pump reference carried 34.195, 30.095 and 35.105 mA at tt, slow and
+fast, where the committed cells settle at 33.936, 26.732 and 40.133 mA. Run without mismatch on a scratch copy of
+that preset with its currents added, the check read +0.41, -0.97 and +3.54 %, so it stopped the fast block and
+passed the slow one, 12.6 % high. On the preset written again (commit 7d460fc) it reads +0.50, +0.48 and +0.45 %
+without mismatch and +0.56 to +0.79 % on seeds 1 to 3 at the three corners (`signoff sim signoff/qpll.toml quad
+--corner tt,slow,fast --samples 0` and `--samples 3`, schematic cells with the extracted qpll_qdiv). The new
+preset agrees with a kicked start within 0.03° on those nine samples ("Quad bench window", section "Preset
+start against the kicked start"). Without mismatch the new preset moved the spacing error from 0.150, 0.296 and
+0.146° on the stale preset to 0.140, 0.279 and 0.145°.
 
 The preset was not written again when the oscillator was resized, so from the stale preset the spacing still
 moved after 10 ns and the row read 0.38 to 0.56° away from a settled long run on six samples. It has since been
@@ -181,11 +218,96 @@ raised qbuf's supply power at tt from 10.2 to 10.64 mW (qbuf bench with `signoff
 the quad bench was written again from the new bias cell and compared with a kicked start on six samples
 (doc/quad_cycles.md).
 
+## Attempt 5, spacing loops at the spine ends
+
+No buffer alone meets the budget, because each CMOS stage moves its edge by its own drive error times its delay. The
+spacing is therefore held by three continuous loops (qpll_qloop, `doc/qloop.md`) that act on a delay control in each
+phase of qpll_qbuf (`doc/qbuf_actuator.md`). Four detectors at the spine ends read the four spacings, an RC averages
+each, and three integrators drive the controls of ck90, ck180 and ck270 until adjacent averages are equal. ck0
+carries the same actuator, held at mid by the cell, so that the four actuators share their mid delay and supply
+sensitivity. The loops have no code and no calibration step and run whenever vdd is up, so the spacing stays
+untrimmed in the specification's sense. Only the loops' own mismatch (detectors and integrators) and what lies
+beyond the spine ends remain.
+
+### Each sample at its loops' equilibrium
+
+The loops settle in microseconds, far beyond a quad sample's few nanoseconds, so the bench finds each sample's
+equilibrium from the transistors and measures the row there. The deck does it in ngspice's control language, in
+the sample's own run folder and on the sample's own mismatch draw.
+
+1. Three operating points, with the averaging nodes set by `.ic` and each integrator's output held at mid or 0.1 V
+   above through a bench transconductance, give each integrator's transconductance, input offset and output
+   conductance.
+2. The transient starts from the preset with the outputs held at mid for its first picosecond, and is stopped and
+   resumed with `stop when` and `resume`. Two early windows (from 1.0 and 2.6 ns) only preset the averaging nodes,
+   because a detector's output sags with its averaging node's load: the first sets each node to its detector's
+   average, the second gives each detector's sag against its node, and each node is then preset where it equals
+   its detector's average.
+3. Window 0 (two ck0 periods from 4.2 ns) gives the spacing with the loops open at nominal, each detector's average
+   measured directly over whole ck0 periods, and each control line's average.
+4. Each integrator's input error is the difference of adjacent detector averages less the input that its offset
+   and output conductance need at its present output. The three errors are turned into spacing moves through the
+   loops' gain matrix [[2,-1,0],[-1,2,-1],[0,-1,2]], and into control moves through each actuator's gain (90°/V to
+   start, then each gain from the two windows before), with the detectors' gain taken from the same moves. Each
+   target is clamped to 0.25 V to vdd - 0.25 V, and a loop held there is reported (loops_at_limit).
+5. A charge into each integrating capacitor moves each output to its target in 0.1 ns, and the next window
+   starts 0.2 ns later. A held value would restart each line's ripple (the actuators' channel charge moves each
+   line by a few millivolts a cycle) at the release's phase, which was tried first and left the average up to a
+   millivolt off.
+6. The steps repeat until every integrator's input error is at most 0.05°, at most four times. A sample that does
+   not converge fails.
+7. Last, an operating point with the averaging nodes at the final window's detector averages and each output held
+   at its final average gives each integrator's input error at the row's operating point. That residual, in
+   degrees of vdd/360 of detector gain, is printed (residual_deg) and must be at most 0.05°, or the sample fails.
+
+The row's figure (spacing_error_deg) is the last window's, at equilibrium. Beside it the deck prints the spacing
+with the loops open (open_spacing_error_deg), each phase's duty with the loops open and closed, each residual,
+each integrator's offset, the controls, the steps taken and the detectors' gain against vdd/360.
+
+ngspice's `meas avg` runs one time point past its end. On a detector's high level that reads up to 3 mV off (1°),
+so the averages are taken by the trapezoid rule over the saved time points with both ends interpolated, from an
+eighth of a period after the ck0 edges.
+
+### Results of attempt 5
+
+The figures are from CI run L (commit e521e31), 20 mismatch samples a corner with the divider extracted, every
+sample at its own loops' equilibrium. The loops-open figures are the same samples' first window.
+
+| Corner | Samples that converged | Mean (°) | Sigma (°) | Mean plus three sigma (°) | Loops open, mean plus three sigma (°) | Steps | Duty range (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 20 of 20 | 0.543 | 0.185 | 1.099 | 7.01 | 2 to 3 | 49.50 to 52.82 |
+| slow | 13 of 20 | 1.057 | 0.530 | 2.647 (of the 13) | 16.6 (of the 13) | 3 to 9 | 48.08 to 57.57 |
+| fast | 20 of 20 | 0.403 | 0.206 | 1.020 | 4.44 | 1 to 2 | 49.89 to 52.05 |
+
+At tt and fast the loops hold the spacing to about a sixth of its loops-open error, and every integrator's input
+error at the row's operating point is under 0.05° (0.047° at most at tt). The row is met at both. At slow seven
+samples fail. In five a phase stopped toggling after a step drove its control line low: at slow qbuf's chain stops
+with a control near 0.3 V (`doc/qbuf_actuator.md`), and each of those steps followed a secant reading of the
+actuator's gain far below its value near mid, where the actuator flattens towards the top of its range. One sample
+did not converge in 14 steps, and one ended with 0.057° of input error at the row's operating point. The loops-open
+spacing error at slow is larger than before the actuators (6.9° mean against 2.8° in the baseline), because the
+varactors slow the chain's inner edges, and one sample needed more advance than the actuator gives and rested at its
+limit. The duty at slow spreads to 57.6 %.
+
+### One sample run on
+
+Sample 3 at tt (5.31° with the loops open) converged in three steps to 0.433° with every integrator's input
+error under 0.01° (quad deck in CI run L). A copy of its deck with an earlier version of the method, which did
+not hold the averaging nodes after each step, ran on to 30 ns after its last step with every bench source at
+zero (a scratch run, not kept). From 12 to 29 ns the spacing error stayed between 0.944 and 0.956° at the
+controls found, and the controls moved by less than 0.03 mV, because an integrator's mirrors settle in about
+0.3 µs. Over the same time the averaging nodes, still near the loops-open averages of the early windows, relaxed
+towards their detectors, and the detectors' adjacent differences moved by up to 1.5 mV (0.45°) with them. That
+is why each step now holds the averaging nodes at their detectors' averages: on the same sample the committed
+method finds 0.433° against the earlier 0.952°. The same continuation with the committed method was started and
+had not finished when this page was written.
+
 ## Status
 
-quad_error is not met at any corner after four recorded attempts and stays in `signoff/pending` with these
-figures; on the rebuilt ibias_cml line it reads 6.90, 9.47 and 4.56° in CI run I. The chain needs its edge timing set after the CMOS buffers, either by retiming the four phases on the
-4.8 GHz clock, which gives qpll_qbuf the clock as a port, or by a correction of the spacing; the specification
-asks for the spacing untrimmed, so a correction has to be continuous and not a start-up trim. qbuf's power (10.63
-mW against 8 in the power bench of run I) and its duty cycle (51.5 to 51.6 % at tt in the qbuf bench) are also still
-open, and so are qbuf's 70 and 150 % cases at slow_cold.
+quad_error is met at tt and fast with the spacing loops at their equilibrium (1.10° and 1.02° against 3°) and
+missed at slow, where seven of twenty samples fail, so it stays in `signoff/pending` with these figures. What remains
+at slow is the actuator: it must keep the chain toggling over the whole control range (or the integrators' swing
+must stay above the range where it stops), and its advance must reach past 11° with margin; the equilibrium
+search must not take a step from a gain read near the actuator's flat end. The loops' settling from either rail,
+their noise in the jitter estimate and `make crossings` on the two changed cells are not yet run, and qbuf's power
+(12.25 mW at tt in the power bench) and its 70 and 150 % cases at slow_cold are still open.

@@ -106,14 +106,30 @@ other open rows.
 qpll_qdiv is the only drawn block. `layout/qpll_qdiv.tcl` places the kit's devices in Magic, latch B mirroring
 latch A, and `make layout` writes `build/layout/qpll_qdiv.gds`. The cell is 34.66 by 33.51 µm (1161.5 µm²), has no
 violation in the kit's KLayout DRC deck, matches its schematic in LVS and is extracted with capacitance
-(`signoff run signoff/qpll_qdiv.toml`, which also judges its own row qdiv_fmax: 7.5, 6.2 and 8.3 GHz at tt, slow
-and fast on the extracted divider against 5.15; extracted, in CI run D). In
+(`signoff run signoff/qpll_qdiv.toml`, which also judges its own row qdiv_fmax). In
 `signoff/qpll.toml` the divider has its layout key, so the quad, qdiv, qbuf, vcobuf, power, model and loop benches
 simulate the extracted divider. With it and the resized qpll_vcobuf, quad_error is 5.72, 7.13 and 4.77 degrees at
 tt, slow and fast (run D, extracted divider), still over 3 after three recorded attempts; qpll_qbuf alone
 takes 6.1 degrees at tt (`doc/quadrature.md`).
 
 ![qpll_qdiv layout](qdiv_layout.png)
+
+The row qdiv_fmax asks for at least 5.15 GHz at every corner, and it judges every fmax that the bench prints.
+The bench drives the ibias_cml line at its nominal 204.8 µA and at both ends of its range over the crossings,
+and steps the clock from 4 GHz in 400 MHz steps to the first failure, then halves the step twice above the last
+pass, so each figure is good to 100 MHz. A failing window narrower than 400 MHz below the first failing step can
+go unseen. The same tt clock from qpll_vcobuf drives every corner. You can rerun a corner with
+`signoff sim signoff/qpll_qdiv.toml qdiv_fmax --corner NAME`, which made the figures below on commit 5b433e9
+(extracted divider).
+
+| ibias_cml line (µA) | fmax at tt (GHz) | fmax at slow (GHz) | fmax at fast (GHz) |
+|---|---|---|---|
+| 166.7, least over the crossings | 7.6 | 6.3 | 8.5 |
+| 204.8, nominal at tt | 7.7 | 6.4 | 8.7 |
+| 228.3, most over the crossings | 7.6 | 6.4 | 8.7 |
+
+Each run took 3.7 (slow), 5.2 (tt) and 6.2 (fast) CPU minutes for 29, 39 and 45 transients. The earlier bench
+drove a fixed 150 µA, 73 % of the nominal, and gave 7.5, 6.2 and 8.3 GHz in CI run D.
 
 ## Repository
 
