@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test lock lock-full model fits logic flow sweeps vco-sizes vco-seeds crossings layout layout-plot signoff clean
+.PHONY: all venv netlists test lock lock-full model fits logic flow sweeps vco-sizes vco-seeds crossings quad-start layout layout-plot signoff clean
 
 all: netlists
 
@@ -84,6 +84,17 @@ vco-seeds: venv
 # Block benches at the crossings of the corner ranges, written to doc/crossings.md
 crossings: netlists venv
 	$(PYTHON) benches/crossings.py
+
+# The spacing loops' initial slope from either rail at three clock frequencies, recorded in doc/qloop.md
+# (18 runs of about 2 CPU minutes). The bench has no rows, so each run's figures are printed from its log.
+quad-start: netlists layout venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/qpll.toml quad_start --corner tt,slow,fast \
+	  --samples 0 --at rail=0,1 --at fclk=4.5e9,4.8e9,5.3e9 -j $(or $(JOBS),2) --out build/quad_start
+	@for log in build/quad_start/spec/quad_start/*/run.log; do \
+	  echo "$$(basename $$(dirname $$log)):"; \
+	  grep -E '^(chain_toggles|ck0_edges|spacing_|input|lag|slope|toward)' $$log | tr '\n' ' ' | fold -s -w 110; \
+	  echo; \
+	done
 
 # The quadrature divider drawn by its Magic script
 layout: build/layout/qpll_qdiv.gds

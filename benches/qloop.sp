@@ -64,7 +64,9 @@ xlaneref_d vdd_load 0 ckref qpll_laneload
 xdut vdd 0 ck0 ck90 ck180 ck270 dly0 dly90 dly180 dly270 qpll_qloop
 
 * Load each actuator input with 100 fF behind a 0 V ammeter, and hold the integrators' outputs through
-* 1 ohm so that each operating point gives the output current at the held voltage
+* 1 ohm so that each operating point gives the output current at the held voltage. The holds are
+* conductances scaled by hold_on, so that the clamp transient can hold the lines through 1 kohm, which
+* keeps the time steps long, and let them go at {release}.
 vout0 dly0 dly0_load 0
 vout90 dly90 dly90_load 0
 vout180 dly180 dly180_load 0
@@ -76,9 +78,16 @@ cload270 dly270_load 0 100f
 vhold90 hold90_src 0 {hold90}
 vhold180 hold180_src 0 {hold180}
 vhold270 hold270_src 0 {hold270}
-rhold90 dly90_load hold90_src 1
-rhold180 dly180_load hold180_src 1
-rhold270 dly270_load hold270_src 1
+.param release = 1 hold_gain = 1
+vhold_on hold_on 0 pwl(0 {hold_gain} {release} {hold_gain} {release + 10n} 0)
+bhold90 dly90_load hold90_src i = v(dly90_load, hold90_src) * v(hold_on)
+bhold180 dly180_load hold180_src i = v(dly180_load, hold180_src) * v(hold_on)
+bhold270 dly270_load hold270_src i = v(dly270_load, hold270_src) * v(hold_on)
+
+* Each clamp's follower current, read in the model's own instance because a branch current into the
+* held line cannot tell the clamp from the integrator
+.save all @n.xdut.xmclamp1_follow.nsg13_lv_nmos[ids] @n.xdut.xmclamp2_follow.nsg13_lv_nmos[ids]
++ @n.xdut.xmclamp3_follow.nsg13_lv_nmos[ids]
 
 * replica of the integrating capacitor for its value at this corner and draw
 xcref cref_top 0 cap_cmim w=91.6u l=91.6u
@@ -117,6 +126,13 @@ let s0 = 0
 let s1 = 0
 let points = 0
 let value = 0
+let follower = vector(3) * 0
+let clamp_mid = vector(3) * 0
+let clamp_low = vector(3) * 0
+let clamp_level = vector(3) * 0
+let clamp_min = vector(3) * 0
+let clamp_ring = vector(3) * 0
+let clamp_settle = vector(3) * 0
 
 op
 let vsupply = v(vdd)
@@ -273,6 +289,10 @@ foreach sign 1 -1
   let now[0] = i(vout90)[0]
   let now[1] = i(vout180)[0]
   let now[2] = i(vout270)[0]
+  let follower[0] = @n.xdut.xmclamp1_follow.nsg13_lv_nmos[ids][0]
+  let follower[1] = @n.xdut.xmclamp2_follow.nsg13_lv_nmos[ids][0]
+  let follower[2] = @n.xdut.xmclamp3_follow.nsg13_lv_nmos[ids][0]
+  let clamp_mid = clamp_mid + follower / 2
   destroy all
   if $sign > 0
     let current_plus = now
@@ -296,7 +316,8 @@ let value = 1e3 * offset[2]
 echo "int270_offset_mv = $&value"
 
 * Step the held outputs towards each rail with 100 mV of input, and interpolate where each current
-* falls to half of its value at mid
+* falls to half of its value at mid. The clamp's follower current is taken off, so that these are the
+* integrators' own limits.
 echo "qloop: output swing"
 let full_v = 100e-3
 let held = vector(7) * 0.05 + 0.05
@@ -328,9 +349,9 @@ foreach side 0 1
     alterparam hold270 = $&vhold
     reset
     tran 1p 2p
-      let now[0] = abs(i(vout90)[0])
-    let now[1] = abs(i(vout180)[0])
-    let now[2] = abs(i(vout270)[0])
+    let now[0] = abs(i(vout90)[0] - @n.xdut.xmclamp1_follow.nsg13_lv_nmos[ids][0])
+    let now[1] = abs(i(vout180)[0] - @n.xdut.xmclamp2_follow.nsg13_lv_nmos[ids][0])
+    let now[2] = abs(i(vout270)[0] - @n.xdut.xmclamp3_follow.nsg13_lv_nmos[ids][0])
     destroy all
     if $step = 7
       let reference = now
@@ -373,9 +394,35 @@ let value = swing[5]
 echo "int270_swing_high_v = $&value"
 let slew = vecmin(full_current) / (c_int + 100e-15)
 let slew_v_per_us = 1e-6 * slew
-let swing_time_us = 1e6 * (vecmin(swing[3,5]) - vecmax(swing[0,2])) / slew
 echo "int_slew_v_per_us = $&slew_v_per_us"
-echo "int_swing_time_us = $&swing_time_us"
+
+* clamp currents with the lines held at 0.46 V, the low end of the range at slow, and at mid
+echo "qloop: clamp currents"
+alterparam avg_0 = $&cm
+alterparam avg_1 = $&cm
+alterparam avg_2 = $&cm
+alterparam avg_3 = $&cm
+alterparam hold90 = 0.46
+alterparam hold180 = 0.46
+alterparam hold270 = 0.46
+reset
+tran 1p 2p
+let clamp_low[0] = @n.xdut.xmclamp1_follow.nsg13_lv_nmos[ids][0]
+let clamp_low[1] = @n.xdut.xmclamp2_follow.nsg13_lv_nmos[ids][0]
+let clamp_low[2] = @n.xdut.xmclamp3_follow.nsg13_lv_nmos[ids][0]
+destroy all
+let value = 1e12 * clamp_low[0]
+echo "clamp90_current_low_pa = $&value"
+let value = 1e12 * clamp_low[1]
+echo "clamp180_current_low_pa = $&value"
+let value = 1e12 * clamp_low[2]
+echo "clamp270_current_low_pa = $&value"
+let value = 1e12 * clamp_mid[0]
+echo "clamp90_current_mid_pa = $&value"
+let value = 1e12 * clamp_mid[1]
+echo "clamp180_current_mid_pa = $&value"
+let value = 1e12 * clamp_mid[2]
+echo "clamp270_current_mid_pa = $&value"
 
 * detector gain, offset against the ideal pulse average, and mismatch from the four's mean
 let step_deg = vector(4) * 0
@@ -456,5 +503,82 @@ let pole_over_unity = 1e3 * pole_min / unity_khz
 echo "loop_unity_khz = $&unity_khz"
 echo "loop_slowest_tau_us = $&tau_slowest_us"
 echo "avg_pole_over_unity = $&pole_over_unity"
+
+* Catch each line in turn. The spines, the reference spine too, stand still with one detector high, so
+* that the integrator sinks its whole current, and the line is let go from mid at 0.2 us.
+echo "qloop: clamp transients"
+let t_release = 0.2e-6
+let t_stop = 6e-6
+let k = 0
+foreach line 90 180 270
+  alterparam avg_0 = $&cm
+  alterparam avg_1 = $&cm
+  alterparam avg_2 = $&cm
+  alterparam avg_3 = $&cm
+  alterparam hold90 = $&mid
+  alterparam hold180 = $&mid
+  alterparam hold270 = $&mid
+  alterparam release = $&t_release
+  alterparam hold_gain = 1e-3
+  reset
+  * Spine levels (ck0, ck90, ck180, ck270) that set the detector after this line's phase high
+  let level = vector(4) * 0 + vsupply
+  let level[(k + 2) % 4] = 0
+  let v0 = level[0]
+  let v1 = level[1]
+  let v2 = level[2]
+  let v3 = level[3]
+  alter @vph0[pulse] = [ $&v0 $&v0 0 1e-9 1e-9 1 2 ]
+  alter @vph90[pulse] = [ $&v1 $&v1 0 1e-9 1e-9 1 2 ]
+  alter @vph180[pulse] = [ $&v2 $&v2 0 1e-9 1e-9 1 2 ]
+  alter @vph270[pulse] = [ $&v3 $&v3 0 1e-9 1e-9 1 2 ]
+  alter @vphref[pulse] = [ 0 0 0 1e-9 1e-9 1 2 ]
+  tran 1n $&t_stop 0 2n
+  let t_tail = t_stop - 1e-6
+  let t_ring = t_stop - 2e-6
+  meas tran level_end avg v(dly$line) from=$&t_tail to=$&t_stop > /dev/null
+  meas tran level_min min v(dly$line) from=$&t_release to=$&t_stop > /dev/null
+  meas tran level_pp pp v(dly$line) from=$&t_ring to=$&t_stop > /dev/null
+  let clamp_level[k] = level_end
+  let clamp_min[k] = level_min
+  let clamp_ring[k] = level_pp
+  * settled once the line stays within 2 mV of its end, timed from its first pass through 2 mV above
+  let band = 2e-3
+  let error = abs(v(dly$line) - level_end)
+  let top = level_end + band
+  meas tran t_arrive when v(dly$line)=$&top fall=1 > /dev/null
+  meas tran t_settled when error=$&band cross=last > /dev/null
+  let clamp_settle[k] = t_settled - t_arrive
+  destroy all
+  let k = k + 1
+end
+let value = clamp_level[0]
+echo "clamp90_level_v = $&value"
+let value = clamp_min[0]
+echo "clamp90_min_v = $&value"
+let value = 1e3 * clamp_ring[0]
+echo "clamp90_ring_mv = $&value"
+let value = 1e6 * clamp_settle[0]
+echo "clamp90_settle_us = $&value"
+let value = clamp_level[1]
+echo "clamp180_level_v = $&value"
+let value = clamp_min[1]
+echo "clamp180_min_v = $&value"
+let value = 1e3 * clamp_ring[1]
+echo "clamp180_ring_mv = $&value"
+let value = 1e6 * clamp_settle[1]
+echo "clamp180_settle_us = $&value"
+let value = clamp_level[2]
+echo "clamp270_level_v = $&value"
+let value = clamp_min[2]
+echo "clamp270_min_v = $&value"
+let value = 1e3 * clamp_ring[2]
+echo "clamp270_ring_mv = $&value"
+let value = 1e6 * clamp_settle[2]
+echo "clamp270_settle_us = $&value"
+
+* The lines swing from the clamp to the integrators' high limit
+let swing_time_us = 1e6 * (vecmin(swing[3,5]) - vecmax(clamp_level)) / slew
+echo "int_swing_time_us = $&swing_time_us"
 .endc
 .end

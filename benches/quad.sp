@@ -60,15 +60,19 @@ cwdly180 dly180 0 20f
 cwdly270 dly270 0 20f
 
 * Bench holds and charges on the loops' slow nodes. Each hold is a transconductance to a bench source whose gain
-* is zero except in the integrators' operating points, the first picosecond and the averaging nodes' preset,
-* and each charge source is zero except for 0.1 ns between windows, so that no source stands in the loops
-* while a window is measured. The averaging nodes start from .ic.
+* is zero except in the integrators' operating points, the first picosecond and the search for the loops'
+* equilibrium, and each charge source is zero except for 0.1 ns between windows, so that no source stands in
+* the loops while the row's window is measured. The averaging nodes start from .ic.
 .param hold_gain=1e-3 preset_gain=0
 .param hold90_v={vdd/2} hold180_v={vdd/2} hold270_v={vdd/2}
 .param avg0_ic={vdd/4} avg1_ic={vdd/4} avg2_ic={vdd/4} avg3_ic={vdd/4}
 vhold90 hold90 0 dc {hold90_v}
 vhold180 hold180 0 dc {hold180_v}
 vhold270 hold270 0 dc {hold270_v}
+
+* time the closed loops run on after the row's window, to show the method (zero in sign-off)
+.param run_on=0
+vrun_on run_on 0 dc {run_on}
 ghold90 dly90 0 dly90 hold90 {hold_gain}
 ghold180 dly180 0 dly180 hold180 {hold_gain}
 ghold270 dly270 0 dly270 hold270 {hold_gain}
@@ -131,22 +135,27 @@ option noinit
 * measured window starts at 4.2 ns, after two early windows, and each later one follows a 0.1 ns preset of the
 * loops' outputs and 0.2 ns.
 let start = 4.2n
+let probe = 20m
 let span = 1.3n
 let cycles = 2
 let preset_time = 0.1n
 let settle = 0.2n
-let last_stop = 34n
+let last_stop = 40n
+* Integrators' input error: at most 0.05 deg at the row's operating point, 0.04 deg in the row's window, and 0.02
+* deg while the averaging nodes are held, because their release moves it by 0.01 to 0.03 deg
 let tolerance = 0.05
-let most_steps = 14
+let release_tolerance = 0.04
+let search_tolerance = 0.02
+let most_steps = 8
 
-* Actuator gain near mid in degrees a volt, the first step's guess; later steps take each gain from the two
-* windows before them
+* actuators' gain near mid in degrees a volt, for the first Jacobian
 let gain_guess = 90
 
-* integrators' output swing, inside the limits that the qloop bench measures at every corner (0.08 to 1.01 V
-* at slow)
-let swing_low = 0.1
+* Integrators' output swing. The high end lies inside the limit that the qloop bench measures at every
+* corner (1.01 V at slow), and the low end at the clamp's level at slow (0.41 V), the highest of the corners.
+let swing_low = 0.42
 let swing_margin = 0.15
+let largest_move = 0.15
 let delta = 2m
 * integrating capacitor of each loop and the actuators on its line, at nominal
 let line_capacitance = 12.8p
@@ -236,8 +245,10 @@ let const.go = go
 let const.offset = const.current_nominal / gm
 
 * release the output holds after the first picosecond
+let run_on = v(run_on)[0]
+let last_stop = last_stop + run_on
 echo "quad: transient from the preset"
-stop when time = 1p
+stop when time ge 1p
 tran 2p $&last_stop 0 2p
 alter ghold90 gain = 0
 alter ghold180 gain = 0
@@ -248,7 +259,8 @@ alter ghold270 gain = 0
 * period later with the other sign. Its size is taken as the preset's generator takes it, from the largest sample
 * and a parabola through its neighbours. A preset written before a cell changed leaves it more than 2 % off.
 let peak_stop = 0.5n
-stop when time = $&peak_stop
+delete all
+stop when time ge $&peak_stop
 resume
 echo "quad: first coil current peak"
 let peak_error = 1000
@@ -293,16 +305,16 @@ end
 let kd = const.vdd_now / 360
 let threshold = const.vdd_now / 2
 let swing_high = const.vdd_now - swing_margin
-let actuator_gain = vector(3) * 0 + gain_guess
-let last_spacing = vector(4) * 0
 let last_control = vector(3) * 0
-let last_detector = vector(4) * 0
+let last_residual = vector(3) * 0
+let jacobian = vector(9) * 0
 let gain_ratio = 1
 let open_spacing = vector(4) * 0
 let open_duties = vector(4) * 0
 let open_error = 0
 let at_limit = 0
 let converged = 0
+let released = 0
 
 * The two early windows before start only preset the averaging nodes, because the detectors' outputs sag with
 * the load of their averaging nodes, whose .ic value is only a guess
@@ -312,8 +324,14 @@ let window = start - 2 * (span + preset_time + settle)
 let step = -2
 while step <= most_steps
   let window_end = window + span
-  stop when time = $&window_end
+  delete all
+  stop when time ge $&window_end
   resume
+  let now = time[length(time) - 1]
+  if (now < window_end - 1p) | (now > window_end + 5p)
+    echo "quad: the transient stopped at $&now s, not at window_end $&window_end s"
+    quit 1
+  end
 
   * average the four spacings over the cycles of ck0
   let spacing = vector(4) * 0
@@ -414,24 +432,13 @@ while step <= most_steps
     quit 1
   end
 
-  * Preset the averaging nodes before the first window. The first early window's detector averages set them
-  * once, and the second's give each detector's sag against its averaging node, from which the preset is put
-  * where the node equals its detector's average.
+  * Preset the averaging nodes in two early windows before the first, and hold them from then on. The first
+  * window's detector averages set them once, and the second moves them 20 mV higher for the first window, so
+  * that the second and the first window give each detector's sag against its node.
   if step < 0
     let node_preset = detector * 1
     if step = -1
-      let sag = (detector - early_detector) / (averaged - early_averaged + 1e-9)
-      let index = 0
-      while index < 4
-        if (abs(averaged[index] - early_averaged[index]) < 1m) | (sag[index] < 0)
-          let sag[index] = 0
-        end
-        if sag[index] > 0.5
-          let sag[index] = 0.5
-        end
-        let index = index + 1
-      end
-      let node_preset = (detector - sag * averaged) / (1 - sag)
+      let node_preset = averaged + probe
     end
     let early_detector = detector
     let early_averaged = averaged
@@ -448,16 +455,27 @@ while step <= most_steps
     alter gavg2 gain = 1
     alter gavg3 gain = 1
     let preset_end = window_end + preset_time
-    stop when time = $&preset_end
-    resume
-    alter gavg0 gain = 0
-    alter gavg1 gain = 0
-    alter gavg2 gain = 0
-    alter gavg3 gain = 0
     let window = preset_end + settle
     let step = step + 1
     continue
   end
+  if step = 0
+    let sag = (detector - early_detector) / (averaged - early_averaged + 1e-9)
+    let index = 0
+    while index < 4
+      if (abs(averaged[index] - early_averaged[index]) < 1m) | (sag[index] < 0)
+        let sag[index] = 0
+      end
+      if sag[index] > 0.9
+        let sag[index] = 0.9
+      end
+      let index = index + 1
+    end
+    echo "quad: detectors' sag against their averaging nodes $&sag"
+  end
+
+  * read each detector where its averaging node would equal it
+  let detector = (detector - sag * averaged) / (1 - sag)
 
   * each integrator's input error in degrees at its output
   let input = vector(3) * 0
@@ -470,42 +488,20 @@ while step <= most_steps
   let error = vecmax(abs(degrees - 90))
   echo "quad: window $&step from $&window: spacing error $&error deg, residual $&worst deg"
   echo "quad:   spacings $&degrees deg, detectors $&detector V"
-  echo "quad:   residuals $&residual deg, controls $&control V, actuator gains $&actuator_gain deg/V, detector gain $&gain_ratio of vdd/360"
+  echo "quad:   residuals $&residual deg, controls $&control V"
 
   if step = 0
     let open_spacing = degrees
     let open_duties = duties
     let open_error = error
-  else
-    * Take each actuator's gain from the two windows where its move was large enough to read. A reading outside
-    * a tenth to three times the first guess comes from a move lost in the windows' scatter, or from a line
-    * near its swing limit where the actuator flattens, and the gain before it is kept.
-    let moved = degrees - last_spacing
-    let change = control - last_control
-    let reading = actuator_gain * 1
-    if abs(change[0]) > 2m
-      let reading[0] = -moved[0] / change[0]
-    end
-    if abs(change[2]) > 2m
-      let reading[2] = moved[3] / change[2]
-    end
-    if abs(change[1]) > 2m
-      let reading[1] = (moved[2] + reading[2] * change[2]) / change[1]
-    end
-    let index = 0
-    while index < 3
-      if (reading[index] > 0.1 * gain_guess) & (reading[index] < 3 * gain_guess)
-        let actuator_gain[index] = reading[index]
-      end
-      let index = index + 1
-    end
 
-    * take the detectors' gain against vdd/360 from the same moves, less the averaging nodes' common drift
-    let spread = moved - mean(moved)
-    let detector_moved = detector - last_detector
-    let detector_moved = detector_moved - mean(detector_moved)
-    if mean(spread * spread) > 1e-4
-      let gain_ratio = mean(detector_moved * spread) / mean(spread * spread) / kd
+    * Take the detectors' gain from the open spacings themselves, where their spread stands above the
+    * detectors' offsets. At slow the detectors read about 1.7 times vdd/360, and a first step taken at vdd/360
+    * overshoots into the low end of the actuators.
+    let spread = degrees - 90
+    let detector_spread = detector - mean(detector)
+    if mean(spread * spread) > 4
+      let gain_ratio = mean(detector_spread * spread) / mean(spread * spread) / kd
       if gain_ratio < 0.5
         let gain_ratio = 0.5
       end
@@ -513,34 +509,92 @@ while step <= most_steps
         let gain_ratio = 2.5
       end
     end
+
+    * first Jacobian of the residuals against the controls, from the gain matrix [[2,-1,0],[-1,2,-1],[0,-1,2]]
+    let loop_gain = gain_guess * gain_ratio
+    let jacobian = vector(9) * 0
+    let jacobian[0] = -2 * loop_gain
+    let jacobian[1] = loop_gain
+    let jacobian[3] = loop_gain
+    let jacobian[4] = -2 * loop_gain
+    let jacobian[5] = loop_gain
+    let jacobian[7] = loop_gain
+    let jacobian[8] = -2 * loop_gain
+  else
+    * Correct the Jacobian by Broyden's update from the last move. A move under about 0.3 mV is lost in the
+    * windows' scatter, and an update that would leave a loop pushing the wrong way on its own residual is
+    * dropped. The actuators flatten towards the top of their swing and, at slow, a detector loses gain on a
+    * phase whose line is low, so a fixed gain misses by several times there.
+    let change = control - last_control
+    let size = 3 * mean(change * change)
+    if size > 1e-7
+      let miss = residual - last_residual
+      let miss[0] = miss[0] - jacobian[0] * change[0] - jacobian[1] * change[1] - jacobian[2] * change[2]
+      let miss[1] = miss[1] - jacobian[3] * change[0] - jacobian[4] * change[1] - jacobian[5] * change[2]
+      let miss[2] = miss[2] - jacobian[6] * change[0] - jacobian[7] * change[1] - jacobian[8] * change[2]
+      let updated = jacobian * 1
+      let row = 0
+      while row < 3
+        let column = 0
+        while column < 3
+          let entry = 3 * row + column
+          let updated[entry] = jacobian[entry] + miss[row] * change[column] / size
+          let column = column + 1
+        end
+        let row = row + 1
+      end
+      if (updated[0] < -20) & (updated[4] < -20) & (updated[8] < -20)
+        let jacobian = updated
+      end
+    end
   end
-  * Solve the three loops: the moves x of the spacings cancel the residuals through the gain matrix, whose row
-  * i reads 2 x(i) - x(i-1) - x(i+1). A loop whose output sits at its swing limit and would go further stays
-  * there, as the integrator would, and the others are solved without it, by Gauss-Seidel sweeps.
+  let loop_gains = vector(3) * 0
+  let loop_gains[0] = -jacobian[0]
+  let loop_gains[1] = -jacobian[4]
+  let loop_gains[2] = -jacobian[8]
+  echo "quad:   own gains $&loop_gains deg/V, detector gain $&gain_ratio of vdd/360"
+
+  * Solve the Newton step of the three loops. A loop whose output sits at its swing limit and would go further
+  * stays there, as the integrator would, and the others are solved without it.
   let free = vector(3) * 0 + 1
   let pass = 0
   while pass < 2
-    let x = vector(3) * 0
-    let sweep = 0
-    while sweep < 40
-      if free[0] > 0
-        let x[0] = (residual[0] + x[1]) / 2
-      end
-      if free[1] > 0
-        let x[1] = (residual[1] + x[0] + x[2]) / 2
-      end
-      if free[2] > 0
-        let x[2] = (residual[2] + x[1]) / 2
-      end
-      let sweep = sweep + 1
-    end
-    let target = control + x / actuator_gain / gain_ratio
+    let system = jacobian * 1
+    let right = -residual
     let index = 0
     while index < 3
-      if (target[index] > swing_high) & (control[index] > swing_high - 2m)
+      if free[index] = 0
+        let column = 0
+        while column < 3
+          let entry = 3 * index + column
+          let system[entry] = 0
+          let column = column + 1
+        end
+        let entry = 4 * index
+        let system[entry] = 1
+        let right[index] = 0
+      end
+      let index = index + 1
+    end
+    let minor0 = system[4] * system[8] - system[5] * system[7]
+    let minor1 = system[3] * system[8] - system[5] * system[6]
+    let minor2 = system[3] * system[7] - system[4] * system[6]
+    let determinant = system[0] * minor0 - system[1] * minor1 + system[2] * minor2
+    if abs(determinant) < 1
+      echo "quad: the loops' Jacobian is singular in the window from $&window"
+      quit 1
+    end
+    let move = vector(3) * 0
+    let move[0] = (right[0] * minor0 - system[1] * (right[1] * system[8] - system[5] * right[2]) + system[2] * (right[1] * system[7] - system[4] * right[2])) / determinant
+    let move[1] = (system[0] * (right[1] * system[8] - system[5] * right[2]) - right[0] * minor1 + system[2] * (system[3] * right[2] - right[1] * system[6])) / determinant
+    let move[2] = (system[0] * (system[4] * right[2] - right[1] * system[7]) - system[1] * (system[3] * right[2] - right[1] * system[6]) + right[0] * minor2) / determinant
+    let target = control + move
+    let index = 0
+    while index < 3
+      if (target[index] > swing_high) & (control[index] > swing_high - 5m)
         let free[index] = 0
       end
-      if (target[index] < swing_low) & (control[index] < swing_low + 2m)
+      if (target[index] < swing_low) & (control[index] < swing_low + 5m)
         let free[index] = 0
       end
       let index = index + 1
@@ -548,9 +602,15 @@ while step <= most_steps
     let pass = pass + 1
   end
 
-  * hold each output inside the integrator's swing
+  * hold each output inside the integrator's swing, and each move within largest_move
   let index = 0
   while index < 3
+    if target[index] > control[index] + largest_move
+      let target[index] = control[index] + largest_move
+    end
+    if target[index] < control[index] - largest_move
+      let target[index] = control[index] - largest_move
+    end
     if target[index] < swing_low
       let target[index] = swing_low
     end
@@ -559,18 +619,26 @@ while step <= most_steps
     end
     let index = index + 1
   end
+  echo "quad:   targets $&target V, free $&free"
   let at_limit = 3 - mean(free) * 3
   let worst_free = vecmax(abs(residual) * free)
-  if (step > 0) & (worst_free <= tolerance)
+  if (released = 1) & (worst_free <= release_tolerance)
     let converged = 1
     break
+  end
+  if (step > 0) & (released = 0) & (worst_free <= search_tolerance)
+
+    * release the averaging nodes for one more window at the same controls, which is the row's window
+    let released = 1
+    let target = control * 1
+  else
+    let released = 0
   end
   if step = most_steps
     break
   end
-  let last_spacing = degrees
   let last_control = control
-  let last_detector = detector
+  let last_residual = residual
 
   * move each output there by a charge into its integrating capacitor
   * A charge keeps each line's ripple, which the actuators' channel charge sets at a few millivolts a cycle,
@@ -585,14 +653,21 @@ while step <= most_steps
   alter iset270 dc = $&value
 
   * Hold each averaging node at its detector's average after the move, because a detector's output sags with
-  * its node's error and the node itself would take tens of nanoseconds to follow. The holds end on a ck0
-  * edge, so that each node's ripple restarts at the same phase every time.
-  let moved_x = (target - control) * actuator_gain * gain_ratio
+  * its node's error and the node itself, with the sag, takes some 30 ns to follow. The holds stay on while
+  * the equilibrium is searched and end on a ck0 edge before the row's window, so that each node's ripple
+  * starts at the same phase. The Jacobian gives the three differences of the detectors' moves, and their sum
+  * is zero because the four spacings close the period.
+  let step_move = target - control
+  let differences = vector(3) * 0
+  let differences[0] = kd * (jacobian[0] * step_move[0] + jacobian[1] * step_move[1] + jacobian[2] * step_move[2])
+  let differences[1] = kd * (jacobian[3] * step_move[0] + jacobian[4] * step_move[1] + jacobian[5] * step_move[2])
+  let differences[2] = kd * (jacobian[6] * step_move[0] + jacobian[7] * step_move[1] + jacobian[8] * step_move[2])
+  let last_move = -(differences[0] + 2 * differences[1] + 3 * differences[2]) / 4
   let predicted = detector * 1
-  let predicted[0] = detector[0] - kd * moved_x[0]
-  let predicted[1] = detector[1] + kd * (moved_x[0] - moved_x[1])
-  let predicted[2] = detector[2] + kd * (moved_x[1] - moved_x[2])
-  let predicted[3] = detector[3] + kd * moved_x[2]
+  let predicted[3] = detector[3] + last_move
+  let predicted[2] = detector[2] + last_move + differences[2]
+  let predicted[1] = detector[1] + last_move + differences[2] + differences[1]
+  let predicted[0] = detector[0] + last_move + differences[2] + differences[1] + differences[0]
   let value = predicted[0]
   alter vavg0 dc = $&value
   let value = predicted[1]
@@ -606,19 +681,34 @@ while step <= most_steps
   alter gavg2 gain = 1
   alter gavg3 gain = 1
   let charge_end = window_end + preset_time
-  stop when time = $&charge_end
+  delete all
+  stop when time ge $&charge_end
   resume
+  let now = time[length(time) - 1]
+  if (now < charge_end - 1p) | (now > charge_end + 5p)
+    echo "quad: the transient stopped at $&now s, not at charge_end $&charge_end s"
+    quit 1
+  end
   alter iset90 dc = 0
   alter iset180 dc = 0
   alter iset270 dc = 0
-  let period = period_sum / cycles
-  let preset_end = last + period * ceil((charge_end + 0.05n - last) / period)
-  stop when time = $&preset_end
-  resume
-  alter gavg0 gain = 0
-  alter gavg1 gain = 0
-  alter gavg2 gain = 0
-  alter gavg3 gain = 0
+  let preset_end = charge_end
+  if released = 1
+    let period = period_sum / cycles
+    let preset_end = last + period * ceil((charge_end + 0.05n - last) / period)
+    delete all
+    stop when time ge $&preset_end
+    resume
+    let now = time[length(time) - 1]
+    if (now < preset_end - 1p) | (now > preset_end + 5p)
+      echo "quad: the transient stopped at $&now s, not at preset_end $&preset_end s"
+      quit 1
+    end
+    alter gavg0 gain = 0
+    alter gavg1 gain = 0
+    alter gavg2 gain = 0
+    alter gavg3 gain = 0
+  end
   let window = preset_end + settle
   let step = step + 1
 end
@@ -636,6 +726,49 @@ meas tran line_current avg i(vcml_meter) from=$&first to=$&last > /dev/null
 if (supply <= 0) | (line_current <= 0)
   echo "quad: supply or line measure failed"
   quit 1
+end
+
+* Run the closed loops on with no bench source in them, and measure the spacing and the controls over the
+* last two ck0 periods
+if run_on > 0
+  let run_on_end = last + run_on
+  delete all
+  stop when time ge $&run_on_end
+  resume
+  let run_on_from = run_on_end - span
+  let t0 = -1
+  let t90 = -1
+  let t180 = -1
+  let t270 = -1
+  let t360 = -1
+  meas tran t0 when v(ck0)=$&threshold rise=1 td=$&run_on_from > /dev/null
+  meas tran t90 when v(ck90)=$&threshold rise=1 td=$&t0 > /dev/null
+  meas tran t180 when v(ck180)=$&threshold rise=1 td=$&t90 > /dev/null
+  meas tran t270 when v(ck270)=$&threshold rise=1 td=$&t180 > /dev/null
+  meas tran t360 when v(ck0)=$&threshold rise=1 td=$&t270 > /dev/null
+  if (t0 < 0) | (t90 < 0) | (t180 < 0) | (t270 < 0) | (t360 < 0)
+    echo "quad: a phase has no rising edge after the run on"
+    quit 1
+  end
+  let run_on_spacing = vector(4) * 0
+  let run_on_spacing[0] = t90 - t0
+  let run_on_spacing[1] = t180 - t90
+  let run_on_spacing[2] = t270 - t180
+  let run_on_spacing[3] = t360 - t270
+  let run_on_spacing = 360 * run_on_spacing / (t360 - t0)
+  let run_on_error = vecmax(abs(run_on_spacing - 90))
+  let run_on_controls = vector(3) * 0
+  let index = 0
+  foreach line dly90 dly180 dly270
+    let value = 0
+    meas tran value avg v($line) from=$&t0 to=$&t360 > /dev/null
+    let run_on_controls[index] = value
+    let index = index + 1
+  end
+  let run_on_ns = run_on * 1e9
+  echo "run_on_ns = $&run_on_ns"
+  echo "run_on_spacing_error_deg = $&run_on_error"
+  echo "quad: after the run on, spacings $&run_on_spacing deg, controls $&run_on_controls V"
 end
 let frequency = cycles / period_sum / 1e9
 let mw = 1000 * supply

@@ -239,26 +239,39 @@ the sample's own run folder and on the sample's own mismatch draw.
    above through a bench transconductance, give each integrator's transconductance, input offset and output
    conductance.
 2. The transient starts from the preset with the outputs held at mid for its first picosecond, and is stopped and
-   resumed with `stop when` and `resume`. Two early windows (from 1.0 and 2.6 ns) only preset the averaging nodes,
-   because a detector's output sags with its averaging node's load: the first sets each node to its detector's
-   average, the second gives each detector's sag against its node, and each node is then preset where it equals
-   its detector's average.
+   resumed with `stop when` and `resume`. Two early windows (from 1.0 and 2.6 ns) only set the averaging nodes,
+   because a detector's output sags with its averaging node's load. The first sets each node to its detector's
+   average and holds it there, the second holds it 20 mV higher for window 0, and the two held windows give each
+   detector's sag against its node. From then on every detector average is read where its node would equal it,
+   by that sag, and the nodes stay held while the equilibrium is searched.
 3. Window 0 (two ck0 periods from 4.2 ns) gives the spacing with the loops open at nominal, each detector's average
-   measured directly over whole ck0 periods, and each control line's average.
+   measured directly over whole ck0 periods, and each control line's average. The detectors' gain against vdd/360
+   is fitted to the four open spacings when they spread by more than 2° rms (about 1 at tt and 1.6 to 1.9 at
+   slow).
 4. Each integrator's input error is the difference of adjacent detector averages less the input that its offset
-   and output conductance need at its present output. The three errors are turned into spacing moves through the
-   loops' gain matrix [[2,-1,0],[-1,2,-1],[0,-1,2]], and into control moves through each actuator's gain (90°/V to
-   start, then each gain from the two windows before), with the detectors' gain taken from the same moves. Each
-   target is clamped to 0.25 V to vdd - 0.25 V, and a loop held there is reported (loops_at_limit).
-5. A charge into each integrating capacitor moves each output to its target in 0.1 ns, and the next window
-   starts 0.2 ns later. A held value would restart each line's ripple (the actuators' channel charge moves each
-   line by a few millivolts a cycle) at the release's phase, which was tried first and left the average up to a
+   and output conductance need at its present output. A Newton step solves the three errors through a Jacobian
+   against the three control lines. Its first value is the loops' gain matrix [[2,-1,0],[-1,2,-1],[0,-1,2]] times
+   90°/V and the detectors' gain, and Broyden's update corrects it after every move of more than about 0.3 mV
+   while each loop's own entry stays above 20°/V,
+   because the actuator flattens towards the top of its swing and, at slow, a detector's gain for small moves is
+   about a third of its gain over the open spread. Each move is at most 0.15 V, and each target is clamped to
+   0.42 V (above the clamp's level at every corner) to vdd - 0.15 V. A loop held at a limit is reported
+   (loops_at_limit).
+5. A charge into each integrating capacitor moves each output to its target in 0.1 ns, and the averaging nodes are
+   held at the detectors' averages that the Jacobian predicts after the move. The next window starts 0.2 ns after
+   the charge. A held control line would restart its ripple (the actuators' channel charge moves each line
+   by a few millivolts a cycle) at the release's phase, which was tried first and left the average up to a
    millivolt off.
-6. The steps repeat until every integrator's input error is at most 0.05°, at most four times. A sample that does
-   not converge fails.
+6. When every free integrator's input error is at most 0.02° with the nodes held, the averaging nodes are released
+   on a ck0 edge, and one more window runs with no bench source in the loops. That window is the row's. Its error
+   must be at most 0.04°, because the release moves it by 0.01 to 0.03°, or the search goes on with the nodes
+   held again. A sample that does not converge in 8 steps fails.
 7. Last, an operating point with the averaging nodes at the final window's detector averages and each output held
    at its final average gives each integrator's input error at the row's operating point. That residual, in
    degrees of vdd/360 of detector gain, is printed (residual_deg) and must be at most 0.05°, or the sample fails.
+
+Every `stop when` clears the earlier stops and stops on `time ge`, and the deck checks after each `resume` that
+the transient stopped where it was asked (see the failure note on the stop that never came).
 
 The row's figure (spacing_error_deg) is the last window's, at equilibrium. Beside it the deck prints the spacing
 with the loops open (open_spacing_error_deg), each phase's duty with the loops open and closed, each residual,
