@@ -72,7 +72,7 @@ vhold270 hold270 0 dc {hold270_v}
 
 * time the closed loops run on after the row's window, to show the method (zero in sign-off)
 .param run_on=0
-vrun_on run_on 0 dc {run_on}
+vrun_on run_on_level 0 dc {run_on}
 ghold90 dly90 0 dly90 hold90 {hold_gain}
 ghold180 dly180 0 dly180 hold180 {hold_gain}
 ghold270 dly270 0 dly270 hold270 {hold_gain}
@@ -191,6 +191,7 @@ let frequency = 0
 let mw = 0
 let line_ua = 0
 let detector_gain = 0
+let run_on_time = 0
 
 * integrators' currents at three held operating points
 echo "quad: integrators' operating points"
@@ -245,8 +246,8 @@ let const.go = go
 let const.offset = const.current_nominal / gm
 
 * release the output holds after the first picosecond
-let run_on = v(run_on)[0]
-let last_stop = last_stop + run_on
+let const.run_on_time = v(run_on_level)[0]
+let last_stop = last_stop + const.run_on_time
 echo "quad: transient from the preset"
 stop when time ge 1p
 tran 2p $&last_stop 0 2p
@@ -730,8 +731,8 @@ end
 
 * Run the closed loops on with no bench source in them, and measure the spacing and the controls over the
 * last two ck0 periods
-if run_on > 0
-  let run_on_end = last + run_on
+if const.run_on_time > 0
+  let run_on_end = last + const.run_on_time
   delete all
   stop when time ge $&run_on_end
   resume
@@ -765,7 +766,7 @@ if run_on > 0
     let run_on_controls[index] = value
     let index = index + 1
   end
-  let run_on_ns = run_on * 1e9
+  let run_on_ns = const.run_on_time * 1e9
   echo "run_on_ns = $&run_on_ns"
   echo "run_on_spacing_error_deg = $&run_on_error"
   echo "quad: after the run on, spacings $&run_on_spacing deg, controls $&run_on_controls V"

@@ -400,7 +400,9 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
        driving MOS-varactor delay controls in every phase of qpll_qbuf (ck0's held at mid). The spacing stays
        untrimmed and the datasheet gives it with the loops open beside it.
      - quad_error with the loops at equilibrium at every corner, the loops-open figure beside it (README,
-       ``doc/quadrature.md``); the settling from either rail is *not yet run* (pending quad_loops_settling).
+       ``doc/quadrature.md``); the initial slope from either rail at three clock frequencies in 12 ns
+       (``make quad-start``, ``doc/qloop.md``), one case of 18 failing at slow and 5.3 GHz; the settling from
+       either rail is *not yet run* (pending quad_loops_settling).
    * - 38
      - A GA run with the tracking branch, the bias lines' noise and the crossings found no feasible design from
        four seeds, because its -115 dBc/Hz was the plan's own goal and its model misreads the drift at held codes.
@@ -414,12 +416,14 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
      - Two short runs with held sources do not find the spacing loops' equilibrium.
      - serious, plan fixed
      - The quad deck measures each detector's average directly over whole ck0 periods, takes each integrator's
-       offset and conductances from operating points on the same draw, solves the three loops with the gain
-       matrix (a loop at its swing limit stays there), moves the control lines by a charge, and repeats until
-       every free integrator's input error is at most 0.05°; an operating point at the final inputs gives the
-       residual, and a sample that does not converge fails.
-     - Every quad sample's residual_deg and loop_steps; one tt sample with 5.3° of open error run on to 30 ns
-       (``doc/quadrature.md``).
+       offset and conductances from operating points on the same draw, holds the averaging nodes where each
+       equals its detector's average by the detector's measured sag, takes Newton steps through a Jacobian that
+       starts from the gain matrix and is corrected by Broyden's update (a loop at its swing limit stays there),
+       moves the control lines by a charge, and releases the nodes for a last window with no bench source in the
+       loops; an operating point at the final inputs gives the residual (at most 0.05°), and a sample that does
+       not converge in eight steps fails.
+     - Every quad sample's residual_deg and loop_steps; tt samples 1 to 3 run on for 25 ns after their last
+       window (``doc/quadrature.md``).
    * - 40
      - The second quad run and the loops' settling run are not paid for in CPU.
      - serious, plan fixed
@@ -444,7 +448,8 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
        same actuator at mid; the advance reaches 15.4, 11.0 and 12.7° at tt, slow and fast and the retard two to
        three times that; each phase's duty with the loops open and closed is printed beside the row.
      - qbuf bench's actuator cases; the quad row's duties and loops_at_limit. At slow the chain stops with the
-       control at 0.25 V (pending qbuf_actuator_slow).
+       control at 0.25 V, so each line has a low clamp in qpll_qloop (0.411 V at slow, qloop bench); the advance
+       at slow stays short of the loops-open error (pending qbuf_actuator_slow).
    * - 43
      - At ss, 1.14 V and -40 °C waiting for bias_ok gives about 46 µs to lock against 40, and a time-out that
        keeps 40 µs fires with the tail about 7 mV off.

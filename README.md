@@ -57,8 +57,8 @@ coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run L is the
 spine ends (`doc/quadrature.md`, `doc/qloop.md`): with each quad sample at its loops' equilibrium the spacing error
 is 1.10° at tt and 1.02° at fast against 7.0° and 4.4° with the loops open, and at slow seven of twenty samples
 fail. Run L ended SIGNOFF FAIL for `signoff/qpll.toml` only
-because quad_error, which fails at slow, had been taken off `signoff/pending` for that run; the next commit
-(111e541) puts it back with run L's figures, and every other row is met, or open in `signoff/pending` as before
+because quad_error, which fails at slow, had been taken off `signoff/pending` for that run; a later commit
+puts it back with run L's figures, and every other row is met, or open in `signoff/pending` as before
 (drift_window). `signoff/qpll_qdiv.toml` ended SIGNOFF PASS.
 
 | Row | Limit | tt | slow | fast | Bench | Met |
@@ -100,52 +100,12 @@ phase offset in the ten-cycle runs is -0.59, -6.79 and -1.95 ps at tt, slow and 
 parts and the earlier runs are in `doc/results.md`, and every open row and part stands in `signoff/pending` with
 its reason.
 
-All four planted faults were caught in run L:
+## CI
 
-| Fault | Row | tt | slow | fast |
-|---|---|---|---|---|
-| cp_int_double_output, the integral pump's output stack doubled | cp_int_up (µA), 60 to 140 | 197.9 | 199.9 | 200.5 |
-| cint_unit_on_vfine, one unit of the integral capacitor on vfine | loop_pm (deg), at least 55 | 48.34 | 47.79 | 48.49 |
-| presc_carry_stage | monitor_count (counts), at most 1 | 192 | 192 | 192 |
-| carry_rising_edge | logic_bench (failures), at most 0 | 28 | | |
-
-Without the faults loop_pm is 62.08, 62.92 and 61.52° and the cp_int bench gives 99.3, 100.4 and 100.5 µA up. The
-pump fault now reruns only the cp_int bench (10.8 CPU minutes in run L against 56 when it reran the model bench).
-
-## CI time
-
-The specification aims CI at 30 minutes on eight cores and the whole of signoff at 240 CPU minutes. Run L took 84
-minutes (5045 s), of which `signoff run` took 79 (4749 s): 68 minutes in the spec check and 11 in the planted
-faults, with `signoff/qpll_qdiv.toml` beside them. The whole run used 600 CPU minutes by `/usr/bin/time` (user and
-system), and the bench table below, which counts a deck by its wall time, gives 563 CPU minutes for the spec check
-and 67 for the faults. That is over run K's 76 minutes and 537 CPU minutes: the pump fault's move to the cp_int
-bench saved about 45 CPU minutes, but the quad samples, each now searching its loops' equilibrium, took 191 CPU
-minutes against 89, and the slow samples (median 3.7 minutes, up to 9.1) ran last. What dominates besides the
-quad bench is the loop bench's whole-IP runs (48 to 57 CPU minutes a corner), the flow, the drift bench and the
-model bench.
-
-The table is `benches/run_times.py` on run L's folders, as CI prints it. A command bench's CPU is its own
-`cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice run), all
-beside the other runs on eight cores.
-
-| Bench | tt CPU (min) | slow CPU (min) | fast CPU (min) | Wall of one run (min) |
-|---|---|---|---|---|
-| quad, 20 samples a corner | 70.8 | 78.5 | 41.4 | 1.6 to 9.1 a sample |
-| loop | 57.2 | 48.3 | 55.9 | 42.1 to 51.3 |
-| flow (OpenROAD on four threads) | 29.4 | | | 31.3 |
-| model | 20.4 | 18.6 | 22.0 | 18.2 to 21.0 |
-| drift | 19.7 | 19.9 | 20.7 | 10.8 to 11.0 |
-| vco | 9.3 | 8.4 | 9.4 | 5.7 to 8.1 |
-| presc_window | 9.4 | | | 9.4 |
-| cp_int | 4.5 | 3.8 | 4.0 | 3.8 to 4.5 |
-| power | 3.2 | | | 9.0 |
-| presc | 1.2 | 1.0 | 1.7 | 1.0 to 1.7 |
-| spur | 1.5 | 1.5 | 1.5 | 0.9 to 1.1 |
-| logic (Icarus, not ngspice) | under 0.1 | | | 3.7 |
-| fault cp_int_double_output (cp_int) | 4.3 | 3.7 | 2.9 | 2.9 to 4.3 |
-| fault cint_unit_on_vfine (model) | 18.3 | 16.8 | 16.6 | 4.9 to 6.4 |
-| fault presc_carry_stage (presc) | 1.2 | 1.6 | 1.4 | 1.2 to 1.6 |
-| fault carry_rising_edge (logic) | under 0.1 | | | 1.7 |
+CI run L took 84 minutes of wall time and 600 CPU minutes (`/usr/bin/time` over the whole `.ci/run` on a fresh
+clone of commit e521e31, of an earlier history whose changes commit 8743f28 holds, with an empty HOME, eight cores), against the specification's aim of 30 minutes and the
+537 CPU minutes of run K. The planted faults, the table of bench times and the earlier runs are in
+`doc/ci.md`.
 
 ## Quick start
 

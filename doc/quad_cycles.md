@@ -64,7 +64,7 @@ point.
 ## Preset start against the kicked start
 
 The preset was written again after the oscillator's tail current moved to the pump reference, from nominal long
-starts of the committed cells (commit 7d460fc). The bench on this preset was compared with a start that owes
+starts of the committed cells (commit 7d460fc, of an earlier history whose changes commit 8743f28 holds). The bench on this preset was compared with a start that owes
 nothing to the preset: a copy of the quad deck with the preset's include replaced by the long start it is written
 from (a 200 µA kick into the tank and the divider held unbalanced), run to 28 ns and measured over 24 cycles of ck0
 from 16 ns. Both ran on seeds 1, 2 and 3 at tt, slow and fast (`signoff sim signoff/qpll.toml quad --corner CORNER

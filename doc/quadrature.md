@@ -127,7 +127,7 @@ The check sees only half a period of settling, so it reads a stale tank at a fra
 written before the tail current moved to the pump reference carried 34.195, 30.095 and 35.105 mA at tt, slow and
 fast, where the committed cells settle at 33.936, 26.732 and 40.133 mA. Run without mismatch on a scratch copy of
 that preset with its currents added, the check read +0.41, -0.97 and +3.54 %, so it stopped the fast block and
-passed the slow one, 12.6 % high. On the preset written again (commit 7d460fc) it reads +0.50, +0.48 and +0.45 %
+passed the slow one, 12.6 % high. On the preset written again (commit 7d460fc, of an earlier history whose changes commit 8743f28 holds) it reads +0.50, +0.48 and +0.45 %
 without mismatch and +0.56 to +0.79 % on seeds 1 to 3 at the three corners (`signoff sim signoff/qpll.toml quad
 --corner tt,slow,fast --samples 0` and `--samples 3`, schematic cells with the extracted qpll_qdiv). The new
 preset agrees with a kicked start within 0.03° on those nine samples ("Quad bench window", section "Preset
@@ -283,7 +283,7 @@ eighth of a period after the ck0 edges.
 
 ### Results of attempt 5
 
-The figures are from CI run L (commit e521e31), 20 mismatch samples a corner with the divider extracted, every
+The figures are from CI run L (commit e521e31, of an earlier history whose changes commit 8743f28 holds), 20 mismatch samples a corner with the divider extracted, every
 sample at its own loops' equilibrium. The loops-open figures are the same samples' first window.
 
 | Corner | Samples that converged | Mean (°) | Sigma (°) | Mean plus three sigma (°) | Loops open, mean plus three sigma (°) | Steps | Duty range (%) |
@@ -302,18 +302,22 @@ spacing error at slow is larger than before the actuators (6.9° mean against 2.
 varactors slow the chain's inner edges, and one sample needed more advance than the actuator gives and rested at its
 limit. The duty at slow spreads to 57.6 %.
 
-### One sample run on
+### Samples run on
 
-Sample 3 at tt (5.31° with the loops open) converged in three steps to 0.433° with every integrator's input
-error under 0.01° (quad deck in CI run L). A copy of its deck with an earlier version of the method, which did
-not hold the averaging nodes after each step, ran on to 30 ns after its last step with every bench source at
-zero (a scratch run, not kept). From 12 to 29 ns the spacing error stayed between 0.944 and 0.956° at the
-controls found, and the controls moved by less than 0.03 mV, because an integrator's mirrors settle in about
-0.3 µs. Over the same time the averaging nodes, still near the loops-open averages of the early windows, relaxed
-towards their detectors, and the detectors' adjacent differences moved by up to 1.5 mV (0.45°) with them. That
-is why each step now holds the averaging nodes at their detectors' averages: on the same sample the committed
-method finds 0.433° against the earlier 0.952°. The same continuation with the committed method was started and
-had not finished when this page was written.
+tt samples 1 to 3 (2.83, 4.41 and 5.22° with the loops open) converged in four steps, and each then ran on for
+25 ns after its row window with every bench source at zero (`signoff sim signoff/qpll.toml quad --corner tt
+--samples 3 --at run_on=25e-9`, schematic with the divider extracted, on the committed deck). The deck's
+`run_on` parameter is zero in sign-off.
+
+| Sample | Loops open (°) | Row's window (°) | After 25 ns more (°) | Largest control move over the 25 ns (mV) |
+|---|---|---|---|---|
+| 1 | 2.83 | 0.685 | 0.675 | 0.03 |
+| 2 | 4.41 | 0.415 | 0.412 | 0.05 |
+| 3 | 5.22 | 0.410 | 0.405 | 0.04 |
+
+The spacing at the row's window stays within 0.01° over the next 25 ns, and the controls move by tens of
+microvolts, because an integrator's mirrors settle in about 0.3 µs and its input error at the row's window is
+under 0.01°.
 
 ## Status
 
