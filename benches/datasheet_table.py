@@ -145,9 +145,10 @@ def rows_table(signoff_folder: Path, config: Path, run: str, root: Path) -> list
         if item is None and not stretch:
             raise TableError(f"{name}: not in the report's spec items")
 
-        # Report a row that signoff could not measure only when it stands on the pending list
+        # Report a row that signoff could not measure, a fail or a run's error, only when it stands on the
+        # pending list
         if name not in values:
-            if item is None or item.get("status") != "fail" or not item.get("pending"):
+            if item is None or item.get("status") not in ("fail", "error") or not item.get("pending"):
                 raise TableError(f"{name}: no figure in {spec / 'values.csv'}")
             for corner in row.get("corners", corners):
                 lines.append(f"| {label} | {limit_text(row)} | {corner} | not measured | | open, pending "

@@ -133,10 +133,11 @@ option noinit
 * With the loops open, two cycles of ck0 from 4 ns gave the spacing error of 24 cycles from 16 ns within 0.041 deg
 * on seeds 1 to 3 at tt and slow, and from 3 ns one slow sample was 0.069 deg off (doc/quad_cycles.md). The first
 * measured window starts at 4.2 ns, after two early windows, and each later one follows a 0.1 ns preset of the
-* loops' outputs and 0.2 ns.
+* loops' outputs and 0.2 ns. A window starts at any phase of ck0, so it spans three periods at 2.4 GHz and a
+* little more, for two whole periods from the first ck0 edge and an eighth of a period after them.
 let start = 4.2n
 let probe = 20m
-let span = 1.3n
+let span = 1.5n
 let cycles = 2
 let preset_time = 0.1n
 let settle = 0.2n

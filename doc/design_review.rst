@@ -431,7 +431,8 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
        transient by ``stop`` and ``resume`` instead of a second run from the preset. Scaled integrating
        capacitors would move the loops' crossovers onto the integrators' own poles, so the settling is not shown
        that way.
-     - CI's bench table and CPU total in the README; the settling run is *not yet run* (pending
+     - The CPU total and wall time of each clean-clone CI run in the README and its bench table in
+       ``doc/ci.md`` (run M: 577 CPU minutes, over run K's 537); the settling run is *not yet run* (pending
        quad_loops_settling).
    * - 41
      - The GA's model is 2 to 16 dB, 120 MHz and 0.2 V from the benches on the committed sizes (-116.0 against

@@ -92,6 +92,20 @@ def drop_pending(report):
             del item["pending"]
 
 
+def run_error(report):
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "logic_setup":
+            item["status"] = "error"
+
+
+def test_unmeasured_row_with_a_run_error(tmp_path):
+    folder = copy_case(tmp_path)
+    edit_report(folder, run_error)
+    cells = table(folder)
+    assert cells["logic_setup", "tt"][3] == "not measured"
+    assert cells["logic_setup", "tt"][5] == "open, pending"
+
+
 CASES = {
     "missing corner figure": lambda folder: edit_values(folder, "vco_low,slow,4.61,GHz,schematic\n", ""),
     "missing row": lambda folder: edit_values(folder, "power,tt,21.5,mW,schematic\n", ""),

@@ -49,17 +49,16 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run L: `bash .ci/run` on a fresh clone of commit e521e31 with an empty HOME, on eight
+The figures are from CI run M: `bash .ci/run` on a fresh clone of commit 6e14897 with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model, extracted or routed (the quadrature divider is
 extracted in every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the
 schematic netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
-coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Run L is the first with the spacing loops at the
-spine ends (`doc/quadrature.md`, `doc/qloop.md`): with each quad sample at its loops' equilibrium the spacing error
-is 1.10° at tt and 1.02° at fast against 7.0° and 4.4° with the loops open, and at slow seven of twenty samples
-fail. Run L ended SIGNOFF FAIL for `signoff/qpll.toml` only
-because quad_error, which fails at slow, had been taken off `signoff/pending` for that run; a later commit
-puts it back with run L's figures, and every other row is met, or open in `signoff/pending` as before
-(drift_window). `signoff/qpll_qdiv.toml` ended SIGNOFF PASS.
+coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Three spacing loops at the spine ends hold the
+quadrature (`doc/quadrature.md`, `doc/qloop.md`). With each quad sample at its loops' equilibrium the spacing error
+is 1.10° at tt over 20 samples and 0.92° at fast over 19 of 20 against 6.96° and 4.40° with the loops open, but
+the row is not measured: one fast sample stopped on a bench fault mended after run M (with it mended, `signoff sim`
+gives 1.10° at tt and 0.95° at fast over 20 samples each), and at slow 18 of 20 samples gave no equilibrium. Run M ended SIGNOFF OPEN for `signoff/qpll.toml`, with quad_error and drift_window
+open in `signoff/pending` and every other row met, and SIGNOFF PASS for `signoff/qpll_qdiv.toml`.
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
@@ -72,7 +71,7 @@ puts it back with run L's figures, and every other row is met, or open in `signo
 | jitter_stretch (ps) | at most 1.2 | 0.377 | 0.501 | 0.370 | model (model) | yes |
 | lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -72.2 | -66.1 | -76.2 | spur | yes |
-| quad_error, mean + 3 sigma of 20 samples at the loops' equilibrium (deg) | at most 3 | 1.10 | 7 of 20 samples fail | 1.02 | quad (extracted divider) | no (slow) |
+| quad_error, mean + 3 sigma of 20 samples at the loops' equilibrium (deg) | at most 3 | 1.10 | not measured (18 of 20 samples gave no value) | 0.92 over 19 of 20 (not measured) | quad (extracted divider) | no |
 | power, short runs of each block summed (mW) | at most 36 at tt | 25.77 | | | power | yes |
 | monitor_count, count error | at most 1 | 0 | 0 | 0 | presc | yes |
 | lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.56 | | | loop, settling run | yes |
@@ -102,10 +101,9 @@ its reason.
 
 ## CI
 
-CI run L took 84 minutes of wall time and 600 CPU minutes (`/usr/bin/time` over the whole `.ci/run` on a fresh
-clone of commit e521e31, of an earlier history whose changes commit 8743f28 holds, with an empty HOME, eight cores), against the specification's aim of 30 minutes and the
-537 CPU minutes of run K. The planted faults, the table of bench times and the earlier runs are in
-`doc/ci.md`.
+CI run M took 82 minutes of wall time and 577 CPU minutes (`/usr/bin/time` over the whole `.ci/run` on a fresh
+clone of commit 6e14897 with an empty HOME, eight cores), against the specification's aim of 30 minutes and the
+537 CPU minutes of run K. The planted faults, the table of bench times and the earlier runs are in `doc/ci.md`.
 
 ## Quick start
 

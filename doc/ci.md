@@ -6,9 +6,19 @@ by side, and prints `signoff/pending` and the table of bench times (`benches/run
 aims CI at 30 minutes on eight cores and the whole of signoff at 240 CPU minutes. The wall time is the whole
 `.ci/run`, and the CPU total is user plus system time of the whole run by `/usr/bin/time`.
 
-## Run L
+## Run M
 
-All four planted faults were caught in run L:
+Run M is `bash .ci/run` on a fresh clone of commit 6e14897. It took 82 minutes of wall time (4922 s), of which
+`signoff run` took 79 (4712 s): 67 minutes in the spec check and 11 in the planted faults, with
+`signoff/qpll_qdiv.toml` beside them. The whole run used 577 CPU minutes by `/usr/bin/time`, and the bench table
+below, which counts a deck by its wall time, gives 552 CPU minutes for the spec check and 62 for the faults.
+That is over run K's 76 minutes and 537 CPU minutes. The quad samples, each searching its loops' equilibrium,
+took 207 CPU minutes against 89 in run K. What dominates besides them is the loop bench's whole-IP runs (48 to
+54 CPU minutes a corner), the flow, the drift bench and the model bench. `signoff/qpll.toml` ended SIGNOFF OPEN
+(quad_error not measured, drift_window missed, both in `signoff/pending`), and `signoff/qpll_qdiv.toml` ended
+SIGNOFF PASS.
+
+All four planted faults were caught:
 
 | Fault | Row | tt | slow | fast |
 |---|---|---|---|---|
@@ -17,32 +27,30 @@ All four planted faults were caught in run L:
 | presc_carry_stage | monitor_count (counts), at most 1 | 192 | 192 | 192 |
 | carry_rising_edge | logic_bench (failures), at most 0 | 28 | | |
 
-Without the faults loop_pm is 62.08, 62.92 and 61.52° and the cp_int bench gives 99.3, 100.4 and 100.5 µA up. The
-pump fault now reruns only the cp_int bench (10.8 CPU minutes in run L against 56 when it reran the model bench).
+Without the faults loop_pm is 62.08, 62.92 and 61.52° and the cp_int bench gives 99.3, 100.4 and 100.5 µA up.
 
-The table is `benches/run_times.py` on run L's folders, as CI prints it. A command bench's CPU is its own
+The table is `benches/run_times.py` on run M's folders, as CI prints it. A command bench's CPU is its own
 `cpu_s` or the sum of its ngspice runs' CPU, and a deck's is its wall time (one single-threaded ngspice run), all
 beside the other runs on eight cores.
 
 | Bench | tt CPU (min) | slow CPU (min) | fast CPU (min) | Wall of one run (min) |
 |---|---|---|---|---|
-| quad, 20 samples a corner | 70.8 | 78.5 | 41.4 | 1.6 to 9.1 a sample |
-| loop | 57.2 | 48.3 | 55.9 | 42.1 to 51.3 |
-| flow (OpenROAD on four threads) | 29.4 | | | 31.3 |
-| model | 20.4 | 18.6 | 22.0 | 18.2 to 21.0 |
-| drift | 19.7 | 19.9 | 20.7 | 10.8 to 11.0 |
-| vco | 9.3 | 8.4 | 9.4 | 5.7 to 8.1 |
-| presc_window | 9.4 | | | 9.4 |
-| cp_int | 4.5 | 3.8 | 4.0 | 3.8 to 4.5 |
-| power | 3.2 | | | 9.0 |
-| presc | 1.2 | 1.0 | 1.7 | 1.0 to 1.7 |
-| spur | 1.5 | 1.5 | 1.5 | 0.9 to 1.1 |
-| logic (Icarus, not ngspice) | under 0.1 | | | 3.7 |
-| fault cp_int_double_output (cp_int) | 4.3 | 3.7 | 2.9 | 2.9 to 4.3 |
-| fault cint_unit_on_vfine (model) | 18.3 | 16.8 | 16.6 | 4.9 to 6.4 |
-| fault presc_carry_stage (presc) | 1.2 | 1.6 | 1.4 | 1.2 to 1.6 |
-| fault carry_rising_edge (logic) | under 0.1 | | | 1.7 |
-
+| quad, 20 samples a corner | 76.6 | 81.7 | 48.6 | 1.7 to 5.8 a sample |
+| loop | 50.9 | 47.6 | 54.0 | 43.0 to 47.1 |
+| flow (OpenROAD on four threads) | 28.5 | | | 29.4 |
+| model | 18.5 | 17.0 | 19.7 | 15.8 to 19.4 |
+| drift | 18.1 | 18.5 | 19.0 | 10.5 to 10.7 |
+| vco | 8.1 | 7.5 | 8.5 | 4.9 to 6.7 |
+| presc_window | 8.5 | | | 8.5 |
+| cp_int | 4.7 | 3.7 | 4.0 | 3.7 to 4.7 |
+| power | 3.1 | | | 8.9 |
+| presc | 0.6 | 1.0 | 1.3 | 0.6 to 1.3 |
+| spur | 0.9 | 0.9 | 0.9 | 0.7 |
+| logic (Icarus, not ngspice) | under 0.1 | | | 2.8 |
+| fault cp_int_double_output (cp_int) | 4.0 | 3.2 | 4.1 | 3.2 to 4.1 |
+| fault cint_unit_on_vfine (model) | 17.5 | 16.1 | 14.1 | 4.3 to 7.6 |
+| fault presc_carry_stage (presc) | 1.1 | 1.1 | 1.1 | 1.1 |
+| fault carry_rising_edge (logic) | under 0.1 | | | 1.2 |
 
 ## Earlier runs
 
@@ -52,6 +60,7 @@ Commit e521e31 belongs to an earlier history of this work, whose changes commit 
 |---|---|---|---|---|---|
 | K | a1dd303 | 76 | 537 | OPEN | tail current from the pump reference |
 | L | e521e31 | 84 | 600 | FAIL (quad_error taken off the pending list for the run) | spacing loops, quad samples at equilibrium, pump fault on the cp_int bench |
+| M | 6e14897 | 82 | 577 | OPEN | low clamp on the loops' lines, equilibrium search by Newton steps with Broyden's update |
 
 In run L the pump fault's move to the cp_int bench saved about 45 CPU minutes (10.8 CPU minutes against 56 when
 it reran the model bench), and the quad samples, each searching its loops' equilibrium, took 191 CPU minutes

@@ -24,6 +24,8 @@ them) or from a CI run, as named (the CI runs are those of the README's results)
 | 5, baseline | the committed cells with the quad preset written again from them | 5.18 | 7.96 | 3.63 | 0.974, 1.708, 0.672 | `signoff sim signoff/qpll.toml quad --corner CORNER` on commit 7d460fc |
 | 5, spacing loops at equilibrium | qpll_qloop and qbuf's delay controls, each sample at its loops' equilibrium | 1.10 | missed, 7 of 20 samples fail (2.65 over the 13 that converged) | 1.02 | 0.185, 0.530, 0.206 | CI run L (commit e521e31) |
 | 5, the same with the loops open | the same samples in their loops-open window | 7.01 | 16.6 over the 13 | 4.44 | 1.395, 3.258, 0.804 | CI run L |
+| 5, with the clamp and the Newton search | the low clamp on each line, each sample at its loops' equilibrium by Newton steps with Broyden's update | 1.10 | not measured, 18 of 20 samples gave no value | 0.92 over 19 of 20 | 0.183, -, 0.182 | CI run M (commit 6e14897) |
+| 5, the same with the loops open | the same samples in their loops-open window | 6.96 | 22.95 | 4.40 | 1.38, 4.64, 0.79 | CI run M |
 
 The baseline of attempt 5 runs the same draws as CI run K, because the devices of the cells and the seeds are
 the same, and only the preset differs. It moves the row by 0.02 to 0.04°, so the stale preset had not distorted run K's figures by more
@@ -283,24 +285,31 @@ eighth of a period after the ck0 edges.
 
 ### Results of attempt 5
 
-The figures are from CI run L (commit e521e31, of an earlier history whose changes commit 8743f28 holds), 20 mismatch samples a corner with the divider extracted, every
+The figures are from CI run M (commit 6e14897), 20 mismatch samples a corner with the divider extracted, every
 sample at its own loops' equilibrium. The loops-open figures are the same samples' first window.
 
-| Corner | Samples that converged | Mean (°) | Sigma (°) | Mean plus three sigma (°) | Loops open, mean plus three sigma (°) | Steps | Duty range (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 20 of 20 | 0.543 | 0.185 | 1.099 | 7.01 | 2 to 3 | 49.50 to 52.82 |
-| slow | 13 of 20 | 1.057 | 0.530 | 2.647 (of the 13) | 16.6 (of the 13) | 3 to 9 | 48.08 to 57.57 |
-| fast | 20 of 20 | 0.403 | 0.206 | 1.020 | 4.44 | 1 to 2 | 49.89 to 52.05 |
+| Corner | Samples at equilibrium | Mean (°) | Sigma (°) | Mean plus three sigma (°) | Loops open, mean plus three sigma (°) | Steps | Largest residual (°) | Duty range, closed (%) | Duty range, open (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 of 20 | 0.546 | 0.183 | 1.096 | 6.96 | 3 to 5 | 0.024 | 49.51 to 52.83 | 49.28 to 52.90 |
+| slow | 2 of 20 | | | not measured | 22.95 (of 20) | 8 | 0.027 | 51.02 to 69.39 | 51.05 to 59.81 |
+| fast | 19 of 20 | 0.371 | 0.182 | 0.917 (of 19) | 4.40 (of 20) | 3 to 4 | 0.025 | 50.26 to 52.05 | 50.24 to 52.10 |
 
 At tt and fast the loops hold the spacing to about a sixth of its loops-open error, and every integrator's input
-error at the row's operating point is under 0.05° (0.047° at most at tt). The row is met at both. At slow seven
-samples fail. In five a phase stopped toggling after a step drove its control line low: at slow qbuf's chain stops
-with a control near 0.3 V (`doc/qbuf_actuator.md`), and each of those steps followed a secant reading of the
-actuator's gain far below its value near mid, where the actuator flattens towards the top of its range. One sample
-did not converge in 14 steps, and one ended with 0.057° of input error at the row's operating point. The loops-open
-spacing error at slow is larger than before the actuators (6.9° mean against 2.8° in the baseline), because the
-varactors slow the chain's inner edges, and one sample needed more advance than the actuator gives and rested at its
-limit. The duty at slow spreads to 57.6 %.
+error at the row's operating point is under 0.025°. One fast sample stopped in its third window on a window too
+short for its periods, a bench fault mended after run M (see the failure note on the window too short). signoff
+gives the row no figure when any sample gives none, so the row is not measured in run M. With the window mended,
+`signoff sim signoff/qpll.toml quad --corner tt,fast` on the final deck gives 1.097° at tt and 0.946° at fast,
+with all 20 samples of each at equilibrium (the fast sample that had stopped gives 0.648°).
+
+At slow the search did not hold. Seventeen samples did not converge in eight steps, one stopped when a detector
+read 0 V, one converged at 0.72°, and one rests with all three loops at their limits at 10.36°. The loops-open
+error at slow is 9.0° mean and 18.9° at most, against an actuator advance of 11.0° at slow, so several samples
+need more than the actuator gives. The detectors' gain for small moves at slow is about a third of their gain
+over the open spread, and a line near the top of its swing moves its phase by only 10 to 15°/V, so the
+Newton steps, each read from two windows of two periods, wander by tenths of a degree at slow where they converge
+in three to five steps at tt and fast. Run L's slow figures (13 of 20 at 2.65°) are not comparable, because every
+slow sample there that took more than about four steps read its later windows from a transient that had run on
+without stopping (see the failure note on the stop that never came).
 
 ### Samples run on
 
@@ -321,10 +330,11 @@ under 0.01°.
 
 ## Status
 
-quad_error is met at tt and fast with the spacing loops at their equilibrium (1.10° and 1.02° against 3°) and
-missed at slow, where seven of twenty samples fail, so it stays in `signoff/pending` with these figures. What remains
-at slow is the actuator: it must keep the chain toggling over the whole control range (or the integrators' swing
-must stay above the range where it stops), and its advance must reach past 11° with margin; the equilibrium
-search must not take a step from a gain read near the actuator's flat end. The loops' settling from either rail,
-their noise in the jitter estimate and `make crossings` on the two changed cells are not yet run, and qbuf's power
-(12.25 mW at tt in the power bench) and its 70 and 150 % cases at slow_cold are still open.
+quad_error stays in `signoff/pending`. With the spacing loops at their equilibrium it is 1.10° at tt and 0.92° at
+fast (19 of 20 samples) against 3°, and it is not measured at slow. What remains at slow is the actuator's advance,
+which must reach past the loops-open error there (up to 18.9°) with margin, and an equilibrium search that
+converges where the detectors' small-signal gain and the actuator's slope change along the path. The low clamp now
+keeps every line above where the chain stops at slow, and the initial slope from either rail is shown in 12 ns
+(`doc/qloop.md`), but the settling from either rail, the loops' noise in the jitter estimate and `make crossings`
+on the changed cells are not yet run, and qbuf's power (12.25 mW at tt in the power bench of run M) and its 70 and
+150 % cases at slow_cold are still open.
