@@ -16,6 +16,7 @@ ROOT = ngspice.ROOT
 DECK = ROOT / "benches" / "quad.sp"
 TARGET = ROOT / "spice" / "quad_preset.spice"
 INCLUDE = ".include spice/quad_preset.spice"
+LOADS = ".include spice/quad_loads.spice"
 COMMAND = "python3 benches/quad_preset.py"
 CORNERS = ("tt", "slow", "fast")
 
@@ -82,7 +83,14 @@ def circuit(start: list[str]) -> str:
     if INCLUDE not in lines:
         raise SystemExit(f"{DECK} has no line '{INCLUDE}'")
     at = lines.index(INCLUDE)
-    return "\n".join(lines[:at] + start + lines[at + 1:]) + "\n"
+    lines = lines[:at] + start + lines[at + 1:]
+
+    # inline the loads, which signoff inlines in its own runs
+    if LOADS not in lines:
+        raise SystemExit(f"{DECK} has no line '{LOADS}'")
+    at = lines.index(LOADS)
+    lines = lines[:at] + (ROOT / "spice" / "quad_loads.spice").read_text().splitlines() + lines[at + 1:]
+    return "\n".join(lines) + "\n"
 
 
 def crossings(vectors: dict[str, np.ndarray]) -> np.ndarray:

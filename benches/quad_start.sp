@@ -79,41 +79,8 @@ gavg3 xloop.avg3 0 xloop.avg3 avghold3 {preset_gain}
 .save all @n.xloop.xmclamp1_follow.nsg13_lv_nmos[ids] @n.xloop.xmclamp2_follow.nsg13_lv_nmos[ids]
 + @n.xloop.xmclamp3_follow.nsg13_lv_nmos[ids]
 
-* 1 mm spines (200 fF estimate) and four lanes on each phase
-cspine0 ck0 0 200f
-cspine90 ck90 0 200f
-cspine180 ck180 0 200f
-cspine270 ck270 0 200f
-xlane0a vdd_lane 0 ck0 qpll_laneload
-xlane0b vdd_lane 0 ck0 qpll_laneload
-xlane0c vdd_lane 0 ck0 qpll_laneload
-xlane0d vdd_lane 0 ck0 qpll_laneload
-xlane90a vdd_lane 0 ck90 qpll_laneload
-xlane90b vdd_lane 0 ck90 qpll_laneload
-xlane90c vdd_lane 0 ck90 qpll_laneload
-xlane90d vdd_lane 0 ck90 qpll_laneload
-xlane180a vdd_lane 0 ck180 qpll_laneload
-xlane180b vdd_lane 0 ck180 qpll_laneload
-xlane180c vdd_lane 0 ck180 qpll_laneload
-xlane180d vdd_lane 0 ck180 qpll_laneload
-xlane270a vdd_lane 0 ck270 qpll_laneload
-xlane270b vdd_lane 0 ck270 qpll_laneload
-xlane270c vdd_lane 0 ck270 qpll_laneload
-xlane270d vdd_lane 0 ck270 qpll_laneload
-
-* taps into div16 and the prescaler (idle, as in lock), 100 um of wire each. Hold div16 in reset and the
-* prescaler cleared at the operating point, because their dynamic nodes leave it without a solution
-vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
-rrst rst_src div_rst 1k
-ven en_src 0 0
-ren en_src mon_en 1k
-vclr clr_src 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)
-rclr clr_src mon_clr 1k
-xdiv16 vdd_lane 0 fb_tap div_rst fb_clk qpll_div16
-xpresc vdd_lane 0 mon_tap mon_en mon_clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 qpll_presc
-cwfbtap fb_tap 0 20f
-cwmontap mon_tap 0 20f
-cwfb fb_clk 0 50f
+* spines, lanes and taps as in the IP
+.include spice/quad_loads.spice
 
 .control
 set num_threads=1
@@ -146,7 +113,7 @@ let node_error = 0
 let frequency = 0
 
 echo "quad_start: transient from the rail, fclk $&clock Hz, line start $&line_set V"
-stop when time = 1p
+stop when time ge 1p
 tran 2p $&stop_time 0 2p
 alter ghold90 gain = 0
 alter ghold180 gain = 0
@@ -173,10 +140,16 @@ while final = 0
     let final = 1
   end
   let window_end = window + (cycles + 1.25) * period
+  delete all
   if final = 0
-    stop when time = $&window_end
+    stop when time ge $&window_end
   end
   resume
+  let now = time[length(time) - 1]
+  if (final = 0) & ((now < window_end - 1p) | (now > window_end + 5p))
+    echo "quad_start: the transient stopped at $&now s, not at $&window_end s"
+    quit 1
+  end
 
   * Check that every phase toggles in the window. A window early in the start-up can miss an edge at slow
   * and 5.3 GHz, so such a window is passed over with the holds unchanged, and only the final one counts.
@@ -316,6 +289,7 @@ end
 
 * run on to the end after a stopped phase, and count each phase's rising edges over the last count_span
 if time[length(time) - 1] < stop_time - 1p
+  delete all
   resume
 end
 let points = length(time)

@@ -68,3 +68,4 @@ def test_long_start_has_no_preset():
     circuit = quad_preset.circuit(quad_preset.LONG_START)
     assert quad_preset.INCLUDE not in circuit
     assert circuit.count("preset_coil_current") == 1
+    assert quad_preset.LOADS not in circuit and "xlane270d vdd_lane 0 ck270 qpll_laneload" in circuit

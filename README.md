@@ -103,7 +103,28 @@ its reason.
 
 CI run M took 82 minutes of wall time and 577 CPU minutes (`/usr/bin/time` over the whole `.ci/run` on a fresh
 clone of commit 6e14897 with an empty HOME, eight cores), against the specification's aim of 30 minutes and the
-537 CPU minutes of run K. The planted faults, the table of bench times and the earlier runs are in `doc/ci.md`.
+537 CPU minutes of run K, so the CPU rose without a cut that pays for it (pending ci_time). signoff's own share
+is 614 CPU minutes by the bench table, which counts a deck by its wall time beside the other runs, against the
+240 that the specification aims at. The longest run was the loop bench at fast (47 minutes of wall time).
+
+| Bench (run M) | CPU over its corners (min) |
+|---|---|
+| quad, 20 samples at each corner | 206.9 |
+| loop | 152.5 |
+| model | 55.2 |
+| drift | 55.6 |
+| flow | 28.5 |
+| vco | 24.1 |
+| cp_int | 12.4 |
+| presc_window | 8.5 |
+| power | 3.1 |
+| spur | 2.7 |
+| presc | 2.9 |
+| logic | under 0.1 |
+| planted faults (four) | 62.4 |
+| signoff in all | 614.7 |
+
+The planted faults, the bench table by corner and the earlier runs are in `doc/ci.md`.
 
 ## Quick start
 
