@@ -23,6 +23,8 @@ BLOCKS = ["refbuf", "pfd", "cp_prop", "cp_int", "vwin", "filter", "bias",
 # the oscillator points and the whole clock path without mismatch, beside the block benches
 REPORT_BLOCKS = BLOCKS + ["vco", "quad"]
 CELL_FILES = ["spice/qpll_coil.spice", "spice/qpll_laneload.spice"]
+# Blocks whose bench is more than one deck, each deck run in a folder of its own name and their figures joined
+BLOCK_DECKS = {"cp_int": ["cp_int", "cp_int_charge"]}
 VCO_POINTS = [(0, 0.3), (0, 0.9), (15, 0.3), (15, 0.9)]
 
 
@@ -230,22 +232,28 @@ def cell_includes() -> str:
 
 
 def printed_figures(block: str, crossing: Crossing, folder: Path) -> dict[str, float]:
-    log = folder / crossing.name / block / f"{block}.log"
-    return ngspice.figures(log.read_text()) if log.exists() else {}
+    figures = {}
+    for deck in BLOCK_DECKS.get(block, [block]):
+        log = folder / crossing.name / deck / f"{deck}.log"
+        figures.update(ngspice.figures(log.read_text()) if log.exists() else {})
+    return figures
 
 
 def run_block(block: str, crossing: Crossing, folder: Path, cells: str) -> dict[str, float]:
-    deck = (ROOT / "benches" / f"{block}.sp").read_text().splitlines()
+    figures = {}
+    for name in BLOCK_DECKS.get(block, [block]):
+        deck = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
 
-    # Keep the title line first
-    text = "\n".join([deck[0], header(crossing) + cells] + deck[1:]) + "\n"
-    output = ngspice.run(text, folder / crossing.name / block, block)
-    return ngspice.figures(output)
+        # Keep the title line first
+        text = "\n".join([deck[0], header(crossing) + cells] + deck[1:]) + "\n"
+        output = ngspice.run(text, folder / crossing.name / name, name)
+        figures.update(ngspice.figures(output))
+    return figures
 
 
 # The quad bench's window moved past the long start of its preset, which has settled by 12 ns, and widened to
 # eight ck0 cycles since this run is one run a crossing
-QUAD_WINDOW = {"let start = 4.2n": "let start = 12n", "let span = 1.3n": "let span = 4.2n",
+QUAD_WINDOW = {"let start = 4.2n": "let start = 12n", "let span = 1.5n": "let span = 4.2n",
                "let cycles = 2": "let cycles = 8"}
 
 

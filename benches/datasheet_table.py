@@ -41,6 +41,8 @@ FIGURES = {
     "flow.hold_slack_ns": ("OpenROAD flow", "routed logic"),
     "flow.route_violations": ("OpenROAD flow", "routed logic"),
     "drift.window_margin_mv": ("tuning at both temperature ends, codes held", "schematic"),
+    "cold.lock_us": ("cold start of the RTL at the row's temperature", "model with the RTL"),
+    "cold.cal_error": ("cold start of the RTL at the row's temperature", "model with the RTL"),
 }
 
 UNITS = {"us": "µs", "deg": "°"}
@@ -73,7 +75,8 @@ def configuration(path: Path, root: Path) -> tuple[list[str], list[dict]]:
 
 
 def corner_values(values_csv: Path, corners: list[str]) -> dict[str, dict[str, list[float]]]:
-    """{row: {corner: [values]}} from signoff's values file; a corner may carry several values."""
+    """{row: {place: [values]}} from signoff's values file; a place is a corner, followed by the row's
+    conditions where it has them (slow temp=-40), and may carry several values."""
     table: dict[str, dict[str, list[float]]] = {}
     try:
         with values_csv.open(newline="") as handle:
@@ -82,7 +85,7 @@ def corner_values(values_csv: Path, corners: list[str]) -> dict[str, dict[str, l
                 raise TableError(f"{values_csv}: no row, where and value columns")
             for line in reader:
                 corner = (line["where"] or "").split(",")[0].strip()
-                if corner not in corners:
+                if corner.split(" ")[0] not in corners:
                     raise TableError(f"{values_csv}: {line['row']} at an unknown place '{line['where']}'")
                 try:
                     value = float(line["value"])
@@ -114,8 +117,19 @@ def limit_text(row: dict) -> str:
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 
+def places(row: dict, corners: list[str]) -> list[str]:
+    """The row's corners, each followed by every combination of its conditions as signoff names them."""
+    conditions = [""]
+    for key, values in row.get("at", {}).items():
+        values = values if isinstance(values, list) else [values]
+        texts = [f"{key}={value}" for value in values]
+        conditions = [f"{before} {text}".strip() for before in conditions for text in texts]
+    return [f"{corner} {condition}".strip() for corner in row.get("corners", corners) for condition in conditions]
+
+
 def extracted_divider(spec: Path, bench: str, corner: str) -> bool:
-    cells = list((spec / bench).glob(f"{corner}*/cells.spice"))
+    folder = corner.replace(" ", "_").replace("=", "_")
+    cells = list((spec / bench).glob(f"{folder}*/cells.spice"))
     return any("qpll_qdiv, extracted" in path.read_text(errors="replace") for path in cells)
 
 
@@ -150,7 +164,7 @@ def rows_table(signoff_folder: Path, config: Path, run: str, root: Path) -> list
         if name not in values:
             if item is None or item.get("status") not in ("fail", "error") or not item.get("pending"):
                 raise TableError(f"{name}: no figure in {spec / 'values.csv'}")
-            for corner in row.get("corners", corners):
+            for corner in places(row, corners):
                 lines.append(f"| {label} | {limit_text(row)} | {corner} | not measured | | open, pending "
                              f"| {run}, {bench} bench, {detail} | {source} |")
             continue
@@ -165,7 +179,7 @@ def rows_table(signoff_folder: Path, config: Path, run: str, root: Path) -> list
             raise TableError(f"{name}: status {item['status']} without a pending entry")
 
         worst = None
-        for corner in row.get("corners", corners):
+        for corner in places(row, corners):
             found = values[name].get(corner)
             if not found:
                 raise TableError(f"{name}: no figure at {corner}")

@@ -1,4 +1,4 @@
-"""Oscillator temperature drift bench"""
+"""Oscillator temperature drift bench, and with the argument held the loop model's held-codes case"""
 
 import os
 import re
@@ -123,21 +123,34 @@ def held_codes(folder: Path, includes: str) -> dict[str, float]:
 
 
 def main() -> int:
+    mode = sys.argv[1] if len(sys.argv) > 1 else "window"
+    if mode not in ("window", "held"):
+        print(f"unknown mode {mode}; give window or held", file=sys.stderr)
+        return 1
     includes = ngspice.signoff_includes()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     if not tuning.has_subckt(netlist, "qpll_bias"):
         print("qpll_bias is missing from the netlist: vvar cannot follow temperature", file=sys.stderr)
         return 1
+    # The loop model's held-codes case alone (the drift_held bench, which no row reads)
+    if mode == "held":
+        try:
+            held = held_codes(ngspice.work_folder() / "model", includes)
+        except (ngspice.SimulationError, OSError, ValueError) as error:
+            print(f"simulation failed: {error}", file=sys.stderr)
+            return 1
+        for name, value in held.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
     oscillator = Oscillator(ngspice.work_folder(), includes)
 
-    # Calibrate cold and hot side by side, one simulation each, beside the loop model's held-codes case
+    # Calibrate cold and hot side by side, one simulation each
     try:
-        with ThreadPoolExecutor(3) as pool:
-            held_job = pool.submit(held_codes, ngspice.work_folder() / "model", includes)
+        with ThreadPoolExecutor(2) as pool:
             cold_job = pool.submit(calibrate, oscillator, COLD, HOT)
             hot_job = pool.submit(calibrate, oscillator, HOT, COLD)
             cold, hot = cold_job.result(), hot_job.result()
-            held = held_job.result()
     except (ngspice.SimulationError, OSError, ValueError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
@@ -214,7 +227,6 @@ def main() -> int:
         "vvar_gain_mhz_per_v": vvar_gain / 1e6,
         "vvar_tc_needed_mv_per_c": vvar_tc_needed * 1e3,
         "window_margin_mv": margin,
-        **held,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -23,6 +23,7 @@ REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 PTRIM = 20
+COLD_STOP_US = 60.0
 
 # settling run
 SETTLE_LAG_S = 120e-12
@@ -244,12 +245,19 @@ def fitted_frequency(fit: dict, vint: float, vfine: float) -> float:
 
 
 def fitted_lock_voltage(fit: dict, vfine: float) -> float:
-    """vint that gives the target at this vfine on the fitted curve, between the two tuning points around it."""
-    measured = [fitted_frequency(fit, v, vfine) for v in FIT_VINT]
-    low = tuning.lock_voltage(FIT_VINT, measured)
-    index = int(np.searchsorted(FIT_VINT, low, side="right")) - 1
-    left, right = FIT_VINT[max(0, min(index, len(FIT_VINT) - 2))], FIT_VINT[max(1, min(index + 1, len(FIT_VINT) - 1))]
-    return float(brentq(lambda v: fitted_frequency(fit, v, vfine) - tuning.TARGET_HZ, left, right, xtol=1e-6))
+    """vint that gives the target at this vfine on the fitted curve, between the two tuning points around it.
+
+    Where the cubic turns over above the varactor's steep part (ss at -40 C) it can cross the target twice, so
+    the rising crossing nearest the middle of vint is taken.
+    """
+    misses = [fitted_frequency(fit, v, vfine) - tuning.TARGET_HZ for v in FIT_VINT]
+    rising = [index for index in range(len(FIT_VINT) - 1) if misses[index] <= 0 < misses[index + 1]]
+    if not rising:
+        raise ValueError(f"the fitted curve does not rise through {tuning.TARGET_HZ / 1e9:.3f} GHz between "
+                         f"{FIT_VINT[0]} and {FIT_VINT[-1]} V")
+    index = min(rising, key=lambda i: abs(FIT_VINT[i] + FIT_VINT[i + 1] - 2 * tuning.VINT_MID))
+    return float(brentq(lambda v: fitted_frequency(fit, v, vfine) - tuning.TARGET_HZ,
+                        FIT_VINT[index], FIT_VINT[index + 1], xtol=1e-6))
 
 
 def settling_deck(includes: str, band: int, fit: dict, charge: dict, vint: float, vdd: float,
@@ -523,9 +531,7 @@ def start_run(folder: Path, name: str, includes: str, band: int, vint: float, vd
     the reference held back and the pumps off."""
     waves = whole_run(folder, name, includes, band, vint, 1e-6, RELEASE_S + 3e-9 + 1.1 * PERIOD, state)
     times = waves["time"]
-    window = (times > TUNE_FROM_S) & (times < RELEASE_S)
-    differential = waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"]
-    frequency = tuning.frequency(times[window], differential[window])
+    frequency = frequency_before_release(waves)
     fb_edges = lockfig.rising_edges(times, waves["v(fb_clk)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > RELEASE_S]
     if fb_edges.size < 2:
@@ -539,19 +545,36 @@ def in_lock_start(folder: Path, includes: str, band: int, vint: float, vdd: floa
     """Operating point, vint preset and second feedback edge of a start in lock.
 
     The oscillator inside the whole IP runs a few MHz away from the one the tuning runs see, so the
-    vint preset is moved once by the measured offset over Ki and the start is run again. The first
-    feedback edge after the release comes early (the divider starts from its reset state), so the
-    runs judge from the second one on, and the pumps are switched on half a period before it.
+    vint preset is moved once by the measured offset over Ki and the operating point is solved again
+    there. The first feedback edge after the release comes early (the divider starts from its reset
+    state), so the runs judge from the second one on, and the pumps are switched on half a period
+    before it. The tank's phase at that edge has run since the kick at the oscillator's frequency, so
+    the edge of the moved start is the start run's, scaled by the ratio of the measured frequency to
+    the target. In CI run Q that scaling gave the edges of a second start run at the moved vint within
+    1.5, 0.1 and 1.3 ps at tt, slow and fast, and the runs that follow measure the frequency left
+    themselves (frequency_before_release).
     """
     state = operating_point(folder, includes, band, vint)
     frequency, second_fb = start_run(folder, "start", includes, band, vint, vdd, state)
     fitted_offset = frequency - tuning.TARGET_HZ
-    if abs(fitted_offset) > LOCK_TOLERANCE_HZ:
+    moved = abs(fitted_offset) > LOCK_TOLERANCE_HZ
+    if moved:
         vint -= fitted_offset / ki
-        state = operating_point(folder, includes, band, vint, guess=state, name="op_restart")
-        frequency, second_fb = start_run(folder, "restart", includes, band, vint, vdd, state)
+        state = operating_point(folder, includes, band, vint, guess=state, name="op_moved")
+        second_fb *= frequency / tuning.TARGET_HZ
+        print(f"moved start: vint {vint:.4f} V, second feedback edge expected at {second_fb * 1e9:.4f} ns",
+              flush=True)
     return {"state": state, "vint": vint, "second_fb": second_fb, "fitted_offset_hz": fitted_offset,
-            "offset_hz": frequency - tuning.TARGET_HZ}
+            "moved": moved}
+
+
+def frequency_before_release(waves: dict) -> float:
+    """The oscillator's frequency in a whole-IP run from TUNE_FROM_S to the divider's release, where the
+    reference has not yet started and the pumps are off."""
+    times = waves["time"]
+    window = (times > TUNE_FROM_S) & (times < RELEASE_S)
+    differential = waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"]
+    return tuning.frequency(times[window], differential[window])
 
 
 def offset_run(folder: Path, name: str, includes: str, band: int, start: dict, latency: float, lag: float,
@@ -619,17 +642,23 @@ def ten_cycle_runs(folder: Path, includes: str, vdd: float, band: int, vint: flo
     saved = tuple(probe for devices in probes.values() for probe, _ in devices)
     stop = start["second_fb"] + (TEN_CYCLE_EDGES - 0.4) * PERIOD
     results = {"start": start}
+    offsets = []
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(offset_run, folder, name, includes, band, start, latency, lag, stop, saved)
                 for name, lag in (("lag", TEN_CYCLE_OFFSET_S), ("lead", -TEN_CYCLE_OFFSET_S))}
         for name, job in jobs.items():
-            found = ten_cycle_figures(job.result(), vdd, probes, start["second_fb"])
+            waves = job.result()
+            found = ten_cycle_figures(waves, vdd, probes, start["second_fb"])
             results[name] = found
+            offsets.append(frequency_before_release(waves) - tuning.TARGET_HZ)
+            print(f"{name}: {offsets[-1] / 1e6:+.3f} MHz from the target before the release", flush=True)
             charges = "; ".join(f"{instance} " + np.array2string(values * 1e15, precision=2)
                                 for instance, values in found["charges"].items())
             print(f"{name}: errors {np.array2string(found['errors_ps'], precision=1)} ps, tank cycles "
                   f"{found['counts'].tolist()}, net charge (fC) {charges}, wrong-sign cycles {found['wrong']}",
                   flush=True)
+    # Both runs are the same circuit until the reference starts after the release, so their offsets agree
+    start["offset_hz"] = float(np.mean(offsets))
     return results
 
 
@@ -878,7 +907,7 @@ def held_loop(fit, band: int, code: int) -> tuple[linear.Loop, bool]:
 def model_bench(folder: Path, includes: str, vdd: float) -> int:
     """Block fits, device noise, the controller's cold start around the model, and the loop after trim.
 
-    The case with the codes held at the other end of the temperature range is the drift bench's.
+    The case with the codes held at the other end of the temperature range is the drift_held bench's.
     """
     temp = corner_temperature()
     point = lock_point(folder, includes)
@@ -946,6 +975,26 @@ def model_bench(folder: Path, includes: str, vdd: float) -> int:
     return 0
 
 
+def cold_bench(folder: Path, includes: str, vdd: float) -> int:
+    """The controller's cold start around the model fitted at this corner and temperature, the oscillator
+    silent until the bias has settled after pd release, run on past the lock limit so that a late lock is timed."""
+    fit = block_fit(folder, includes, vdd, corner_temperature())["fit"]
+    start = cold_start.run(write_fit(folder, fit), folder / "cold_start", stop_us=COLD_STOP_US, require_lock=False)
+    print(f"bias_settle_us = {fit['bias']['settle_s'] * 1e6:.3f}")
+    print(f"cal_error = {int(start['cal_error'])}")
+    if start["lock_us"] is None:
+        print(f"# locked never rose within {COLD_STOP_US:g} us, so lock_us is not printed")
+    else:
+        print(f"lock_us = {start['lock_us']:.3f}")
+        print(f"cal_band = {start['band']}")
+        print(f"trim_code = {start['ptrim']}")
+    print(f"locked_at_stop = {int(start['locked'])}")
+    print(f"lock_losses = {start['lock_losses']}")
+    print(f"cold_start_cpu_s = {start['cpu_s']:.1f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
 def corner_temperature() -> float:
     value = os.environ.get("SIGNOFF_TEMP")
     if not value:
@@ -962,7 +1011,9 @@ def main() -> int:
         return loop_bench(folder, includes, vdd)
     if mode == "model":
         return model_bench(folder, includes, vdd)
-    raise ValueError(f"unknown mode {mode}; give model or loop")
+    if mode == "cold":
+        return cold_bench(folder, includes, vdd)
+    raise ValueError(f"unknown mode {mode}; give model, loop or cold")
 
 
 if __name__ == "__main__":

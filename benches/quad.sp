@@ -218,7 +218,10 @@ let const.run_on_time = v(run_on_level)[0]
 let last_stop = last_stop + const.run_on_time
 echo "quad: transient from the preset"
 stop when time ge 1p
-tran 2p $&last_stop 0 2p
+* Steps of at most 4 ps, 52 a tank cycle and 104 a ck0 cycle. On seeds 2 and 3 at tt and 1 and 7 at fast they
+* gave a spacing error within 0.008 deg of steps of at most 2 ps, inside the search's own tolerance, and seed 3
+* at tt took 217 s against 262 s.
+tran 2p $&last_stop 0 4p
 alter ghold90 gain = 0
 alter ghold180 gain = 0
 alter ghold270 gain = 0

@@ -347,12 +347,13 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
    * - 32
      - At ss, 1.14 V and -40 °C the pump reference comes up only after fast start, so the tail gate settles
        27.0 µs after pd release, while the controller has no bias input and opens its first search window at
-       3.03 µs. The search then counts an oscillator whose tail is still about 18 mV off.
+       3.03 µs. The gate is then 0.38 V off and the oscillator does not run, so the cold start ends in cal_error.
      - serious
-     - Later work, with the temperature and supply work: a bias_ok signal from qpll_bias into the controller,
-       with a time-out, and the model's cold start at slow_cold.
-     - The model bench at slow with the temperature at -40 °C (lock_time and cal_error) and the bias bench at
-       the four crossings (*not yet run*).
+     - MNSL pulls gpcp down at power-up until vx_cp nears vfilt, and MNVPU lifts vvar during fast start, so every
+       bias output settles within 1.41 µs of pd release at the three corners and four crossings
+       (``doc/failures/bias-slow-cold-reference-start.md``).
+     - The project rows cold_lock and cold_cal_error (cold bench, model with the RTL at ss, 1.14 V, -40 °C); the
+       bias bench at the four crossings.
    * - 33
      - The tail reference is half the supply over rppd, so the tail current follows vdd (3.33, 3.64 and
        3.93 mA at 1.14, 1.20 and 1.26 V at tt), and vvar and vrest move with it. A 60 mV supply move after

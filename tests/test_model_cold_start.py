@@ -68,6 +68,32 @@ def test_stop_before_lock_fails(tmp_path):
         cold_start.run(CASE, tmp_path / "run", stop_us=15.0)
 
 
+def test_stop_before_lock_without_a_required_lock_reports_none(tmp_path):
+    print("cold start stopped 15 us after reset release, no lock required", flush=True)
+    figures = cold_start.run(CASE, tmp_path / "run", stop_us=15.0, require_lock=False)
+    print(f"lock {figures['lock_us']}, locked {figures['locked']}, cal_error {figures['cal_error']}", flush=True)
+    assert figures["lock_us"] is None and not figures["locked"] and not figures["cal_error"]
+    assert figures["stop_us"] == 15.0
+
+
+def test_result_of_a_run_that_never_locked_is_read(tmp_path):
+    path = tmp_path / "cold_start.json"
+    path.write_text(json.dumps({"fit": "f.json", "stop_us": 60.0, "lock_us": None, "band": 8, "ptrim": 3,
+                                "cal_error": True, "locked": False, "lock_losses": 0, "final_error_ps": None}))
+    print("result with lock_us and final_error_ps null", flush=True)
+    figures = cold_start.cold_start_figures(path)
+    assert figures["lock_us"] is None and figures["final_error_ps"] is None and figures["cal_error"] is True
+
+
+def test_result_with_a_null_band_fails(tmp_path):
+    path = tmp_path / "cold_start.json"
+    path.write_text(json.dumps({"fit": "f.json", "stop_us": 60.0, "lock_us": None, "band": None, "ptrim": 3,
+                                "cal_error": True, "locked": False, "lock_losses": 0, "final_error_ps": None}))
+    print("result with band null", flush=True)
+    with pytest.raises(SimulationError, match="band is None"):
+        cold_start.cold_start_figures(path)
+
+
 @pytest.mark.parametrize("text, message", [(None, "no cold start result"), ("{\"lock_us\": 21", "not JSON"),
                                            ("{\"lock_us\": 21.1}", "lacks fit")])
 def test_result_file_missing_or_garbled_fails(tmp_path, text, message):

@@ -36,8 +36,10 @@ def test_committed_file_has_exactly_the_interface_names():
 
 def test_generator_reproduces_committed_file(tmp_path):
     print("running the GA from its seed into a temporary folder")
+    # The GA stops after its count of generations; the time-out only ends a run that hangs. The run takes about 7
+    # minutes alone and ran past 10 beside sign-off's runs in CI, where the tests share the eight cores.
     result = subprocess.run([sys.executable, "-m", "qpll.vco_sizes", "--out", str(tmp_path)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True, timeout=3600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     produced = (tmp_path / "spice" / "qpll_vco_sizes.spice").read_text()
     assert produced == COMMITTED.read_text()

@@ -14,13 +14,19 @@ NOMINAL_CODE = 20
 CHARGE_ERRORS_S = (-150e-12, -60e-12, -20e-12, 0.0, 20e-12, 60e-12, 150e-12)
 
 # Stepped pump runs: cycles at zero error while the divider starts, cycles at each error of the table and the
-# last of them averaged. The lagging errors and the leading ones (with zero) go to two runs side by side.
+# last of them measured. The lagging errors and the leading ones (with zero) go to two runs side by side. In the
+# runs of three cycles a step of CI run N, at tt, slow and fast and at ss, 1.14 V and -40 C, the second cycle of
+# every step gave each pump's charge within 2.5 % (0.03 fC where it is under 1 fC) of the mean of the second
+# and third, which still drift by as much from one cycle to the next, so two cycles a step are run and the
+# second is measured.
 STEPPED_ERRORS_S = {"lead": CHARGE_ERRORS_S[:4], "lag": CHARGE_ERRORS_S[4:]}
 START_CYCLES = 3
-STEP_CYCLES = 4
-MEASURED_CYCLES = 2
+STEP_CYCLES = 2
+MEASURED_CYCLES = 1
 PRESET_STEP_V = 0.05
-BAND_THREADS = 4
+# Tuning points and block runs side by side. Eight keep every core busy where a bench runs nearly alone, as the
+# planted fault on the phase margin does after the spec check; beside the other benches they only share the cores.
+BAND_THREADS = 8
 
 # Operating points with qpll_bias, and the whole IP, converge quickly only with a 10 Gohm shunt on every node
 # and a gmin of 0.1 nS; each draws at most 0.1 nA, against the microamperes measured here
@@ -349,7 +355,7 @@ def pump_fit(folder: Path, includes: str, vfine: float, vint: float) -> dict:
         static = static_job.result()
         stepped = {name: job.result() for name, job in stepped_jobs.items()}
 
-    # Average each error's last cycles, after the pumps' inner nodes have followed the step
+    # Take each error's last cycles, after the pumps' inner nodes have followed the step
     prop, integral, widths = [], [], []
     for error in CHARGE_ERRORS_S:
         name = next(name for name, errors in STEPPED_ERRORS_S.items() if error in errors)

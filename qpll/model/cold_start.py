@@ -27,6 +27,8 @@ POLL_S = 0.5
 # Result file of the cold start: each figure and its type
 FIGURES = {"fit": str, "stop_us": float, "lock_us": float, "band": int, "ptrim": int, "cal_error": bool,
            "locked": bool, "lock_losses": int, "final_error_ps": float}
+# Figures that are null in a run that never locked
+UNLOCKED_NULL = ("lock_us", "final_error_ps")
 
 
 def tool(name: str) -> str:
@@ -173,6 +175,9 @@ def cold_start_figures(path: Path) -> dict:
         if key not in data:
             raise SimulationError(f"cold start result {path} lacks {key}")
         value = data[key]
+        if value is None and key in UNLOCKED_NULL:
+            figures[key] = None
+            continue
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
         if type(value) is not kind or (kind is float and not math.isfinite(value)):
@@ -181,8 +186,11 @@ def cold_start_figures(path: Path) -> dict:
     return figures
 
 
-def run(fit_path: Path, folder: Path, stop_us: float = 40.0) -> dict:
-    """Build the RTL, start it cold around the plant on fit_path, and return the cold start's figures."""
+def run(fit_path: Path, folder: Path, stop_us: float = 40.0, require_lock: bool = True) -> dict:
+    """Build the RTL, start it cold around the plant on fit_path, and return the cold start's figures.
+
+    Without require_lock a run in which locked never rose returns its figures with lock_us None.
+    """
     if not (isinstance(stop_us, (int, float)) and math.isfinite(stop_us) and stop_us > 0):
         raise ValueError(f"stop_us must be a positive number, got {stop_us!r}")
     fit_path = Path(fit_path).absolute()
@@ -206,6 +214,14 @@ def run(fit_path: Path, folder: Path, stop_us: float = 40.0) -> dict:
     if figures["fit"] != str(fit_path):
         raise SimulationError(f"cold start result {result} is of {figures['fit']}, not {fit_path}")
     figures["cpu_s"] = cpu_s
+    if figures["lock_us"] is None:
+        if require_lock:
+            raise SimulationError(f"cold start on {fit_path}: locked rising not within {stop_us:g} us, see {log}")
+        print(f"cold start: locked never rose within {stop_us:g} us, cal_error {int(figures['cal_error'])}, "
+              f"{cpu_s:.1f} s of simulator CPU", flush=True)
+        return figures
+    if figures["final_error_ps"] is None:
+        raise SimulationError(f"cold start result {result}: locked with no PFD error recorded")
     print(f"cold start: locked {figures['lock_us']:.3f} us after reset release in band {figures['band']} at "
           f"k {figures['ptrim']}, {figures['lock_losses']} losses of lock, locked at the end "
           f"{int(figures['locked'])}, last PFD error {figures['final_error_ps']:+.2f} ps, "

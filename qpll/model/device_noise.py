@@ -791,9 +791,10 @@ def value_at(frequency_hz, psd, at: float) -> float:
 
 def noise_sources(folder: Path, includes: str, band: int, vint: float, vfine: float, temp_c: float,
                   reset_pulse_s: Callable[[], float], pump_codes: int = 20) -> list[dict]:
-    """Every noise source of the loop model at one corner, from ngspice runs of the blocks, two at a time.
+    """Every noise source of the loop model at one corner, from ngspice runs of the blocks side by side.
     The PFD's reset pulse is asked for only when the pumps' runs have ended, so that the pump fit that
-    measures it can run beside them.
+    measures it can run beside them. That wait and the oscillator's own holds each keep a worker, so the pool
+    has eight, and the edge paths' transients start beside them instead of after the pump fit.
 
     All figures are estimates from simulated sensitivities and device noise: ngspice has no periodic noise
     analysis, so the oscillator's sources come from .noise at held points of its cycle weighted by the
@@ -802,7 +803,7 @@ def noise_sources(folder: Path, includes: str, band: int, vint: float, vfine: fl
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    with ThreadPoolExecutor(max_workers=4) as pool, ThreadPoolExecutor(max_workers=2) as stages:
+    with ThreadPoolExecutor(max_workers=8) as pool, ThreadPoolExecutor(max_workers=4) as stages:
         oscillator = pool.submit(oscillator_sources, folder / "vco", includes, band, vint, vfine, pool)
         others = [pool.submit(lambda: [filter_source(folder / "filter", includes, vint, vfine, temp_c)[0]]),
                   pool.submit(lambda: [vrest_source(folder / "vrest", includes, vint)]),

@@ -384,7 +384,7 @@ def oscillation(folder: Path, includes: str, band: int, vint: float, vfine: floa
     # Size the kicks from the tank's expected charge swing
     charge = KICK_CHARGE_FRACTION * tank_charge_estimate()
     runs = {"isf_reference": (0.0, stop), "isf_kicked": (charge, stop), "isf_half": (charge / 2, short_stop)}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = {name: pool.submit(run_oscillator, folder, name, includes, band, vint, vfine, end, STEP_S,
                                   kicks=kick_lines(times, size))
                 for name, (size, end) in runs.items()}

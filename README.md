@@ -49,35 +49,36 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run M: `bash .ci/run` on a fresh clone of commit 6e14897 with an empty HOME, on eight
+The figures are from CI run S: `bash .ci/run` on a fresh clone of commit 6118c65 with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model, extracted or routed (the quadrature divider is
 extracted in every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the
 schematic netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
 coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Three spacing loops at the spine ends hold the
 quadrature (`doc/quadrature.md`, `doc/qloop.md`). With each quad sample at its loops' equilibrium the spacing error
-is 1.10° at tt over 20 samples and 0.92° at fast over 19 of 20 against 6.96° and 4.40° with the loops open, but
-the row is not measured: one fast sample stopped on a bench fault mended after run M (with it mended, `signoff sim`
-gives 1.10° at tt and 0.95° at fast over 20 samples each), and at slow 18 of 20 samples gave no equilibrium. Run M ended SIGNOFF OPEN for `signoff/qpll.toml`, with quad_error and drift_window
-open in `signoff/pending` and every other row met, and SIGNOFF PASS for `signoff/qpll_qdiv.toml`.
+is 1.44° at tt and 1.14° at fast over 20 samples each, against 6.54° and 4.63° with the loops open, but the row is
+not measured, because at slow none of the 20 samples reached its equilibrium in the search's eight steps. Run S
+ended SIGNOFF OPEN for `signoff/qpll.toml`, with quad_error and drift_window open in `signoff/pending` and every
+other row met, and all four planted faults caught, and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It took 7414 s,
+over the 7200 s that CI is given (see CI below).
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
 | vco_low, lowest frequency (GHz) | at most 4.68 | 4.509 | 4.514 | 4.420 | vco | yes |
 | vco_high, highest frequency (GHz) | at least 4.92 | 5.320 | 5.474 | 5.084 | vco | yes |
-| vco_overlap, least band overlap (MHz) | at least 5 | 51.5 | 44.0 | 54.2 | vco | yes |
-| loop_pm, phase margin after trim (deg) | at least 55 | 62.08 | 62.92 | 61.52 | model (model) | yes |
-| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.21 | 2.11 | 2.37 | model (model) | yes |
-| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.377 | 0.501 | 0.370 | model (model) | yes |
-| jitter_stretch (ps) | at most 1.2 | 0.377 | 0.501 | 0.370 | model (model) | yes |
+| vco_overlap, least band overlap (MHz) | at least 5 | 51.5 | 44.0 | 54.0 | vco | yes |
+| loop_pm, phase margin after trim (deg) | at least 55 | 62.03 | 63.00 | 61.29 | model (model) | yes |
+| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 2.09 | 2.34 | model (model) | yes |
+| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.378 | 0.502 | 0.372 | model (model) | yes |
+| jitter_stretch (ps) | at most 1.2 | 0.378 | 0.502 | 0.372 | model (model) | yes |
 | lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -72.2 | -66.1 | -76.2 | spur | yes |
-| quad_error, mean + 3 sigma of 20 samples at the loops' equilibrium (deg) | at most 3 | 1.10 | not measured (18 of 20 samples gave no value) | 0.92 over 19 of 20 (not measured) | quad (extracted divider) | no |
+| quad_error, mean + 3 sigma of 20 samples at the loops' equilibrium (deg) | at most 3 | 1.44 | not measured (no sample reached its equilibrium) | 1.14 | quad (extracted divider) | no |
 | power, short runs of each block summed (mW) | at most 36 at tt | 25.77 | | | power | yes |
 | monitor_count, count error | at most 1 | 0 | 0 | 0 | presc | yes |
-| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.56 | | | loop, settling run | yes |
-| lock_corners, the same at every corner (ps) | at most 25 | 5.56 | 7.40 | 8.84 | loop, settling run | yes |
+| lock_typical, phase error over the last ten cycles (ps) | at most 25 at tt | 5.58 | | | loop, settling run | yes |
+| lock_corners, the same at every corner (ps) | at most 25 | 5.58 | 7.39 | 8.93 | loop, settling run | yes |
 | lock_start, phase error at the first reference edge (ps) | 100 to 1000 | 134.6 | 134.7 | 134.5 | loop, settling run | yes |
-| agreement, model against the settling run on the same step (%) | at most 20 | 3.62 | 1.36 | 6.09 | loop (model and schematic) | yes |
+| agreement, model against the settling run on the same step (%) | at most 20 | 3.22 | 2.04 | 5.72 | loop (model and schematic) | yes |
 | logic_bench, failures | at most 0 | 0 | | | logic | yes |
 | logic_cases, cases run | at least 5 | 27 | | | logic | yes |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic | yes |
@@ -86,43 +87,51 @@ open in `signoff/pending` and every other row met, and SIGNOFF PASS for `signoff
 | logic_route, routing violations | at most 0 | 0 | | | flow (routed) | yes |
 | lock_count, periods without exactly 32 tank cycles | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
 | lock_sign, cycles with a pump charge of the wrong sign | at most 0 | 0 | 0 | 0 | loop, ten-cycle runs | yes |
-| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -411 | -480 | -279 | drift | no |
+| drift_window, vint margin after a temperature sweep (mV) | at least 0 | -412 | -481 | -279 | drift | no |
 | monitor_window, count error of one whole window | at most 1 | 0 | | | presc_window | yes |
 | cp_int_up, integral pump's up current (µA) | 60 to 140 | 99.3 | 100.4 | 100.5 | cp_int | yes |
 | cp_int_down, integral pump's down current (µA) | 60 to 140 | 99.2 | 101.0 | 99.5 | cp_int | yes |
+| cold_lock, reset release to locked at slow and -40 °C (µs) | at most 40 | | 22.15 at -40 °C | | cold (model with the RTL) | yes |
+| cold_cal_error, cal_error raised at slow and -40 °C | at most 0 | | 0 at -40 °C | | cold (model with the RTL) | yes |
 
 The logic rows have no process corner: the flow times the routed controller at its own slow and fast corners
 with a 5% derate, and its setup slack is 0.243 ns at slow and 3.175 ns at fast, its hold slack 0.171 ns at slow
 and 0.113 ns at fast (`doc/qpll_ctrl_flow.md`). drift_window, monitor_window, lock_count and lock_sign are rows
-of the project's own configuration (`doc/drift.md`, `doc/qpll_ctrl.md`, `doc/loop.md`). The whole IP's static
-phase offset in the ten-cycle runs is -0.59, -6.79 and -1.95 ps at tt, slow and fast. Other figures, the open
+of the project's own configuration (`doc/drift.md`, `doc/qpll_ctrl.md`, `doc/loop.md`), and so are cold_lock and
+cold_cal_error, the controller's cold start around the model fitted at ss, 1.14 V and -40 °C, where the bias comes
+up last (`doc/model.md`). The whole IP's static phase offset in the ten-cycle runs is -0.62, -6.75 and -1.96 ps at
+tt, slow and fast. Other figures, the open
 parts and the earlier runs are in `doc/results.md`, and every open row and part stands in `signoff/pending` with
 its reason.
 
 ## CI
 
-CI run M took 82 minutes of wall time and 577 CPU minutes (`/usr/bin/time` over the whole `.ci/run` on a fresh
-clone of commit 6e14897 with an empty HOME, eight cores), against the specification's aim of 30 minutes and the
-537 CPU minutes of run K, so the CPU rose without a cut that pays for it (pending ci_time). signoff's own share
-is 614 CPU minutes by the bench table, which counts a deck by its wall time beside the other runs, against the
-240 that the specification aims at. The longest run was the loop bench at fast (47 minutes of wall time).
+CI run S took 124 minutes of wall time (7414 s) and 853 CPU minutes (`/usr/bin/time` over the whole `.ci/run` on a
+fresh clone of commit 6118c65 with an empty HOME, eight cores), over the 7200 s that CI is given and against the
+specification's aim of 30 minutes and 240 CPU minutes (pending ci_time). Run Q of commit 1559d43 had taken 134
+minutes and 968 CPU minutes on the same machine. The spec check took 102.5 minutes and the planted faults 20.3,
+with the tests and `signoff/qpll_qdiv.toml` beside the spec check. Commit 0a9b11e, after 6118c65, gives the main
+configuration twelve runs at a time instead of eight, so that the short benches of the project's rows start
+beside the last quad samples and the model fault runs its three corners together; of its CI run T only the
+first 49 minutes are recorded, with no verdict (`doc/ci.md`).
 
-| Bench (run M) | CPU over its corners (min) |
+| Bench (run S) | CPU over its corners (min) |
 |---|---|
-| quad, 20 samples at each corner | 206.9 |
-| loop | 152.5 |
-| model | 55.2 |
-| drift | 55.6 |
-| flow | 28.5 |
-| vco | 24.1 |
-| cp_int | 12.4 |
-| presc_window | 8.5 |
-| power | 3.1 |
-| spur | 2.7 |
-| presc | 2.9 |
+| quad, 20 samples at each corner | 269.8 |
+| loop | 241.7 |
+| model | 100.3 |
+| flow | 48.8 |
+| vco | 48.0 |
+| cold | 16.0 |
+| presc_window | 14.2 |
+| drift | 12.5 |
+| spur | 7.9 |
+| presc | 6.5 |
+| power | 5.7 |
+| cp_int | 3.0 |
 | logic | under 0.1 |
-| planted faults (four) | 62.4 |
-| signoff in all | 614.7 |
+| planted faults (four) | 102.2 |
+| signoff in all | 876.6 |
 
 The planted faults, the bench table by corner and the earlier runs are in `doc/ci.md`.
 
@@ -139,6 +148,6 @@ Run the tests (this is the test command that CI calls):
 
 Both make the venv `build/venv` from `requirements.txt` first. `make lock` ends with the exit status of
 `signoff sim`, which is 1 while a row of the loop bench misses at that corner. `bash .ci/run` does what CI does: it
-installs the packages, builds the netlists and the divider's layout, runs the tests, runs `signoff run` on every
+installs the packages, builds the netlists and the divider's layout, runs the tests beside `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending` and the table of bench times. The other make targets,
 the repository's layout and every block's first cut are in `doc/results.md`.

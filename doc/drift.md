@@ -11,7 +11,7 @@ For each end of the range the bench does what the calibration does:
 2. It finds the lock vint by secant steps in vint with linear interpolation between the nearest points.
 3. It holds the band and finds the vint that gives 4.8 GHz at the other end of the range. A value outside 0.3 to 0.9 V is extrapolated from the two end points and flagged on a comment line.
 
-Three extra runs with ideal bias sources (50 µA into ibias_vco and a fixed vvar) at the cold lock point split the drift into three parts. The tank part is the drift at fixed bias. The vvar part is the measured vvar gain (a 0.1 V step at 125 °C) times the change of vvar. The tail part is the rest, which comes from the temperature coefficient of ibias_vco. A corner takes 15 or 16 oscillator runs of about 20 s each, two at a time, and the held-codes case takes about 85 further runs (1415 s of ngspice CPU at tt in a `signoff sim` run of the bench).
+Three extra runs with ideal bias sources (50 µA into ibias_vco and a fixed vvar) at the cold lock point split the drift into three parts. The tank part is the drift at fixed bias. The vvar part is the measured vvar gain (a 0.1 V step at 125 °C) times the change of vvar. The tail part is the rest, which comes from the temperature coefficient of ibias_vco. A corner takes 15 or 16 oscillator runs of about 20 s each, two at a time. The held-codes case below is a bench of its own, `drift_held`, of about 55 further runs (24 CPU minutes a corner in CI run Q, where it was a part of this bench).
 
 Run it with:
 
@@ -23,7 +23,8 @@ signoff sim signoff/qpll.toml drift --corner tt --out build/signoff/drift_tt
 
 ## Held codes in the loop model
 
-Beside the oscillator runs the bench fits the loop model (`benches/loop.py`'s block fits) at the corner's own
+No row reads this case, so `signoff run` does not run it, and CI does not; `signoff sim signoff/qpll.toml
+drift_held --corner tt` runs it. The `drift_held` bench (`benches/drift.py held`) fits the loop model (`benches/loop.py`'s block fits) at the corner's own
 temperature, runs qpll_ctrl's cold start around it in Icarus to get the band and trim code, and then refits that
 band, the pumps, the filter and the bias at the other end of the range (125 °C for tt and fast, -40 °C for slow)
 with the codes held. It prints the margin and bandwidth of the loop there (held_pm_deg, held_bw_mhz) and whether
@@ -45,8 +46,8 @@ bandwidth are those of the loop with vint at the end of its range. For tt the ca
 | vvar_gain_mhz_per_v | frequency change per volt of vvar at 125 °C |
 | vvar_tc_needed_mv_per_c | vvar slope that alone would cancel the drift (linear estimate) |
 | window_margin_mv | least distance of the four vint values inside 0.35 to 0.85 V, negative outside |
-| held_temp_c, held_band, held_code | temperature of the held-codes case, and the band and trim code of the cold start |
-| held_pm_deg, held_bw_mhz, held_vint_in_range | the loop model at held codes at that temperature |
+| held_temp_c, held_band, held_code (drift_held bench) | temperature of the held-codes case, and the band and trim code of the cold start |
+| held_pm_deg, held_bw_mhz, held_vint_in_range (drift_held bench) | the loop model at held codes at that temperature |
 
 The case holds when window_margin_mv is zero or more.
 

@@ -84,11 +84,15 @@ div_rst is released at 20 ns.
 
 A start run with the reference held back and the pumps off measures the oscillator inside the IP from 12 to
 20 ns and finds the first two feedback edges after the release. When the oscillator is more than 1 MHz from
-4.8 GHz, vint is moved by the offset over the fitted Ki and the start is run again. The operating point at the
-moved vint is solved from the first one as its starting guess: at tt the whole IP's operating point at vint
-0.578 V did not converge from ngspice's own start (the tt run of the loop bench failed there), and from the
-guess it converges in 2 s. The bench prints the offset of
-the fit (`ten_cycle_fit_offset_mhz`) and the offset left (`ten_cycle_start_offset_mhz`). The first feedback period
+4.8 GHz, vint is moved by the offset over the fitted Ki and the operating point is solved again there, from the
+first one as its starting guess: at tt the whole IP's operating point at vint 0.578 V did not converge from
+ngspice's own start (the tt run of the loop bench failed there), and from the guess it converges in 2 s. The
+tank's phase at the second feedback edge has run since its kick at the oscillator's frequency, so the moved
+start's edge is the start run's scaled by the measured frequency over 4.8 GHz. In CI run Q, where a second start
+run at the moved vint still measured it, that scaling gave its edge within 1.5, 0.1 and 1.3 ps at tt, slow and
+fast; the second start run is no longer made. The bench prints the offset of the fit
+(`ten_cycle_fit_offset_mhz`) and the offset left (`ten_cycle_start_offset_mhz`), which the two ten-cycle runs
+measure themselves from 12 to 20 ns, before the reference starts, where they are the start run's circuit. The first feedback period
 after the release is about 35 ps longer than the others, because div16 starts from its reset state, so the runs
 are judged from the second feedback edge on. Two runs follow from the same start, with the reference edge at the
 second feedback edge 40 ps before it at ref_clk (lag) and 40 ps after it (lead). pump_en rises half a period

@@ -66,7 +66,10 @@ which the logic bench uses, because that bench has no corner of its own.
 The model bench starts the controller `qpll_ctrl` from reset in Icarus under cocotb around the model, through
 the bias start, band search and gain trim, and runs it to 40 µs (`qpll/model/cold_start.py`,
 `tb/test_cold_start.py`). It prints the time from reset release to `locked` as lock_us, and the band and code it
-chose. The linearised loop at that band and code is
+chose. The oscillator of the model is silent until the bias bench's power-up case at the same corner has settled
+every bias output within 1 mV (1 % for the pump current). The cold bench (`benches/loop.py cold`) runs the same
+cold start around a model fitted at ss, 1.14 V and -40 °C, where the bias comes up last, to 60 µs so that a late
+lock is timed (project rows cold_lock and cold_cal_error). The linearised loop at that band and code is
 
     G(s) = [I_p Kp Z_fine(s) + I_i Ki Z_int(s)] e^(-s T/2) / (s N)
 
@@ -81,8 +84,8 @@ bw_code_above_mhz), the bandwidth with the pumps' static currents in place of th
 currents, so that ratio sets where the bandwidth lands after trim. int_up_ua and int_dn_ua are the integral
 pump's currents from the ends of its charge table.
 
-The case with the codes held at the other end of the temperature range is a figure of the `drift` bench
-(`doc/drift.md`), which judges temperature at held codes.
+The case with the codes held at the other end of the temperature range is the `drift_held` bench's
+(`doc/drift.md`), which no row reads and sign-off does not run.
 
 ## Jitter
 

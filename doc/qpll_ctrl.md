@@ -40,7 +40,7 @@ rst_n rises.
 | Parameter | Default | Meaning |
 |---|---|---|
 | BIAS_FAST_CYCLES | 150 | cycles with fast_start high (1 µs) |
-| BIAS_SETTLE_CYCLES | 300 | further bias settling (2 µs; set when the tail gate settled 2.44 µs after pd release at slow; with the rebuilt ibias_cml line it settles 0.91 µs after, inside fast_start, and 7.3 µs after at the slow_cold crossing) |
+| BIAS_SETTLE_CYCLES | 300 | further bias settling (2 µs; set when the tail gate settled 2.44 µs after pd release at slow; every bias output now settles within 1.41 µs of pd release at the three corners and the four crossings) |
 | SETTLE_CYCLES | 16 | settling before each window, with mon_clr high |
 | WINDOW_CYCLES | 256 | monitor window, 4096 counts at lock |
 | CAL_TRIM | 3 | ptrim during the gain measurement |
@@ -354,9 +354,11 @@ The model bench starts the controller cold around the model with `run(fit_path, 
 `qpll/model/cold_start.py`. It builds the RTL in Icarus with the same helpers as the logic bench and runs the one
 case of `tb/test_cold_start.py`, which reads the fit file named by QPLL_FIT, releases reset with the register reset
 values (enable and auto recalibration on) and runs the controller around the model until stop_us (40 µs by
-default) after reset release, also after lock. The case fails when the fit file is missing or unreadable or when
-locked does not rise before the stop, and `run` raises an error when the build or the simulation fails or its
-result file is missing or garbled.
+default) after reset release, also after lock. The case fails when the fit file is missing or unreadable, and
+`run` raises an error when the build or the simulation fails, when its result file is missing or garbled, or
+when locked does not rise before the stop. The cold bench calls `run` with require_lock off, so that a run in
+which locked never rose still gives its figures (lock_us None, cal_error as seen); it times the cold start at
+ss, 1.14 V and -40 °C, where the bias comes up last, to 60 µs after reset release.
 
 | Figure | Meaning |
 |---|---|

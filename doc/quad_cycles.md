@@ -107,3 +107,28 @@ sample 0.064° off.
 
 The window table above was measured on the preset before the line was rebuilt and was not run again on either
 later preset.
+
+## Preset written again after the bias cell's start-up devices
+
+The bias cell gained its start-up devices (commit f2e362e) after the preset was written, so `benches/quad_preset.py`
+was run again on nominal runs of the quad bench (`signoff sim signoff/qpll.toml quad --corner tt,slow,fast
+--samples 0`, schematic with the extracted qpll_qdiv, steps of at most 4 ps). The long starts reached the same
+instants (11.8313, 11.8632 and 11.7911 ns into them at tt, slow and fast, against 11.8312, 11.8628 and 11.7911),
+the release currents moved by at most 0.04 %, and no held net moved by more than 2.5, 0.7 and 5.6 mV. On the new
+preset the nominal bench gives a first coil current peak 0.57, 0.51 and 0.45 % off the long start's (limit 2 %),
+and the same figures as on the old preset within 0.005°:
+
+| Corner | Spacing error, old preset (°) | New preset (°) | Loops open, old preset (°) | New preset (°) | Loops open, kicked start, 8 cycles from 12 ns (°) |
+|---|---|---|---|---|---|
+| tt | 0.0286 | 0.0275 | 0.1393 | 0.1397 | 0.1658 |
+| slow | 0.1332 | 0.1321 | 0.7161 | 0.7158 | 0.6637 |
+| fast | 0.1673 | 0.1651 | 0.2425 | 0.2466 | 0.1330 |
+
+The last column is the crossings' quad run (the bench with the preset's include replaced by its long start,
+`benches/crossings.py`) at the sign-off corners without mismatch, on the same cells, with its first window of
+eight ck0 cycles from 12 ns. It is not the comparison of the tables above, whose kicked runs were measured over
+24 cycles from 16 ns on mismatch samples: against it the preset's first window reads 0.03° lower at tt, 0.05°
+higher at slow and 0.11° higher at fast, more than the 0.05° of the earlier comparisons, and the run of 24
+cycles was not made on this preset. CI run Q used the preset before this one, and CI run S, the README's, used
+this one: its 60 samples gave the same figures (1.44° at tt and 1.14° at fast over 20, none of the 20 at slow
+at its equilibrium).

@@ -26,7 +26,7 @@ oscillator of the reworked sizing; run D is the earlier CI run described below.
 | Filter: total C on vfine at vrest (pF), pole (MHz), zero (kHz), fc before trim (MHz) | 3.29, 12.0, 577, 1.69 | | | filter testbench in the power bench, G |
 | ibias_cp times 4 kΩ of rppd, spread from -40 to 125 °C (%) | 1.18 | 1.14 | 1.20 | bias bench, `signoff sim` on the committed cells |
 | vrest buffer output impedance at 2 MHz (Ω), noise at 1 MHz (nV/√Hz) | 8.7, 3.5 | 14.6, 4.7 | 6.1, 2.9 | bias bench, `signoff sim` on the committed cells |
-| Power-up settling from pd release: vrest, vvar, tail gate (µs) | 0.64, 0.71, 0.81 | 0.71, 0.84, 1.51 | 0.53, 0.65, 0.65 | bias bench, `signoff sim` on the cells of commit a1dd303, whose tail current comes from the pump reference (0.64, 0.72 and 0.77 µs at tt on the cells of commit ebf1e72, with the tail on the core; at slow_cold the tail gate now takes 27.0 µs against 7.3) |
+| Power-up settling from pd release: vrest, vvar, tail gate (µs) | 0.65, 0.70, 0.44 | 0.72, 0.75, 0.60 | 0.53, 0.60, 1.15 | bias bench, `signoff sim` on the committed cells, whose pump reference is pulled down at power-up (at slow_cold 0.80, 0.69 and 0.97 µs, against 0.79, 32.3 and 27.0 µs before) |
 | ibias_vco (µA), tail gate line noise at 1 MHz (nV/√Hz) | 50.6, 1.96 | 42.4, 1.95 | 60.5, 2.02 | bias bench, `signoff sim` on the cells of commit a1dd303 (7.23, 4.75 and 7.47 nV/√Hz with the tail on the core) |
 | fb_tap swing (V) and duty (%) with ibias_cml at 70, 100, 150% | rail to rail, 52 | rail to rail, 53 | rail to rail, 52 | qbuf bench, `signoff sim` on the cells before the qpll_vcobuf resize |
 | CPU time of the bench at one corner (s) | model 1646, loop 1933 | model 1629, loop 1857 | model 1684, loop 1818 | G |

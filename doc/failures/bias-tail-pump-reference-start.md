@@ -39,15 +39,16 @@ during fast start) moved ibias_cp's own settling from 0.68 to 1.02 µs and was d
 | tail gate line noise at 1 MHz (nV/√Hz) | 1.96 | 1.95 | 2.02 |
 | tail gate within 1 mV after pd release (µs) | 0.81 | 1.51 | 0.65 |
 
-## Still open
+## Since
 At ss, 1.14 V and -40 °C (the slow_cold crossing, bias bench at slow with the temperature set to -40 °C) gpcp
-comes up only after fast start, so the boost does nothing there and the tail gate settles 27.0 µs after pd
-release, against 7.3 µs on the core. A 12 kHz filter (320 kΩ and 40 pF) gave 0.90, 0.90 and 0.93 nV/√Hz at
+came up only after fast start, so the boost did nothing there and the tail gate settled 27.0 µs after pd
+release, against 7.3 µs on the core. The note "Bias: the pump reference comes up after fast start at ss, 1.14 V
+and -40 °C" has the fix, after which the tail gate settles 0.97 µs after pd release there. A 12 kHz filter (320 kΩ and 40 pF) gave 0.90, 0.90 and 0.93 nV/√Hz at
 tt, slow and fast, inside what -115 dBc/Hz needs, and settled 0.81, 0.96 and 0.64 µs after pd release at the
 three corners, but 57.9 µs at slow_cold. Its slow settling there stopped the drift bench at slow in the CI run
 of commit f252167 (the spec check finished, the faults were not run), because the held-codes case refits the bias at -40 °C and its power-up run still
 moved in its last 5 µs; 160 kΩ with 40 pF settled in 49.3 µs there, too near that bound. The quieter filter
-needs a reference that is up inside fast start at every crossing.
+needed a reference that is up inside fast start at every crossing, and has not been tried again since.
 
 ## Run
 The bias bench with `signoff sim signoff/qpll.toml bias --corner tt,slow,fast` on each version of the cell,

@@ -28,5 +28,7 @@ The `model` bench at slow (schematic fit, controller in Icarus) and `benches/log
 With the ibias_cml line rebuilt from vfilt over rppd (note "Bias: an ibias_cml line of vfilt over rppd alone stops
 the divider at 125 C"), the bias bench's power-up case measures the tail gate within 1 mV 0.77, 0.91 and 0.52 µs
 after pd release at tt, slow and fast (`signoff sim` on commit ebf1e72), inside the 1 µs of fast_start; on the cell
-just before that change it was 1.35 µs at slow. At the slow_cold crossing it is still 7.3 µs (`make crossings`).
-The 2 µs wait is kept; shortening it would take 1 µs off the lock time and has not been tried.
+just before that change it was 1.35 µs at slow. At the slow_cold crossing the tail, which now takes its current
+from the pump reference, settled 27.0 µs after pd release until the repair in the note "Bias: the pump reference
+comes up after fast start at ss, 1.14 V and -40 °C", and now settles 0.97 µs after it. The 2 µs wait is kept;
+shortening it would take 1 µs off the lock time and has not been tried.
