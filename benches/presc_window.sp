@@ -32,7 +32,9 @@ c6 cnt6 0 25f
 .control
 set num_threads=1
 save v(vdd) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6)
-tran 1p 1732n 0 15p
+* Steps of at most 40 ps between the edges that the error control resolves: on the deck of CI run U at tt this
+* gave the same count, carries and residual as 15 ps (the presc bench's) with 30 % less CPU, and 80 ps no less
+tran 1p 1732n 0 40p
 
 * stimulus times, as in the parameters above
 let period = 416.667e-12

@@ -114,7 +114,9 @@ let last_stop = 40n
 let tolerance = 0.05
 let release_tolerance = 0.04
 let search_tolerance = 0.02
-let most_steps = 8
+* In CI run U every tt sample reached its equilibrium in 3 or 4 steps and every fast one in 3 to 6, and no slow
+* sample in 8, so a search that has not converged in 6 steps is stopped
+let most_steps = 6
 
 * actuators' gain near mid in degrees a volt, for the first Jacobian
 let gain_guess = 90

@@ -36,9 +36,11 @@ PUSH_STEP_S = 2e-12
 
 WAVES = ("v(tank_p)", "v(tank_n)", "v(vvar)", "v(ibias_vco)")
 
-# Every run of the noise estimate goes through one gate, so that no more than two ngspice run at a time
-# whichever thread starts them
-SIMULATORS = threading.BoundedSemaphore(2)
+# Every run of the noise estimate goes through one gate, so that no more than eight ngspice run at a time
+# whichever thread starts them. With two, the edge paths' runs waited behind the oscillator's impulse and
+# pushing runs, and the planted fault's model run at tt, which runs nearly alone after the spec check, spent
+# about five of its six minutes in CI run U on the noise runs; beside the other benches they only share the cores.
+SIMULATORS = threading.BoundedSemaphore(8)
 
 
 class IsfError(ValueError):

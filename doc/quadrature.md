@@ -267,7 +267,7 @@ the sample's own run folder and on the sample's own mismatch draw.
 6. When every free integrator's input error is at most 0.02° with the nodes held, the averaging nodes are released
    on a ck0 edge, and one more window runs with no bench source in the loops. That window is the row's. Its error
    must be at most 0.04°, because the release moves it by 0.01 to 0.03°, or the search goes on with the nodes
-   held again. A sample that does not converge in 8 steps fails.
+   held again. A sample that does not converge in 6 steps fails (8 before CI run V).
 7. Last, an operating point with the averaging nodes at the final window's detector averages and each output held
    at its final average gives each integrator's input error at the row's operating point. That residual, in
    degrees of vdd/360 of detector gain, is printed (residual_deg) and must be at most 0.05°, or the sample fails.
