@@ -382,7 +382,8 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
        holds the cp_int bench's up and down currents inside 60 to 140 µA at every corner, so the fault reruns
        the cp_int bench (2.2 to 2.8 CPU minutes a corner) instead of the model bench (18 to 19). The spec check
        runs the same bench for the two rows, so the pair costs about 15 CPU minutes where the fault took about
-       56. ``cint_unit_on_vfine`` stays on loop_pm as the one fault on a model row.
+       56. ``cint_unit_on_vfine`` is the one fault on a model row, judged on loop_pm_typical (the margin at tt
+       alone) so that it reruns the model bench at one corner.
      - The fault's currents at every corner in its patch's first lines; CI's bench table and the CPU total of
        the clean-clone run, reported in the README.
    * - 36

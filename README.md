@@ -49,24 +49,25 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run S: `bash .ci/run` on a fresh clone of commit 6118c65 with an empty HOME, on eight
+The figures are from CI run V: `bash .ci/run` on a fresh clone of commit dce4a2e with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model, extracted or routed (the quadrature divider is
 extracted in every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the
 schematic netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
 coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Three spacing loops at the spine ends hold the
 quadrature (`doc/quadrature.md`, `doc/qloop.md`). With each quad sample at its loops' equilibrium the spacing error
 is 1.44° at tt and 1.14° at fast over 20 samples each, against 6.54° and 4.63° with the loops open, but the row is
-not measured, because at slow none of the 20 samples reached its equilibrium in the search's eight steps. Run S
+not measured, because at slow none of the 20 samples reached its equilibrium in the search's six steps. Run V
 ended SIGNOFF OPEN for `signoff/qpll.toml`, with quad_error and drift_window open in `signoff/pending` and every
-other row met, and all four planted faults caught, and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It took 7414 s,
-over the 7200 s that CI is given (see CI below).
+other row met, and all four planted faults caught, and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It took 4425 s
+of the 7200 s that CI is given (see CI below).
 
 | Row | Limit | tt | slow | fast | Bench | Met |
 |---|---|---|---|---|---|---|
-| vco_low, lowest frequency (GHz) | at most 4.68 | 4.509 | 4.514 | 4.420 | vco | yes |
+| vco_low, lowest frequency (GHz) | at most 4.68 | 4.509 | 4.513 | 4.420 | vco | yes |
 | vco_high, highest frequency (GHz) | at least 4.92 | 5.320 | 5.474 | 5.084 | vco | yes |
 | vco_overlap, least band overlap (MHz) | at least 5 | 51.5 | 44.0 | 54.0 | vco | yes |
 | loop_pm, phase margin after trim (deg) | at least 55 | 62.03 | 63.00 | 61.29 | model (model) | yes |
+| loop_pm_typical, the same at tt alone, the capacitor fault's row (deg) | at least 55 | 62.03 | | | model (model) | yes |
 | loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 2.09 | 2.34 | model (model) | yes |
 | jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.378 | 0.502 | 0.372 | model (model) | yes |
 | jitter_stretch (ps) | at most 1.2 | 0.378 | 0.502 | 0.372 | model (model) | yes |
@@ -106,32 +107,36 @@ its reason.
 
 ## CI
 
-CI run S took 124 minutes of wall time (7414 s) and 853 CPU minutes (`/usr/bin/time` over the whole `.ci/run` on a
-fresh clone of commit 6118c65 with an empty HOME, eight cores), over the 7200 s that CI is given and against the
-specification's aim of 30 minutes and 240 CPU minutes (pending ci_time). Run Q of commit 1559d43 had taken 134
-minutes and 968 CPU minutes on the same machine. The spec check took 102.5 minutes and the planted faults 20.3,
-with the tests and `signoff/qpll_qdiv.toml` beside the spec check. Commit 0a9b11e, after 6118c65, gives the main
-configuration twelve runs at a time instead of eight, so that the short benches of the project's rows start
-beside the last quad samples and the model fault runs its three corners together; of its CI run T only the
-first 49 minutes are recorded, with no verdict (`doc/ci.md`).
+Each clean-clone CI run below is `/usr/bin/time` over the whole `.ci/run` on a fresh clone with an empty HOME,
+eight cores; the CPU total is user plus system time.
 
-| Bench (run S) | CPU over its corners (min) |
+| Run | Commit | Wall | CPU (min) | Verdict of `signoff/qpll.toml` |
+|---|---|---|---|---|
+| V | dce4a2e | 74 min (4425 s) | 556 | OPEN, every open item in `signoff/pending` |
+| U | b86d701 | 82 min (4911 s) | 576 | OPEN |
+| S | 6118c65 | 124 min (7414 s) | 853 | OPEN, over the 7200 s that CI is given |
+
+Run V fits in the 7200 s that CI is given, but not in the specification's aim of 30 minutes and 240 CPU minutes
+(pending ci_time); run S's host ran the same benches 1.3 to 1.6 times slower than runs U and V's. In run V the spec
+check took 68.6 minutes, bound by the CPU, and the planted faults 4.5, with the tests and `signoff/qpll_qdiv.toml`
+beside the spec check.
+
+| Bench (run V) | CPU over its corners (min) |
 |---|---|
-| quad, 20 samples at each corner | 269.8 |
-| loop | 241.7 |
-| model | 100.3 |
-| flow | 48.8 |
-| vco | 48.0 |
-| cold | 16.0 |
-| presc_window | 14.2 |
-| drift | 12.5 |
-| spur | 7.9 |
-| presc | 6.5 |
-| power | 5.7 |
-| cp_int | 3.0 |
+| quad, 20 samples at each corner (wall of each single-threaded sample, at a load of 15 to 45) | 340.7 |
+| loop | 177.7 |
+| model | 67.0 |
+| flow | 37.1 |
+| vco | 35.5 |
+| cold | 10.6 |
+| drift | 8.8 |
+| presc_window | 8.2 |
+| presc | 7.6 |
+| spur | 5.4 |
+| power | 3.9 |
+| cp_int | 2.8 |
 | logic | under 0.1 |
-| planted faults (four) | 102.2 |
-| signoff in all | 876.6 |
+| planted faults (four) | 29.0 |
 
 The planted faults, the bench table by corner and the earlier runs are in `doc/ci.md`.
 

@@ -60,6 +60,23 @@ check and again in the pump fault, whose rows read only its DC sweeps.
 - Moving the capacitor fault from loop_pm to a new pole row on an AC run of the filter, which would have saved the
   model fault's 78 CPU minutes and most of its 20 minutes: left out, because the specification asks that one of
   the circuit faults move a row of the model. Its CI run (R) was stopped.
+- The landing run of commit 0857403 (after 0a9b11e, with run T's benches and twelve runs at a time) did not finish
+  within 7200 s either. After it, the capacitor fault is judged on loop_pm_typical, a row of the project's
+  configuration that holds the model's phase margin at tt alone (loop_pm holds it at every corner), so that the
+  fault runs the model bench once instead of three times: 48.35° against at least 55 in CI runs U and V. CI run U of that commit (b86d701) took 82
+  minutes and 576 CPU minutes, where run S had taken 124 and 853: benches that no change since run S touched (the
+  loop, model, vco and flow benches) took 1.3 to 1.6 times less CPU in run U, at a higher load, so the host ran
+  faster that day, and a host as slow as run S's would still take 105 to 130 minutes.
+- After run U, whose spec check ended with presc_window alone for six minutes and whose model fault spent about five
+  of its six minutes in noise runs held two at a time: the noise estimate runs up to eight ngspice runs at a time
+  (the same figures at tt with `signoff sim`), a quad sample's equilibrium search stops after six steps instead
+  of eight (in run U every tt sample converged in 3 or 4 steps, every fast one in 3 to 6, and no slow one in 8),
+  and the whole-window prescaler run steps at up to 40 ps instead of 15 (count, carries and residual the same on
+  run U's deck, with 382 s of CPU against 545; 80 ps took as long as 40). CI run V of that commit (dce4a2e) took
+  74 minutes and 556 CPU minutes on the same machine as run U: the spec check ended at 68.6 minutes with
+  presc_window beside the loop bench instead of alone after it, the faults took 4.5 minutes against 6.3, and every
+  figure was that of run U. On a host as slow as run S's that would be 95 to 120 minutes, so the 7200 s still
+  holds only on a host like this one, and it is far from the specification's 30.
 
 Tried and left out:
 
@@ -70,6 +87,12 @@ Tried and left out:
   matrix") with the kit's OSDI devices.
 - Quad search windows that start just before a ck0 edge and end after their two cycles: the waiting for the edge
   ate most of the gain, which came to 3 to 5 % of a sample's simulated time.
+- Longer time steps in the whole IP's transients: the start run at tt took 252, 243 and 247 s of CPU with steps
+  of at most 4, 5 and 6 ps (7740, 6773 and 6524 time points), because the error control, not the step limit, sets
+  most steps there.
+- A core utilisation of 35 % instead of 45 % in the controller's flow, whose detailed routing takes 20 of its 26
+  CPU minutes: the router still began with about 2300 violations (2136 at 45 %), and global routing took longer,
+  so the run was stopped.
 
 ## Run
 
