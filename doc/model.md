@@ -149,8 +149,8 @@ One planted fault is aimed at the model rows. One unit of C labelled vfine inste
 (`tests/faults/cint_unit_on_vfine.patch`) fails loop_pm at every corner, with 48.34, 47.79 and 48.49° in CI run K
 (commit a1dd303, model fitted to the schematic). It is the only fault on the model bench, because a fault reruns
 its row's bench at each of the row's corners, and it is judged on loop_pm_typical, a row of the project's
-configuration that holds the same figure at tt alone (48.35° with `signoff run signoff/qpll.toml --only faults`
-on this configuration), where on loop_pm its three corners took 88 CPU minutes in CI run S. The integral pump's doubled output stack (`tests/faults/cp_int_double_output.patch`)
+configuration that holds the same figure at tt alone (48.35° in CI runs U and V), where on loop_pm its three
+corners took 88 CPU minutes in CI run S. The integral pump's doubled output stack (`tests/faults/cp_int_double_output.patch`)
 also lowers the margin, to 52.09, 53.79 and 51.38° in the same run, but it is aimed at the cp_int bench's row
 cp_int_up. That row and cp_int_down hold the pump's up and down currents inside 60 to 140 µA, and the doubled
 current (about 200 µA) leaves both at every corner, as the patch's first lines give. Note that the model's fit
