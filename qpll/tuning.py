@@ -193,21 +193,6 @@ def measure_vco(data: Path, band: int, vint: float, vfine: float = VFINE_REST, u
     }
 
 
-def lock_voltage(voltages, frequencies, target: float = TARGET_HZ) -> float:
-    """Control voltage that gives the target frequency, by linear interpolation."""
-    voltages = np.asarray(voltages, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if voltages.shape != frequencies.shape or voltages.size < 2:
-        raise ValueError("need two or more voltage and frequency pairs of equal length")
-    order = np.argsort(voltages)
-    voltages, frequencies = voltages[order], frequencies[order]
-    if np.any(np.diff(frequencies) <= 0):
-        raise ValueError("frequency must rise with the control voltage")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise ValueError(f"{target:.4g} Hz lies outside {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
-    return float(np.interp(target, frequencies, voltages))
-
-
 def band_ranges(table: dict[int, dict[float, float]]) -> dict[int, tuple[float, float]]:
     """Lowest and highest frequency of each band over its control points."""
     return {band: (min(points.values()), max(points.values())) for band, points in table.items()}

@@ -71,22 +71,6 @@ def test_settled_frequency_is_continuous_at_the_ratio_clamp():
     assert tuning.settled_frequency(4.80e9, 4.81e9, 4.83e9) == pytest.approx(4.83e9 + 4 * 0.02e9)
 
 
-def test_lock_voltage_in_both_orders():
-    print("interpolating the lock voltage")
-    voltages = [0.3, 0.45, 0.6, 0.75, 0.9]
-    frequencies = [4.70e9, 4.74e9, 4.77e9, 4.81e9, 4.83e9]
-    expected = 0.6 + 0.15 * (4.80 - 4.77) / (4.81 - 4.77)
-    assert tuning.lock_voltage(voltages, frequencies) == pytest.approx(expected, abs=1e-9)
-    assert tuning.lock_voltage(voltages[::-1], frequencies[::-1]) == pytest.approx(expected, abs=1e-9)
-
-
-def test_lock_voltage_outside_the_range_raises():
-    with pytest.raises(ValueError):
-        tuning.lock_voltage([0.3, 0.9], [4.60e9, 4.70e9])
-    with pytest.raises(ValueError):
-        tuning.lock_voltage([0.3, 0.9], [4.90e9, 4.70e9])
-
-
 def hand_table():
     # three bands, a step of 50 then 60 MHz at 0.6 V, unequal reach in each half
     return {
