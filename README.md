@@ -119,7 +119,8 @@ eight cores; the CPU total is user plus system time.
 Run V fits in the 7200 s that CI is given, but not in the specification's aim of 30 minutes and 240 CPU minutes
 (pending ci_time); run S's host ran the same benches 1.3 to 1.6 times slower than runs U and V's. In run V the spec
 check took 68.6 minutes, bound by the CPU, and the planted faults 4.5, with the tests and `signoff/qpll_qdiv.toml`
-beside the spec check.
+beside the spec check. The longest bench is the loop bench, 61 to 67 minutes of wall at each corner and 178 CPU
+minutes over the three, of which its ten-cycle runs of the whole IP take about two thirds.
 
 | Bench (run V) | CPU over its corners (min) |
 |---|---|
@@ -137,6 +138,8 @@ beside the spec check.
 | cp_int | 2.8 |
 | logic | under 0.1 |
 | planted faults (four) | 29.0 |
+| signoff in all, decks counted by their wall time | 734.2 |
+| the whole `.ci/run` by `/usr/bin/time` (the specification aims the whole of signoff at 240) | 556 |
 
 The planted faults, the bench table by corner and the earlier runs are in `doc/ci.md`.
 
