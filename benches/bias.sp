@@ -1,7 +1,7 @@
 qpll bias bench
 
 .include spice/qpll_vco_sizes.spice
-.param tpd=0.1u tfast=1u tstep=20u tend=60u tramp=1u tail_vds=0.3
+.param tpd=0.1u tfast=1u tstep=20u tend=60u tramp=1u thold=20u tail_vds=0.3
 
 * Load one bias cell with the consumers of its current outputs
 .subckt bias_loads vdd_vco ibias_cp ibias_cml ibias_vco
@@ -27,10 +27,10 @@ vdd_dut vdd 0 {vdd}
 vdd_vco vdd_vco 0 {vdd}
 vdd_aux vdd_aux 0 {vdd}
 
-* Release pd at tpd and hold fast_start high for tfast after it
+* Release pd at tpd and hold fast_start high for tfast after it, low before it as qpll_ctrl drives it
 vpd pd_src 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
 rpd pd_src pd 1k
-vfs fs_src 0 dc 0 pwl(0 {vdd} {tpd+tfast} {vdd} {tpd+tfast+50p} 0)
+vfs fs_src 0 dc 0 pwl(0 0 {tpd} 0 {tpd+50p} {vdd} {tpd+tfast} {vdd} {tpd+tfast+50p} 0)
 rfs fs_src fast_start 1k
 
 * Measure the current outputs through ammeters
@@ -64,11 +64,15 @@ vcp3 ibias_cp3 cp_load3 0
 xloads3 vdd_vco cp_load3 ibias_cml3 ibias_vco3 bias_loads
 crest3 vrest3 0 3p
 
-* Ramp the supply of a fourth copy over tramp, release pd after it and hold fast_start for 1 us more
+* Ramp the supply of a fourth copy over tramp and hold pd high for thold after it, the least time that rst_n is
+* low with the supply in range (datasheet, Start-up). Drive fast_start as qpll_ctrl does: low while pd is high,
+* high for BIAS_FAST_CYCLES (tfast at 150 MHz) from pd's fall. In power-down vfilt charges only through RF, so
+* the hold sets where it starts.
 vdd_up vdd_up 0 pwl(0 0 {tramp} {vdd})
-vpd_up pd_up_src 0 pwl(0 0 {tramp} {vdd} {tramp+tpd} {vdd} {tramp+tpd+50p} 0)
+vpd_up pd_up_src 0 pwl(0 0 {tramp} {vdd} {tramp+thold} {vdd} {tramp+thold+50p} 0)
 rpd_up pd_up_src pd_up 1k
-vfs_up fs_up_src 0 pwl(0 0 {tramp} {vdd} {tramp+tpd+tfast} {vdd} {tramp+tpd+tfast+50p} 0)
+vfs_up fs_up_src 0 pwl(0 0 {tramp+thold} 0 {tramp+thold+50p} {vdd} {tramp+thold+tfast} {vdd}
++ {tramp+thold+tfast+50p} 0)
 rfs_up fs_up_src fast_start_up 1k
 xup vdd_up 0 pd_up fast_start_up ibias_cp4 ibias_vco4 ibias_cml4 vrest4 vmid4 vvar4 vwin_lo4 vwin_hi4 qpll_bias
 vcp4 ibias_cp4 cp_load4 0
@@ -78,11 +82,24 @@ crest4 vrest4 0 3p
 cmid4 vmid4 0 3p
 cvar4 vvar4 0 7p
 
+* A fifth copy as the fourth with pd released tpd after the ramp, shorter than the least hold, for the record
+vpd_br pd_br_src 0 pwl(0 0 {tramp} {vdd} {tramp+tpd} {vdd} {tramp+tpd+50p} 0)
+rpd_br pd_br_src pd_br 1k
+vfs_br fs_br_src 0 pwl(0 0 {tramp+tpd} 0 {tramp+tpd+50p} {vdd} {tramp+tpd+tfast} {vdd} {tramp+tpd+tfast+50p} 0)
+rfs_br fs_br_src fast_start_br 1k
+xbr vdd_up 0 pd_br fast_start_br ibias_cp5 ibias_vco5 ibias_cml5 vrest5 vmid5 vvar5 vwin_lo5 vwin_hi5 qpll_bias
+vcp5 ibias_cp5 cp_load5 0
+vcml5 ibias_cml5 cml_load5 0
+xloads5 vdd_up cp_load5 cml_load5 ibias_vco5 bias_loads
+crest5 vrest5 0 3p
+cmid5 vmid5 0 3p
+cvar5 vvar5 0 7p
+
 * Filter resistor of the loop, RFINE's size, for ibias_cp times R over temperature
 xrfine rfine_top 0 0 rppd w=2u l=30.7u b=0
 vrfine rfine_top 0 1
 
-.csparam tpd={tpd} tfast={tfast} tstep={tstep} tend={tend} tramp={tramp}
+.csparam tpd={tpd} tfast={tfast} tstep={tstep} tend={tend} tramp={tramp} thold={thold}
 .csparam tail_ratio={vco_wt/vco_wd}
 
 .control
@@ -228,9 +245,9 @@ set step_rest = $&step_rest_v
 let step_mid_v = vecmax(abs(v(vmid) - $vmid) * steps) * 1e3
 set step_mid = $&step_mid_v
 
-* Time each output of the powered-up copy from pd release to its last excursion from the end value
-let release = tramp + tpd
+* Time each output of the powered-up copies from pd release to its last excursion from the end value
 let last = length(time) - 1
+let release = tramp + thold
 let late = vecmax((abs(v(vrest4) - v(vrest4)[last]) gt 1m) * time)
 let up_rest_v = (late - release) * 1e6
 set up_rest = $&up_rest_v
@@ -249,12 +266,39 @@ set up_cp = $&up_cp_v
 let late = vecmax((abs(i(vcml4) - i(vcml4)[last]) gt 0.01 * abs(i(vcml4)[last])) * time)
 let up_cml_v = (late - release) * 1e6
 set up_cml = $&up_cml_v
+* vfilt charges only through RF in power-down and rises all the while, so its largest value there is its value at release
+let up_filt_v = vecmax(v(xup.vfilt) * (time lt release))
+set up_filt = $&up_filt_v
+let release = tramp + tpd
+let late = vecmax((abs(v(vrest5) - v(vrest5)[last]) gt 1m) * time)
+let br_rest_v = (late - release) * 1e6
+set br_rest = $&br_rest_v
+let late = vecmax((abs(v(vvar5) - v(vvar5)[last]) gt 1m) * time)
+let br_var_v = (late - release) * 1e6
+set br_var = $&br_var_v
+let late = vecmax((abs(v(ibias_vco5) - v(ibias_vco5)[last]) gt 1m) * time)
+let br_gate_v = (late - release) * 1e6
+set br_gate = $&br_gate_v
+let late = vecmax((abs(i(vcp5) - i(vcp5)[last]) gt 0.01 * abs(i(vcp5)[last])) * time)
+let br_cp_v = (late - release) * 1e6
+set br_cp = $&br_cp_v
+let late = vecmax((abs(i(vcml5) - i(vcml5)[last]) gt 0.01 * abs(i(vcml5)[last])) * time)
+let br_cml_v = (late - release) * 1e6
+set br_cml = $&br_cml_v
+let br_filt_v = vecmax(v(xbr.vfilt) * (time lt release))
+set br_filt = $&br_filt_v
+if br_gate_v > (tend - release - 5u) * 1e6
+  echo "error: the tail gate of the copy released early still moves in the last 5 us of the run"
+end
 let end_move = vecmax(abs(v(vvar4) - v(vvar4)[last]) * (time gt tend - 5u))
 if end_move > 1m
   echo "error: vvar of the powered-up copy still moves at the end of the run"
 end
 if i(vcp4)[last] < 1u
   echo "error: the powered-up copy did not start"
+end
+if i(vcp5)[last] < 1u
+  echo "error: the copy released early did not start"
 end
 
 * Average the power over the settled interval before the load steps
@@ -318,6 +362,13 @@ echo "powerup_settle_vvar_us = $up_var"
 echo "powerup_settle_vco_gate_us = $up_gate"
 echo "powerup_settle_ibias_cp_us = $up_cp"
 echo "powerup_settle_ibias_cml_us = $up_cml"
+echo "powerup_vfilt_at_release_v = $up_filt"
+echo "powerup_brief_vfilt_at_release_v = $br_filt"
+echo "powerup_brief_settle_vrest_us = $br_rest"
+echo "powerup_brief_settle_vvar_us = $br_var"
+echo "powerup_brief_settle_vco_gate_us = $br_gate"
+echo "powerup_brief_settle_ibias_cp_us = $br_cp"
+echo "powerup_brief_settle_ibias_cml_us = $br_cml"
 echo "ibias_cp_ua_cold = $icp_cold"
 echo "ibias_cp_ua_hot = $icp_hot"
 echo "ip_r_mv_cold = $ip_r_cold"

@@ -977,7 +977,8 @@ def model_bench(folder: Path, includes: str, vdd: float) -> int:
 
 def cold_bench(folder: Path, includes: str, vdd: float) -> int:
     """The controller's cold start around the model fitted at this corner and temperature, the oscillator
-    silent until the bias has settled after pd release, run on past the lock limit so that a late lock is timed."""
+    silent until the bias has settled after pd release (pd released 20 us after the supply ramp, the least rst_n
+    low time), run on past the lock limit so that a late lock is timed."""
     fit = block_fit(folder, includes, vdd, corner_temperature())["fit"]
     start = cold_start.run(write_fit(folder, fit), folder / "cold_start", stop_us=COLD_STOP_US, require_lock=False)
     print(f"bias_settle_us = {fit['bias']['settle_s'] * 1e6:.3f}")

@@ -349,8 +349,9 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
        27.0 µs after pd release, while the controller has no bias input and opens its first search window at
        3.03 µs. The gate is then 0.38 V off and the oscillator does not run, so the cold start ends in cal_error.
      - serious
-     - MNSL pulls gpcp down at power-up until vx_cp nears vfilt, and MNVPU lifts vvar during fast start, so every
-       bias output settles within 1.41 µs of pd release at the three corners and four crossings
+     - MNSL pulls gpcp down at power-up until vx_cp nears vfilt, and MNVPU lifts vvar during fast start, so with
+       pd released 20 µs after the supply ramp (the datasheet's least rst_n low time) every bias output settles
+       within 1.45 µs of pd release at the three corners and four crossings
        (``doc/failures/bias-slow-cold-reference-start.md``).
      - The project rows cold_lock and cold_cal_error (cold bench, model with the RTL at ss, 1.14 V, -40 °C); the
        bias bench at the four crossings.
@@ -462,3 +463,9 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
        toggles pd once and then raises cal_error with its own cause.
      - The model's cold start at slow_cold with the bias bench's settling times, and the bias bench at slow_cold
        with the reference's start-up device removed (*not yet run*).
+   * - 44
+     - The bias bench held fast_start high in power-down; driven as qpll_ctrl drives it, the tail settles 21.1 µs
+       after a pd release 0.1 µs after the ramp at slow_cold.
+     - moderate
+     - Datasheet: rst_n low 20 µs.
+     - Bias bench; cold_lock.

@@ -482,7 +482,8 @@ echo "rest_out_ohm = $&z"
 
 
 POWERUP_RAMP_S = 1e-6
-POWERUP_PD_S = 0.1e-6
+# the least time that rst_n is low with the supply in range (datasheet, Start-up), as in the bias bench
+POWERUP_HOLD_S = 20e-6
 POWERUP_FAST_S = 1e-6
 POWERUP_STOP_S = 60e-6
 POWERUP_TOLERANCE_V = 1e-3
@@ -490,16 +491,18 @@ POWERUP_TOLERANCE_V = 1e-3
 
 def bias_settle_s(folder: Path, includes: str) -> float:
     """Latest settling of qpll_bias's outputs after pd falls, in the bias bench's power-up case: the supply
-    ramps over 1 us, pd falls 0.1 us later and fast_start 1 us after that, the loads are the bench's, and each
-    output is timed to its last excursion of 1 mV (1% for the pump current) from its value at 60 us."""
-    release = POWERUP_RAMP_S + POWERUP_PD_S
+    ramps over 1 us, pd falls 20 us later, fast_start is driven as qpll_ctrl drives it (low while pd is high,
+    high for 1 us from pd's fall), the loads are the bench's, and each output is timed to its last excursion of
+    1 mV (1% for the pump current) from its value at 60 us."""
+    release = POWERUP_RAMP_S + POWERUP_HOLD_S
     deck = f"""* qpll_bias power-up
 {includes}
 .include spice/qpll_vco_sizes.spice
 vdd_up vdd_up 0 pwl(0 0 {POWERUP_RAMP_S:g} {{vdd}})
 vpd pd_src 0 pwl(0 0 {POWERUP_RAMP_S:g} {{vdd}} {release:g} {{vdd}} {release + 50e-12:.6e} 0)
 rpd pd_src pd 1k
-vfs fs_src 0 pwl(0 0 {POWERUP_RAMP_S:g} {{vdd}} {release + POWERUP_FAST_S:g} {{vdd}} {release + POWERUP_FAST_S + 50e-12:.6e} 0)
+vfs fs_src 0 pwl(0 0 {release:g} 0 {release + 50e-12:.6e} {{vdd}} {release + POWERUP_FAST_S:g} {{vdd}}
++ {release + POWERUP_FAST_S + 50e-12:.6e} 0)
 rfs fs_src fast_start 1k
 xbias vdd_up 0 pd fast_start ibias_cp ibias_vco ibias_cml vrest vmid vvar vwin_lo vwin_hi qpll_bias
 

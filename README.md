@@ -71,7 +71,7 @@ of the 7200 s that CI is given (see CI below).
 | loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 2.09 | 2.34 | model (model) | yes |
 | jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.378 | 0.502 | 0.372 | model (model) | yes |
 | jitter_stretch (ps) | at most 1.2 | 0.378 | 0.502 | 0.372 | model (model) | yes |
-| lock_time, reset release to locked (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
+| lock_time, reset release to locked, rst_n low 20 µs after the supply ramp (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -72.2 | -66.1 | -76.2 | spur | yes |
 | quad_error, mean + 3 sigma of 20 samples at the loops' equilibrium (deg) | at most 3 | 1.44 | not measured (no sample reached its equilibrium) | 1.14 | quad (extracted divider) | no |
 | power, short runs of each block summed (mW) | at most 36 at tt | 25.77 | | | power | yes |
@@ -92,7 +92,7 @@ of the 7200 s that CI is given (see CI below).
 | monitor_window, count error of one whole window | at most 1 | 0 | | | presc_window | yes |
 | cp_int_up, integral pump's up current (µA) | 60 to 140 | 99.3 | 100.4 | 100.5 | cp_int | yes |
 | cp_int_down, integral pump's down current (µA) | 60 to 140 | 99.2 | 101.0 | 99.5 | cp_int | yes |
-| cold_lock, reset release to locked at slow and -40 °C (µs) | at most 40 | | 22.15 at -40 °C | | cold (model with the RTL) | yes |
+| cold_lock, reset release to locked at slow and -40 °C, rst_n low 20 µs after the supply ramp (µs) | at most 40 | | 22.15 at -40 °C | | cold (model with the RTL) | yes |
 | cold_cal_error, cal_error raised at slow and -40 °C | at most 0 | | 0 at -40 °C | | cold (model with the RTL) | yes |
 
 The logic rows have no process corner: the flow times the routed controller at its own slow and fast corners

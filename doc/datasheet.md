@@ -99,8 +99,9 @@ listed in `signoff/pending`.
 
 ## Start-up
 
-Apply the supply and a running reference with rst_n low, then release rst_n. The controller leaves reset with
-enable and auto recalibration set, so it powers up the bias, calibrates and locks without any register access.
+Apply the supply and a running reference with rst_n low, keep rst_n low for at least 20 µs with the supply within
+its range, then release rst_n. The controller leaves reset with enable and auto recalibration set, so it powers
+up the bias, calibrates and locks without any register access.
 The cycles below are rising edges of ref_clk after rst_n rises, for a band search that ends with a neighbour
 band (an Icarus run of the RTL, *qpll_ctrl user guide*, Start-up sequence).
 
@@ -116,7 +117,19 @@ band (an Icarus run of the RTL, *qpll_ctrl user guide*, Start-up sequence).
 
 The model with the RTL controller locks 22.15 µs after reset release at every corner (lock_time in the table
 of results), and also at ss, 1.14 V and -40 °C, where the bias comes up last and the oscillator is held silent in
-the model until the bias cell's power-up has settled (cold_lock). With the search ending on band 15 the sequence is 554 cycles shorter. A rejected search or a
+the model until the bias cell's power-up has settled (cold_lock). Both take the bias cell's settling from a run in
+which rst_n is released 20 µs after a 1 µs supply ramp; every bias output then settles within 1.45 µs of pd
+release at the three corners and the four crossings (bias bench, schematic).
+
+While rst_n is low the bias cell is powered down and its start-up filter charges only through its 150 kΩ
+resistor, so a shorter hold leaves it lower when pd falls. At ss, 1.14 V and -40 °C the tail current then comes up
+after fast start: with rst_n released 0.1 µs after the supply ramp the tail line settles 21.1 µs after pd release,
+so the band search can start before the oscillator runs, and it may be rejected and repeated. The lock time with
+such a short hold was not run. enable at 0 powers the bias down as reset does, so hold enable at 0 for at least
+the same 20 µs before setting it to 1 again; a shorter enable pulse was not run, and after one the tail may
+likewise come up after fast start.
+
+With the search ending on band 15 the sequence is 554 cycles shorter. A rejected search or a
 recalibration repeats its windows, and the controller gives up with cal_error after at most about 170 µs. Read
 STATUS for the cause, then write start with enable set to try again.
 
@@ -151,7 +164,7 @@ unused addresses are ignored, and unused addresses read 0.
 
 | CONTROL bit | Name | Meaning |
 |---|---|---|
-| 0 | enable | 1 runs the controller; 0 powers the bias down (pd high) and drops lock |
+| 0 | enable | 1 runs the controller; 0 powers the bias down (pd high) and drops lock; hold 0 for at least 20 µs before writing 1 (Start-up) |
 | 1 | start | write 1, with enable 1 in the same write, to restart the calibration; reads 0 |
 | 2 | auto_recal | recalibrate on a loss of lock |
 | 3 | manual_band | use MANUAL_BAND instead of the band search |

@@ -54,7 +54,7 @@ writes them to `fit.json` in its run folder.
 | R, Cp, C | operating point and AC admittance of qpll_filter |
 | vrest buffer | AC output impedance of qpll_bias at 1 MHz, loaded as in the IP |
 | delays | the reference latency into qpll_pfd, and div16's delay from a run of qpll_refbuf, qpll_div16 and qpll_pfd on the top level's wire loads |
-| bias settling | the latest settling of qpll_bias's outputs in a power-up run of its own, loaded as in the bias bench's power-up case |
+| bias settling | the latest settling of qpll_bias's outputs in a power-up run of its own, loaded and driven as in the bias bench's power-up case: pd released 20 µs after a 1 µs supply ramp, fast_start as qpll_ctrl drives it |
 | window thresholds | vwin_lo and vwin_hi from the bias cell |
 | noise sources | see Jitter |
 

@@ -26,7 +26,7 @@ oscillator of the reworked sizing; run D is the earlier CI run described below.
 | Filter: total C on vfine at vrest (pF), pole (MHz), zero (kHz), fc before trim (MHz) | 3.29, 12.0, 577, 1.69 | | | filter testbench in the power bench, G |
 | ibias_cp times 4 kΩ of rppd, spread from -40 to 125 °C (%) | 1.18 | 1.14 | 1.20 | bias bench, `signoff sim` on the committed cells |
 | vrest buffer output impedance at 2 MHz (Ω), noise at 1 MHz (nV/√Hz) | 8.7, 3.5 | 14.6, 4.7 | 6.1, 2.9 | bias bench, `signoff sim` on the committed cells |
-| Power-up settling from pd release: vrest, vvar, tail gate (µs) | 0.65, 0.70, 0.44 | 0.72, 0.75, 0.60 | 0.53, 0.60, 1.15 | bias bench, `signoff sim` on the committed cells, whose pump reference is pulled down at power-up (at slow_cold 0.80, 0.69 and 0.97 µs, against 0.79, 32.3 and 27.0 µs before) |
+| Power-up settling from pd release, pd released 20 µs after a 1 µs supply ramp (the least rst_n low time) and fast_start driven as qpll_ctrl drives it: vrest, vvar, tail gate (µs) | 0.69, 0.75, 0.42 | 0.79, 0.82, 0.56 | 0.55, 0.62, 1.16 | bias bench, `signoff sim` on the committed cells (at slow_cold 0.92, 0.92 and 1.45 µs; with pd released 0.1 µs after the ramp 1.01, 4.11 and 21.10 µs there, and within 1.18 µs at the three corners) |
 | ibias_vco (µA), tail gate line noise at 1 MHz (nV/√Hz) | 50.6, 1.96 | 42.4, 1.95 | 60.5, 2.02 | bias bench, `signoff sim` on the cells of commit a1dd303 (7.23, 4.75 and 7.47 nV/√Hz with the tail on the core) |
 | fb_tap swing (V) and duty (%) with ibias_cml at 70, 100, 150% | rail to rail, 52 | rail to rail, 53 | rail to rail, 52 | qbuf bench, `signoff sim` on the cells before the qpll_vcobuf resize |
 | CPU time of the bench at one corner (s) | model 1646, loop 1933 | model 1629, loop 1857 | model 1684, loop 1818 | G |
@@ -82,7 +82,7 @@ cycles in every feedback period, with no cycle in which a pump's charge opposes 
 follows the settling run on the same phase step within 3.5, 1.5 and 6.2 % of the step, and meets its rows at
 every corner: 60 to 65 degrees of margin and 2.0 to 2.4 MHz of bandwidth after trim, 0.55 to 0.70 ps of jitter (an
 estimate from simulated sensitivities and device noise), and a cold start of the RTL controller that locks
-22.15 µs after reset release. The controller is routed by the OpenROAD flow with positive slack at slow and fast.
+22.15 µs after reset release, with rst_n released 20 µs after the supply ramp. The controller is routed by the OpenROAD flow with positive slack at slow and fast.
 
 The whole transistor deck also locks at typical. `make lock-full` started it in lock, then ran 0.8 µs from a
 first PFD error of 125.0 ps, and the largest error over the last ten cycles was 9.9 ps (schematic, 4563 s of CPU

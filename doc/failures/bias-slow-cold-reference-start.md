@@ -27,8 +27,10 @@ when fast start ended and recovered behind its 1.6 MΩ filter with a time consta
   off above it and after fast start. Its drain is fed through MPVPU, which is on during fast start alone.
 - MPVF and MNVF are 8 µm wide.
 
-Power-up case of the bias bench, each output's last excursion beyond 1 mV (1 % for the currents) after pd
-release, in µs (`signoff sim`, schematic; ss_bcs and ff_wcs from the bench deck with `make crossings`' header):
+Power-up case of the bias bench as it was then, with pd released 0.1 µs after the 1 µs supply ramp and
+fast_start held high from the start of the ramp, each output's last excursion beyond 1 mV (1 % for the currents)
+after pd release, in µs (`signoff sim`, schematic; ss_bcs and ff_wcs from the bench deck with `make crossings`'
+header):
 
 | Output | slow_cold before | slow_cold after | tt after | slow after | fast after |
 |---|---|---|---|---|---|
@@ -37,8 +39,24 @@ release, in µs (`signoff sim`, schematic; ss_bcs and ff_wcs from the bench deck
 | tail gate | 27.0 | 0.97 | 0.44 | 0.60 | 1.15 |
 | ibias_cp | 1.34 | 0.77 | 0.45 | 0.50 | 0.37 |
 
-At the other three crossings every output settles within 1.01 µs (the tail gate within 1.00 µs, vvar within
-0.90 µs). The operating point, output impedance and noise figures of the bench are unchanged at every corner.
+At the other three crossings every output settled within 1.01 µs (the tail gate within 1.00 µs, vvar within
+0.90 µs).
+
+The bench now drives fast_start as qpll_ctrl does, low while pd is high, and releases pd 20 µs after the ramp,
+the least rst_n low time of the datasheet (note "Bias bench: fast_start held high in power-down"). The same
+outputs then settle as follows (`signoff sim signoff/qpll.toml bias` at tt, slow and fast and at slow with `--at
+temp=-40`, schematic):
+
+| Output | slow_cold | tt | slow | fast |
+|---|---|---|---|---|
+| vrest | 0.92 | 0.69 | 0.79 | 0.55 |
+| vvar | 0.92 | 0.75 | 0.82 | 0.62 |
+| tail gate | 1.45 | 0.42 | 0.56 | 1.16 |
+| ibias_cp | 0.74 | 0.49 | 0.58 | 0.43 |
+
+At the other three crossings every output settles within 1.00 µs (vvar within 0.93 µs; the bench deck with
+`make crossings`' header). With pd released 0.1 µs after the ramp the tail gate settles 21.1 µs after pd release
+at slow_cold, so this repair holds for the start-up that the datasheet asks for, not for a shorter rst_n. The operating point, output impedance and noise figures of the bench are unchanged at every corner.
 At fast the tail gate settled 0.65 µs after pd release before, and its 1.15 µs now is the same waveform read
 against the 1 mV bound: when fast start ends, the switches leave the gate 1.0 mV above its final value in both
 cells, and it then decays with the filter's time constant. With fast_start held high in power-down, which the bench does and the controller never does, MNVPU adds

@@ -24,7 +24,7 @@ The core is still settling when fast_start opens the filter resistors. Waveforms
 The vvar diode node slews up at about 1.2 V/µs, because the source that charges it follows the constant-gm core, which gives 62 % of its nominal current at this crossing (ibias_cml 92.6 µA). It reaches its value about 1 µs after pd release, just as fast_start ends, and vvar is left 25 mV low. Behind 1.6 MΩ with its own 5 pF and the oscillator's 7 pF the remainder decays with a time constant of about 19 µs. The tail gate is left 24 mV high and settles behind its 100 kHz filter. This is the effect of the note "Bias: slow core start at the slow corner" (2.44 µs at slow), with less current and therefore less margin.
 
 ## Status
-Fixed. The note "Bias: the pump reference comes up after fast start at ss, 1.14 V and -40 °C" gives the repair of vvar and of the tail, which since this run takes its current from the pump reference; every output of the power-up case now settles within 1.41 µs of pd release at the four crossings (ibias_cml at slow_cold, as before).
+Fixed. The note "Bias: the pump reference comes up after fast start at ss, 1.14 V and -40 °C" gives the repair of vvar and of the tail, which since this run takes its current from the pump reference; with pd released 20 µs after the supply ramp and fast_start driven as qpll_ctrl drives it (note "Bias bench: fast_start held high in power-down"), every output of the power-up case now settles within 1.45 µs of pd release at the four crossings (the tail gate at slow_cold).
 
 ## Run
 `make crossings` (build/crossings/<crossing>/bias/), and a copy of the slow_cold deck run once by hand with vvar, the tail gate and the cell's internal nodes of the powered-up copy written every 10 ns.

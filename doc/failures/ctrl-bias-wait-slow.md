@@ -30,5 +30,7 @@ the divider at 125 C"), the bias bench's power-up case measures the tail gate wi
 after pd release at tt, slow and fast (`signoff sim` on commit ebf1e72), inside the 1 µs of fast_start; on the cell
 just before that change it was 1.35 µs at slow. At the slow_cold crossing the tail, which now takes its current
 from the pump reference, settled 27.0 µs after pd release until the repair in the note "Bias: the pump reference
-comes up after fast start at ss, 1.14 V and -40 °C", and now settles 0.97 µs after it. The 2 µs wait is kept;
+comes up after fast start at ss, 1.14 V and -40 °C", and now settles 1.45 µs after it with pd released 20 µs
+after the supply ramp and fast_start driven as qpll_ctrl drives it (21.1 µs with pd released 0.1 µs after the
+ramp; note "Bias bench: fast_start held high in power-down"). The 2 µs wait is kept;
 shortening it would take 1 µs off the lock time and has not been tried.
