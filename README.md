@@ -49,16 +49,16 @@ everything that failed is listed in `signoff/pending`, which is where the IP sta
 
 ## Results
 
-The figures are from CI run V: `bash .ci/run` on a fresh clone of commit dce4a2e with an empty HOME, on eight
+The figures are from CI run W: `bash .ci/run` on a fresh clone of commit 13462d1 with an empty HOME, on eight
 cores. Every figure is from the schematic unless it says model, extracted or routed (the quadrature divider is
 extracted in every bench that holds it); a model figure comes from the edge-by-edge model fitted to runs of the
 schematic netlists at that corner. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives,
 coil Q 10) and fast (ff, 1.26 V, -40 °C, bcs passives, coil Q 12). Three spacing loops at the spine ends hold the
 quadrature (`doc/quadrature.md`, `doc/qloop.md`). With each quad sample at its loops' equilibrium the spacing error
 is 1.44° at tt and 1.14° at fast over 20 samples each, against 6.54° and 4.63° with the loops open, but the row is
-not measured, because at slow none of the 20 samples reached its equilibrium in the search's six steps. Run V
+not measured, because at slow none of the 20 samples reached its equilibrium in the search's six steps. Run W
 ended SIGNOFF OPEN for `signoff/qpll.toml`, with quad_error and drift_window open in `signoff/pending` and every
-other row met, and all four planted faults caught, and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It took 4425 s
+other row met, and all four planted faults caught, and SIGNOFF PASS for `signoff/qpll_qdiv.toml`. It took 3194 s
 of the 7200 s that CI is given (see CI below).
 
 | Row | Limit | tt | slow | fast | Bench | Met |
@@ -66,11 +66,11 @@ of the 7200 s that CI is given (see CI below).
 | vco_low, lowest frequency (GHz) | at most 4.68 | 4.509 | 4.513 | 4.420 | vco | yes |
 | vco_high, highest frequency (GHz) | at least 4.92 | 5.320 | 5.474 | 5.084 | vco | yes |
 | vco_overlap, least band overlap (MHz) | at least 5 | 51.5 | 44.0 | 54.0 | vco | yes |
-| loop_pm, phase margin after trim (deg) | at least 55 | 62.03 | 63.00 | 61.29 | model (model) | yes |
+| loop_pm, phase margin after trim (deg) | at least 55 | 62.03 | 63.00 | 60.54 | model (model) | yes |
 | loop_pm_typical, the same at tt alone, the capacitor fault's row (deg) | at least 55 | 62.03 | | | model (model) | yes |
-| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 2.09 | 2.34 | model (model) | yes |
-| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.378 | 0.502 | 0.372 | model (model) | yes |
-| jitter_stretch (ps) | at most 1.2 | 0.378 | 0.502 | 0.372 | model (model) | yes |
+| loop_bw, open-loop unity gain after trim (MHz) | 1.4 to 2.8 | 2.19 | 2.09 | 2.26 | model (model) | yes |
+| jitter, 10 kHz to 75 MHz, estimate from device noise (ps) | at most 1.5 | 0.378 | 0.502 | 0.378 | model (model) | yes |
+| jitter_stretch (ps) | at most 1.2 | 0.378 | 0.502 | 0.378 | model (model) | yes |
 | lock_time, reset release to locked, rst_n low 20 µs after the supply ramp (µs) | at most 40 | 22.15 | 22.15 | 22.15 | model (model with the RTL) | yes |
 | ref_spur (dBc) | at most -45 | -72.2 | -66.1 | -76.2 | spur | yes |
 | quad_error, mean + 3 sigma of 20 samples at the loops' equilibrium (deg) | at most 3 | 1.44 | not measured (no sample reached its equilibrium) | 1.14 | quad (extracted divider) | no |
@@ -112,34 +112,38 @@ eight cores; the CPU total is user plus system time.
 
 | Run | Commit | Wall | CPU (min) | Verdict of `signoff/qpll.toml` |
 |---|---|---|---|---|
-| V | dce4a2e | 74 min (4425 s) | 556 | OPEN, every open item in `signoff/pending` |
+| W | 13462d1 | 53 min (3194 s) | 408 | OPEN, every open item in `signoff/pending` |
+| V | dce4a2e | 74 min (4425 s) | 556 | OPEN |
 | U | b86d701 | 82 min (4911 s) | 576 | OPEN |
 | S | 6118c65 | 124 min (7414 s) | 853 | OPEN, over the 7200 s that CI is given |
 
-Run V fits in the 7200 s that CI is given, but not in the specification's aim of 30 minutes and 240 CPU minutes
-(pending ci_time); run S's host ran the same benches 1.3 to 1.6 times slower than runs U and V's. In run V the spec
-check took 68.6 minutes, bound by the CPU, and the planted faults 4.5, with the tests and `signoff/qpll_qdiv.toml`
-beside the spec check. The longest bench is the loop bench, 61 to 67 minutes of wall at each corner and 178 CPU
-minutes over the three, of which its ten-cycle runs of the whole IP take about two thirds.
+Run W fits in the 7200 s that CI is given, but not in the specification's aim of 30 minutes and 240 CPU minutes
+(pending ci_time). Each bench used 1.3 to 1.6 times less CPU than in run V (the loop, model, vco and quad
+benches 1.3 to 1.4), with no change to them but the bias settling time of the model and cold benches; the
+machine's model is not recorded for either run. Run S's host ran the same benches 1.3 to 1.6 times slower than
+run V's. In run W the spec check took 50.1 minutes, bound by the CPU, and the planted faults 2.7, with the tests
+and `signoff/qpll_qdiv.toml` beside the spec check. The longest bench is the loop bench, 47 to
+50 minutes of wall at each corner and 133 CPU minutes over the three, of which its ten-cycle runs of the whole IP
+take about two thirds.
 
-| Bench (run V) | CPU over its corners (min) |
+| Bench (run W) | CPU over its corners (min) |
 |---|---|
-| quad, 20 samples at each corner (wall of each single-threaded sample, at a load of 15 to 45) | 340.7 |
-| loop | 177.7 |
-| model | 67.0 |
-| flow | 37.1 |
-| vco | 35.5 |
-| cold | 10.6 |
-| drift | 8.8 |
-| presc_window | 8.2 |
-| presc | 7.6 |
-| spur | 5.4 |
-| power | 3.9 |
-| cp_int | 2.8 |
+| quad, 20 samples at each corner (wall of each single-threaded sample; the load read 48, 19 and 6 at 10, 30 and 50 minutes) | 253.4 |
+| loop | 133.2 |
+| model | 48.3 |
+| flow | 29.5 |
+| vco | 25.5 |
+| cold | 7.1 |
+| drift | 6.1 |
+| presc_window | 5.1 |
+| presc | 4.6 |
+| spur | 3.5 |
+| power | 2.9 |
+| cp_int | 2.0 |
 | logic | under 0.1 |
-| planted faults (four) | 29.0 |
-| signoff in all, decks counted by their wall time | 734.2 |
-| the whole `.ci/run` by `/usr/bin/time` (the specification aims the whole of signoff at 240) | 556 |
+| planted faults (four) | 17.5 |
+| signoff in all, decks counted by their wall time | 538.5 |
+| the whole `.ci/run` by `/usr/bin/time` (the specification aims the whole of signoff at 240) | 408 |
 
 The planted faults, the bench table by corner and the earlier runs are in `doc/ci.md`.
 

@@ -6,6 +6,44 @@ side by side, and prints `signoff/pending` and the table of bench times (`benche
 aims CI at 30 minutes on eight cores and the whole of signoff at 240 CPU minutes. The wall time is the whole
 `.ci/run`, and the CPU total is user plus system time of the whole run by `/usr/bin/time`.
 
+## Run W
+
+Run W is `bash .ci/run` on a fresh clone of commit 13462d1, which after run V drives fast_start in the bias
+bench's power-up case as qpll_ctrl drives it and releases pd 20 µs after the supply ramp, in the bias bench and
+in the model's bias settling run. It took 53 minutes of wall time (3194 s), of which `signoff run` took 53 (3170
+s): 50.1 minutes in the spec check and 2.7 in the planted faults, with the tests (17.6 minutes) and
+`signoff/qpll_qdiv.toml` (SIGNOFF PASS) beside the spec check. The whole run used 408 CPU minutes by
+`/usr/bin/time` (24309 s of user and 191 s of system time). Nothing else ran on the machine but three readings of
+the load (48, 19 and 6 at 10, 30 and 50 minutes).
+
+Every bench used 1.3 to 1.6 times less CPU than in run V, though only the model and cold benches' bias settling
+run changed; the machine's model is not recorded for either run. Every row's figure is that of run V except the
+model bench's at fast, where the cold start now trims to k 22 instead of 23 (loop_pm 60.54° against 61.29°,
+loop_bw 2.26 against 2.34 MHz, jitter 0.378 against 0.372 ps; note "Bias bench: fast_start held high in
+power-down"). cold_lock reads 22.147 µs with the 20 µs hold. The four faults gave the figures of run V, and the
+quad samples too (tt 1.439°, fast 1.143°, slow stopped after six steps with last residuals of 0.015 to 8.5°).
+The tests passed (387).
+
+| Bench | tt CPU (min) | slow CPU (min) | fast CPU (min) | Wall of one run (min) |
+|---|---|---|---|---|
+| quad, 20 samples a corner (wall) | 93.4 | 92.9 | 67.1 | 2.9 to 11.9 a sample |
+| loop | 44.8 | 41.6 | 46.8 | 47.3 to 50.1 |
+| model | 15.6 | 14.5 | 18.2 | 16.3 to 16.6 |
+| flow (OpenROAD on four threads) | 29.5 | | | 37.7 |
+| vco | 8.4 | 8.0 | 9.1 | 14.0 to 15.2 |
+| cold (slow, -40 °C) | | 7.1 | | 3.9 |
+| drift | 1.8 | 2.1 | 2.2 | 2.3 to 2.7 |
+| presc_window (wall) | 5.1 | | | 5.1 |
+| presc (wall) | 1.4 | 1.5 | 1.7 | 1.4 to 1.7 |
+| spur | 1.2 | 1.1 | 1.2 | 1.4 to 1.5 |
+| power | 2.9 | | | 15.1 |
+| cp_int (wall) | 0.8 | 0.4 | 0.8 | 0.4 to 0.8 |
+| logic (Icarus, not ngspice) | under 0.1 | | | 2.5 |
+| fault cint_unit_on_vfine (model) | 12.9 | | | 2.6 |
+| fault presc_carry_stage (presc, wall) | 1.0 | 1.0 | 1.2 | 1.0 to 1.2 |
+| fault cp_int_double_output (cp_int, wall) | 0.6 | 0.3 | 0.6 | 0.3 to 0.6 |
+| fault carry_rising_edge (logic) | under 0.1 | | | 1.1 |
+
 ## Run V
 
 Run V is `bash .ci/run` on a fresh clone of commit dce4a2e, which after run U lets the noise estimate run eight

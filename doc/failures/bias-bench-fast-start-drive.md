@@ -51,8 +51,17 @@ crossings (the tail gate at slow_cold), and the cold bench locks 22.147 µs afte
 cal_error (band 3, code 22; its bias settling 1.43 µs). The lock time with pd released 0.1 µs after the ramp was
 not run.
 
+The later start moves one figure at fast. There the bias settling went from 1.154 to 1.164 µs, the model's
+oscillator starts 10 ns later, a gain window's count moves by one, and the cold start trims to k 22 instead of 23
+in band 9: loop_pm 60.54° against 61.29°, loop_bw 2.26 against 2.34 MHz, jitter 0.378 against 0.372 ps (CI run W
+against `signoff sim signoff/qpll.toml model --corner fast` on the commit before this change; the fits differ in
+the settling time alone). The cold start around run W's fast fit with the settling time set from 1.0 to 1.45 µs
+gives k 22 or 23, always band 9 and 22.147 µs, so at fast k lies one count from a rounding boundary of the gain
+measurement.
+
 ## Run
 `signoff sim signoff/qpll.toml bias` at tt, slow and fast and with `--corner slow --at temp=-40`; the bias bench
 deck with `make crossings`' header at the four crossings with the 20 µs hold, and at slow_cold with the holds of
-the table; `signoff sim signoff/qpll.toml cold --corner slow --at temp=-40`. All on the schematic of the
-committed cells.
+the table; `signoff sim signoff/qpll.toml cold --corner slow --at temp=-40`; `signoff sim signoff/qpll.toml model --corner
+fast` on the commit before the change; the model's cold start (`qpll/model/cold_start.py`) around run W's fast
+fit with eleven settling times from 0.65 to 1.45 µs. All on the schematic of the committed cells.
