@@ -465,7 +465,7 @@ a cover reads *not yet run*, you are looking at later work that has no run behin
        with the reference's start-up device removed (*not yet run*).
    * - 44
      - The bias bench held fast_start high in power-down; driven as qpll_ctrl drives it, the tail settles 21.1 µs
-       after a pd release 0.1 µs after the ramp at slow_cold.
+       after a pd release 0.1 µs after the ramp at slow_cold (schematic).
      - moderate
      - Datasheet: rst_n low 20 µs.
      - Bias bench; cold_lock.

@@ -40,7 +40,7 @@ rst_n rises.
 | Parameter | Default | Meaning |
 |---|---|---|
 | BIAS_FAST_CYCLES | 150 | cycles with fast_start high (1 µs) |
-| BIAS_SETTLE_CYCLES | 300 | further bias settling (2 µs; set when the tail gate settled 2.44 µs after pd release at slow; with pd released 20 µs after a 1 µs supply ramp, the least rst_n low time of the datasheet, every bias output now settles within 1.45 µs of pd release at the three corners and the four crossings; with pd released 0.1 µs after the ramp the tail gate settles 21.1 µs after it at ss, 1.14 V and -40 °C) |
+| BIAS_SETTLE_CYCLES | 300 | further bias settling (2 µs; set when the tail gate settled 2.44 µs after pd release at slow; with pd released 20 µs after a 1 µs supply ramp, the least rst_n low time of the datasheet, every bias output now settles within 1.45 µs of pd release at the three corners and the four crossings; with pd released 0.1 µs after the ramp the tail gate settles 21.1 µs after it at ss, 1.14 V and -40 °C; bias bench with `signoff sim` and the deck with `make crossings`' header, schematic) |
 | SETTLE_CYCLES | 16 | settling before each window, with mon_clr high |
 | WINDOW_CYCLES | 256 | monitor window, 4096 counts at lock |
 | CAL_TRIM | 3 | ptrim during the gain measurement |

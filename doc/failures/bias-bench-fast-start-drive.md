@@ -43,7 +43,8 @@ first settles inside fast start at slow_cold, where wcs resistors at -40 °C giv
 datasheet asks for rst_n low at least 20 µs with the supply within its range, and for enable held at 0 as long.
 A fifth copy releases pd 0.1 µs after the ramp and prints its settling times for the record
 (powerup_brief_settle_*), which no row judges. The model's bias settling time (`bias_settle_s`, read by the model
-and cold benches) comes from a run with the same drive and hold. The copy with the supply on from the start
+and cold benches) comes from a run with the same drive and hold; `tests/test_bias_powerup.py` fails when its ramp,
+hold, fast start or stop differ from the bench's, or its fast start from BIAS_FAST_CYCLES reference periods. The copy with the supply on from the start
 (settle_vrest_us) drives fast_start the same way; its figure at slow_cold went from 0.948 to 0.945 µs.
 
 With the 20 µs hold every bias output settles within 1.45 µs of pd release at the three corners and four
